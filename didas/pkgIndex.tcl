@@ -1,0 +1,10 @@
+# =============================================================================
+# pkgIndex.tcl  Package index of Didas
+# =============================================================================
+
+package ifneeded didas 0.1 [list apply {{dir} {
+    foreach file {stage.tcl sizing.tcl schematic.tcl} {
+        source [file join $dir $file]
+    }
+    package provide didas 0.1
+}} $dir]

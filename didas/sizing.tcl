@@ -1,0 +1,127 @@
+# =============================================================================
+# sizing.tcl  Reader and checks of the Didas sizing file
+# =============================================================================
+
+namespace eval ::didas::sizing {
+    variable kits   {sky130}
+    variable models {
+        nfet_g5v0d10v5 {kind fet  wmin 0.42 lmin 0.5}
+        pfet_g5v0d10v5 {kind fet  wmin 0.42 lmin 0.5}
+        cap_mim_m3_1   {kind cap  wmin 2.0  lmin 2.0  wmax 30.0 lmax 30.0}
+    }
+}
+
+# ---------------------------------------------------------------- number tests
+
+proc ::didas::sizing::is_number {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] \
+                  && ![string match -nocase *inf* $value]}]
+}
+
+proc ::didas::sizing::is_count {value} {
+    return [expr {[string is entier -strict $value] && $value >= 1}]
+}
+
+# ---------------------------------------------------------------- reading
+
+proc ::didas::sizing::read {path} {
+    if {![file readable $path]} {
+        error "sizing: cannot read file '$path'"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match "#*" [string trimleft $line]]} { continue }
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        error "sizing: '$path' is not a Tcl dict"
+    }
+    return [check $body $path]
+}
+
+# ---------------------------------------------------------------- checks
+
+proc ::didas::sizing::require {table key where} {
+    if {![dict exists $table $key]} {
+        error "sizing: $where has no '$key'"
+    }
+    return [dict get $table $key]
+}
+
+proc ::didas::sizing::check_device {stage role device} {
+    variable models
+    set where "device '$role' of stage '$stage'"
+    if {[catch {dict size $device}]} {
+        error "sizing: $where is not a dict"
+    }
+    set model [require $device model $where]
+    if {![dict exists $models $model]} {
+        error "sizing: $where has unknown model '$model'"
+    }
+    set limits [dict get $models $model]
+
+    foreach key {w l} {
+        set value [require $device $key $where]
+        if {![is_number $value]} {
+            error "sizing: $where has non-numeric $key '$value'"
+        }
+        set least [dict get $limits ${key}min]
+        if {$value < $least} {
+            error "sizing: $where has $key $value below the kit minimum $least"
+        }
+        if {[dict exists $limits ${key}max] && $value > [dict get $limits ${key}max]} {
+            error "sizing: $where has $key $value above the kit maximum [dict get $limits ${key}max]"
+        }
+    }
+
+    set fingers [require $device fingers $where]
+    if {![is_count $fingers]} {
+        error "sizing: $where has fingers '$fingers', not a whole number of at least 1"
+    }
+    foreach key [dict keys $device] {
+        if {$key ni {model w l fingers}} {
+            error "sizing: $where has unknown key '$key'"
+        }
+    }
+}
+
+proc ::didas::sizing::check {sizing {path sizing}} {
+    variable kits
+    set kit [require $sizing kit $path]
+    if {$kit ni $kits} {
+        error "sizing: unknown kit '$kit' in $path"
+    }
+    set stages [require $sizing stages $path]
+    if {[catch {dict size $stages}] || [dict size $stages] == 0} {
+        error "sizing: $path has no stages"
+    }
+    dict for {stage body} $stages {
+        if {[catch {dict size $body}]} {
+            error "sizing: stage '$stage' is not a dict"
+        }
+        set input [require $body input "stage '$stage'"]
+        if {![is_number $input]} {
+            error "sizing: stage '$stage' has non-numeric input '$input'"
+        }
+        set devices [require $body devices "stage '$stage'"]
+        if {[catch {dict size $devices}]} {
+            error "sizing: devices of stage '$stage' are not a dict"
+        }
+        foreach role [::didas::stage::roles] {
+            if {![dict exists $devices $role]} {
+                error "sizing: stage '$stage' has no device '$role'"
+            }
+        }
+        dict for {role device} $devices {
+            if {$role ni [::didas::stage::roles]} {
+                error "sizing: stage '$stage' has unknown device '$role'"
+            }
+            check_device $stage $role $device
+        }
+    }
+    return $sizing
+}
