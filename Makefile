@@ -2,7 +2,7 @@
 # Makefile  Builds and tests the dual reference buffer
 # =============================================================================
 
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT ?= $(error PDK_ROOT is not set)
 PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIZING   := didas/sizing/dual_refbuf.tcl
@@ -10,9 +10,9 @@ STAGES   := refbuf_stage_vref refbuf_stage_vcm
 
 NETLISTS := $(STAGES:%=xschem/%.spice)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
-DIDAS    := didas/pkgIndex.tcl didas/stage.tcl didas/sizing.tcl didas/schematic.tcl
+DIDAS    := $(wildcard didas/*.tcl)
 
-.PHONY: all schematics layouts test clean
+.PHONY: all schematics layouts headroom test clean
 
 all: schematics layouts
 
@@ -27,10 +27,15 @@ layouts: $(LAYOUTS)
 
 build/gds/%.gds: $(SIZING) $(DIDAS) layout/refbuf_stage.tcl
 	mkdir -p build/gds build/magic/$*
-	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(CURDIR)/layout/refbuf_stage.tcl $* $(CURDIR)/$(SIZING) $(CURDIR)/build/gds/$*.gds \
+	rm -f $@
+	cd build/magic/$* && REFBUF_STAGE=$* REFBUF_SIZING=$(CURDIR)/$(SIZING) REFBUF_GDS=$(CURDIR)/$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/refbuf_stage.tcl \
 	    < /dev/null > magic.log 2>&1 || { tail -n 40 magic.log; exit 1; }
 	test -s $@
+
+# ---------------------------------------------------------------- headroom
+headroom: layouts
+	tclsh bin/didas-headroom $(SIZING) build/headroom doc/headroom.rst
 
 # ---------------------------------------------------------------- tests
 test: all

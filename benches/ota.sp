@@ -3,7 +3,6 @@
 * ota.sp  Closed-loop OTA gain of the VREF and VCM stages
 * =============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include xschem/refbuf_stage_vref.spice
 .include xschem/refbuf_stage_vcm.spice
 .param vdd=3.3

@@ -58,6 +58,7 @@ proc ::didas::sizing::check_device {stage role device} {
     if {[catch {dict size $device}]} {
         error "sizing: $where is not a dict"
     }
+    check_keys $device {model w l fingers} $where
     set model [require $device model $where]
     if {![dict exists $models $model]} {
         error "sizing: $where has unknown model '$model'"
@@ -82,8 +83,18 @@ proc ::didas::sizing::check_device {stage role device} {
     if {![is_count $fingers]} {
         error "sizing: $where has fingers '$fingers', not a whole number of at least 1"
     }
-    foreach key [dict keys $device] {
-        if {$key ni {model w l fingers}} {
+}
+
+# A Tcl dict keeps the last of two equal keys, so a repeated key is found
+# by counting the words of the list.
+proc ::didas::sizing::check_keys {table allowed where} {
+    set seen {}
+    foreach {key value} $table {
+        if {$key in $seen} {
+            error "sizing: $where gives '$key' twice"
+        }
+        lappend seen $key
+        if {$allowed ne "" && $key ni $allowed} {
             error "sizing: $where has unknown key '$key'"
         }
     }
@@ -91,6 +102,7 @@ proc ::didas::sizing::check_device {stage role device} {
 
 proc ::didas::sizing::check {sizing {path sizing}} {
     variable kits
+    check_keys $sizing {kit origin stages} $path
     set kit [require $sizing kit $path]
     if {$kit ni $kits} {
         error "sizing: unknown kit '$kit' in $path"
@@ -99,10 +111,12 @@ proc ::didas::sizing::check {sizing {path sizing}} {
     if {[catch {dict size $stages}] || [dict size $stages] == 0} {
         error "sizing: $path has no stages"
     }
+    check_keys $stages {} $path
     dict for {stage body} $stages {
         if {[catch {dict size $body}]} {
             error "sizing: stage '$stage' is not a dict"
         }
+        check_keys $body {input devices} "stage '$stage'"
         set input [require $body input "stage '$stage'"]
         if {![is_number $input]} {
             error "sizing: stage '$stage' has non-numeric input '$input'"
@@ -111,6 +125,7 @@ proc ::didas::sizing::check {sizing {path sizing}} {
         if {[catch {dict size $devices}]} {
             error "sizing: devices of stage '$stage' are not a dict"
         }
+        check_keys $devices {} "stage '$stage'"
         foreach role [::didas::stage::roles] {
             if {![dict exists $devices $role]} {
                 error "sizing: stage '$stage' has no device '$role'"

@@ -1,0 +1,11 @@
+# =============================================================================
+# miss.test  Runner input with listed misses
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+test runner-miss-1 {listed and failing} -body { expr {1 + 1} } -result 3
+test runner-miss-2 {listed and passing} -body { expr {1 + 1} } -result 2
+
+cleanupTests

@@ -1,0 +1,5 @@
+# =============================================================================
+# nocounts.test  Runner input that prints no counts
+# =============================================================================
+
+puts "no tcltest here"

@@ -1,0 +1,11 @@
+# =============================================================================
+# pass.test  Runner input with two passing tests
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+test runner-pass-1 {one} -body { expr {1 + 1} } -result 2
+test runner-pass-2 {two} -body { string length abc } -result 3
+
+cleanupTests

@@ -1,0 +1,101 @@
+# =============================================================================
+# layout.test  Tests of the Magic stage generator on bad input
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root didas]
+package require didas
+
+set generator [file join $root layout refbuf_stage.tcl]
+set sizing    [file join $root didas sizing dual_refbuf.tcl]
+set work      [file join $root build tests layout]
+set magicrc   [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+file delete -force $work
+file mkdir $work
+
+# ---------------------------------------------------------------- helpers
+# Runs the generator in its own folder.  Returns the exit status, whether a
+# GDS was written and the last line printed.
+
+proc generate {name stage source} {
+    global generator work magicrc
+    set folder [file join $work $name]
+    file mkdir $folder
+    set gds [file join $folder $stage.gds]
+    set log [file join $folder magic.log]
+    set status 0
+    if {[catch {
+        exec sh -c {cd "$1" && REFBUF_STAGE="$2" REFBUF_SIZING="$3" REFBUF_GDS="$4" \
+            exec magic -dnull -noconsole -rcfile "$5" "$6" < /dev/null > magic.log 2>&1} \
+            sh $folder $stage $source $gds $magicrc $generator
+    } message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
+    }
+    set channel [open $log r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    return [list $status [file exists $gds] [lindex $lines end]]
+}
+
+# Writes an edited copy of the real sizing (variable sizing inside edit).
+proc variant {name edit} {
+    global work
+    set sizing [::didas::sizing::read $::sizing]
+    eval $edit
+    set path [file join $work $name.tcl]
+    set channel [open $path w]
+    puts $channel $sizing
+    close $channel
+    return $path
+}
+
+# ---------------------------------------------------------------- good input
+
+test layout-1.1 {the VCM stage is drawn and written as GDS} -body {
+    lrange [generate good refbuf_stage_vcm $sizing] 0 1
+} -result {0 1}
+
+# ---------------------------------------------------------------- bad input
+
+test layout-2.1 {a missing device fails and writes no GDS} -body {
+    generate nodevice refbuf_stage_vref \
+        [variant nodevice {dict unset sizing stages refbuf_stage_vref devices n4}]
+} -result {1 0 {sizing: stage 'refbuf_stage_vref' has no device 'n4'}}
+
+test layout-2.2 {a missing width fails and writes no GDS} -body {
+    generate nowidth refbuf_stage_vref \
+        [variant nowidth {dict unset sizing stages refbuf_stage_vref devices pair_in w}]
+} -result {1 0 {sizing: device 'pair_in' of stage 'refbuf_stage_vref' has no 'w'}}
+
+test layout-2.3 {a non-numeric length fails and writes no GDS} -body {
+    generate badlength refbuf_stage_vref \
+        [variant badlength {dict set sizing stages refbuf_stage_vref devices n1 l 2u}]
+} -result {1 0 {sizing: device 'n1' of stage 'refbuf_stage_vref' has non-numeric l '2u'}}
+
+test layout-2.4 {a finger count that is not whole fails and writes no GDS} -body {
+    generate halffinger refbuf_stage_vref \
+        [variant halffinger {dict set sizing stages refbuf_stage_vref devices n2 fingers 17.5}]
+} -result {1 0 {sizing: device 'n2' of stage 'refbuf_stage_vref' has fingers '17.5', not a whole number of at least 1}}
+
+test layout-2.5 {an unknown kit fails and writes no GDS} -body {
+    generate nokit refbuf_stage_vref [variant nokit {dict set sizing kit nokit}]
+} -match glob -result {1 0 {sizing: unknown kit 'nokit' in *}}
+
+test layout-2.6 {an unknown device model fails and writes no GDS} -body {
+    generate nomodel refbuf_stage_vref \
+        [variant nomodel {dict set sizing stages refbuf_stage_vref devices n3 model nokit_nfet}]
+} -result {1 0 {sizing: device 'n3' of stage 'refbuf_stage_vref' has unknown model 'nokit_nfet'}}
+
+test layout-2.7 {a stage that the sizing lacks fails and writes no GDS} -body {
+    generate nostage refbuf_stage_nokit $sizing
+} -match glob -result {1 0 {layout: stage 'refbuf_stage_nokit' is not in *}}
+
+test layout-2.8 {a missing sizing file fails and writes no GDS} -body {
+    generate nofile refbuf_stage_vref [file join $work no_such_sizing.tcl]
+} -match glob -result {1 0 {sizing: cannot read file *}}
+
+cleanupTests

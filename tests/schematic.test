@@ -1,0 +1,401 @@
+# =============================================================================
+# schematic.test  Tests of the stage netlist, schematic and symbol writer
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root didas]
+package require didas
+cd $root
+
+set sizing_file didas/sizing/dual_refbuf.tcl
+set sizing      [::didas::sizing::read $sizing_file]
+set stages      [dict keys [dict get $sizing stages]]
+set ports       {VDD VSS IBIAS IN OUT}
+set writer      didas/schematic.tcl
+set scratch     [file join build tests schematic-[pid]]
+set fresh       [file join $scratch fresh]
+file mkdir $scratch
+
+# ---------------------------------------------------------------- helpers
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc first_line {path} {
+    return [lindex [split [read_text $path] \n] 0]
+}
+
+# Returns the exit status and the merged output of a command.
+proc run_command {args} {
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "cannot run '[lindex $args 0]': $output"
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
+proc schematic_command {source directory} {
+    return [run_command [info nameofexecutable] bin/didas-schematic $source $directory]
+}
+
+proc write_sizing {name sizing} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts $channel $sizing
+    close $channel
+    return $path
+}
+
+# ---------------------------------------------------------------- SPICE parsing
+
+# Joins continuation lines and drops comments, blank lines and quoted values.
+proc spice_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return [lmap line $lines { regsub -all {'[^']*'} $line {'expression'} }]
+}
+
+# One dict per X instance: name, nets, model and params (keys in lower case).
+proc spice_instances {text} {
+    set result {}
+    foreach line [spice_lines $text] {
+        if {[string toupper [string index $line 0]] ne "X"} { continue }
+        set tokens [regexp -all -inline {\S+} $line]
+        set first [lsearch -glob $tokens *=*]
+        if {$first < 0} { set first [llength $tokens] }
+        set params {}
+        foreach token [lrange $tokens $first end] {
+            lassign [split $token =] key value
+            dict set params [string tolower $key] $value
+        }
+        lappend result [dict create \
+            name   [lindex $tokens 0] \
+            nets   [lrange $tokens 1 $first-2] \
+            model  [lindex $tokens $first-1] \
+            params $params]
+    }
+    return $result
+}
+
+proc subckt_ports {text stage} {
+    foreach line [spice_lines $text] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $stage} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "no .subckt $stage"
+}
+
+proc parameter {instance key} {
+    set params [dict get $instance params]
+    if {![dict exists $params $key]} { return "" }
+    return [dict get $params $key]
+}
+
+proc same_number {a b} {
+    return [expr {[string is double -strict $a] && [string is double -strict $b] && $a == $b}]
+}
+
+# Model, nets, W, L and nf of one instance in a form that ignores case and number format.
+proc device_key {instance} {
+    set key [list [string tolower [dict get $instance model]] \
+                  [string toupper [dict get $instance nets]]]
+    foreach name {w l nf} {
+        set value [parameter $instance $name]
+        lappend key [expr {[string is double -strict $value] ? [format %.6g $value] : $value}]
+    }
+    return $key
+}
+
+# Instances of own subcircuits that carry m= or mult=.
+proc multiplied_own_instances {own files} {
+    set result {}
+    foreach path $files {
+        set text [read_text $path]
+        if {[file extension $path] eq ".sch"} {
+            foreach {- symbol attributes} [regexp -all -inline {\nC \{([^\}]*)\} [^\{]*\{([^\}]*)\}} \n$text] {
+                if {[file rootname [file tail $symbol]] in $own
+                        && [regexp -nocase {(^|\s)(m|mult)=} $attributes]} {
+                    lappend result "[file tail $path]: [lindex [regexp -inline {name=(\S+)} $attributes] 1]"
+                }
+            }
+            continue
+        }
+        foreach instance [spice_instances $text] {
+            if {[dict get $instance model] in $own
+                    && ([dict exists $instance params m] || [dict exists $instance params mult])} {
+                lappend result "[file tail $path]: [dict get $instance name]"
+            }
+        }
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- xschem
+
+# Netlists a schematic with xschem as a .subckt, with its own HOME under build/.
+proc xschem_netlist {schematic} {
+    global scratch env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, xschem cannot find the kit symbols"
+    }
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    if {![file readable $rcfile]} {
+        error "cannot read $rcfile"
+    }
+    set home   [file normalize [file join $scratch home]]
+    set output [file normalize [file join $scratch xschem_out]]
+    file mkdir [file join $home .xschem] $output
+    set netlist [file join $output [file rootname [file tail $schematic]].spice]
+    file delete $netlist
+    lassign [run_command env HOME=$home xschem -n -s -q -x --rcfile $rcfile \
+                 --tcl {set undo_type memory; set top_is_subckt 1} \
+                 -o $output [file normalize $schematic]] status message
+    if {$status != 0 || ![file exists $netlist]} {
+        error "xschem did not netlist $schematic (exit status $status): $message"
+    }
+    return [read_text $netlist]
+}
+
+# ---------------------------------------------------------------- generated files
+
+test schematic-1.1 {bin/didas-schematic writes netlist, schematic and symbol of every stage} -body {
+    lassign [schematic_command $sizing_file $fresh] status output
+    list $status [lsort [lmap path [glob -nocomplain -directory $fresh *] { file tail $path }]]
+} -result [list 0 [lsort [concat {*}[lmap stage $stages { list $stage.spice $stage.sch $stage.sym }]]]]
+
+test schematic-1.2 {the first line of each netlist says it is generated and by what} -body {
+    lmap stage $stages {
+        set line [first_line [file join $fresh $stage.spice]]
+        if {[string match "*generated by $writer*" $line]} continue
+        list $stage.spice $line
+    }
+} -result {}
+
+test schematic-1.3 {the first line of each schematic says it is generated and by what} -body {
+    lmap stage $stages {
+        set line [first_line [file join $fresh $stage.sch]]
+        if {[string match "*generated by $writer*" $line]} continue
+        list $stage.sch $line
+    }
+} -result {}
+
+test schematic-1.4 {the first line of each symbol says it is generated and by what} -body {
+    lmap stage $stages {
+        set line [first_line [file join $fresh $stage.sym]]
+        if {[string match "*generated by $writer*" $line]} continue
+        list $stage.sym $line
+    }
+} -result {}
+
+test schematic-1.5 {the committed files in xschem/ equal what the command writes now} -body {
+    lmap path [lsort [glob -directory $fresh *]] {
+        set committed [file join xschem [file tail $path]]
+        if {[file exists $committed] && [read_text $committed] eq [read_text $path]} continue
+        file tail $path
+    }
+} -result {}
+
+test schematic-1.6 {every generated file in xschem/ belongs to a stage of the sizing} -body {
+    lmap path [lsort [glob -directory xschem *]] {
+        if {![string match "*generated by $writer*" [read_text $path]]} continue
+        if {[file exists [file join $fresh [file tail $path]]]} continue
+        file tail $path
+    }
+} -result {}
+
+test schematic-1.7 {the committed files hold no machine path} -body {
+    lmap path [lsort [glob -directory xschem *]] {
+        if {![regexp {(^|[\s\{"'=])/(work|tmp|opt|home|root|usr)/} [read_text $path]]} continue
+        file tail $path
+    }
+} -result {}
+
+# ---------------------------------------------------------------- netlist content
+
+test schematic-2.1 {instance count per role equals its fingers in both stages} -body {
+    set misses {}
+    foreach stage $stages {
+        set found {}
+        foreach instance [spice_instances [read_text [file join $fresh $stage.spice]]] {
+            if {![regexp {^X(.+)_(\d+)$} [dict get $instance name] -> role index]} {
+                lappend misses "$stage: unexpected name [dict get $instance name]"
+                continue
+            }
+            dict lappend found [string tolower $role] $index
+        }
+        foreach role [::didas::stage::roles] {
+            set fingers [dict get $sizing stages $stage devices $role fingers]
+            set indices {}
+            if {[dict exists $found $role]} { set indices [lsort -integer [dict get $found $role]] }
+            set expected {}
+            for {set i 1} {$i <= $fingers} {incr i} { lappend expected $i }
+            if {$indices ne $expected} {
+                lappend misses "$stage $role: fingers $fingers, instances $indices"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test schematic-2.2 {every instance is one nf=1 finger with the W and L of the sizing} -body {
+    set misses {}
+    foreach stage $stages {
+        foreach instance [spice_instances [read_text [file join $fresh $stage.spice]]] {
+            regexp {^X(.+)_\d+$} [dict get $instance name] -> role
+            set device [dict get $sizing stages $stage devices [string tolower $role]]
+            set model [dict get $device model]
+            set ok [expr {[dict get $instance model] eq "sky130_fd_pr__$model"
+                          && [same_number [parameter $instance w] [dict get $device w]]
+                          && [same_number [parameter $instance l] [dict get $device l]]}]
+            if {$model eq "cap_mim_m3_1"} {
+                set ok [expr {$ok && [same_number [parameter $instance mf] 1]}]
+            } else {
+                set ok [expr {$ok && [parameter $instance nf] eq "1"}]
+            }
+            if {!$ok} { lappend misses "$stage [dict get $instance name]" }
+        }
+    }
+    set misses
+} -result {}
+
+test schematic-2.3 {the stage netlists carry no m= or mult= at all} -body {
+    lmap stage $stages {
+        set text [read_text [file join $fresh $stage.spice]]
+        if {![regexp -nocase {(^|\s)(m|mult)=} $text]} continue
+        set stage
+    }
+} -result {}
+
+set own_subcircuits [lmap path [glob -directory xschem *.sym] { file rootname [file tail $path] }]
+foreach path [glob -directory xschem *.spice] {
+    foreach line [spice_lines [read_text $path]] {
+        if {[string tolower [lindex $line 0]] eq ".subckt"} { lappend own_subcircuits [lindex $line 1] }
+    }
+}
+
+test schematic-2.4 {no instance of an own subcircuit carries m= or mult=} -body {
+    multiplied_own_instances $own_subcircuits [lsort [concat \
+        [glob -nocomplain -directory xschem *.spice *.sch] \
+        [glob -nocomplain -directory benches *.sp *.spice *.cir]]]
+} -result {}
+
+test schematic-2.5 {the multiplier search finds m= and mult= on own stages only} -body {
+    multiplied_own_instances {refbuf_stage_vref refbuf_stage_vcm} \
+        [list tests/cases/own_subckt_mult.sp tests/cases/own_subckt_mult.sch]
+} -result {{own_subckt_mult.sp: XSTAGE_M} {own_subckt_mult.sp: XSTAGE_MULT} {own_subckt_mult.sch: x1}}
+
+test schematic-2.6 {the netlist ports are VDD VSS IBIAS IN OUT in order} -body {
+    lmap stage $stages { subckt_ports [read_text [file join $fresh $stage.spice]] $stage }
+} -result [lrepeat 2 $ports]
+
+test schematic-2.7 {the symbol pins are VDD VSS IBIAS IN OUT in order} -body {
+    lmap stage $stages {
+        lmap {- pin} [regexp -all -inline -line {^B 5 .*\{name=(\S+) } [read_text [file join $fresh $stage.sym]]] { set pin }
+    }
+} -result [lrepeat 2 $ports]
+
+# ---------------------------------------------------------------- bad sizing
+
+test schematic-3.1 {kit nokit exits non-zero, names the kit and writes nothing} -body {
+    set directory [file join $scratch nokit]
+    lassign [schematic_command tests/cases/sizing_nokit.tcl $directory] status output
+    list [expr {$status != 0}] [string match "*unknown kit 'nokit'*" $output] [file exists $directory]
+} -result {1 1 0}
+
+test schematic-3.2 {a fault in the second stage leaves an existing folder empty} -body {
+    set directory [file join $scratch no_n2]
+    file mkdir $directory
+    set bad $sizing
+    dict unset bad stages refbuf_stage_vcm devices n2
+    lassign [schematic_command [write_sizing no_n2.tcl $bad] $directory] status output
+    list [expr {$status != 0}] \
+         [string match "*stage 'refbuf_stage_vcm' has no device 'n2'*" $output] \
+         [glob -nocomplain -directory $directory *]
+} -result {1 1 {}}
+
+test schematic-3.3 {a missing sizing file exits non-zero and names the file} -body {
+    set directory [file join $scratch missing]
+    lassign [schematic_command tests/cases/no_such_sizing.tcl $directory] status output
+    list [expr {$status != 0}] [string match "*cannot read*no_such_sizing.tcl*" $output] [file exists $directory]
+} -result {1 1 0}
+
+test schematic-3.4 {text that is not a dict exits non-zero} -body {
+    set directory [file join $scratch odd]
+    lassign [schematic_command tests/cases/sizing_odd.tcl $directory] status output
+    list [expr {$status != 0}] [string match "*is not a Tcl dict*" $output] [file exists $directory]
+} -result {1 1 0}
+
+test schematic-3.5 {a wrong argument count exits with the usage} -body {
+    lassign [run_command [info nameofexecutable] bin/didas-schematic $sizing_file] status output
+    list $status $output
+} -result {2 {usage: didas-schematic SIZING DIRECTORY}}
+
+# ---------------------------------------------------------------- xschem round trip
+
+test schematic-4.1 {xschem netlists each schematic with ports VDD VSS IBIAS IN OUT} -body {
+    lmap stage $stages { subckt_ports [xschem_netlist [file join $fresh $stage.sch]] $stage }
+} -result [lrepeat 2 $ports]
+
+test schematic-4.2 {xschem gives the instance names of the typed netlist} -body {
+    set misses {}
+    foreach stage $stages {
+        set typed [lsort [lmap instance [spice_instances [read_text [file join $fresh $stage.spice]]] {
+            string toupper [dict get $instance name] }]]
+        set drawn [lsort [lmap instance [spice_instances [xschem_netlist [file join $fresh $stage.sch]]] {
+            string toupper [dict get $instance name] }]]
+        if {$typed ne $drawn} {
+            lappend misses "$stage: typed [lindex $typed 0] ([llength $typed]),\
+                            xschem [lindex $drawn 0] ([llength $drawn])"
+        }
+    }
+    set misses
+} -result {}
+
+test schematic-4.3 {xschem gives the models, nets, W, L and nf of the typed netlist} -body {
+    set misses {}
+    foreach stage $stages {
+        set typed [lsort [lmap instance [spice_instances [read_text [file join $fresh $stage.spice]]] {
+            device_key $instance }]]
+        set drawn [lsort [lmap instance [spice_instances [xschem_netlist [file join $fresh $stage.sch]]] {
+            device_key $instance }]]
+        foreach key $typed {
+            set at [lsearch -exact $drawn $key]
+            if {$at < 0} {
+                lappend misses "$stage: xschem lacks $key"
+            } else {
+                set drawn [lreplace $drawn $at $at]
+            }
+        }
+        foreach key $drawn { lappend misses "$stage: xschem adds $key" }
+    }
+    set misses
+} -result {}
+
+# ---------------------------------------------------------------- end
+
+file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,207 @@
+# =============================================================================
+# sizing.test  Tests of the sizing file reader
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root didas]
+package require didas
+
+set sizing_file [file join $root didas sizing dual_refbuf.tcl]
+set cases       [file join $root tests cases]
+set scratch     [file join $root build tests sizing-[pid]]
+file mkdir $scratch
+
+# ---------------------------------------------------------------- helpers
+
+proc write_text {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Edits a copy of the real sizing (variable sizing), writes it out and reads it.
+proc read_variant {edit} {
+    global sizing_file
+    set sizing [::didas::sizing::read $sizing_file]
+    eval $edit
+    return [::didas::sizing::read [write_text variant.tcl $sizing\n]]
+}
+
+proc device {sizing stage role key} {
+    return [dict get $sizing stages $stage devices $role $key]
+}
+
+# ---------------------------------------------------------------- files
+
+test sizing-1.1 {the real sizing file reads with both stages} -body {
+    dict keys [dict get [::didas::sizing::read $sizing_file] stages]
+} -result {refbuf_stage_vref refbuf_stage_vcm}
+
+test sizing-1.2 {a missing file fails} -body {
+    ::didas::sizing::read [file join $cases no_such_sizing.tcl]
+} -returnCodes error -match glob -result {sizing: cannot read file '*no_such_sizing.tcl'}
+
+test sizing-1.3 {a key without a value is not a dict} -body {
+    ::didas::sizing::read [file join $cases sizing_odd.tcl]
+} -returnCodes error -match glob -result {sizing: '*sizing_odd.tcl' is not a Tcl dict}
+
+test sizing-1.4 {an unclosed brace is not a dict} -body {
+    ::didas::sizing::read [file join $cases sizing_unbalanced.tcl]
+} -returnCodes error -match glob -result {sizing: '*sizing_unbalanced.tcl' is not a Tcl dict}
+
+test sizing-1.5 {a file of comments only names the missing kit} -body {
+    ::didas::sizing::read [file join $cases sizing_empty.tcl]
+} -returnCodes error -match glob -result {sizing: *sizing_empty.tcl has no 'kit'}
+
+# ---------------------------------------------------------------- kit and stages
+
+test sizing-2.1 {kit nokit fails} -body {
+    read_variant {dict set sizing kit nokit}
+} -returnCodes error -match glob -result {sizing: unknown kit 'nokit' in *}
+
+test sizing-2.2 {a stage without n2 fails} -body {
+    read_variant {dict unset sizing stages refbuf_stage_vref devices n2}
+} -returnCodes error -result {sizing: stage 'refbuf_stage_vref' has no device 'n2'}
+
+test sizing-2.3 {the second stage is checked as well} -body {
+    read_variant {dict unset sizing stages refbuf_stage_vcm devices n4}
+} -returnCodes error -result {sizing: stage 'refbuf_stage_vcm' has no device 'n4'}
+
+test sizing-2.4 {an unknown device role fails} -body {
+    read_variant {
+        dict set sizing stages refbuf_stage_vref devices n5 \
+            {model nfet_g5v0d10v5 w 4.0 l 4.0 fingers 1}
+    }
+} -returnCodes error -result {sizing: stage 'refbuf_stage_vref' has unknown device 'n5'}
+
+test sizing-2.5 {an empty stage list fails} -body {
+    read_variant {dict set sizing stages {}}
+} -returnCodes error -match glob -result {sizing: * has no stages}
+
+# A repeated role is still a valid Tcl dict, and the later entry silently wins.
+test sizing-2.6 {a device role given twice fails} -body {
+    set channel [open $sizing_file r]
+    set text [read $channel]
+    close $channel
+    set line [lindex [regexp -inline -line {^[ \t]*n2[ \t].*$} $text] 0]
+    if {$line eq ""} { error "test setup: no n2 line in the sizing file" }
+    set twice [string map [list $line "$line\n[string map {18 17} $line]"] $text]
+    ::didas::sizing::read [write_text twice.tcl $twice]
+} -returnCodes error -match glob -result {sizing: *'n2'*}
+
+test sizing-2.7 {an unknown key in a stage fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref output 1.0}
+} -returnCodes error -match glob -result {sizing: *stage 'refbuf_stage_vref'*unknown key 'output'*}
+
+# ---------------------------------------------------------------- devices
+
+test sizing-3.1 {a device without w fails} -body {
+    read_variant {dict unset sizing stages refbuf_stage_vref devices n1 w}
+} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has no 'w'}
+
+test sizing-3.2 {a non-numeric l fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices n1 l abc}
+} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has non-numeric l 'abc'}
+
+test sizing-3.3 {fingers 2.5 fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices n2 fingers 2.5}
+} -returnCodes error -result {sizing: device 'n2' of stage 'refbuf_stage_vref' has fingers '2.5', not a whole number of at least 1}
+
+test sizing-3.4 {fingers 0 fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices n2 fingers 0}
+} -returnCodes error -result {sizing: device 'n2' of stage 'refbuf_stage_vref' has fingers '0', not a whole number of at least 1}
+
+test sizing-3.5 {an unknown model fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices n1 model nokit_nfet}
+} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has unknown model 'nokit_nfet'}
+
+test sizing-3.6 {an unknown key in a device fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices n2 mult 2}
+} -returnCodes error -result {sizing: device 'n2' of stage 'refbuf_stage_vref' has unknown key 'mult'}
+
+test sizing-3.7 {a device without fingers fails} -body {
+    read_variant {dict unset sizing stages refbuf_stage_vref devices n3 fingers}
+} -returnCodes error -result {sizing: device 'n3' of stage 'refbuf_stage_vref' has no 'fingers'}
+
+test sizing-3.8 {a device that is not a dict fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices n3 {model}}
+} -returnCodes error -result {sizing: device 'n3' of stage 'refbuf_stage_vref' is not a dict}
+
+# ---------------------------------------------------------------- limits
+
+test sizing-4.1 {nfet w 0.42 passes} -body {
+    device [read_variant {dict set sizing stages refbuf_stage_vref devices n1 w 0.42}] \
+        refbuf_stage_vref n1 w
+} -result 0.42
+
+test sizing-4.2 {nfet w 0.41 fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices n1 w 0.41}
+} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has w 0.41 below the kit minimum 0.42}
+
+test sizing-4.3 {pfet w 0.42 passes} -body {
+    device [read_variant {dict set sizing stages refbuf_stage_vref devices pair_in w 0.42}] \
+        refbuf_stage_vref pair_in w
+} -result 0.42
+
+test sizing-4.4 {pfet w 0.41 fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices pair_in w 0.41}
+} -returnCodes error -result {sizing: device 'pair_in' of stage 'refbuf_stage_vref' has w 0.41 below the kit minimum 0.42}
+
+test sizing-4.5 {nfet l 0.5 passes} -body {
+    device [read_variant {dict set sizing stages refbuf_stage_vref devices n1 l 0.5}] \
+        refbuf_stage_vref n1 l
+} -result 0.5
+
+test sizing-4.6 {nfet l 0.49 fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices n1 l 0.49}
+} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has l 0.49 below the kit minimum 0.5}
+
+test sizing-4.7 {pfet l 0.5 passes} -body {
+    device [read_variant {dict set sizing stages refbuf_stage_vcm devices tail l 0.5}] \
+        refbuf_stage_vcm tail l
+} -result 0.5
+
+test sizing-4.8 {pfet l 0.49 fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vcm devices tail l 0.49}
+} -returnCodes error -result {sizing: device 'tail' of stage 'refbuf_stage_vcm' has l 0.49 below the kit minimum 0.5}
+
+test sizing-4.9 {MIM w 30 passes} -body {
+    device [read_variant {dict set sizing stages refbuf_stage_vref devices comp w 30}] \
+        refbuf_stage_vref comp w
+} -result 30
+
+test sizing-4.10 {MIM w 30.01 fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices comp w 30.01}
+} -returnCodes error -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has w 30.01 above the kit maximum 30.0}
+
+test sizing-4.11 {MIM l 30 passes} -body {
+    device [read_variant {dict set sizing stages refbuf_stage_vref devices comp l 30}] \
+        refbuf_stage_vref comp l
+} -result 30
+
+test sizing-4.12 {MIM l 30.01 fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices comp l 30.01}
+} -returnCodes error -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has l 30.01 above the kit maximum 30.0}
+
+test sizing-4.13 {MIM w 2 passes} -body {
+    device [read_variant {dict set sizing stages refbuf_stage_vref devices comp w 2}] \
+        refbuf_stage_vref comp w
+} -result 2
+
+test sizing-4.14 {MIM w 1.99 fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices comp w 1.99}
+} -returnCodes error -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has w 1.99 below the kit minimum 2.0}
+
+# ---------------------------------------------------------------- end
+
+file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

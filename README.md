@@ -1,0 +1,45 @@
+# Didas dual reference buffer
+
+The dual reference buffer drives the capacitor DAC of a SAR ADC on SKY130. It takes a 1.0 V reference (VREF_IN) and delivers two low-impedance outputs, VREF_OUT at VREF_IN and VCM at VREF_OUT/2, each recharged within half an LSB of a 10-bit conversion after every bit cycle. Each output is a replica buffer stage: a cascoded symmetrical OTA with a PMOS input pair drives the common gate G of a replica follower N1, which closes the loop at V1, and of an output follower N2 scaled from N1 in whole fingers, which drives the pin.
+
+Didas is the sizing tool of the project, written in Tcl. This release holds the two replica buffer stages (refbuf_stage_vref and refbuf_stage_vcm) from a first-cut sizing file through generated netlists, schematics and Magic layouts to sign-off. The divider, the top cell with its decoupling and the later Didas steps are listed in signoff/pending until they are built.
+
+## Commands
+
+The two commands below are run from the top of the repository.
+
+| Command | What it does |
+|---|---|
+| `make` | Types out the stage netlists, xschem schematics and symbols into xschem/ from didas/sizing/dual_refbuf.tcl, and draws the stage layouts into build/gds/ with Magic. |
+| `make test` | Builds as `make` does, then runs the tcltest suite (`tclsh tests/all.tcl`), which closes on a line `N passed, N failed`. |
+
+`bash .ci/run` is the continuous integration: it installs what is missing, builds every netlist and layout from source, runs `make test`, prints signoff/pending and runs `signoff run signoff/dual_refbuf.toml`.
+
+## Tools
+
+The project needs the tools below on PATH, and the sky130A kit under PDK_ROOT.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification rows on the extracted netlists at every corner |
+| magic, netgen, klayout | layout generation, extraction and the checks that signoff runs |
+| ngspice 45 | every bench |
+| xschem | the generated schematics and symbols |
+| tclsh 8.6 with tcllib | Didas and the tests |
+
+Only a run of `signoff run signoff/dual_refbuf.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is not a sign-off.
+
+## Repository
+
+The folders are listed below.
+
+| Folder | Content |
+|---|---|
+| didas/ | the Tcl package, its sizing file and the netlist writer |
+| bin/ | the commands of the package |
+| xschem/ | generated netlists, schematics and symbols of the stages |
+| layout/ | the Magic Tcl generator of the stages |
+| benches/ | ngspice benches read by signoff, and the decks of the design review |
+| signoff/ | dual_refbuf.toml, the locked limits copy and pending |
+| doc/ | the design review table and the reports |
+| tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults |
