@@ -5,8 +5,9 @@
 * Average load current 5.12 pF x 1.0 V / 5 us = 1.02 uA on I4 = 18 uA.
 * At 398 K, UT = 34.31 mV; with n = 1.3 the follower shift
 * n UT ln(1 + 1.02 / 18) comes to 2.47 mV, the pin lower under load.
-* With the gate of N2 held, this is also an upper bound on the shift of
-* the mean over one period, since the mean of exp is at least exp of the mean.
+* The finals need not move: N2 is back at I4 before each event.  With the
+* gate of N2 held, the same term with the true n bounds the shift of the
+* mean over one period, since the mean of exp is at least exp of the mean.
 
 .lib @MODELS@ @PROCESS@
 .include @NETLIST@
