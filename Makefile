@@ -12,7 +12,7 @@ NETLISTS := $(STAGES:%=xschem/%.spice)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
 DIDAS    := $(wildcard didas/*.tcl)
 
-.PHONY: all schematics layouts headroom test clean
+.PHONY: all schematics layouts headroom review test clean
 
 all: schematics layouts
 
@@ -36,6 +36,10 @@ build/gds/%.gds: $(SIZING) $(DIDAS) layout/refbuf_stage.tcl
 # ---------------------------------------------------------------- headroom
 headroom: layouts
 	tclsh bin/didas-headroom $(SIZING) build/headroom doc/headroom.rst
+
+# ---------------------------------------------------------------- review cases
+review: schematics
+	tclsh benches/review/run.tcl
 
 # ---------------------------------------------------------------- tests
 test: all

@@ -115,8 +115,9 @@ The findings of the first review are listed below by number.
        fingers.
      - tests/fingers.test holds VREF_OUT - VREF_IN of the schematic and of
        the extracted VREF stage within 0.2 mV at sf_cold, sf_hot, fs_cold
-       and fs_hot. In its run in ``make test`` the largest difference was
-       0.1 uV (fs_cold, -33.1 uV against -33.2 uV). tests/schematic.test
+       and fs_hot. In a run of ``tclsh tests/fingers.test`` on the layouts
+       of this release the largest difference was 0.1 uV (fs_cold,
+       -33.1 uV against -33.2 uV). tests/schematic.test
        checks the repeated fingers and that no own subcircuit carries m=.
    * - 9
      - A sigma estimated from 40 samples spreads by about 11 %, so the
@@ -133,4 +134,75 @@ stages in doc/headroom.rst, which ``make headroom`` writes.
 3 Cases of the second review
 ----------------------------
 
-CASES
+The second review read the architecture and the specification without
+simulation. Each of its cases was run as the shortest simulation that shows it,
+on the schematic netlist of one stage with ideal 100 pF of decoupling, a
+5.12 pF load and ideal switches in the testbench. The run is
+``make review`` (``tclsh benches/review/run.tcl``), and tests/review.test checks
+its peaks against charge sharing, its shift of the mean level against the
+hand term and its residual against a run at half the time step. The cases are
+listed below by number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Result of the run and fix
+     - Covering test or run
+   * - 1
+     - The settle bench switches only loads precharged to 0 V, so VCM is
+       never tested with a load at 1.0 V that pushes charge into it. N2
+       cannot sink, and no binding row sets N4's current, so a weak N4 lets
+       VCM creep up under repeated loads.
+     - high
+     - The first-cut VCM stage holds it. N4 carries 11.9 uA at tt, ss_cold
+       and ss_hot, so a 1.0 V load cannot hold VCM up, and the final value
+       after five events stays within 0.001 mV of idle. The 1.0 V load
+       still gives the worse residual at every corner run (0.106 mV at tt,
+       0.024 mV at ss_cold and 0.384 mV at ss_hot, against 0.062 mV,
+       0.012 mV and 0.254 mV after a 0 V load). The peaks of 24.0 mV to
+       24.1 mV agree with the 24.4 mV of charge sharing.
+     - Not built. The settle bench (didas:bench:settle) must switch loads
+       at 0 V and at 1.0 V onto VCM and report the worse residual, and
+       the Didas sizing (didas:size) must size N4 to remove the charge of
+       a 1.0 V load within the settling window. Both rules stand in those
+       pending rows.
+   * - 2
+     - The residual is taken against the level just before the next
+       identical event, after the first event is dropped. A slow OTA lets
+       G settle high after repeated dips, so VREF_OUT ends each cycle above
+       its idle level while the residual row still passes.
+     - high
+     - The first-cut VREF stage does not show it. With ten binary loads
+       (5.12 pF halving down to 0.01 pF, one each 5 us) the largest
+       distance of VREF_OUT from its idle level, from 2 us after each event
+       up to the next and counted from the first event, is 0.004 mV at tt
+       and 0.037 mV at ss_hot. The final values return to idle within
+       0.001 mV. Dropping the first event would have hidden the largest
+       window (0.019 mV at ss_hot without it).
+     - Not built. The settle bench (didas:bench:settle) must also report
+       VREF_OUT from 2 us after each event against its idle level, from
+       the first event and with changing load sizes, and the Didas sizing
+       (didas:size) must close on the worse of this and the locked
+       figure. Both rules stand in those pending rows.
+   * - 3
+     - The offset budget lowers VREF_OUT by n UT ln(1 + Iavg/I4) for the
+       average DAC current. At 125 C this term alone uses the whole 3 mV,
+       although a settled output carries no such shift.
+     - high
+     - The case holds. At ss_hot the VREF stage gives -0.008 mV without
+       load, and the final values before each event under a 5.12 pF load
+       every 5 us equal it to 0.001 mV from the fifth event on. The hand
+       term is -2.47 mV (n = 1.3, UT = 34.3 mV, Iavg = 1.02 uA,
+       I4 = 18 uA). It describes the shift of the level averaged over a
+       whole period (-2.52 mV simulated), not the level that the DAC
+       samples.
+     - Not built. The Didas sizing (didas:size) must leave the
+       average-current term out of the mean offset of its offset split and
+       take the loaded offset from the settle bench, whose stretch row
+       vref_offset_loaded stays. The rule stands in the pending row
+       didas:size. The covering figure will be settle.vref_offset_mv
+       (didas:bench:settle).

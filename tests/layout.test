@@ -90,6 +90,11 @@ test layout-2.6 {an unknown device model fails and writes no GDS} -body {
         [variant nomodel {dict set sizing stages refbuf_stage_vref devices n3 model nokit_nfet}]
 } -result {1 0 {sizing: device 'n3' of stage 'refbuf_stage_vref' has unknown model 'nokit_nfet'}}
 
+test layout-2.9 {an unknown device name fails and writes no GDS} -body {
+    generate nokitdevice refbuf_stage_vref [variant nokitdevice \
+        {dict set sizing stages refbuf_stage_vref devices nokit_device {model nfet_g5v0d10v5 w 1 l 1 fingers 1}}]
+} -result {1 0 {sizing: stage 'refbuf_stage_vref' has unknown device 'nokit_device'}}
+
 test layout-2.7 {a stage that the sizing lacks fails and writes no GDS} -body {
     generate nostage refbuf_stage_nokit $sizing
 } -match glob -result {1 0 {layout: stage 'refbuf_stage_nokit' is not in *}}

@@ -347,6 +347,25 @@ test schematic-3.4 {text that is not a dict exits non-zero} -body {
     list [expr {$status != 0}] [string match "*is not a Tcl dict*" $output] [file exists $directory]
 } -result {1 1 0}
 
+foreach {number name edit message} {
+    3.6 nowidth   {dict unset bad stages refbuf_stage_vref devices pair_in w}
+                  {device 'pair_in' of stage 'refbuf_stage_vref' has no 'w'}
+    3.7 badlength {dict set bad stages refbuf_stage_vref devices n1 l 2u}
+                  {device 'n1' of stage 'refbuf_stage_vref' has non-numeric l '2u'}
+    3.8 half      {dict set bad stages refbuf_stage_vref devices n2 fingers 17.5}
+                  {device 'n2' of stage 'refbuf_stage_vref' has fingers '17.5', not a whole number of at least 1}
+    3.9 nodevice  {dict set bad stages refbuf_stage_vref devices nokit_device {model nfet_g5v0d10v5 w 1 l 1 fingers 1}}
+                  {stage 'refbuf_stage_vref' has unknown device 'nokit_device'}
+} {
+    test schematic-$number "bad sizing ($name) exits non-zero with its message and writes nothing" -body {
+        set directory [file join $scratch $name]
+        set bad $sizing
+        eval $edit
+        lassign [schematic_command [write_sizing $name.tcl $bad] $directory] status output
+        list [expr {$status != 0}] [string match "*$message*" $output] [file exists $directory]
+    } -result {1 1 0}
+}
+
 test schematic-3.5 {a wrong argument count exits with the usage} -body {
     lassign [run_command [info nameofexecutable] bin/didas-schematic $sizing_file] status output
     list $status $output

@@ -13,6 +13,8 @@ The two commands below are run from the top of the repository.
 | `make` | Types out the stage netlists, xschem schematics and symbols into xschem/ from didas/sizing/dual_refbuf.tcl, and draws the stage layouts into build/gds/ with Magic. |
 | `make test` | Builds as `make` does, then runs the tcltest suite (`tclsh tests/all.tcl`), which closes on a line `N passed, N failed`. |
 
+Two more targets write the study figures of doc/. `make headroom` runs an .op of each extracted stage at ss_cold and fs_cold and writes doc/headroom.rst. `make review` runs the decks of the second design review in benches/review/, whose figures doc/design_review.rst quotes.
+
 `bash .ci/run` is the continuous integration: it installs what is missing, builds every netlist and layout from source, runs `make test`, prints signoff/pending and runs `signoff run signoff/dual_refbuf.toml`.
 
 ## Tools
@@ -35,11 +37,11 @@ The folders are listed below.
 
 | Folder | Content |
 |---|---|
-| didas/ | the Tcl package, its sizing file and the netlist writer |
+| didas/ | the Tcl package, its sizing file, the netlist writer and the headroom report |
 | bin/ | the commands of the package |
 | xschem/ | generated netlists, schematics and symbols of the stages |
 | layout/ | the Magic Tcl generator of the stages |
 | benches/ | ngspice benches read by signoff, and the decks of the design review |
 | signoff/ | dual_refbuf.toml, the locked limits copy and pending |
-| doc/ | the design review table and the reports |
+| doc/ | the design review table (design_review.rst) and the headroom report (headroom.rst) |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults |
