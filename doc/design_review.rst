@@ -42,8 +42,9 @@ The findings of the first review are listed below by number.
        drifts past the 3 mV offset row at ff_hot. ngspice also drops the
        temperature coefficient of res_xhigh_po.
      - high
-     - The divider current is held to at most 2 % of N1's. Didas adds the
-       model card's tc1 and tc2 to the systematic offset.
+     - The divider current is to be held to at most 2 % of N1's, and
+       Didas is to add the model card's tc1 and tc2 to the systematic
+       offset. Neither is built yet.
      - Not built. The divider (pending row didas:cell:refbuf_divider) with
        the dc bench (didas:bench:dc) will cover it through vref_offset_pvt
        and vcm_error_pvt at ff_hot and ss_cold. The hand temperature term
@@ -63,8 +64,10 @@ The findings of the first review are listed below by number.
      - The droop at the pin kicks G through Cgs of N2, so the recovery is
        set by the OTA loop and the residual grows past the one-pole figure.
      - high
-     - The settling budget carries two poles and the kick fraction. The
-       residual is the largest error from 2 us up to the next event.
+     - The settling budget is to carry two poles and the kick fraction,
+       and the residual is the largest error from 2 us up to the next
+       event. The first-cut stages put two 30 um x 25 um MIM capacitors at
+       G, which lowers the kick fraction.
      - Not built. The settle bench (didas:bench:settle) will cover it
        through vref_settle, and the Didas proof (didas:prove) through its
        prediction of the residual.
@@ -72,9 +75,10 @@ The findings of the first review are listed below by number.
      - Two followers at 445 uS, the replicas, the bias and two OTAs of
        60 uS need 81.4 uA at ss_hot, past the 80 uA row.
      - high
-     - The VCM follower is sized for VCM's binding rows only (N4 of
-       12 uA in the VCM stage against 18 uA in the VREF stage), and each
-       OTA has its own line in the current budget.
+     - The VCM follower is sized for VCM's binding rows only, and each
+       OTA is to get its own line in the current budget. The first-cut
+       sizing gives N4 12 fingers of about 1 uA in the VCM stage against
+       18 in the VREF stage. The current budget itself is not built.
      - Not built. supply_current needs the dc bench (didas:bench:dc), and
        the current table against .op is part of the Didas budget and
        proof (didas:budget, didas:prove).

@@ -65,18 +65,56 @@ test review-1.5 {the unloaded offset agrees with the finals when the load is idl
 # ---------------------------------------------------------------- bad input
 
 test review-2.1 {a corner that the limits file lacks fails} -body {
-    lassign [review {-one vcm_sink_load nokit_cold 20n}] status
-    set status
+    lassign [review {-one vcm_sink_load nokit_cold 20n}] bad_status
+    set bad_status
 } -result 1
 
 test review-2.2 {a kit folder without the models fails every run} -body {
-    lassign [review {} [list PDK_ROOT=[file join $root build nokit]]] status values
-    list $status [dict size $values]
+    lassign [review {} [list PDK_ROOT=[file join $root build nokit]]] bad_status bad_values
+    list $bad_status [dict size $bad_values]
 } -result {1 0}
 
 test review-2.3 {an unknown case fails} -body {
-    lassign [review {-one nokit_case tt 20n}] status
-    set status
+    lassign [review {-one nokit_case tt 20n}] bad_status
+    set bad_status
 } -result 1
+
+# ---------------------------------------------------------------- worse of two loads
+# A copy of the decks with the two precharges swapped makes the load on the
+# first stage the one at 1.0 V, so the worse residual must follow it.
+
+proc swapped_copy {} {
+    global root
+    set copy [file join $root build tests review swapped]
+    file delete -force $copy
+    file mkdir [file join $copy benches] [file join $copy signoff]
+    file copy [file join $root benches review] [file join $copy benches review]
+    file copy [file join $root didas] [file join $root xschem] $copy
+    file copy [file join $root signoff dual_refbuf.limits.toml] [file join $copy signoff]
+    set deck [file join $copy benches review vcm_sink_load.sp]
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    set text [regsub -line {^(VPRECHARGELOW\s+\S+\s+\S+\s+)0\.0$} $text {\11.0}]
+    set text [regsub -line {^(VPRECHARGEHIGH\s+\S+\s+\S+\s+)1\.0$} $text {\10.0}]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    return [file join $copy benches review run.tcl]
+}
+
+test review-3.1 {the worse residual follows the 1.0 V load in both orders} -body {
+    set runner [swapped_copy]
+    lassign [review {-one vcm_sink_load tt 20n}] swapped_status swapped_values
+    set swapped [dict get $swapped_values vcm_sink_load tt]
+    set normal  [dict get $values vcm_sink_load tt]
+    list $swapped_status \
+         [expr {[dict get $swapped residual_low_mv] > [dict get $swapped residual_high_mv]}] \
+         [expr {[dict get $swapped residual_worse_mv] == [dict get $swapped residual_low_mv]}] \
+         [expr {[dict get $normal residual_high_mv] > [dict get $normal residual_low_mv]}] \
+         [expr {[dict get $normal residual_worse_mv] == [dict get $normal residual_high_mv]}]
+} -cleanup {
+    set runner [file join $root benches review run.tcl]
+} -result {0 1 1 1 1}
 
 cleanupTests
