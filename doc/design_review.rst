@@ -106,9 +106,8 @@ The findings of the first review are listed below by number.
        A = v(G)/(v(input) - v(V1)) at 1 Hz, with G and V1 labelled in the
        stage layouts.
      - Covered by vref_ota_gain and vcm_ota_gain on the extracted stages at
-       all nine corners in the CI run. In the run of
-       ``signoff run signoff/dual_refbuf.toml -j 4`` made for this table,
-       the least figures were 80.5 dB (VREF stage, fs_cold) and 84.5 dB
+       all nine corners in the CI run. In the run of ``bash .ci/run`` on a
+       clean clone of this release, the least figures were 80.5 dB (VREF stage, fs_cold) and 84.5 dB
        (VCM stage, sf_hot) against 60 dB.
    * - 8
      - One wide instance against repeated fingers gives a different sf and
