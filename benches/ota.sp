@@ -1,6 +1,6 @@
-* ota: closed-loop OTA gain of both stages at 1 Hz
+* ota: closed-loop OTA gain and loop peaking of both stages
 * =============================================================================
-* ota.sp  Closed-loop OTA gain of the VREF and VCM stages
+* ota.sp  Closed-loop OTA gain and V1 peaking of the VREF and VCM stages
 * =============================================================================
 
 .include xschem/refbuf_stage_vref.spice
@@ -23,14 +23,23 @@ CVCM     VCM_OUT  0 100p
 .control
 set num_threads=1
 op
-ac lin 1 1 1
 
 * gain seen by each OTA inside its own loop
+ac lin 1 1 1
 let vref_gain = mag(v(xvref.g) / (v(vref_in) - v(xvref.v1)))
 let vcm_gain  = mag(v(xvcm.g) / (v(vcm_in) - v(xvcm.v1)))
 let vref_gain_db = db(vref_gain)
 let vcm_gain_db  = db(vcm_gain)
 echo "vref_gain_db = $&vref_gain_db"
 echo "vcm_gain_db = $&vcm_gain_db"
+
+* peaking of V1 over the input, against its value at 1 Hz
+ac dec 40 1 1g
+let vref_response = db(mag(v(xvref.v1) / v(vref_in)))
+let vcm_response  = db(mag(v(xvcm.v1) / v(vcm_in)))
+let vref_peak_db  = vecmax(vref_response) - vref_response[0]
+let vcm_peak_db   = vecmax(vcm_response) - vcm_response[0]
+echo "vref_peak_db = $&vref_peak_db"
+echo "vcm_peak_db = $&vcm_peak_db"
 .endc
 .end

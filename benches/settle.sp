@@ -1,0 +1,98 @@
+* settle: recovery of both outputs after the DAC load is switched on
+* =============================================================================
+* settle.sp  Recovery of VREF_OUT and VCM under the switched DAC load
+* =============================================================================
+* Eight events, one every 5 us from 2 us.  Ideal switches and the ideal
+* 100 pF on each output stand in for the top cell's decoupling until it is
+* built.  The VCM inputs take half of V1 of the fully loaded VREF stage with
+* no bypass, so its dips reach VCM, which the divider's bypass will remove.
+* benches/settle.tcl reads settle.dat and prints the figures.
+
+.include xschem/refbuf_stage_vref.spice
+.include xschem/refbuf_stage_vcm.spice
+.param vdd=3.3
+.options method=gear reltol=1e-5
+
+* supplies and inputs
+VDD        VDD          0  {vdd}
+VREFIN     VREF_IN      0  1.0
+VHIGH      PRECHARGE    0  1.0
+IBFULL     VDD          IB_FULL  1u
+IBSTEP     VDD          IB_STEP  1u
+IBLOW      VDD          IB_LOW   1u
+IBHIGH     VDD          IB_HIGH  1u
+
+* switch phases, precharge between events
+VSHARE     SHARE        0  PULSE(0 1 2u    1n 1n 4.7u 5u)
+VCHARGE    CHARGE       0  PULSE(1 0 1.95u 1n 1n 4.8u 5u)
+.model sw sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+* VREF_OUT with 512 x 10 fF at 0 V at every event
+XFULL      VDD 0 IB_FULL VREF_IN OUT_FULL refbuf_stage_vref
+CDECFULL   OUT_FULL     0  100p
+CLOADFULL  LOAD_FULL    0  5.12p
+SCHFULL    LOAD_FULL    0        CHARGE 0 sw
+SSHFULL    OUT_FULL     LOAD_FULL SHARE 0 sw
+
+* VREF_OUT with a load that changes in size from event to event
+XSTEP      VDD 0 IB_STEP VREF_IN OUT_STEP refbuf_stage_vref
+CDECSTEP   OUT_STEP     0  100p
+VSTEP0     STEP0        0  PULSE(0 1 2u  1n 1n 4.7u 1)
+VSTEP1     STEP1        0  PULSE(0 1 7u  1n 1n 4.7u 1)
+VSTEP2     STEP2        0  PULSE(0 1 12u 1n 1n 4.7u 1)
+VSTEP3     STEP3        0  PULSE(0 1 17u 1n 1n 4.7u 1)
+VSTEP4     STEP4        0  PULSE(0 1 22u 1n 1n 4.7u 1)
+VSTEP5     STEP5        0  PULSE(0 1 27u 1n 1n 4.7u 1)
+VSTEP6     STEP6        0  PULSE(0 1 32u 1n 1n 4.7u 1)
+VSTEP7     STEP7        0  PULSE(0 1 37u 1n 1n 4.7u 1)
+CSTEP0     LOAD_STEP0   0  5.12p
+CSTEP1     LOAD_STEP1   0  5.12p
+CSTEP2     LOAD_STEP2   0  5.12p
+CSTEP3     LOAD_STEP3   0  0.32p
+CSTEP4     LOAD_STEP4   0  2.56p
+CSTEP5     LOAD_STEP5   0  0.08p
+CSTEP6     LOAD_STEP6   0  1.28p
+CSTEP7     LOAD_STEP7   0  0.02p
+SCHSTEP0   LOAD_STEP0   0  CHARGE 0 sw
+SCHSTEP1   LOAD_STEP1   0  CHARGE 0 sw
+SCHSTEP2   LOAD_STEP2   0  CHARGE 0 sw
+SCHSTEP3   LOAD_STEP3   0  CHARGE 0 sw
+SCHSTEP4   LOAD_STEP4   0  CHARGE 0 sw
+SCHSTEP5   LOAD_STEP5   0  CHARGE 0 sw
+SCHSTEP6   LOAD_STEP6   0  CHARGE 0 sw
+SCHSTEP7   LOAD_STEP7   0  CHARGE 0 sw
+SSHSTEP0   OUT_STEP     LOAD_STEP0 STEP0 0 sw
+SSHSTEP1   OUT_STEP     LOAD_STEP1 STEP1 0 sw
+SSHSTEP2   OUT_STEP     LOAD_STEP2 STEP2 0 sw
+SSHSTEP3   OUT_STEP     LOAD_STEP3 STEP3 0 sw
+SSHSTEP4   OUT_STEP     LOAD_STEP4 STEP4 0 sw
+SSHSTEP5   OUT_STEP     LOAD_STEP5 STEP5 0 sw
+SSHSTEP6   OUT_STEP     LOAD_STEP6 STEP6 0 sw
+SSHSTEP7   OUT_STEP     LOAD_STEP7 STEP7 0 sw
+
+* VCM with a load precharged to 0 V
+EINLOW     VCM_IN_LOW   0  XFULL.V1 0 0.5
+XLOW       VDD 0 IB_LOW VCM_IN_LOW OUT_LOW refbuf_stage_vcm
+CDECLOW    OUT_LOW      0  100p
+CLOADLOW   LOAD_LOW     0  5.12p
+SCHLOW     LOAD_LOW     0        CHARGE 0 sw
+SSHLOW     OUT_LOW      LOAD_LOW SHARE  0 sw
+
+* VCM with a load precharged to 1.0 V
+EINHIGH    VCM_IN_HIGH  0  XFULL.V1 0 0.5
+XHIGH      VDD 0 IB_HIGH VCM_IN_HIGH OUT_HIGH refbuf_stage_vcm
+CDECHIGH   OUT_HIGH     0  100p
+CLOADHIGH  LOAD_HIGH    0  5.12p
+SCHHIGH    LOAD_HIGH    PRECHARGE CHARGE 0 sw
+SSHHIGH    OUT_HIGH     LOAD_HIGH SHARE  0 sw
+
+.control
+set num_threads=1
+tran 2n 42u 0 20n
+linearize v(share) v(vref_in) v(out_full) v(out_step) v(out_low) v(out_high)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata settle.dat v(share) v(vref_in) v(out_full) v(out_step) v(out_low) v(out_high)
+.endc
+.end

@@ -2,7 +2,7 @@
 
 The dual reference buffer drives the capacitor DAC of a SAR ADC on SKY130. It takes a 1.0 V reference (VREF_IN) and delivers two low-impedance outputs, VREF_OUT at VREF_IN and VCM at VREF_OUT/2, each recharged within half an LSB of a 10-bit conversion after every bit cycle. Each output is a replica buffer stage: a cascoded symmetrical OTA with a PMOS input pair drives the common gate G of a replica follower N1, which closes the loop at V1, and of an output follower N2 scaled from N1 in whole fingers, which drives the pin.
 
-Didas is the sizing tool of the project, written in Tcl. This release holds the two replica buffer stages (refbuf_stage_vref and refbuf_stage_vcm) from a first-cut sizing file through generated netlists, schematics and Magic layouts to sign-off. The divider, the top cell with its decoupling and the later Didas steps are listed in signoff/pending until they are built.
+Didas is the sizing tool of the project, written in Tcl. This release holds the two replica buffer stages (refbuf_stage_vref and refbuf_stage_vcm) from a first-cut sizing file through generated netlists, schematics and Magic layouts to sign-off, and the benches of every specification row (dc with its 40-sample Monte Carlo, ota, settle, psrr and noise), which sign-off runs on the extracted stages at every corner. The datasheet doc/dual_refbuf.rst gives the figures of the CI run. The divider, the top cell with its decoupling and the later Didas steps are listed in signoff/pending until they are built. Until then the benches hold an ideal source at half of the VREF stage's V1 in place of the divider, and ideal 100 pF capacitors and switches in place of the top cell's decoupling and the DAC.
 
 ## Commands
 
@@ -37,11 +37,11 @@ The folders are listed below.
 
 | Folder | Content |
 |---|---|
-| didas/ | the Tcl package, its sizing file, the netlist writer and the headroom report |
+| didas/ | the Tcl package, its sizing file, the netlist writer, the headroom report and the settling figures of the settle bench |
 | bin/ | the commands of the package |
 | xschem/ | generated netlists, schematics and symbols of the stages |
 | layout/ | the Magic Tcl generator of the stages |
-| benches/ | ngspice benches read by signoff, and the decks of the design review |
+| benches/ | ngspice benches read by signoff (dc, ota, settle with its post script settle.tcl, psrr, noise), and the decks of the design review |
 | signoff/ | dual_refbuf.toml, the locked limits copy and pending |
-| doc/ | the design review table (design_review.rst) and the headroom report (headroom.rst) |
+| doc/ | the datasheet (dual_refbuf.rst), the design review table (design_review.rst) and the headroom report (headroom.rst) |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults |
