@@ -4,13 +4,15 @@ Design review table of the dual reference buffer
 1 Scope
 -------
 
-This table follows every finding of the design review of the architecture and
-every case of its second review. Each entry gives the failing case, its
+This table follows every finding of the design review of the architecture,
+every case of its second review and every finding of its third review. Each entry gives the failing case, its
 severity, the fix and the test or run that covers it. Where the covering part
 is not built yet, the entry names that part, and the part stands in
 signoff/pending until it exists. A figure quoted below names the run that made
-it. The CI run is ``bash .ci/run``, whose sign-off step is
-``signoff run signoff/dual_refbuf.toml`` on the extracted stage netlists.
+it. The CI run is ``bash .ci/run`` on a clean clone of this release, whose
+sign-off step is ``signoff run signoff/dual_refbuf.toml`` on the extracted
+stage netlists at the nine corners, with 40 mismatch samples at tt for the
+offset rows.
 
 The severities are used as follows.
 
@@ -45,10 +47,12 @@ The findings of the first review are listed below by number.
      - The divider current is to be held to at most 2 % of N1's, and
        Didas is to add the model card's tc1 and tc2 to the systematic
        offset. Neither is built yet.
-     - Not built. The divider (pending row didas:cell:refbuf_divider) with
-       the dc bench (didas:bench:dc) will cover it through vref_offset_pvt
-       and vcm_error_pvt at ff_hot and ss_cold. The hand temperature term
-       is a test of the Didas tables step (didas:tables).
+     - Not built. The dc bench measures vref_offset_pvt and
+       vcm_error_pvt at every corner in the CI run, but the divider
+       (didas:cell:refbuf_divider) is not built, so no divider current
+       flows in N1 yet. The third review replaced the 2 % rule (section 4,
+       finding 1). The hand temperature term is a test of the Didas tables
+       step (didas:tables).
    * - 2
      - VDD couples into G through the gate-drain capacitance of the
        follower drains, so the 200 kHz PSRR misses -40 dB.
@@ -57,9 +61,12 @@ The findings of the first review are listed below by number.
        VCAS taken from a stack referenced to VSS (bias_castop and
        bias_casbot), and two 30 um x 25 um MIM capacitors at G. Both are
        built in both stages and pass DRC and LVS in the CI run.
-     - The psrr bench (didas:bench:psrr) is not written yet. It will cover
-       the finding through vref_psrr_200k and vcm_psrr_200k at every
-       corner, which stand in signoff/pending until then.
+     - vref_psrr_200k and vcm_psrr_200k from benches/psrr.sp at all nine
+       corners in the CI run. The worst figures were -75.2 dB (VREF_OUT,
+       sf_hot) and -63.3 dB (VCM, fs_cold) against -40 dB. The per-path
+       budget is part of the Didas sizing (didas:size). tests/benches.test
+       (benches-3.1) checks the bench against the hand figures of an ideal
+       stand-in.
    * - 3
      - The droop at the pin kicks G through Cgs of N2, so the recovery is
        set by the OTA loop and the residual grows past the one-pole figure.
@@ -68,9 +75,11 @@ The findings of the first review are listed below by number.
        and the residual is the largest error from 2 us up to the next
        event. The first-cut stages put two 30 um x 25 um MIM capacitors at
        G, which lowers the kick fraction.
-     - Not built. The settle bench (didas:bench:settle) will cover it
-       through vref_settle, and the Didas proof (didas:prove) through its
-       prediction of the residual.
+     - vref_settle from benches/settle.sp, the largest error from 2 us
+       after each event up to the next, at all nine corners in the CI run.
+       The worst figure was 0.037 mV (fs_hot) against 0.49 mV. The Didas
+       proof (didas:prove) and its prediction of the residual are not
+       built.
    * - 4
      - Two followers at 445 uS, the replicas, the bias and two OTAs of
        60 uS need 81.4 uA at ss_hot, past the 80 uA row.
@@ -79,9 +88,11 @@ The findings of the first review are listed below by number.
        OTA is to get its own line in the current budget. The first-cut
        sizing gives N4 12 fingers of about 1 uA in the VCM stage against
        18 in the VREF stage. The current budget itself is not built.
-     - Not built. supply_current needs the dc bench (didas:bench:dc), and
-       the current table against .op is part of the Didas budget and
-       proof (didas:budget, didas:prove).
+     - supply_current from benches/dc.sp, both IBIAS inputs fed from VDD,
+       at all nine corners in the CI run. The worst figure was 60.9 uA
+       (ff_hot) against 80 uA. The current table against .op is part of
+       the Didas budget and proof (didas:budget, didas:prove), which are
+       not built.
    * - 5
      - The settle_9bit fault cannot fail, because the f_ug rule settles
        both 9 and 10 bits far inside 0.49 mV.
@@ -97,7 +108,10 @@ The findings of the first review are listed below by number.
      - The settle bench prints the loaded offset for the stretch row
        vref_offset_loaded. Case 3 of the second review below shows that
        Didas must not add the average-current term to the offset budget.
-     - Not built. The settle bench (didas:bench:settle) will cover it.
+     - The stretch row vref_offset_loaded from benches/settle.sp, the
+       final value before the next event minus VREF_IN under a 5.12 pF
+       load every 5 us. In the CI run it lay between -0.037 mV (ss_cold)
+       and +0.047 mV (ff_hot).
    * - 7
      - The OTA gain measured on the bare OTA has neither its bias nor its
        output level, and fails a good circuit.
@@ -168,11 +182,13 @@ listed below by number.
        0.024 mV at ss_cold and 0.384 mV at ss_hot, against 0.062 mV,
        0.012 mV and 0.254 mV after a 0 V load). The peaks of 24.0 mV to
        24.1 mV agree with the 24.4 mV of charge sharing.
-     - Not built. The settle bench (didas:bench:settle) must switch loads
-       at 0 V and at 1.0 V onto VCM and report the worse residual, and
-       the Didas sizing (didas:size) must size N4 to remove the charge of
-       a 1.0 V load within the settling window. Both rules stand in those
-       pending rows.
+     - benches/settle.sp switches a load at 0 V onto one VCM stage and a
+       load at 1.0 V onto another, and prints the worse residual as
+       vcm_residual_mv (stretch row vcm_settle). In the CI run the worst
+       was 0.402 mV at ss_hot after the 1.0 V load. tests/settle.test
+       picks the worse with either load the larger. The rule that the
+       Didas sizing (didas:size) sizes N4 for a 1.0 V load stands in that
+       pending row.
    * - 2
      - The residual is taken against the level just before the next
        identical event, after the first event is dropped. A slow OTA lets
@@ -186,11 +202,14 @@ listed below by number.
        and 0.037 mV at ss_hot. The final values return to idle within
        0.001 mV. Dropping the first event would have hidden the largest
        window (0.019 mV at ss_hot without it).
-     - Not built. The settle bench (didas:bench:settle) must also report
-       VREF_OUT from 2 us after each event against its idle level, from
-       the first event and with changing load sizes, and the Didas sizing
-       (didas:size) must close on the worse of this and the locked
-       figure. Both rules stand in those pending rows.
+     - benches/settle.sp prints vref_level_mv, the largest distance of
+       VREF_OUT from its idle level from 2 us after each of eight events,
+       counted from the first, under loads of 5.12, 5.12, 5.12, 0.32,
+       2.56, 0.08, 1.28 and 0.02 pF. It is the binding row vref_level of
+       signoff/dual_refbuf.toml at 0.49 mV. In the CI run the worst was
+       0.037 mV (fs_hot). The rule that the Didas sizing (didas:size)
+       closes on the worse of this and the locked figure stands in that
+       pending row.
    * - 3
      - The offset budget lowers VREF_OUT by n UT ln(1 + Iavg/I4) for the
        average DAC current. At 125 C this term alone uses the whole 3 mV,
@@ -203,9 +222,91 @@ listed below by number.
        I4 = 18 uA). It describes the shift of the level averaged over a
        whole period (-2.52 mV simulated), not the level that the DAC
        samples.
-     - Not built. The Didas sizing (didas:size) must leave the
-       average-current term out of the mean offset of its offset split and
-       take the loaded offset from the settle bench, whose stretch row
-       vref_offset_loaded stays. The rule stands in the pending row
-       didas:size. The covering figure will be settle.vref_offset_mv
-       (didas:bench:settle).
+     - The loaded offset settle.vref_offset_mv (stretch row
+       vref_offset_loaded) lay between -0.037 mV and +0.047 mV in the CI
+       run. The rule that the Didas sizing (didas:size) leaves the
+       average-current term out of its offset split stands in that pending
+       row.
+
+4 Findings of the third review
+------------------------------
+
+The third review read the changed plan after the first cut was measured,
+with short simulations on copies of the first-cut VREF stage. Its findings
+are listed below by number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - The divider current flows in N1 and not in N2, and it cannot be
+       trimmed out in whole N3 fingers. A 25 Mohm divider moves VREF_OUT
+       by +0.81 mV at tt and about +1.6 mV at ff_hot with the model card's
+       temperature coefficient, which leaves a sigma of only 0.40 mV.
+     - high
+     - A res_xhigh_po of R_div/k from VREF_OUT to VSS, drawn from the same
+       segments, so that N2 carries k times the divider current at every
+       resistor corner and temperature. The 2 % rule and the finger trim
+       are dropped.
+     - Not built. The divider and its matching load
+       (didas:cell:refbuf_divider) and the test of the offset with and
+       without them at ff_hot and ss_cold, with the temperature
+       coefficient applied, stand in signoff/pending.
+   * - 2
+     - Matching area added to the OTA loads its internal nodes. Twenty
+       times the matched area at the same currents gives 24.9 dB of
+       peaking of V1 over the input at tt and a residual of 10.2 mV.
+     - high
+     - Budget lines for the V1 pole, the two mirror poles and the area of
+       the capacitor at G, low gm/ID and long L for loads, sinks and
+       mirrors, a higher N1 current, and the peaking of V1 over the input
+       held to at most 1.25 dB at every corner.
+     - The binding rows vref_peak and vcm_peak of
+       signoff/dual_refbuf.toml, from benches/ota.sp, at all nine corners
+       in the CI run. The worst figures were 0.096 dB (VREF stage, ff_hot)
+       and 0.041 dB (VCM stage, ff_hot) against 1.25 dB.
+       tests/benches.test (benches-2.2) checks the peaking against the
+       hand figure of an ideal stand-in with the larger bump at either end
+       of the sweep. The budget lines (didas:size) and the phase margin of
+       the proof (didas:prove) are not built.
+   * - 3
+     - VCM - VREF_OUT/2 cancels the VREF OTA's offset but not the offset
+       between V1 and VREF_OUT, so budgeting the VCM stage and divider to
+       the whole allowance fails vcm_error.
+     - medium
+     - VCM is budgeted as its own stage, the divider and half of the VREF
+       follower terms.
+     - The benches feed the VCM stage from half of the VREF stage's V1,
+       as the divider will, so vcm_error already carries half of the
+       offset between V1 and VREF_OUT. In the CI run the 40-sample
+       figures at tt were 12.30 mV for vcm_error and 11.12 mV for
+       vref_offset (mean plus 3 sigma), both unmet and pending. The offset
+       split (didas:size) and the predicted sigma of each output
+       (didas:prove) are not built.
+   * - 4
+     - The 1.18 factor covers the spread of the sampled sigma but not of
+       the sampled mean, so a design at the limit fails about one fixed
+       seed in ten.
+     - medium
+     - The sizing holds \|mean\| + 3.8 x sigma inside 3 mV.
+     - Not built. The sizing's offset target and its test (didas:size)
+       stand in signoff/pending.
+   * - 5
+     - The expected droop ignores the capacitance of the pin itself, which
+       grows with N2 and N4.
+     - low
+     - The expected droop includes the pin capacitance of the extracted
+       netlist.
+     - tests/benches.test (benches-6.2) at tt. The extracted VREF stage
+       has 0.641 pF at the pin (the imaginary part of its admittance over
+       omega at 100 MHz, loop running, no decoupling). Charge sharing
+       of 5.12 pF from 1.0 V then gives 48.41 mV, and the settle bench
+       prints 47.66 mV, 1.6 % lower, inside the 2 % of the test. N2
+       also delivers charge while the load is shared, which the hand
+       figure leaves out.

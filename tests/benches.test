@@ -116,7 +116,7 @@ proc hand_psrr {name frequency} {
     return [expr {[db [value $name supply]] - 10.0 * log10(1.0 + $x * $x)}]
 }
 
-# ---------------------------------------------------------------- settling by hand
+# ---------------------------------------------------------------- settling in closed form
 # Each event shares the output with a load at level 0 V (VREF, VCM low) or
 # 1.0 V (VCM high); the output resistor then pulls the error back with
 # R (Cdec + Cload) while the switch is closed (4.7 us) and R Cdec after.
