@@ -6,15 +6,25 @@ PDK_ROOT ?= $(error PDK_ROOT is not set)
 PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SIZING   := didas/sizing/dual_refbuf.tcl
+SHEET    := cace/dual_refbuf.yaml
 STAGES   := refbuf_stage_vref refbuf_stage_vcm
+VENV     := build/cace-venv
+CACE     := 2.13.0
 
 NETLISTS := $(STAGES:%=xschem/%.spice)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
 DIDAS    := $(wildcard didas/*.tcl)
 
-.PHONY: all schematics layouts headroom review test clean
+.PHONY: all budget schematics layouts cace headroom review test clean
 
-all: schematics layouts
+all: budget schematics layouts
+
+# ---------------------------------------------------------------- budget
+budget: build/didas/budget.txt
+
+build/didas/budget.txt: $(SHEET) $(DIDAS) bin/didas
+	mkdir -p build/didas
+	tclsh bin/didas budget $(SHEET) -o $@ > /dev/null
 
 # ---------------------------------------------------------------- schematics
 schematics: $(NETLISTS)
@@ -41,8 +51,16 @@ headroom: layouts
 review: schematics
 	tclsh benches/review/run.tcl
 
+# ---------------------------------------------------------------- CACE
+cace: $(VENV)/bin/cace
+
+$(VENV)/bin/cace:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet cace==$(CACE)
+
 # ---------------------------------------------------------------- tests
-test: all
+test: all cace
 	tclsh tests/all.tcl
 
 clean:

@@ -3,7 +3,7 @@
 # =============================================================================
 
 package ifneeded didas 0.1 [list apply {{dir} {
-    foreach file {stage.tcl sizing.tcl schematic.tcl measure.tcl headroom.tcl settle.tcl} {
+    foreach file {stage.tcl sizing.tcl schematic.tcl measure.tcl headroom.tcl settle.tcl datasheet.tcl limits.tcl budget.tcl} {
         source [file join $dir $file]
     }
     package provide didas 0.1

@@ -90,9 +90,14 @@ The findings of the first review are listed below by number.
        18 in the VREF stage. The current budget itself is not built.
      - supply_current from benches/dc.sp, both IBIAS inputs fed from VDD,
        at all nine corners in the CI run. The worst figure was 60.9 uA
-       (ff_hot) against 80 uA. The current table against .op is part of
-       the Didas budget and proof (didas:budget, didas:prove), which are
-       not built.
+       (ff_hot) against 80 uA. ``didas budget cace/dual_refbuf.yaml``
+       prints the current budget at ss and 125 C. With both followers at
+       the f_ug rule it sums to 81.4 uA, over the row, and with each
+       follower sized from its own droop to 59.6 uA. tests/budget.test
+       (budget-2.5) checks a follower line and the 81.4 uA by hand. The
+       budget takes gm/ID from the EKV interpolation until the device
+       tables exist (didas:tables), and the current table against .op is
+       part of the proof (didas:prove), which is not built.
    * - 5
      - The settle_9bit fault cannot fail, because the f_ug rule settles
        both 9 and 10 bits far inside 0.49 mV.

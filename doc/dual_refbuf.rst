@@ -135,3 +135,36 @@ The residual of an output is the largest distance from its final value, from
 sample before the next event. It is taken over the seven events after the
 first. The level against idle is the largest distance from the level before
 the first event, from 2 us after each of the eight events.
+
+6 Budget
+--------
+
+``tclsh bin/didas budget cace/dual_refbuf.yaml``, which ``make`` runs into
+build/didas/budget.txt, gives the budget below from the conditions of the
+CACE datasheet (N = 10, a 2 us window, VREF_IN = 1.0 V, 512 x 10 fF and
+100 pF on each output). The VCM load steps by 0.5 V from either 0 V or
+1.0 V.
+
+==================================  ==========  ==========
+Quantity                            VREF_OUT    VCM
+==================================  ==========  ==========
+worst load charge                   5.12 pC     2.56 pC
+droop on 100 pF                     48.7 mV     24.4 mV
+slew current, 10 % of the window    25.6 uA     12.8 uA
+f_ug, eps = 2^-11                   674 kHz     674 kHz
+output gm at f_ug                   445 uS      445 uS
+f_ug from the droop                 407 kHz     346 kHz
+output gm from the droop            269 uS      228 uS
+decoupling for half-LSB droop       10.5 nF     5.24 nF
+==================================  ==========  ==========
+
+The f_ug rule assumes a full-scale step. A follower that only has to bring
+its own droop back to half an LSB needs ln(droop / (LSB/2)) in place of
+ln(2^11), which gives the lower figures. The current budget at ss and 125 C
+takes gm/ID from the EKV interpolation with n = 1.3 (18.1 /V for a follower
+at an inversion coefficient of 0.3, 13.9 /V for an OTA input pair at 1). With
+the followers from their droop it sums to 59.6 uA against 80 uA, and with
+both at the f_ug rule to 81.4 uA, which is the overrun of the design review's
+finding 4. The same code gives the worked budget of the sub-nW reference study
+(chapter 3.1 and section 4.1), 43.9 nA, 176 nA, 35 kHz, 393 pF and 1.57 nF,
+which tests/budget.test holds.

@@ -1,0 +1,375 @@
+# =============================================================================
+# budget.test  Didas budget, datasheet reader and limits reader
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root didas]
+package require didas
+
+set work      [file join $root build tests budget]
+set datasheet [file join $root cace dual_refbuf.yaml]
+set study     [file join $root tests cases study_budget.yaml]
+set limits    [file join $root signoff dual_refbuf.limits.toml]
+file delete -force $work
+file mkdir $work
+
+# ---------------------------------------------------------------- running
+# Runs didas budget on a file and returns the exit status, the printed
+# report and the error text.  With a name, the report is also asked for in
+# a file of that name, whose existence is returned too.
+
+proc didas_budget {path {name ""}} {
+    global root work
+    set arguments [list budget $path]
+    set target ""
+    if {$name ne ""} {
+        set target [file join $work $name.txt]
+        file delete -force $target
+        lappend arguments -o $target
+    }
+    set status 0
+    set printed [file join $work printed.txt]
+    set errors  [file join $work errors.txt]
+    if {[catch {exec [info nameofexecutable] [file join $root bin didas] {*}$arguments > $printed 2> $errors} \
+             message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set texts {}
+    foreach path [list $printed $errors] {
+        set channel [open $path r]
+        lappend texts [string trim [read $channel]]
+        close $channel
+    }
+    return [list $status {*}$texts [expr {$target ne "" && [file exists $target]}]]
+}
+
+# A copy of a datasheet with each {old new} replaced once; fails if an old
+# text is not found, so that a case cannot test the original by mistake.
+proc variant {name source replacements} {
+    global work
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    foreach {old new} $replacements {
+        set at [string first $old $text]
+        if {$at < 0} { error "variant $name: '$old' is not in $source" }
+        set text [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    }
+    set path [file join $work $name.yaml]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# The two figures of a report line, VREF_OUT then VCM.
+proc row {report label} {
+    foreach line [split $report \n] {
+        if {[string match "$label *" $line]} {
+            set rest [string trim [string range $line [string length $label] end]]
+            return [regexp -all -inline {\S+ \S+} $rest]
+        }
+    }
+    error "no line '$label' in the report"
+}
+
+proc near {value expected fraction} {
+    expr {abs($value - $expected) <= $fraction * abs($expected)}
+}
+
+# ---------------------------------------------------------------- the study's case
+# The five figures of the study, as tests/fixtures/study_budget.txt gives
+# them, must stand on their lines of the report.
+
+set labels {
+    slew     "slew current, 10 % of the window"
+    fug      "unity-gain frequency, f_ug rule"
+    half_lsb "decoupling for half-LSB droop"
+}
+
+proc fixture {} {
+    global root
+    set channel [open [file join $root tests fixtures study_budget.txt] r]
+    set result {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\w+)\s+(vref|vcm)\s+(\S+ \S+)\s*$} $line -> quantity output figure]} {
+            lappend result $quantity $output $figure
+        }
+    }
+    close $channel
+    return $result
+}
+
+test budget-1.1 {the fixture holds the study's five figures} -body {
+    llength [fixture]
+} -result 15
+
+test budget-1.2 {didas budget prints the study's five figures} -body {
+    lassign [didas_budget $study] status report
+    set misses {}
+    foreach {quantity output figure} [fixture] {
+        set figures [row $report [dict get $labels $quantity]]
+        set printed [lindex $figures [expr {$output eq "vref" ? 0 : 1}]]
+        if {$printed ne $figure} { lappend misses "$quantity $output: $printed, not $figure" }
+    }
+    list $status $misses
+} -result {0 {}}
+
+# ---------------------------------------------------------------- the buffer
+# Hand figures: 5.12 pF at 0 V onto 100 pF from 1.0 V shares
+# 1.0 x 5.12 / 105.12 = 48.71 mV, and f_ug = ln(2^11) / (2 pi 0.9 2 us) =
+# 674.2 kHz.
+
+lassign [didas_budget $datasheet] status report
+
+test budget-2.1 {the buffer's budget is printed} -body {
+    set status
+} -result 0
+
+test budget-2.2 {the VREF_OUT droop agrees with charge sharing within 0.5 %} -body {
+    set droop [dict get [::didas::budget::compute [::didas::datasheet::read $datasheet]] vref droop]
+    list [lindex [row $report "droop on the decoupling"] 0] \
+         [near $droop [expr {1.0 * 5.12 / 105.12}] 0.005]
+} -result {{48.7 mV} 1}
+
+test budget-2.3 {f_ug agrees with the hand figure within 0.5 %} -body {
+    set fug [dict get [::didas::budget::compute [::didas::datasheet::read $datasheet]] vref fug]
+    list [lindex [row $report "unity-gain frequency, f_ug rule"] 0] \
+         [near $fug [expr {11 * log(2) / (2 * acos(-1) * 0.9 * 2e-6)}] 0.005]
+} -result {{674 kHz} 1}
+
+test budget-2.4 {the rest of the table of the architecture} -body {
+    list [row $report "worst load charge"] [row $report "droop on the decoupling"] \
+         [row $report "slew current, 10 % of the window"] [row $report "output gm, f_ug rule"] \
+         [row $report "decoupling for half-LSB droop"]
+} -result {{{5.12 pC} {2.56 pC}} {{48.7 mV} {24.4 mV}} {{25.6 uA} {12.8 uA}} {{445 uS} {445 uS}} {{10.5 nF} {5.24 nF}}}
+
+# A follower at IC 0.3 and 125 C has gm/ID = 2 / (1.3 UT (1 + sqrt 2.2)) with
+# UT = 34.31 mV, 18.05 /V, so 445.3 uS takes 24.67 uA.  The design review's
+# 81.4 uA at the f_ug rule is 2 x 24.7 + 5 + 2 x 11.5 + 4.
+test budget-2.5 {the current budget at ss and 125 C against the hand figures} -body {
+    set budget [::didas::budget::compute [::didas::datasheet::read $datasheet]]
+    set current [dict get $budget current]
+    set ut [expr {1.380649e-23 * 398.15 / 1.602176634e-19}]
+    set gmid [expr {2.0 / (1.3 * $ut * (1.0 + sqrt(2.2)))}]
+    set follower [expr {[dict get $budget vref gm] / $gmid}]
+    list [near $follower 24.67e-6 0.005] [near [dict get $current rule] 81.4e-6 0.005] \
+         [expr {[dict get $current total] < [dict get $current limit]}] \
+         [string match "*at the f_ug rule: 81.4 uA, over by*" $report]
+} -result {1 1 1 1}
+
+# ---------------------------------------------------------------- greatest of unequal values
+
+test budget-3.1 {the larger VCM step comes first or second} -body {
+    set first  [variant step_first $datasheet {{enumerate: [0.0, 1.0]} {enumerate: [0.1, 0.8]}}]
+    set second [variant step_second $datasheet {{enumerate: [0.0, 1.0]} {enumerate: [0.8, 0.1]}}]
+    list [lindex [row [lindex [didas_budget $first] 1] "largest step"] 1] \
+         [lindex [row [lindex [didas_budget $second] 1] "largest step"] 1]
+} -result {{400 mV} {400 mV}}
+
+test budget-3.2 {the hottest temperature is picked in either order} -body {
+    set budget [::didas::budget::compute [::didas::datasheet::read \
+        [variant hot_last $datasheet {{minimum: -40} {minimum: 125} {maximum: 125} {maximum: -40}}]]]
+    set other [::didas::budget::compute [::didas::datasheet::read $datasheet]]
+    list [dict get $budget current temperature] [dict get $other current temperature]
+} -result {125.0 125.0}
+
+test budget-3.3 {the largest of a list, in any order} -body {
+    list [::didas::budget::largest {1 3 2}] [::didas::budget::largest {3 1 2}] [::didas::budget::largest {1 2 3}]
+} -result {3 3 3}
+
+# ---------------------------------------------------------------- limits of the inputs
+
+test budget-4.1 {24 bits pass and 25 fail} -body {
+    set pass [variant bits24 $datasheet {{unit: bit
+    typical: 10} {unit: bit
+    typical: 24}}]
+    set fail [variant bits25 $datasheet {{unit: bit
+    typical: 10} {unit: bit
+    typical: 25}}]
+    list [lindex [didas_budget $pass] 0] [lrange [didas_budget $fail bits25] 0 3]
+} -result {0 {1 {} {datasheet: condition 'resolution' is 25, outside 1 to 24} 0}}
+
+test budget-4.2 {1 bit passes and 0 fail} -body {
+    set pass [variant bits1 $datasheet {{unit: bit
+    typical: 10} {unit: bit
+    typical: 1}}]
+    set fail [variant bits0 $datasheet {{unit: bit
+    typical: 10} {unit: bit
+    typical: 0}}]
+    list [lindex [didas_budget $pass] 0] [lrange [didas_budget $fail bits0] 0 3]
+} -result {0 {1 {} {datasheet: condition 'resolution' is 0, outside 1 to 24} 0}}
+
+test budget-4.3 {a zero or negative capacitance fails, a small one passes} -body {
+    set small [variant cap_small $datasheet {{typical: 100} {typical: 0.001}}]
+    set zero  [variant cap_zero $datasheet {{typical: 100} {typical: 0}}]
+    set minus [variant cap_minus $datasheet {{typical: 10
+  vref_load_units} {typical: -10
+  vref_load_units}}]
+    list [lindex [didas_budget $small] 0] [lrange [didas_budget $zero cap_zero] 0 3] \
+         [lrange [didas_budget $minus cap_minus] 0 3]
+} -match glob -result {0 {1 {} {datasheet: condition 'decoupling' must be above zero, not 0.0} 0} {1 {} {datasheet: condition 'dac_unit_cap' must be above zero, not -1*e-14} 0}}
+
+test budget-4.4 {a zero or negative time fails, a short one passes} -body {
+    set short [variant time_short $datasheet {{typical: 2
+  resolution} {typical: 0.001
+  resolution}}]
+    set zero  [variant time_zero $datasheet {{typical: 2
+  resolution} {typical: 0
+  resolution}}]
+    set minus [variant time_minus $datasheet {{typical: 2
+  resolution} {typical: -2
+  resolution}}]
+    list [lindex [didas_budget $short] 0] [lrange [didas_budget $zero time_zero] 0 3] \
+         [lrange [didas_budget $minus time_minus] 0 3]
+} -match glob -result {0 {1 {} {datasheet: condition 'settle_time' must be above zero, not 0.0} 0} {1 {} {datasheet: condition 'settle_time' must be above zero, not -2*e-*6} 0}}
+
+test budget-4.5 {a precharge level equal to the output level everywhere leaves no step} -body {
+    lrange [didas_budget [variant no_step $datasheet {{enumerate: [0.0]} {enumerate: [1.0]}}] no_step] 0 3
+} -result {1 {} {datasheet: condition 'vref_precharge' leaves the load no step} 0}
+
+# ---------------------------------------------------------------- bad input
+
+test budget-5.1 {a missing file fails} -body {
+    lrange [didas_budget [file join $work none.yaml] missing] 0 3
+} -match glob -result {1 {} {datasheet: cannot read file *none.yaml'} 0}
+
+test budget-5.2 {garbled YAML fails} -body {
+    set path [variant garbled $datasheet {{description: Buffered} {description: "Buffered}}]
+    lrange [didas_budget $path garbled] 0 3
+} -match glob -result {1 {} {datasheet: * is not valid YAML: *} 0}
+
+test budget-5.3 {a file that parses to no datasheet fails} -body {
+    set path [file join $work scrap.yaml]
+    set channel [open $path w]
+    puts $channel "name: \["
+    close $channel
+    lrange [didas_budget $path scrap] 0 3
+} -match glob -result {1 {} {datasheet: * has no key 'default_conditions'} 0}
+
+test budget-5.4 {a missing key is named} -body {
+    lrange [didas_budget [variant no_key $datasheet {{  settle_time:} {  settle_span:}}] no_key] 0 3
+} -result {1 {} {datasheet: condition 'settle_time' is missing} 0}
+
+test budget-5.5 {a value that is not a number is named} -body {
+    lrange [didas_budget [variant text $datasheet {{typical: 10
+  vref_load_units} {typical: ten
+  vref_load_units}}] text] 0 3
+} -result {1 {} {datasheet: condition 'dac_unit_cap' holds 'ten', not a number} 0}
+
+test budget-5.6 {a corner that is not in the kit is named} -body {
+    lrange [didas_budget [variant nokit $datasheet {{[tt, ss, ff, sf, fs]} {[tt, ss, nokit]}}] nokit] 0 3
+} -result {1 {} {datasheet: condition 'corner' names 'nokit', which is not a corner of sky130A} 0}
+
+test budget-5.7 {a kit that is not on this machine is named} -body {
+    lrange [didas_budget [variant kit $datasheet {{PDK: sky130A} {PDK: nokit}}] kit] 0 3
+} -result {1 {} {datasheet: key 'PDK' names 'nokit', which is not a kit on this machine} 0}
+
+test budget-5.8 {an unknown unit is named} -body {
+    lrange [didas_budget [variant unit $datasheet {{unit: fF} {unit: fX}}] unit] 0 3
+} -result {1 {} {datasheet: condition 'dac_unit_cap' has the unknown unit 'fX'} 0}
+
+test budget-5.9 {a good datasheet writes its report with -o} -body {
+    lassign [didas_budget $datasheet good] status output message written
+    list $status $written
+} -result {0 1}
+
+test budget-5.10 {a missing supply_current limit stops the current budget} -body {
+    lrange [didas_budget [variant no_limit $datasheet {{  supply_current:} {  supply_draw:}}] no_limit] 0 3
+} -result {1 {} {datasheet: parameter 'supply_current' with a maximum is missing} 0}
+
+# ---------------------------------------------------------------- the datasheet against the locked limits
+# Every row of the limits file is a parameter of the same name, whose spec
+# is the figure after the bench name with the same bounds, and fail: false
+# exactly for a stretch row; and the datasheet holds no other parameter.
+
+proc compare {sheet rows} {
+    set specs {}
+    foreach spec [::didas::datasheet::specs $sheet] {
+        lassign $spec name metric minimum maximum fail
+        dict set specs $name [list $metric $minimum $maximum $fail]
+    }
+    set misses {}
+    foreach row $rows {
+        set name [dict get $row name]
+        if {![dict exists $specs $name]} {
+            lappend misses "$name: not in the datasheet"
+            continue
+        }
+        lassign [dict get $specs $name] metric minimum maximum fail
+        set figure [lindex [split [dict get $row figure] .] end]
+        if {$figure eq "area_um2"} { set figure area }
+        if {$metric ne $figure} { lappend misses "$name: metric $metric, not $figure" }
+        foreach {key bound} [list min $minimum max $maximum] {
+            set locked [expr {[dict exists $row $key] ? [dict get $row $key] : ""}]
+            if {($locked eq "") != ($bound eq "") || ($locked ne "" && $locked != $bound)} {
+                lappend misses "$name: $key '$bound', locked '$locked'"
+            }
+        }
+        set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
+        if {$stretch == $fail} { lappend misses "$name: stretch $stretch but fail $fail" }
+        dict unset specs $name
+    }
+    foreach name [dict keys $specs] { lappend misses "$name: not a locked row" }
+    return $misses
+}
+
+test budget-6.1 {every limit of the datasheet equals the locked limits file} -body {
+    compare [::didas::datasheet::read $datasheet] [::didas::limits::read $limits]
+} -result {}
+
+test budget-6.2 {a datasheet limit off by 0.01 is found} -body {
+    compare [::didas::datasheet::read [variant off $datasheet {{value: 0.49} {value: 0.5}}]] \
+            [::didas::limits::read $limits]
+} -result {{vref_settle: max '0.5', locked '0.49'}}
+
+test budget-6.3 {a stretch row that fails in the datasheet is found} -body {
+    set path [variant stretch $datasheet {{value: 100000.0
+          fail: false} {value: 100000.0
+          fail: true}}]
+    compare [::didas::datasheet::read $path] [::didas::limits::read $limits]
+} -result {{core_area: stretch 1 but fail 1}}
+
+test budget-6.4 {a limits file with a garbled line fails} -body {
+    set path [file join $work garbled.toml]
+    set channel [open $path w]
+    puts $channel "\[\[spec\]\]\nname = \"x\"\nfigure = \"dc.x\"\nmax = three\n"
+    close $channel
+    ::didas::limits::read $path
+} -returnCodes error -match glob -result {*holds 'three' for 'max'*}
+
+test budget-6.5 {a missing limits file fails} -body {
+    ::didas::limits::read [file join $work none.toml]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test budget-6.6 {a limits row without bounds fails} -body {
+    set path [file join $work unbounded.toml]
+    set channel [open $path w]
+    puts $channel "\[\[spec\]\]\nname = \"x\"\nfigure = \"dc.x\"\n"
+    close $channel
+    ::didas::limits::read $path
+} -returnCodes error -match glob -result {*neither min nor max*}
+
+# ---------------------------------------------------------------- CACE
+# CACE 2.13 from the venv that make builds reads the datasheet, writes it,
+# and reads the written copy back with the same limits.
+
+test budget-7.1 {CACE 2.13 reads and writes the datasheet without error} -body {
+    set python [file join $root build cace-venv bin python]
+    set version [exec $python -c {import cace; print(cace.__version__)}]
+    set output [exec $python [file join $root tests cace_roundtrip.py] $datasheet \
+                    [file join $work written.yaml] 2>@1]
+    list $version [regexp {parameters = 17} $output] [regexp {limits = 22} $output]
+} -result {2.13.0 1 1}
+
+test budget-7.2 {CACE refuses a datasheet without its PDK} -body {
+    set python [file join $root build cace-venv bin python]
+    set path [variant no_pdk $datasheet {{PDK: sky130A} {}}]
+    catch {exec $python [file join $root tests cace_roundtrip.py] $path [file join $work no_pdk_written.yaml] 2>@1} output
+    regexp {the datasheet was not read} $output
+} -result 1
+
+cleanupTests
