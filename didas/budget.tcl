@@ -22,17 +22,6 @@ namespace eval ::didas::budget {
 
 # ---------------------------------------------------------------- helpers
 
-proc ::didas::budget::largest {values} {
-    if {[llength $values] == 0} {
-        error "budget: no value to pick the largest from"
-    }
-    set worst [lindex $values 0]
-    foreach value $values {
-        if {$value > $worst} { set worst $value }
-    }
-    return $worst
-}
-
 # Thermal voltage kT/q at a temperature in C.
 proc ::didas::budget::thermal {celsius} {
     variable boltzmann
@@ -53,7 +42,7 @@ proc ::didas::budget::output {level units unit_cap precharges window resolution 
     foreach precharge $precharges {
         lappend steps [expr {abs($level - $precharge)}]
     }
-    set step [largest $steps]
+    set step [::didas::measure::largest $steps]
     set load [expr {$units * $unit_cap}]
     set charge [expr {$load * $step}]
     set epsilon [expr {2.0 ** -($resolution + 1)}]
@@ -126,7 +115,7 @@ proc ::didas::budget::current {sheet budget} {
     if {[dict get $budget decoupling] eq ""} {
         error "datasheet: condition 'decoupling' is missing, and the current budget needs it"
     }
-    set hot [largest [::didas::datasheet::values $sheet temperature]]
+    set hot [::didas::measure::largest [::didas::datasheet::values $sheet temperature]]
     set limit ""
     foreach spec [::didas::datasheet::specs $sheet] {
         lassign $spec parameter metric minimum maximum

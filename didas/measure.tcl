@@ -94,3 +94,16 @@ proc ::didas::measure::within {first second limit} {
     }
     return [expr {abs($first - $second) <= $limit}]
 }
+
+# ---------------------------------------------------------------- picking
+
+proc ::didas::measure::largest {values} {
+    if {[llength $values] == 0} {
+        error "measure: no value to pick the largest from"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {$value > $worst} { set worst $value }
+    }
+    return $worst
+}

@@ -150,17 +150,6 @@ proc ::didas::settle::levels {values windows} {
     return $result
 }
 
-proc ::didas::settle::largest {values} {
-    if {[llength $values] == 0} {
-        error "settle: no value to pick the largest from"
-    }
-    set worst [lindex $values 0]
-    foreach value $values {
-        if {$value > $worst} { set worst $value }
-    }
-    return $worst
-}
-
 # Fall from the level before the first event to the least value before the second.
 proc ::didas::settle::droop {times values events} {
     set start [lindex $events 0]
@@ -197,13 +186,13 @@ proc ::didas::settle::figures {table} {
     set high [residuals [dict get $table out_high] $later]
     set last [dict get [lindex $windows end] last]
 
-    dict set figures vref_residual_mv     [expr {1e3 * [largest [residuals $full $later]]}]
-    dict set figures vref_level_mv        [expr {1e3 * [largest [levels [dict get $table out_step] $windows]]}]
+    dict set figures vref_residual_mv     [expr {1e3 * [::didas::measure::largest [residuals $full $later]]}]
+    dict set figures vref_level_mv        [expr {1e3 * [::didas::measure::largest [levels [dict get $table out_step] $windows]]}]
     dict set figures vref_offset_mv       [expr {1e3 * ([lindex $full $last] - [lindex [dict get $table vref_in] $last])}]
     dict set figures vref_droop_mv        [expr {1e3 * [droop $times $full $events]}]
-    dict set figures vcm_residual_low_mv  [expr {1e3 * [largest $low]}]
-    dict set figures vcm_residual_high_mv [expr {1e3 * [largest $high]}]
-    dict set figures vcm_residual_mv      [expr {1e3 * [largest [concat $low $high]]}]
+    dict set figures vcm_residual_low_mv  [expr {1e3 * [::didas::measure::largest $low]}]
+    dict set figures vcm_residual_high_mv [expr {1e3 * [::didas::measure::largest $high]}]
+    dict set figures vcm_residual_mv      [expr {1e3 * [::didas::measure::largest [concat $low $high]]}]
     dict set figures events               [llength $events]
     return $figures
 }

@@ -94,7 +94,8 @@ The findings of the first review are listed below by number.
        prints the current budget at ss and 125 C. With both followers at
        the f_ug rule it sums to 81.4 uA, over the row, and with each
        follower sized from its own droop to 59.6 uA. tests/budget.test
-       (budget-2.5) checks a follower line and the 81.4 uA by hand. The
+       (budget-2.5) checks a follower line and the 81.4 uA against a hand
+       calculation. The
        budget takes gm/ID from the EKV interpolation until the device
        tables exist (didas:tables), and the current table against .op is
        part of the proof (didas:prove), which is not built.

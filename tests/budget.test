@@ -178,7 +178,7 @@ test budget-3.2 {the hottest temperature is picked in either order} -body {
 } -result {125.0 125.0}
 
 test budget-3.3 {the largest of a list, in any order} -body {
-    list [::didas::budget::largest {1 3 2}] [::didas::budget::largest {3 1 2}] [::didas::budget::largest {1 2 3}]
+    list [::didas::measure::largest {1 3 2}] [::didas::measure::largest {3 1 2}] [::didas::measure::largest {1 2 3}]
 } -result {3 3 3}
 
 # ---------------------------------------------------------------- limits of the inputs

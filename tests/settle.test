@@ -146,12 +146,12 @@ test settle-2.5 {the larger level comes first or second} -body {
 } -result {0.4500 0.4500}
 
 test settle-2.6 {the largest of a list, in either order} -body {
-    list [::didas::settle::largest {0.2 0.5 0.1}] [::didas::settle::largest {0.5 0.2 0.1}] \
-         [::didas::settle::largest {0.1 0.2 0.5}]
+    list [::didas::measure::largest {0.2 0.5 0.1}] [::didas::measure::largest {0.5 0.2 0.1}] \
+         [::didas::measure::largest {0.1 0.2 0.5}]
 } -result {0.5 0.5 0.5}
 
 test settle-2.7 {the largest of no values fails} -body {
-    ::didas::settle::largest {}
+    ::didas::measure::largest {}
 } -returnCodes error -match glob -result {*no value*}
 
 # ---------------------------------------------------------------- just past the row
