@@ -10,14 +10,15 @@ SHEET    := cace/dual_refbuf.yaml
 STAGES   := refbuf_stage_vref refbuf_stage_vcm
 VENV     := build/cace-venv
 CACE     := 2.13.0
+JOBS     ?= $(shell nproc)
 
 NETLISTS := $(STAGES:%=xschem/%.spice)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
 DIDAS    := $(wildcard didas/*.tcl)
 
-.PHONY: all budget schematics layouts cace headroom review test clean
+.PHONY: all budget tables pelgrom plots schematics layouts cace headroom review test clean
 
-all: budget schematics layouts
+all: budget tables pelgrom schematics layouts
 
 # ---------------------------------------------------------------- budget
 budget: build/didas/budget.txt
@@ -25,6 +26,26 @@ budget: build/didas/budget.txt
 build/didas/budget.txt: $(SHEET) $(DIDAS) bin/didas
 	mkdir -p build/didas
 	tclsh bin/didas budget $(SHEET) -o $@ > /dev/null
+
+# ---------------------------------------------------------------- device data
+tables: build/didas/tables/done
+
+build/didas/tables/done: didas/tables.tcl didas/pool.tcl bin/didas
+	rm -f $@
+	tclsh bin/didas tables -j $(JOBS) -o build/didas/tables
+	touch $@
+
+pelgrom: build/didas/pelgrom/done
+
+build/didas/pelgrom/done: didas/pelgrom.tcl didas/pool.tcl bin/didas
+	rm -f $@
+	tclsh bin/didas pelgrom -j $(JOBS) -o build/didas/pelgrom
+	touch $@
+
+plots: tables pelgrom cace
+	mkdir -p doc/figures
+	$(VENV)/bin/python didas/plot_tables.py build/didas/tables doc/figures/gm_id.png
+	$(VENV)/bin/python didas/plot_pelgrom.py build/didas/pelgrom/sigmas.txt doc/figures/pelgrom.png
 
 # ---------------------------------------------------------------- schematics
 schematics: $(NETLISTS)

@@ -51,8 +51,9 @@ The findings of the first review are listed below by number.
        vcm_error_pvt at every corner in the CI run, but the divider
        (didas:cell:refbuf_divider) is not built, so no divider current
        flows in N1 yet. The third review replaced the 2 % rule (section 4,
-       finding 1). The hand temperature term is a test of the Didas tables
-       step (didas:tables).
+       finding 1). The temperature term of the model card is in
+       didas/resistor.tcl, and tests/resistor.test shows the flat ngspice
+       resistance beside the card's value at -40 C, 27 C and 125 C.
    * - 2
      - VDD couples into G through the gate-drain capacitance of the
        follower drains, so the 200 kHz PSRR misses -40 dB.

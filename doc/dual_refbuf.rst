@@ -168,3 +168,64 @@ both at the f_ug rule to 81.4 uA, which is the overrun of the design review's
 finding 4. The same code gives the worked budget of the sub-nW reference study
 (chapter 3.1 and section 4.1), 43.9 nA, 176 nA, 35 kHz, 393 pF and 1.57 nF,
 which tests/budget.test holds.
+
+7 Device data
+-------------
+
+``tclsh bin/didas tables`` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 of W =
+10 um in ngspice at tt, ss, ff, sf and fs and at -40 C, 27 C and 125 C, and
+writes one table per device, corner and temperature into build/didas/tables.
+The grid holds L = 0.5, 1, 2, 4, 8 and 16 um, VGS from 0 to 3.3 V in 25 mV
+steps, VDS of 0.1, 0.2, 0.4, 0.7, 1.2, 2.0 and 3.3 V and VSB of 0 to 2.0 V in
+0.5 V steps. Each point holds ID, gm, gmb, gds, cgg, cgs, cgd and vth per um
+of width. One ngspice run covers both devices, every length and the three
+temperatures of one corner. The lookup interpolates in L, VDS and VSB, and
+in gm/ID along VGS, and refuses a point outside the grid. The step compares
+the table with a single-device .op at tt and 125 C, and in the run of
+``make all`` in the working checkout of this release gm, gds and cgg agreed
+within 0.28 %.
+
+The figure below shows gm/ID against ID/W at L = 2 um, \|VDS\| = 1.2 V and
+VSB = 0 V. It was drawn by ``make plots`` (didas/plot_tables.py) from the
+tables of that run. The five corners lie on one curve, because a corner
+shifts the threshold and gm/ID against ID/W does not depend on it. In weak
+inversion the nfet reaches about 19 /V at 27 C and 14 /V at 125 C, which is
+less than the EKV estimate of the budget (section 6) takes. The sizing takes
+its gm/ID from these tables.
+
+.. image:: figures/gm_id.png
+
+``tclsh bin/didas pelgrom`` runs single-device Monte Carlo on the tt_mm
+section with fixed seeds, 250 copies of each of four sizes of a device in one
+netlist, and fits sigma = A / sqrt(area) through the origin. VT is the
+threshold of the operating point at \|VGS\| = 1.2 V and \|VDS\| = 0.1 V,
+the resistor is read at 0.1 V and the MIM capacitor at 1 MHz. The
+coefficients of the run of ``make all`` in the working checkout of this
+release are listed below, for one device.
+
+==============  ======================  ===================  ================  =========
+Device          Sizes (um)              Coefficient          Fit error         Largest
+                                                                               residual
+==============  ======================  ===================  ================  =========
+nfet_g5v0d10v5  1 x 1 to 8 x 8          A_VT 8.27 mV um      0.04 mV um        1.8 %
+pfet_g5v0d10v5  1 x 1 to 8 x 8          A_VT 12.03 mV um     0.10 mV um        5.3 %
+res_xhigh_po    0.35 x 8 to 0.35 x 512  A_R 4.57 % um        0.03 % um         3.4 %
+cap_mim_m3_1    8 x 8 to 64 x 64        A_C 0.451 % um       0.011 % um        12.8 %
+==============  ======================  ===================  ================  =========
+
+A second Monte Carlo of 300 diode-connected pairs of W = 10 um and L = 2 um
+at 20 nA, in weak inversion where the beta term is small, gives a sigma of
+the VGS difference of 2.67 mV (nfet) and 3.78 mV (pfet), against 2.61 mV and
+3.80 mV from the fits. The MIM fit lies about 4 % under the model card's
+coefficient, because the card takes its area from W + 0.15 um and L + 0.15
+um, and the sizing must allow for that. The figure below was drawn by ``make
+plots`` (didas/plot_pelgrom.py) from the same run.
+
+.. image:: figures/pelgrom.png
+
+ngspice leaves out the temperature coefficient of res_xhigh_po, because its
+body is a resistor whose value depends on its own voltage. Didas takes tc1
+and tc2 of the body from the model card (didas/resistor.tcl). For a
+0.35 um x 50 um resistor at tt, tests/resistor.test reads 368.6 kohm from
+ngspice at -40 C, 27 C and 125 C, against 432.0 kohm, 366.8 kohm and
+287.5 kohm from the card.

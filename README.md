@@ -10,10 +10,12 @@ The two commands below are run from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, types out the stage netlists, xschem schematics and symbols into xschem/ from didas/sizing/dual_refbuf.tcl, and draws the stage layouts into build/gds/ with Magic. |
+| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, builds the device tables and mismatch coefficients under build/didas/, types out the stage netlists, xschem schematics and symbols into xschem/ from didas/sizing/dual_refbuf.tcl, and draws the stage layouts into build/gds/ with Magic. |
 | `make test` | Builds as `make` does, installs CACE 2.13.0 from PyPI into build/cace-venv, then runs the tcltest suite (`tclsh tests/all.tcl`), which closes on a line `N passed, N failed`. |
 
 `tclsh bin/didas budget DATASHEET` prints the budget of a CACE datasheet: the load charge, droop, slew current, unity-gain frequency, output transconductance and half-LSB decoupling of both outputs, and the current budget at ss and the hottest temperature against the supply_current limit. The current budget takes gm/ID from the EKV interpolation at a fixed inversion level of each device until the device tables of Didas exist.
+
+`tclsh bin/didas tables` writes the gm/ID tables of both 5 V FETs at every corner and temperature into build/didas/tables, and `tclsh bin/didas pelgrom` writes the mismatch coefficients into build/didas/pelgrom; both take `-j WORKERS` and `-o FOLDER`, and `make` runs both. `make plots` draws the two figures of the datasheet from them into doc/figures/. `tclsh bin/didas-benchmark ?WORKERS?` reports the wall time and the ngspice runs of both steps, and the time that one run a Monte Carlo sample would take.
 
 Two more targets write the study figures of doc/. `make headroom` runs an .op of each extracted stage at ss_cold and fs_cold and writes doc/headroom.rst. `make review` runs the decks of the second design review in benches/review/, whose figures doc/design_review.rst quotes.
 
@@ -39,12 +41,12 @@ The folders are listed below.
 
 | Folder | Content |
 |---|---|
-| didas/ | the Tcl package: the datasheet and limits readers, the budget, the sizing file and its reader, the netlist writer, the headroom report and the settling figures of the settle bench |
-| bin/ | the commands of the package (didas, didas-schematic, didas-headroom) |
+| didas/ | the Tcl package: the datasheet and limits readers, the budget, the device tables and their lookup, the mismatch fits, the resistor temperature term, the parallel ngspice runner, the sizing file and its reader, the netlist writer, the headroom report, the settling figures of the settle bench, and the two plot scripts |
+| bin/ | the commands of the package (didas, didas-schematic, didas-headroom, didas-benchmark) |
 | cace/ | the CACE datasheet of the buffer, the input of Didas |
 | xschem/ | generated netlists, schematics and symbols of the stages |
 | layout/ | the Magic Tcl generator of the stages |
 | benches/ | ngspice benches read by signoff (dc, ota, settle with its post script settle.tcl, psrr, noise), and the decks of the design review |
 | signoff/ | dual_refbuf.toml, the locked limits copy and pending |
-| doc/ | the datasheet (dual_refbuf.rst), the design review table (design_review.rst) and the headroom report (headroom.rst) |
+| doc/ | the datasheet (dual_refbuf.rst) with its figures in doc/figures/, the design review table (design_review.rst) and the headroom report (headroom.rst) |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults |
