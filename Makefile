@@ -54,15 +54,31 @@ $(NETLISTS) &: $(SIZING) $(DIDAS) bin/didas-schematic
 	tclsh bin/didas-schematic $(SIZING) xschem
 
 # ---------------------------------------------------------------- layouts
-layouts: $(LAYOUTS)
+CELLS    := refbuf_divider refbuf_bias
+CORE     := dual_refbuf_core
+COMMON   := layout/refbuf_common.tcl
+CHILDREN := $(LAYOUTS) $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: $(SIZING) $(DIDAS) layout/refbuf_stage.tcl
-	mkdir -p build/gds build/magic/$*
+layouts: $(CHILDREN) build/gds/$(CORE).gds
+
+# One generator in its own folder: $(1) cell, $(2) generator, $(3) settings
+define magic_run
+	mkdir -p build/gds build/magic/$(1)
 	rm -f $@
-	cd build/magic/$* && REFBUF_STAGE=$* REFBUF_SIZING=$(CURDIR)/$(SIZING) REFBUF_GDS=$(CURDIR)/$@ \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/refbuf_stage.tcl \
+	cd build/magic/$(1) && $(3) REFBUF_SIZING=$(CURDIR)/$(SIZING) REFBUF_GDS=$(CURDIR)/$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(2) \
 	    < /dev/null > magic.log 2>&1 || { tail -n 40 magic.log; exit 1; }
 	test -s $@
+endef
+
+build/gds/%.gds: $(SIZING) $(DIDAS) layout/refbuf_stage.tcl $(COMMON)
+	$(call magic_run,$*,layout/refbuf_stage.tcl,REFBUF_STAGE=$*)
+
+$(CELLS:%=build/gds/%.gds): build/gds/%.gds: $(SIZING) $(DIDAS) layout/%.tcl $(COMMON)
+	$(call magic_run,$*,layout/$*.tcl,)
+
+build/gds/$(CORE).gds: $(SIZING) $(DIDAS) layout/$(CORE).tcl $(COMMON) $(CHILDREN)
+	$(call magic_run,$(CORE),layout/$(CORE).tcl,REFBUF_LIBRARY=$(CURDIR)/build/gds)
 
 # ---------------------------------------------------------------- headroom
 headroom: layouts

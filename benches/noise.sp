@@ -1,38 +1,43 @@
-* noise: output noise of both stages
+* noise: output noise of both outputs
 * =============================================================================
 * noise.sp  Output noise of VREF_OUT and VCM from 1 Hz to 200 kHz
 * =============================================================================
-* The reference input and the bias currents are ideal and add no noise.  The
-* VCM input takes half of V1, so VCM carries half of the VREF loop's noise.
+* The reference input and the bias current are ideal and add no noise.  VCM
+* carries the divider's noise and the VREF loop's, through the divider.
 
 .include xschem/refbuf_stage_vref.spice
 .include xschem/refbuf_stage_vcm.spice
+.include xschem/refbuf_divider.spice
+.include xschem/refbuf_bias.spice
+.include xschem/dual_refbuf_core.spice
 .param vdd=3.3
 
 * supplies and inputs
 VDD      VDD      0  {vdd}
 VREFIN   VREF_IN  0  DC 1.0 AC 1
-IBVREF   VDD      IB_VREF  1u
-IBVCM    VDD      IB_VCM   1u
+IBIAS    VDD      IBIAS  1u
 
-* VCM input at half of V1, as the divider will give
-EVCMIN   VCM_IN   0  XVREF.V1 0 0.5
-
-* stages and decoupling
-XVREF    VDD 0 IB_VREF VREF_IN VREF_OUT refbuf_stage_vref
-XVCM     VDD 0 IB_VCM  VCM_IN  VCM_OUT  refbuf_stage_vcm
+* core and decoupling
+XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
 CVREF    VREF_OUT 0 100p
-CVCM     VCM_OUT  0 100p
+CVCM     VCM      0 100p
 
 .control
 set num_threads=1
+
+* The operating point comes from a pseudo-transient of 1 ms, which leaves
+* the offsets within about 0.01 mV of a longer one.  Newton, gmin and
+* source stepping can drive the divider's voltage-dependent resistors out
+* of range, which ngspice reports as an error, or end on a state with a
+* stage off.
+optran 0 0 0 1u 1m 0
 op
 
 noise v(vref_out) VREFIN dec 20 1 200k
 let vref_uvrms = onoise_total * 1e6
 echo "vref_uvrms = $&vref_uvrms"
 
-noise v(vcm_out) VREFIN dec 20 1 200k
+noise v(vcm) VREFIN dec 20 1 200k
 let vcm_uvrms = onoise_total * 1e6
 echo "vcm_uvrms = $&vcm_uvrms"
 .endc

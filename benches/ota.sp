@@ -2,44 +2,57 @@
 * =============================================================================
 * ota.sp  Closed-loop OTA gain and V1 peaking of the VREF and VCM stages
 * =============================================================================
+* The VCM stage's input is the divider mid-point.  Its loop is measured in a
+* second pass with VREF_IN still and a small-signal current into MID, since
+* the bypass filters what VREF_IN would give MID.
 
 .include xschem/refbuf_stage_vref.spice
 .include xschem/refbuf_stage_vcm.spice
+.include xschem/refbuf_divider.spice
+.include xschem/refbuf_bias.spice
+.include xschem/dual_refbuf_core.spice
 .param vdd=3.3
 
 * supplies and inputs
 VDD      VDD      0  {vdd}
 VREFIN   VREF_IN  0  DC 1.0 AC 1
-VCMIN    VCM_IN   0  DC 0.5 AC 1
-IBVREF   VDD      IB_VREF  1u
-IBVCM    VDD      IB_VCM   1u
+IBIAS    VDD      IBIAS  1u
+IMID     0        XCORE.MID  DC 0 AC 0
 
-* stages and decoupling
-XVREF    VDD 0 IB_VREF VREF_IN VREF_OUT refbuf_stage_vref
-XVCM     VDD 0 IB_VCM  VCM_IN  VCM_OUT  refbuf_stage_vcm
+* core and decoupling
+XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
 CVREF    VREF_OUT 0 100p
-CVCM     VCM_OUT  0 100p
+CVCM     VCM      0 100p
 
 .control
 set num_threads=1
+
+* The operating point comes from a pseudo-transient of 1 ms, which leaves
+* the offsets within about 0.01 mV of a longer one.  Newton, gmin and
+* source stepping can drive the divider's voltage-dependent resistors out
+* of range, which ngspice reports as an error, or end on a state with a
+* stage off.
+optran 0 0 0 1u 1m 0
 op
 
-* gain seen by each OTA inside its own loop
+* VREF loop: gain seen by its OTA and peaking of V1 over VREF_IN
 ac lin 1 1 1
-let vref_gain = mag(v(xvref.g) / (v(vref_in) - v(xvref.v1)))
-let vcm_gain  = mag(v(xvcm.g) / (v(vcm_in) - v(xvcm.v1)))
-let vref_gain_db = db(vref_gain)
-let vcm_gain_db  = db(vcm_gain)
+let vref_gain_db = db(mag(v(xcore.xvref.g) / (v(vref_in) - v(xcore.v1_vref))))
 echo "vref_gain_db = $&vref_gain_db"
-echo "vcm_gain_db = $&vcm_gain_db"
-
-* peaking of V1 over the input, against its value at 1 Hz
 ac dec 40 1 1g
-let vref_response = db(mag(v(xvref.v1) / v(vref_in)))
-let vcm_response  = db(mag(v(xvcm.v1) / v(vcm_in)))
+let vref_response = db(mag(v(xcore.v1_vref) / v(vref_in)))
 let vref_peak_db  = vecmax(vref_response) - vref_response[0]
-let vcm_peak_db   = vecmax(vcm_response) - vcm_response[0]
 echo "vref_peak_db = $&vref_peak_db"
+
+* VCM loop, driven at MID
+alter @vrefin[acmag] = 0
+alter @imid[acmag] = 1
+ac lin 1 1 1
+let vcm_gain_db = db(mag(v(xcore.xvcm.g) / (v(xcore.mid) - v(xcore.v1_vcm))))
+echo "vcm_gain_db = $&vcm_gain_db"
+ac dec 40 1 1g
+let vcm_response = db(mag(v(xcore.v1_vcm) / v(xcore.mid)))
+let vcm_peak_db  = vecmax(vcm_response) - vcm_response[0]
 echo "vcm_peak_db = $&vcm_peak_db"
 .endc
 .end

@@ -2,41 +2,55 @@
 * =============================================================================
 * settle.sp  Recovery of VREF_OUT and VCM under the switched DAC load
 * =============================================================================
-* Eight events, one every 5 us from 2 us.  Ideal switches and the ideal
-* 100 pF on each output stand in for the top cell's decoupling until it is
-* built.  The VCM inputs take half of V1 of the fully loaded VREF stage with
-* no bypass, so its dips reach VCM, which the divider's bypass will remove.
-* benches/settle.tcl reads settle.dat and prints the figures.
+* Eight events, one every 5 us from 2 us, on two cores.  Core A takes the
+* full load at 0 V on VREF_OUT and a load at 0 V on VCM, core B a load that
+* changes in size on VREF_OUT and a load at 1.0 V on VCM.  Ideal switches and
+* the ideal 100 pF on each output stand in for the DAC and the top cell's
+* decoupling until it is built.  benches/settle.tcl reads settle.dat and
+* prints the figures.
 
 .include xschem/refbuf_stage_vref.spice
 .include xschem/refbuf_stage_vcm.spice
+.include xschem/refbuf_divider.spice
+.include xschem/refbuf_bias.spice
+.include xschem/dual_refbuf_core.spice
 .param vdd=3.3
+
 .options method=gear reltol=1e-5
 
 * supplies and inputs
 VDD        VDD          0  {vdd}
 VREFIN     VREF_IN      0  1.0
 VHIGH      PRECHARGE    0  1.0
-IBFULL     VDD          IB_FULL  1u
-IBSTEP     VDD          IB_STEP  1u
-IBLOW      VDD          IB_LOW   1u
-IBHIGH     VDD          IB_HIGH  1u
+IBIASA     VDD          IBIAS_A  1u
+IBIASB     VDD          IBIAS_B  1u
 
 * switch phases, precharge between events
 VSHARE     SHARE        0  PULSE(0 1 2u    1n 1n 4.7u 5u)
 VCHARGE    CHARGE       0  PULSE(1 0 1.95u 1n 1n 4.8u 5u)
 .model sw sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-* VREF_OUT with 512 x 10 fF at 0 V at every event
-XFULL      VDD 0 IB_FULL VREF_IN OUT_FULL refbuf_stage_vref
+* core A
+XA         VDD 0 IBIAS_A VREF_IN OUT_FULL OUT_LOW dual_refbuf_core
 CDECFULL   OUT_FULL     0  100p
+CDECLOW    OUT_LOW      0  100p
+
+* VREF_OUT with 512 x 10 fF at 0 V at every event
 CLOADFULL  LOAD_FULL    0  5.12p
 SCHFULL    LOAD_FULL    0        CHARGE 0 sw
 SSHFULL    OUT_FULL     LOAD_FULL SHARE 0 sw
 
-* VREF_OUT with a load that changes in size from event to event
-XSTEP      VDD 0 IB_STEP VREF_IN OUT_STEP refbuf_stage_vref
+* VCM with a load precharged to 0 V
+CLOADLOW   LOAD_LOW     0  5.12p
+SCHLOW     LOAD_LOW     0        CHARGE 0 sw
+SSHLOW     OUT_LOW      LOAD_LOW SHARE  0 sw
+
+* core B
+XB         VDD 0 IBIAS_B VREF_IN OUT_STEP OUT_HIGH dual_refbuf_core
 CDECSTEP   OUT_STEP     0  100p
+CDECHIGH   OUT_HIGH     0  100p
+
+* VREF_OUT with a load that changes in size from event to event
 VSTEP0     STEP0        0  PULSE(0 1 2u  1n 1n 4.7u 1)
 VSTEP1     STEP1        0  PULSE(0 1 7u  1n 1n 4.7u 1)
 VSTEP2     STEP2        0  PULSE(0 1 12u 1n 1n 4.7u 1)
@@ -70,24 +84,20 @@ SSHSTEP5   OUT_STEP     LOAD_STEP5 STEP5 0 sw
 SSHSTEP6   OUT_STEP     LOAD_STEP6 STEP6 0 sw
 SSHSTEP7   OUT_STEP     LOAD_STEP7 STEP7 0 sw
 
-* VCM with a load precharged to 0 V
-EINLOW     VCM_IN_LOW   0  XFULL.V1 0 0.5
-XLOW       VDD 0 IB_LOW VCM_IN_LOW OUT_LOW refbuf_stage_vcm
-CDECLOW    OUT_LOW      0  100p
-CLOADLOW   LOAD_LOW     0  5.12p
-SCHLOW     LOAD_LOW     0        CHARGE 0 sw
-SSHLOW     OUT_LOW      LOAD_LOW SHARE  0 sw
-
 * VCM with a load precharged to 1.0 V
-EINHIGH    VCM_IN_HIGH  0  XFULL.V1 0 0.5
-XHIGH      VDD 0 IB_HIGH VCM_IN_HIGH OUT_HIGH refbuf_stage_vcm
-CDECHIGH   OUT_HIGH     0  100p
 CLOADHIGH  LOAD_HIGH    0  5.12p
 SCHHIGH    LOAD_HIGH    PRECHARGE CHARGE 0 sw
 SSHHIGH    OUT_HIGH     LOAD_HIGH SHARE  0 sw
 
 .control
 set num_threads=1
+
+* The operating point comes from a pseudo-transient of 1 ms, which leaves
+* the offsets within about 0.01 mV of a longer one.  Newton, gmin and
+* source stepping can drive the divider's voltage-dependent resistors out
+* of range, which ngspice reports as an error, or end on a state with a
+* stage off.
+optran 0 0 0 1u 1m 0
 tran 2n 42u 0 20n
 linearize v(share) v(vref_in) v(out_full) v(out_step) v(out_low) v(out_high)
 set wr_singlescale

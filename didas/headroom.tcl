@@ -107,12 +107,14 @@ proc ::didas::headroom::deck {netlist cell input corner models} {
         "VDD VDD 0 $supply" \
         "VIN IN 0 $input" \
         "IB VDD IBIAS 1u" \
-        "X1 VDD 0 IBIAS IN OUT $cell" \
+        "X1 VDD 0 IBIAS IN OUT V1 $cell" \
         ".control" "set num_threads=1" "op"]
-    foreach net {g tail v1} {
+    foreach net {g tail} {
         lappend lines "let node = v(x1.$net)" "echo \"node_$net = \$&node\""
     }
-    lappend lines "let node = v(out)" "echo \"node_out = \$&node\""
+    foreach net {v1 out} {
+        lappend lines "let node = v($net)" "echo \"node_$net = \$&node\""
+    }
     return $lines
 }
 

@@ -9,6 +9,13 @@ namespace eval ::didas::sizing {
         pfet_g5v0d10v5 {kind fet  wmin 0.42 lmin 0.5}
         cap_mim_m3_1   {kind cap  wmin 2.0  lmin 2.0  wmax 30.0 lmax 30.0}
     }
+    variable resistors {
+        res_xhigh_po_0p35 0.35
+        res_xhigh_po_0p69 0.69
+        res_xhigh_po_1p41 1.41
+        res_xhigh_po_2p85 2.85
+        res_xhigh_po_5p73 5.73
+    }
 }
 
 # ---------------------------------------------------------------- number tests
@@ -100,9 +107,88 @@ proc ::didas::sizing::check_keys {table allowed where} {
     }
 }
 
+# ---------------------------------------------------------------- core
+# The divider's halves must be palindromes of equal segments, so each half
+# has an even count; the matching load carries k times the divider current
+# only if it has 2 segments / k segments, k being N2 over N1 of the VREF
+# stage.
+
+proc ::didas::sizing::check_core {sizing} {
+    variable resistors
+    set core [dict get $sizing core]
+    if {[catch {dict size $core}]} {
+        error "sizing: core is not a dict"
+    }
+    check_keys $core {divider bypass bias} core
+    set divider [require $core divider core]
+    if {[catch {dict size $divider}]} {
+        error "sizing: the divider is not a dict"
+    }
+    check_keys $divider {model w l segments dummies load} divider
+    foreach key {model w l segments dummies load} { require $divider $key divider }
+
+    set model [dict get $divider model]
+    if {![dict exists $resistors $model]} {
+        error "sizing: the divider has unknown model '$model'"
+    }
+    set w [dict get $divider w]
+    if {![is_number $w] || abs($w - [dict get $resistors $model]) > 1e-9} {
+        error "sizing: the divider width '$w' is not the width [dict get $resistors $model] of $model"
+    }
+    set l [dict get $divider l]
+    if {![is_number $l]} {
+        error "sizing: the divider segment length '$l' is not a number"
+    }
+    if {$l < 0.5} {
+        error "sizing: the divider segment length $l is below the kit minimum 0.5"
+    }
+    set segments [dict get $divider segments]
+    if {![is_count $segments]} {
+        error "sizing: the divider has segments '$segments', not a whole number of at least 1"
+    }
+    if {$segments % 2 != 0} {
+        error "sizing: the divider has an odd count of $segments segments a half, which has no common centroid"
+    }
+    set dummies [dict get $divider dummies]
+    if {![is_count $dummies]} {
+        error "sizing: the divider has dummies '$dummies', it needs at least 1 at each end"
+    }
+    set load [dict get $divider load]
+    if {![is_count $load]} {
+        error "sizing: the matching load has '$load' segments, not a whole number of at least 1"
+    }
+    set stage refbuf_stage_vref
+    if {![dict exists $sizing stages $stage devices n1] || ![dict exists $sizing stages $stage devices n2]} {
+        error "sizing: the matching load needs N1 and N2 of $stage"
+    }
+    set n1 [dict get $sizing stages $stage devices n1 fingers]
+    set n2 [dict get $sizing stages $stage devices n2 fingers]
+    if {$load * $n2 != 2 * $segments * $n1} {
+        error "sizing: the matching load of $load segments is not 2 x $segments / k with k = $n2 / $n1"
+    }
+
+    set bypass [require $core bypass core]
+    check_device core bypass $bypass
+    if {[dict get $bypass model] ne "cap_mim_m3_1"} {
+        error "sizing: the bypass is [dict get $bypass model], not cap_mim_m3_1"
+    }
+
+    set bias [require $core bias core]
+    if {[catch {dict size $bias}]} {
+        error "sizing: the bias branch is not a dict"
+    }
+    check_keys $bias [::didas::core::bias_roles] "bias branch"
+    foreach role [::didas::core::bias_roles] {
+        if {![dict exists $bias $role]} {
+            error "sizing: the bias branch has no device '$role'"
+        }
+        check_device core $role [dict get $bias $role]
+    }
+}
+
 proc ::didas::sizing::check {sizing {path sizing}} {
     variable kits
-    check_keys $sizing {kit origin stages} $path
+    check_keys $sizing {kit origin stages core} $path
     set kit [require $sizing kit $path]
     if {$kit ni $kits} {
         error "sizing: unknown kit '$kit' in $path"
@@ -137,6 +223,9 @@ proc ::didas::sizing::check {sizing {path sizing}} {
             }
             check_device $stage $role $device
         }
+    }
+    if {[dict exists $sizing core]} {
+        check_core $sizing
     }
     return $sizing
 }

@@ -3,8 +3,8 @@
 # =============================================================================
 
 namespace eval ::didas::stage {
-    variable ports {VDD VSS IBIAS IN OUT}
-    variable probes {G V1}
+    variable ports {VDD VSS IBIAS IN OUT V1}
+    variable probes {G}
 
     # role  terminals (d g s b, or top bottom for a capacitor)
     variable topology {

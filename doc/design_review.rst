@@ -11,7 +11,7 @@ is not built yet, the entry names that part, and the part stands in
 signoff/pending until it exists. A figure quoted below names the run that made
 it. The CI run is ``bash .ci/run`` on a clean clone of this release, whose
 sign-off step is ``signoff run signoff/dual_refbuf.toml`` on the extracted
-stage netlists at the nine corners, with 40 mismatch samples at tt for the
+core netlist at the nine corners, with 40 mismatch samples at tt for the
 offset rows.
 
 The severities are used as follows.
@@ -47,11 +47,11 @@ The findings of the first review are listed below by number.
      - The divider current is to be held to at most 2 % of N1's, and
        Didas is to add the model card's tc1 and tc2 to the systematic
        offset. Neither is built yet.
-     - Not built. The dc bench measures vref_offset_pvt and
-       vcm_error_pvt at every corner in the CI run, but the divider
-       (didas:cell:refbuf_divider) is not built, so no divider current
-       flows in N1 yet. The third review replaced the 2 % rule (section 4,
-       finding 1). The temperature term of the model card is in
+     - The divider is built, with the matching load that the third review
+       put in place of the 2 % rule (section 4, finding 1). In the CI run
+       the dc bench on the extracted core gave vref_offset_pvt between
+       -0.034 mV and +0.044 mV (ff_hot) and vcm_error_pvt between
+       +0.059 mV and +0.144 mV (ff_hot) over the nine corners. The temperature term of the model card is in
        didas/resistor.tcl, and tests/resistor.test shows the flat ngspice
        resistance beside the card's value at -40 C, 27 C and 125 C.
    * - 2
@@ -63,8 +63,10 @@ The findings of the first review are listed below by number.
        bias_casbot), and two 30 um x 25 um MIM capacitors at G. Both are
        built in both stages and pass DRC and LVS in the CI run.
      - vref_psrr_200k and vcm_psrr_200k from benches/psrr.sp at all nine
-       corners in the CI run. The worst figures were -75.2 dB (VREF_OUT,
-       sf_hot) and -63.3 dB (VCM, fs_cold) against -40 dB. The per-path
+       corners in the CI run. The worst figures were -61.2 dB (VREF_OUT,
+       ss_hot) and -47.7 dB (VCM, ff_cold) against -40 dB. The divider
+       bypass is sized for the VCM figure, because the VCM input pair
+       couples VDD into the divider mid-point. The per-path
        budget is part of the Didas sizing (didas:size). tests/benches.test
        (benches-3.1) checks the bench against the hand figures of an ideal
        stand-in.
@@ -78,7 +80,7 @@ The findings of the first review are listed below by number.
        G, which lowers the kick fraction.
      - vref_settle from benches/settle.sp, the largest error from 2 us
        after each event up to the next, at all nine corners in the CI run.
-       The worst figure was 0.037 mV (fs_hot) against 0.49 mV. The Didas
+       The worst figure was 0.021 mV (sf_hot) against 0.49 mV. The Didas
        proof (didas:prove) and its prediction of the residual are not
        built.
    * - 4
@@ -90,8 +92,8 @@ The findings of the first review are listed below by number.
        sizing gives N4 12 fingers of about 1 uA in the VCM stage against
        18 in the VREF stage. The current budget itself is not built.
      - supply_current from benches/dc.sp, both IBIAS inputs fed from VDD,
-       at all nine corners in the CI run. The worst figure was 60.9 uA
-       (ff_hot) against 80 uA. ``didas budget cace/dual_refbuf.yaml``
+       at all nine corners in the CI run. The worst figure was 69.5 uA
+       (ff_hot) against 80 uA, with the bias branch of the core. ``didas budget cace/dual_refbuf.yaml``
        prints the current budget at ss and 125 C. With both followers at
        the f_ug rule it sums to 81.4 uA, over the row, and with each
        follower sized from its own droop to 59.6 uA. tests/budget.test
@@ -117,8 +119,8 @@ The findings of the first review are listed below by number.
        Didas must not add the average-current term to the offset budget.
      - The stretch row vref_offset_loaded from benches/settle.sp, the
        final value before the next event minus VREF_IN under a 5.12 pF
-       load every 5 us. In the CI run it lay between -0.037 mV (ss_cold)
-       and +0.047 mV (ff_hot).
+       load every 5 us. In the CI run it lay between -0.036 mV and
+       +0.044 mV (ff_hot).
    * - 7
      - The OTA gain measured on the bare OTA has neither its bias nor its
        output level, and fails a good circuit.
@@ -126,10 +128,10 @@ The findings of the first review are listed below by number.
      - benches/ota.sp measures the gain inside each stage's own loop,
        A = v(G)/(v(input) - v(V1)) at 1 Hz, with G and V1 labelled in the
        stage layouts.
-     - Covered by vref_ota_gain and vcm_ota_gain on the extracted stages at
-       all nine corners in the CI run. In the run of ``bash .ci/run`` on a
-       clean clone of this release, the least figures were 80.5 dB (VREF stage, fs_cold) and 84.5 dB
-       (VCM stage, sf_hot) against 60 dB.
+     - Covered by vref_ota_gain and vcm_ota_gain on the extracted core at
+       all nine corners in the CI run. The least figures were 80.6 dB
+       (VREF stage, fs_cold) and 84.7 dB (VCM stage, sf_hot) against
+       60 dB.
    * - 8
      - One wide instance against repeated fingers gives a different sf and
        fs threshold shift, about 1.3 mV apart.
@@ -192,7 +194,8 @@ listed below by number.
      - benches/settle.sp switches a load at 0 V onto one VCM stage and a
        load at 1.0 V onto another, and prints the worse residual as
        vcm_residual_mv (stretch row vcm_settle). In the CI run the worst
-       was 0.402 mV at ss_hot after the 1.0 V load. tests/settle.test
+       was 0.289 mV at sf_hot after the 1.0 V load (0.192 mV after the
+       0 V load). tests/settle.test
        picks the worse with either load the larger. The rule that the
        Didas sizing (didas:size) sizes N4 for a 1.0 V load stands in that
        pending row.
@@ -214,7 +217,7 @@ listed below by number.
        counted from the first, under loads of 5.12, 5.12, 5.12, 0.32,
        2.56, 0.08, 1.28 and 0.02 pF. It is the binding row vref_level of
        signoff/dual_refbuf.toml at 0.49 mV. In the CI run the worst was
-       0.037 mV (fs_hot). The rule that the Didas sizing (didas:size)
+       0.021 mV (sf_hot). The rule that the Didas sizing (didas:size)
        closes on the worse of this and the locked figure stands in that
        pending row.
    * - 3
@@ -230,7 +233,7 @@ listed below by number.
        whole period (-2.52 mV simulated), not the level that the DAC
        samples.
      - The loaded offset settle.vref_offset_mv (stretch row
-       vref_offset_loaded) lay between -0.037 mV and +0.047 mV in the CI
+       vref_offset_loaded) lay between -0.036 mV and +0.044 mV in the CI
        run. The rule that the Didas sizing (didas:size) leaves the
        average-current term out of its offset split stands in that pending
        row.
@@ -261,10 +264,12 @@ are listed below by number.
        segments, so that N2 carries k times the divider current at every
        resistor corner and temperature. The 2 % rule and the finger trim
        are dropped.
-     - Not built. The divider and its matching load
-       (didas:cell:refbuf_divider) and the test of the offset with and
-       without them at ff_hot and ss_cold, with the temperature
-       coefficient applied, stand in signoff/pending.
+     - tests/divider.test (divider-3.3) runs the extracted core at ff_hot
+       and ss_cold with the body of every segment scaled by the model
+       card's temperature term, and again without the divider and its
+       load. VREF_OUT - VREF_IN read 0.0408 mV against 0.0409 mV at ff_hot
+       and -0.0345 mV against -0.0381 mV at ss_cold, within the 0.1 mV of
+       the test.
    * - 2
      - Matching area added to the OTA loads its internal nodes. Twenty
        times the matched area at the same currents gives 24.9 dB of
@@ -276,8 +281,8 @@ are listed below by number.
        held to at most 1.25 dB at every corner.
      - The binding rows vref_peak and vcm_peak of
        signoff/dual_refbuf.toml, from benches/ota.sp, at all nine corners
-       in the CI run. The worst figures were 0.096 dB (VREF stage, ff_hot)
-       and 0.041 dB (VCM stage, ff_hot) against 1.25 dB.
+       in the CI run. The worst figures were 0.111 dB (VREF stage, ff_hot)
+       and 0.043 dB (VCM stage, ff_hot) against 1.25 dB.
        tests/benches.test (benches-2.2) checks the peaking against the
        hand figure of an ideal stand-in with the larger bump at either end
        of the sweep. The budget lines (didas:size) and the phase margin of
@@ -289,13 +294,13 @@ are listed below by number.
      - medium
      - VCM is budgeted as its own stage, the divider and half of the VREF
        follower terms.
-     - The benches feed the VCM stage from half of the VREF stage's V1,
-       as the divider will, so vcm_error already carries half of the
-       offset between V1 and VREF_OUT. In the CI run the 40-sample
-       figures at tt were 12.30 mV for vcm_error and 11.12 mV for
-       vref_offset (mean plus 3 sigma), both unmet and pending. The offset
-       split (didas:size) and the predicted sigma of each output
-       (didas:prove) are not built.
+     - The core feeds the VCM stage from the divider on V1 of the VREF
+       stage, so vcm_error carries half of the offset between V1 and
+       VREF_OUT and the divider's own mismatch. In the CI run the 40-sample
+       figures of the extracted core at tt were -10.63 mV for vcm_error and
+       -11.87 mV for vref_offset (mean less 3 sigma), both unmet and
+       pending. The offset split (didas:size) and the predicted sigma of
+       each output (didas:prove) are not built.
    * - 4
      - The 1.18 factor covers the spread of the sampled sigma but not of
        the sampled mean, so a design at the limit fails about one fixed
@@ -310,10 +315,10 @@ are listed below by number.
      - low
      - The expected droop includes the pin capacitance of the extracted
        netlist.
-     - tests/benches.test (benches-6.2) at tt. The extracted VREF stage
-       has 0.641 pF at the pin (the imaginary part of its admittance over
-       omega at 100 MHz, loop running, no decoupling). Charge sharing
-       of 5.12 pF from 1.0 V then gives 48.41 mV, and the settle bench
-       prints 47.66 mV, 1.6 % lower, inside the 2 % of the test. N2
+     - tests/benches.test (benches-6.2) at tt. The extracted core has
+       0.660 pF at VREF_OUT (the imaginary part of its admittance over
+       omega at 100 MHz, loops running, no decoupling). Charge sharing
+       of 5.12 pF from 1.0 V then gives 48.40 mV, and the settle bench
+       prints 47.59 mV, 1.7 % lower, inside the 2 % of the test. N2
        also delivers charge while the load is shared, which the hand
        figure leaves out.

@@ -11,21 +11,28 @@ with a PMOS input pair drives the common gate G of a replica follower N1 and
 its sink N3, which close the loop at V1, and of an output follower N2 and its
 sink N4, scaled from N1 and N3 in whole fingers, which drive the pin. NMOS
 cascodes on the follower drains keep VDD out of G, and a MIM capacitor at G
-sets the loop. Every device is a 5 V kit device (nfet_g5v0d10v5,
-pfet_g5v0d10v5 and cap_mim_m3_1).
+sets the loop.
 
-This release holds the two stages, refbuf_stage_vref and refbuf_stage_vcm,
-sized by a first-cut sizing file from the hand figures of the budget. The
-divider that will feed the VCM stage from V1 of the VREF stage, the core
-cell, the top cell with its two 100 pF MIM arrays and the Didas sizing are
-not built yet, and each stands in signoff/pending.
+The VCM stage takes its input from a res_xhigh_po divider between V1 of the
+VREF stage and VSS, so VCM follows the VREF path without its load. The two
+halves of the divider are interleaved segments with one centroid, and the
+mid-point carries a MIM bypass capacitor. Because the divider current flows
+in N1 and not in N2, VREF_OUT carries a matching load of R_div/k from the same
+segments, and N2 then carries k times the divider current at every resistor
+corner and temperature. A bias branch shares the one IBIAS input between both
+stages. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5,
+res_xhigh_po_0p69 and cap_mim_m3_1).
+
+This release holds the core cell dual_refbuf_core, which contains the stages
+refbuf_stage_vref and refbuf_stage_vcm, the divider refbuf_divider and the
+bias branch refbuf_bias, sized by a first-cut sizing file from the hand
+figures of the budget. The top cell with its two 100 pF MIM arrays and the
+Didas sizing are not built yet, and each stands in signoff/pending.
 
 2 Pins
 ------
 
-The pins of the block are listed below. The stages have the pins VDD, VSS,
-IBIAS, IN and OUT each, and both take their own 1 uA until the core cell
-shares one IBIAS input.
+The pins of the core are listed below.
 
 ========  ========  ===============================================
 Pin       Type      Description
@@ -38,23 +45,30 @@ VREF_OUT  output    buffered VREF_IN
 VCM       output    VREF_OUT/2
 ========  ========  ===============================================
 
+The nets V1_VREF, V1_VCM, MID and the gates of both stages (XVREF_G and
+XVCM_G) are labelled in the core for probing.
+
 3 Conditions
 ------------
 
 Every figure below comes from the sign-off step of the CI run of this
 release, ``signoff run signoff/dual_refbuf.toml`` within ``bash .ci/run`` on
 a clean clone, on 2026-12-24. It simulates the benches of benches/ on the
-netlists that sign-off extracts from the stage layouts, at the nine corners
-of the specification (tt; ss, ff, sf and fs, each cold and hot, from 3.0 V to
-3.6 V and from -40 C to 125 C). The rows with 40 samples add mismatch at tt
-with fixed seeds.
+netlist that sign-off extracts from the layout of the core, at the nine
+corners of the specification (tt; ss, ff, sf and fs, each cold and hot, from
+3.0 V to 3.6 V and from -40 C to 125 C). The rows with 40 samples add
+mismatch at tt with fixed seeds.
 
-Until the divider and the top cell exist, the testbenches hold three ideal
-stand-ins. The VCM stage input is half of the VREF stage's V1 from an ideal
-controlled source, each output carries an ideal 100 pF, and the settle bench
-switches its loads with ideal switches of 100 ohm. The settle bench feeds
-VCM from V1 of the fully loaded VREF stage without a bypass, so VCM sees the
-dips of V1, which the divider's bypass capacitor will smooth.
+Until the top cell exists, the testbenches hold an ideal 100 pF on each
+output, and the settle bench switches its loads with ideal switches of
+100 ohm. Every bench finds its operating point by a pseudo-transient of
+1 ms from zero (ngspice's optran), which sign-off notes. Newton iteration,
+gmin stepping and source stepping were tried first. On some corners and
+mismatch samples they drove the divider's voltage-dependent resistors out
+of range, which ngspice reports as an error, or ended on an operating point
+with a stage off. In the working checkout of this release the offsets after
+1 ms lay within 0.011 mV of those after 3 ms and 10 ms at tt, ss_cold,
+ff_cold and fs_cold.
 
 4 Specification and results
 ---------------------------
@@ -66,16 +80,16 @@ the mean plus and minus 3 sigma at tt.
 ==================  ======================================  ==============  ==============  ==========  =========
 Row                 Figure                                  Limit           Worst           Where       Status
 ==================  ======================================  ==============  ==============  ==========  =========
-vref_offset         VREF_OUT - VREF_IN, 40 samples          -3 to 3 mV      11.12 mV        tt          unmet
-vref_offset_pvt     VREF_OUT - VREF_IN                      -3 to 3 mV      0.047 mV        ff_hot      met
-vcm_error           VCM - VREF_OUT/2, 40 samples            -3 to 3 mV      12.30 mV        tt          unmet
-vcm_error_pvt       VCM - VREF_OUT/2                        -3 to 3 mV      0.082 mV        ff_hot      met
-vref_ota_gain       VREF OTA gain at 1 Hz in the loop       >= 60 dB        80.50 dB        fs_cold     met
-vcm_ota_gain        VCM OTA gain at 1 Hz in the loop        >= 60 dB        84.52 dB        sf_hot      met
-vref_settle         VREF_OUT residual from 2 us             <= 0.49 mV      0.037 mV        fs_hot      met
-vref_psrr_200k      VREF_OUT over VDD at 200 kHz            <= -40 dB       -75.20 dB       sf_hot      met
-vcm_psrr_200k       VCM over VDD at 200 kHz                 <= -40 dB       -63.35 dB       fs_cold     met
-supply_current      current from VDD, bias included         <= 80 uA        60.88 uA        ff_hot      met
+vref_offset         VREF_OUT - VREF_IN, 40 samples          -3 to 3 mV      -11.87 mV       tt          unmet
+vref_offset_pvt     VREF_OUT - VREF_IN                      -3 to 3 mV      0.044 mV        ff_hot      met
+vcm_error           VCM - VREF_OUT/2, 40 samples            -3 to 3 mV      -10.63 mV       tt          unmet
+vcm_error_pvt       VCM - VREF_OUT/2                        -3 to 3 mV      0.144 mV        ff_hot      met
+vref_ota_gain       VREF OTA gain at 1 Hz in the loop       >= 60 dB        80.59 dB        fs_cold     met
+vcm_ota_gain        VCM OTA gain at 1 Hz in the loop        >= 60 dB        84.74 dB        sf_hot      met
+vref_settle         VREF_OUT residual from 2 us             <= 0.49 mV      0.021 mV        sf_hot      met
+vref_psrr_200k      VREF_OUT over VDD at 200 kHz            <= -40 dB       -61.20 dB       ss_hot      met
+vcm_psrr_200k       VCM over VDD at 200 kHz                 <= -40 dB       -47.73 dB       ff_cold     met
+supply_current      current from VDD, bias included         <= 80 uA        69.50 uA        ff_hot      met
 ==================  ======================================  ==============  ==============  ==========  =========
 
 The stretch rows are printed and gate nothing. They are listed below.
@@ -83,13 +97,13 @@ The stretch rows are printed and gate nothing. They are listed below.
 ==================  ======================================  ==============  ==============  ==========  ============
 Row                 Figure                                  Limit           Worst           Where       Status
 ==================  ======================================  ==============  ==============  ==========  ============
-vref_psrr_dc        VREF_OUT over VDD at DC                 <= -60 dB       -80.48 dB       fs_cold     met
-vcm_psrr_dc         VCM over VDD at DC                      <= -60 dB       -79.64 dB       fs_cold     met
-vref_noise          VREF_OUT noise, 1 Hz to 200 kHz         <= 100 uV       46.48 uV        sf_hot      met
-vcm_noise           VCM noise, 1 Hz to 200 kHz              <= 100 uV       49.51 uV        sf_hot      met
-vcm_settle          VCM residual from 2 us, worse load      <= 0.49 mV      0.402 mV        ss_hot      met
-vref_offset_loaded  final VREF_OUT - VREF_IN under load     -3 to 3 mV      0.047 mV        ff_hot      met
-core_area           core cell without decoupling            <= 100000 um2   not measured                pending
+vref_psrr_dc        VREF_OUT over VDD at DC                 <= -60 dB       -80.56 dB       fs_cold     met
+vcm_psrr_dc         VCM over VDD at DC                      <= -60 dB       -79.88 dB       fs_cold     met
+vref_noise          VREF_OUT noise, 1 Hz to 200 kHz         <= 100 uV       45.64 uV        sf_hot      met
+vcm_noise           VCM noise, 1 Hz to 200 kHz              <= 100 uV       45.58 uV        sf_hot      met
+vcm_settle          VCM residual from 2 us, worse load      <= 0.49 mV      0.289 mV        sf_hot      met
+vref_offset_loaded  final VREF_OUT - VREF_IN under load     -3 to 3 mV      0.044 mV        ff_hot      met
+core_area           core cell without decoupling            <= 100000 um2   49985 um2       core        met
 ==================  ======================================  ==============  ==============  ==========  ============
 
 The project adds the binding rows below in signoff/dual_refbuf.toml. The first
@@ -99,17 +113,17 @@ peaking to about 60 degrees of phase margin.
 ==================  ======================================  ==============  ==============  ==========  =========
 Row                 Figure                                  Limit           Worst           Where       Status
 ==================  ======================================  ==============  ==============  ==========  =========
-vref_level          VREF_OUT - idle from 2 us, varied load  <= 0.49 mV      0.037 mV        fs_hot      met
-vref_peak           peaking of V1 over VREF_IN              <= 1.25 dB      0.096 dB        ff_hot      met
-vcm_peak            peaking of V1 over the VCM input        <= 1.25 dB      0.041 dB        ff_hot      met
+vref_level          VREF_OUT - idle from 2 us, varied load  <= 0.49 mV      0.021 mV        sf_hot      met
+vref_peak           peaking of V1 over VREF_IN              <= 1.25 dB      0.111 dB        ff_hot      met
+vcm_peak            peaking of V1 over MID                  <= 1.25 dB      0.043 dB        ff_hot      met
 ==================  ======================================  ==============  ==============  ==========  =========
 
 The offset rows miss by about four times. Without mismatch the offsets stay
-under 0.1 mV at every corner, and the 40-sample sigma at tt is 3.7 mV for
-VREF_OUT and 4.0 mV for VCM (``signoff sim signoff/dual_refbuf.toml dc
---corner tt`` in the working checkout of this release, on the same layouts). The first-cut devices are sized for speed and
-headroom, not for matching, and the offset split of the Didas sizing is the
-part that will set their areas.
+under 0.15 mV at every corner. The 40 samples at tt give a mean of -0.49 mV
+and a sigma of 3.79 mV for VREF_OUT, and a mean of -0.11 mV and a sigma of
+3.51 mV for VCM, read off the least and greatest figures of the run. The
+first-cut devices are sized for speed and headroom, not for matching, and
+the offset split of the Didas sizing is the part that will set their areas.
 
 5 Benches
 ---------
@@ -121,12 +135,14 @@ The benches are plain ngspice decks in benches/ that print each figure as
 Bench     Content
 ========  ==========================================================================
 dc        operating point, offsets of both outputs and the current from VDD
-ota       OTA gain at 1 Hz inside each loop, and the peaking of V1 over the input
-settle    eight DAC events every 5 us on four stages (VREF_OUT with a full load and
-          with a load that changes in size, VCM with a load at 0 V and one at 1.0 V);
-          benches/settle.tcl prints the residuals, the level against idle, the
-          loaded offset and the droop from the waveforms
-psrr      VDD ripple at DC (1 Hz) and 200 kHz, bias currents and VREF_IN held still
+ota       OTA gain at 1 Hz inside each loop, and the peaking of V1 over the input;
+          the VCM loop is driven by a small-signal current into MID, with VREF_IN
+          still, because the bypass filters what VREF_IN would give MID
+settle    eight DAC events every 5 us on two cores: core A takes the full load at
+          0 V on VREF_OUT and a load at 0 V on VCM, core B a load that changes in
+          size on VREF_OUT and a load at 1.0 V on VCM; benches/settle.tcl prints
+          the residuals, the level against idle, the loaded offset and the droop
+psrr      VDD ripple at DC (1 Hz) and 200 kHz, the bias current and VREF_IN still
 noise     output noise from 1 Hz to 200 kHz
 ========  ==========================================================================
 
@@ -229,3 +245,55 @@ and tc2 of the body from the model card (didas/resistor.tcl). For a
 0.35 um x 50 um resistor at tt, tests/resistor.test reads 368.6 kohm from
 ngspice at -40 C, 27 C and 125 C, against 432.0 kohm, 366.8 kohm and
 287.5 kohm from the card.
+
+8 Divider
+---------
+
+The divider has 36 segments a half of res_xhigh_po_0p69, 110 um long, about
+347 kohm each and 25 Mohm in all. The matching load has 72 / k = 8 segments,
+k being 18 / 2 fingers of N2 over N1. The segments stand in one row inside a
+substrate ring: a dummy at each end, four load segments inside each dummy,
+and the two halves interleaved as a palindrome between them, so that both
+halves and the load share one centroid. The generator stops if the two
+centroids differ by more than one grid step. Six 30 um x 30 um MIM fingers,
+about 11 pF, bypass the mid-point. The VCM input pair couples VDD into the
+mid-point, and a bypass of two fingers gave -40.8 dB of VCM PSRR at 200 kHz
+at fs_cold on the schematic against -49.8 dB with six (a run of a
+psrr deck on the schematic core in the working checkout of this release).
+
+tests/divider.test runs the extracted core at tt and reads a divider ratio of
+0.500066 against the 36 / 72 of the segment counts. With the matching load,
+the divider current no longer moves VREF_OUT. The same test scales the body of
+every segment by the model card's temperature term and compares VREF_OUT -
+VREF_IN of the extracted core with and without the divider and load. It reads
+0.0408 mV against 0.0409 mV at ff_hot and -0.0345 mV against -0.0381 mV at
+ss_cold.
+
+ngspice gives res_xhigh_po the same resistance at every temperature. The
+table below, from a run of tests/divider.test in the working checkout of this
+release, gives the divider resistance as ngspice has it and as the card's tc1
+and tc2 move it, and the divider current against N1's current in the
+schematic core at each corner.
+
+=========  =====  ======  ============  ===========  ============  ===========  ===========
+Corner     R      T (C)   R, ngspice    I, ngspice   R, card       I, card      I / I(N1)
+=========  =====  ======  ============  ===========  ============  ===========  ===========
+tt         nom    27      24.98 Mohm    40.03 nA     24.86 Mohm    40.22 nA     1.83 %
+ss_cold    high   -40     28.73 Mohm    34.80 nA     33.95 Mohm    29.45 nA     1.38 %
+ss_hot     high   125     28.73 Mohm    34.81 nA     21.98 Mohm    45.50 nA     2.10 %
+ff_cold    low    -40     21.24 Mohm    47.09 nA     24.68 Mohm    40.52 nA     1.62 %
+ff_hot     low    125     21.23 Mohm    47.09 nA     16.88 Mohm    59.24 nA     2.31 %
+sf_cold    nom    -40     24.98 Mohm    40.03 nA     29.28 Mohm    34.15 nA     1.54 %
+sf_hot     nom    125     24.98 Mohm    40.03 nA     19.49 Mohm    51.32 nA     2.35 %
+fs_cold    nom    -40     24.98 Mohm    40.03 nA     29.28 Mohm    34.15 nA     1.59 %
+fs_hot     nom    125     24.98 Mohm    40.03 nA     19.49 Mohm    51.32 nA     2.29 %
+=========  =====  ======  ============  ===========  ============  ===========  ===========
+
+The fault entries of the divider patch layout/refbuf_divider.tcl with
+tests/faults/shorted_divider.patch, which shorts one segment of the upper
+half in metal 1. In the sign-off step of the CI run, LVS of the core caught it
+(36 x 110 um of schematic against 35 x 110 um of layout in XDIV), and so did
+vcm_error_pvt, which read 7.18 mV at ff_hot against a hand shift of
+VREF_IN / (4 x 36) = 6.9 mV. The entry on vcm_error itself cannot catch it
+while the clean core fails that row, and it stands in signoff/pending.
+

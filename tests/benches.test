@@ -9,7 +9,7 @@ lappend auto_path [file join $root didas]
 package require didas
 
 set work    [file join $root build tests benches]
-set standin [file join $root tests cases standin_stages.sp]
+set standin [file join $root tests cases standin_core.sp]
 set models  [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 file delete -force $work
 file mkdir $work
@@ -59,7 +59,7 @@ proc db {value} {
 }
 
 # ---------------------------------------------------------------- stand-in values
-# As in tests/cases/standin_stages.sp: offset, share of VDD and output
+# As in tests/cases/standin_core.sp: offset, share of VDD and output
 # resistor of each stage, and its two bump sections as {f0 R3}.
 
 set vdd 3.3
@@ -182,7 +182,7 @@ test benches-1.1 {dc: offset, VCM error and supply current of the stand-ins} -bo
     set figures [run_bench dc standin $includes {vref_offset_mv vcm_error_mv idd_ua}]
     set vref_mv [expr {1e3 * ([value vref offset] + [value vref supply] * $vdd)}]
     set vcm_mv  [expr {1e3 * ([value vcm offset] + [value vcm supply] * $vdd) - $vref_mv / 2.0}]
-    set idd_ua  [expr {1e6 * (2 * $vdd / 330e3 + 2e-6)}]
+    set idd_ua  [expr {1e6 * (2 * $vdd / 330e3 + 1e-6)}]
     list [near [dict get $figures vref_offset_mv] $vref_mv 1e-4] \
          [near [dict get $figures vcm_error_mv] $vcm_mv 1e-4] \
          [near [dict get $figures idd_ua] $idd_ua 1e-3]
@@ -246,19 +246,18 @@ test benches-5.1 {settle: every figure of the stand-ins within 1 % of the hand f
 
 # ---------------------------------------------------------------- droop after extraction
 # 5.12 pF at 0 V shares the charge of 100 pF plus the pin's own capacitance
-# at 1.0 V.  The pin's capacitance is Im(Y)/omega of the extracted VREF stage
-# at 100 MHz, with the loop running and no decoupling.
+# at 1.0 V.  The pin's capacitance is Im(Y)/omega at VREF_OUT of the
+# extracted core at 100 MHz, with the loops running and no decoupling.
 
 set extracted [file join $work extracted]
 set status [catch {
-    exec sh -c {cd "$1" && exec signoff extract signoff/dual_refbuf.toml refbuf_stage_vref refbuf_stage_vcm --to "$2"} \
+    exec sh -c {cd "$1" && exec signoff extract signoff/dual_refbuf.toml dual_refbuf_core --to "$2"} \
         sh $root $extracted
 } message]
 
-test benches-6.1 {signoff extract writes both extracted stages} -body {
-    list $status [file exists [file join $extracted refbuf_stage_vref.spice]] \
-         [file exists [file join $extracted refbuf_stage_vcm.spice]]
-} -result {0 1 1}
+test benches-6.1 {signoff extract writes the extracted core} -body {
+    list $status [file exists [file join $extracted dual_refbuf_core.spice]]
+} -result {0 1}
 
 proc pin_capacitance {} {
     global root work models extracted
@@ -267,7 +266,7 @@ proc pin_capacitance {} {
     set channel [open [file join $root tests cases pin_capacitance.sp] r]
     set text [read $channel]
     close $channel
-    set text [string map [list @MODELS@ $models @NETLIST@ [file join $extracted refbuf_stage_vref.spice]] $text]
+    set text [string map [list @MODELS@ $models @NETLIST@ [file join $extracted dual_refbuf_core.spice]] $text]
     set deck [file join $folder deck.sp]
     set channel [open $deck w]
     puts -nonewline $channel $text
@@ -278,8 +277,7 @@ proc pin_capacitance {} {
 test benches-6.2 {settle: the extracted droop at tt agrees with charge sharing within 2 %} -body {
     set cpin_pf [pin_capacitance]
     set includes [join [list ".lib $models tt" \
-                            ".include [file join $extracted refbuf_stage_vref.spice]" \
-                            ".include [file join $extracted refbuf_stage_vcm.spice]"] \n]
+                            ".include [file join $extracted dual_refbuf_core.spice]"] \n]
     set droop [dict get [run_bench settle extracted $includes vref_droop_mv] vref_droop_mv]
     set hand [expr {1000.0 * 5.12 / (100.0 + 5.12 + $cpin_pf)}]
     puts "pin [format %.3f $cpin_pf] pF, droop [format %.3f $droop] mV, charge sharing [format %.3f $hand] mV"

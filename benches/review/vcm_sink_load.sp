@@ -28,14 +28,14 @@ VCHARGE        CHARGE          0               PULSE(1 0 1.95u 1n 1n 4.8u 5u)
 .model sw sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * load precharged to 0 V
-XLOW           VDD 0 IBIAS_LOW  VCM_IN OUT_LOW  refbuf_stage_vcm
+XLOW           VDD 0 IBIAS_LOW  VCM_IN OUT_LOW  V1_LOW  refbuf_stage_vcm
 CDECOUPLELOW   OUT_LOW         0               100p
 CLOADLOW       LOAD_LOW        0               5.12p
 SCHARGELOW     LOAD_LOW        PRECHARGE_LOW   CHARGE 0 sw
 SSHARELOW      OUT_LOW         LOAD_LOW        SHARE  0 sw
 
 * load precharged to 1.0 V
-XHIGH          VDD 0 IBIAS_HIGH VCM_IN OUT_HIGH refbuf_stage_vcm
+XHIGH          VDD 0 IBIAS_HIGH VCM_IN OUT_HIGH V1_HIGH refbuf_stage_vcm
 CDECOUPLEHIGH  OUT_HIGH        0               100p
 CLOADHIGH      LOAD_HIGH       0               5.12p
 SCHARGEHIGH    LOAD_HIGH       PRECHARGE_HIGH  CHARGE 0 sw

@@ -24,7 +24,7 @@ VSHARE         SHARE           0               PULSE(0 1 2u    1n 1n 4.7u 5u)
 VCHARGE        CHARGE          0               PULSE(1 0 1.95u 1n 1n 4.8u 5u)
 .model sw sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-X1             VDD 0 IBIAS VREF_IN OUT refbuf_stage_vref
+X1             VDD 0 IBIAS VREF_IN OUT V1 refbuf_stage_vref
 CDECOUPLE      OUT             0               100p
 CLOAD          LOAD            0               5.12p
 SCHARGE        LOAD            0               CHARGE 0 sw

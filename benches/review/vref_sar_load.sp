@@ -22,7 +22,7 @@ VCHARGE        CHARGE          0               PULSE(1 0 1.95u 1n 1n 4.8u 5u)
 .model sw sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * binary load, one capacitor per event
-XBINARY        VDD 0 IBIAS_BINARY VREF_IN OUT_BINARY refbuf_stage_vref
+XBINARY        VDD 0 IBIAS_BINARY VREF_IN OUT_BINARY V1_BINARY refbuf_stage_vref
 CDECOUPLE      OUT_BINARY      0               100p
 VSHARE0        SHARE0          0               PULSE(0 1 2u  1n 1n 4.7u 1)
 VSHARE1        SHARE1          0               PULSE(0 1 7u  1n 1n 4.7u 1)
@@ -66,7 +66,7 @@ SSHARE8        OUT_BINARY      LOAD8           SHARE8 0 sw
 SSHARE9        OUT_BINARY      LOAD9           SHARE9 0 sw
 
 * full load at every event
-XFULL          VDD 0 IBIAS_FULL VREF_IN OUT_FULL refbuf_stage_vref
+XFULL          VDD 0 IBIAS_FULL VREF_IN OUT_FULL V1_FULL refbuf_stage_vref
 CDECOUPLEFULL  OUT_FULL        0               100p
 VSHARE         SHARE           0               PULSE(0 1 2u  1n 1n 4.7u 5u)
 CLOADFULL      LOAD_FULL       0               5.12p

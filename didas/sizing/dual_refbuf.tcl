@@ -4,7 +4,11 @@
 # Sized from the hand figures of the budget (N2 near 445 uS at 18 uA, OTA
 # output transconductance above 60 uS) and the fixes of the design review.
 # Didas replaces this file with its own sizing.  Widths and lengths are in um
-# and are those of one finger; fingers counts repeated nf=1 instances.
+# and are those of one finger; fingers counts repeated nf=1 instances.  The
+# divider has 36 segments a half of about 347 kohm, 25 Mohm in all, and its
+# matching load 72 / 9 = 8 segments, k being 18 / 2.  The VCM input pair
+# couples VDD into the divider mid-point; six 30 x 30 um MIM fingers (about
+# 11 pF) hold that to about -50 dB at 200 kHz.
 
 kit    sky130
 origin {first cut from the hand figures of the budget and the review fixes}
@@ -79,5 +83,23 @@ stages {
             cas2         {model nfet_g5v0d10v5  w 10.0  l 1.0   fingers 12}
             comp         {model cap_mim_m3_1    w 30.0  l 25.0  fingers 2}
         }
+    }
+}
+core {
+    divider {
+        model     res_xhigh_po_0p69
+        w         0.69
+        l         110.0
+        segments  36
+        dummies   1
+        load      8
+    }
+    bypass {model cap_mim_m3_1 w 30.0 l 30.0 fingers 6}
+    bias {
+        share_in     {model nfet_g5v0d10v5  w 4.0   l 4.0   fingers 1}
+        share_n      {model nfet_g5v0d10v5  w 4.0   l 4.0   fingers 1}
+        share_pdiode {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
+        share_vref   {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
+        share_vcm    {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
     }
 }

@@ -10,7 +10,7 @@
 VDD   VDD    0  @VDD@
 VIN   IN     0  1.0
 IB    VDD    IBIAS  1u
-X1    VDD 0 IBIAS IN OUT refbuf_stage_vref
+X1    VDD 0 IBIAS IN OUT V1 refbuf_stage_vref
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
-* standin_stages: ideal stand-ins for both stages, with closed-form figures
+* standin_core: ideal stand-in core, with closed-form figures
 * =============================================================================
-* standin_stages.sp  Ideal stand-in stages for the bench tests
+* standin_core.sp  Ideal stand-in core for the bench tests
 * =============================================================================
 * V1 is the input through two bump sections, G is 1000 (VREF) or 3162.28
 * (VCM) times the loop error, and OUT is V1 plus an offset plus a share of
@@ -12,8 +12,12 @@
 *                 bump 1              bump 2              offset    VDD share  output R
 *   VREF stage    10 kHz, R3 333.333  10 MHz, R3 2000     +0.5 mV   1e-3       20 kohm
 *   VCM stage     10 kHz, R3 2000     10 MHz, R3 333.333  -0.25 mV  2e-3       40 kohm
+*
+* The core feeds the VCM stage from a noiseless divider of two equal
+* resistors from V1 of the VREF stage, with a bypass capacitor, and has no
+* matching load.
 
-.subckt refbuf_stage_vref VDD VSS IBIAS IN OUT
+.subckt refbuf_stage_vref VDD VSS IBIAS IN OUT V1
 RBIAS    IBIAS  VSS    1k        noisy=0
 RSUPPLY  VDD    VSS    330k      noisy=0
 E1       A1     VSS    IN VSS    1
@@ -36,7 +40,7 @@ ESUPPLY  P3     P2     VDD VSS   1m
 ROUT     P3     OUT    20k
 .ends refbuf_stage_vref
 
-.subckt refbuf_stage_vcm VDD VSS IBIAS IN OUT
+.subckt refbuf_stage_vcm VDD VSS IBIAS IN OUT V1
 RBIAS    IBIAS  VSS    1k        noisy=0
 RSUPPLY  VDD    VSS    330k      noisy=0
 E1       A1     VSS    IN VSS    1
@@ -58,3 +62,11 @@ VOFF     P2     P1     -0.25m
 ESUPPLY  P3     P2     VDD VSS   2m
 ROUT     P3     OUT    40k
 .ends refbuf_stage_vcm
+
+.subckt dual_refbuf_core VDD VSS IBIAS VREF_IN VREF_OUT VCM
+XVREF    VDD VSS IBIAS VREF_IN VREF_OUT V1_VREF refbuf_stage_vref
+XVCM     VDD VSS IBIAS MID     VCM      V1_VCM  refbuf_stage_vcm
+RUPPER   V1_VREF  MID    12.5meg   noisy=0
+RLOWER   MID      VSS    12.5meg   noisy=0
+CBYPASS  MID      VSS    3.6p
+.ends dual_refbuf_core

@@ -1,0 +1,577 @@
+# =============================================================================
+# refbuf_common.tcl  Shared procedures of the Magic layout generators
+# =============================================================================
+
+namespace eval ::refbuf {
+    variable grid    200
+    variable fingers {}
+    variable places  {}
+    variable nets    {}
+    variable top     ""
+
+    # design values in um
+    variable rules {
+        finger_gap     0.50
+        ring_gap       0.70
+        ring_width     0.50
+        tap_height     0.50
+        tap_metal      0.40
+        tap_to_poly    0.60
+        channel_gap    0.50
+        track_pitch    0.70
+        track_width    0.34
+        row_gap        0.40
+        well_gap       2.00
+        well_margin    1.00
+        spine_pitch    0.60
+        spine_width    0.28
+        stub_width     0.28
+        spine_to_rows  2.00
+        cap_gap        2.00
+        cap_bus_gap    1.20
+        cap_bus_width  2.00
+        edge           1.00
+    }
+}
+
+# ---------------------------------------------------------------- geometry
+
+proc ::refbuf::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc ::refbuf::units {microns} {
+    variable grid
+    return [expr {round($microns * $grid)}]
+}
+
+proc ::refbuf::microns {units} {
+    variable grid
+    return [expr {double($units) / $grid}]
+}
+
+proc ::refbuf::paint_rect {layer x0 y0 x1 y1} {
+    box values [units $x0] [units $y0] [units $x1] [units $y1]
+    paint $layer
+}
+
+proc ::refbuf::via1 {x y} {
+    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_rect m1   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    paint_rect m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc ::refbuf::via2 {x y} {
+    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_rect m2   [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    paint_rect m3   [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
+}
+
+proc ::refbuf::via3 {x y} {
+    paint_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_rect m3   [expr {$x - 0.23}] [expr {$y - 0.19}] [expr {$x + 0.23}] [expr {$y + 0.19}]
+    paint_rect m4   [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+}
+
+# Selection box of one layer group inside a region of the edit cell, in um
+proc ::refbuf::extent {layers x0 y0 x1 y1} {
+    box values [units $x0] [units $y0] [units $x1] [units $y1]
+    select clear
+    select area $layers
+    set found [select bbox]
+    select clear
+    if {[llength $found] != 4 || [lindex $found 0] >= [lindex $found 2]} {
+        error "layout: no $layers in region $x0 $y0 $x1 $y1"
+    }
+    return [lmap value $found {microns $value}]
+}
+
+# Box of the whole edit cell, in um
+proc ::refbuf::cell_box {} {
+    select top cell
+    set found [lmap value [select bbox] {microns $value}]
+    select clear
+    return $found
+}
+
+# ---------------------------------------------------------------- devices
+# One cell per finger size, drawn by the kit generator with a top gate
+# contact only, so that every terminal can leave the finger upwards.
+
+proc ::refbuf::finger {model w l} {
+    variable fingers
+    set name [string map {. p} [format "refbuf_%s_w%.2f_l%.2f" [lindex [split $model _] 0] $w $l]]
+    if {[dict exists $fingers $name]} {
+        return [dict get $fingers $name]
+    }
+
+    set device sky130_fd_pr__$model
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::${device}_defaults] \
+        [dict create w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]]
+    sky130::${device}_draw $parameters
+
+    lassign [cell_box] x0 y0 x1 y1
+    set half [expr {$l / 2.0}]
+    set active [extent mvndiff,mvpdiff,mvndiffc,mvpdiffc,mvnmos,mvpmos $x0 $y0 $x1 $y1]
+    set poly   [extent poly $x0 $y0 $x1 $y1]
+    set drain  [extent m1 $x0 $y0 [expr {-$half}] $y1]
+    set source [extent m1 $half $y0 $x1 $y1]
+    set gate   [extent m1 [expr {-$half}] [lindex $active 3] $half $y1]
+
+    set result [dict create \
+        name   $name \
+        left   [lindex $active 0] \
+        right  [lindex $active 2] \
+        bottom [lindex $poly 1] \
+        top    [lindex $poly 3] \
+        active $active \
+        d      $drain \
+        s      $source \
+        g      $gate]
+    dict set fingers $name $result
+    load $::refbuf::top
+    return $result
+}
+
+proc ::refbuf::capacitor {w l} {
+    variable fingers
+    set name [string map {. p} [format "refbuf_mim_w%.2f_l%.2f" $w $l]]
+    if {[dict exists $fingers $name]} {
+        return [dict get $fingers $name]
+    }
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [dict create w $w l $l nx 1 ny 1]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+
+    lassign [cell_box] x0 y0 x1 y1
+    set plate [extent mimcap $x0 $y0 $x1 $y1]
+    set result [dict create name $name box [list $x0 $y0 $x1 $y1] plate $plate]
+    dict set fingers $name $result
+    load $::refbuf::top
+    return $result
+}
+
+# Place a cell so that the point (left, bottom) of the cell lands on (x, y)
+proc ::refbuf::place {cell instance x y left bottom} {
+    set dx [units [expr {$x - $left}]]
+    set dy [units [expr {$y - $bottom}]]
+    box values $dx $dy $dx $dy
+    getcell $cell child 0 0 parent $dx $dy
+    identify $instance
+    return [list [microns $dx] [microns $dy]]
+}
+
+# ---------------------------------------------------------------- floorplan
+# Interleaves the fingers of several roles over a grid of rows.  Every role
+# with an even count is placed point-symmetrically, so its centroid lies at
+# the grid centre.  Single fingers left by odd counts take the innermost
+# places.  Returns rows of {role index} slots, bottom row first.
+
+proc ::refbuf::interleave {counts {rows 1}} {
+    set total 0
+    dict for {role count} $counts { incr total $count }
+    if {$total % $rows != 0} {
+        error "layout: $total fingers do not fill $rows rows"
+    }
+    set columns [expr {$total / $rows}]
+    set pairs   [expr {$total / 2}]
+
+    set slots [lrepeat $total {}]
+    set wanted {}
+    set singles {}
+    dict for {role count} $counts {
+        dict set wanted $role [expr {$count / 2}]
+        if {$count % 2} { lappend singles $role }
+    }
+    set paired 0
+    dict for {role count} $wanted { incr paired $count }
+
+    # spread the pairs, preferring the role just placed on a tie
+    set given {}
+    dict for {role count} $wanted { dict set given $role 0 }
+    set last ""
+    for {set k 0} {$k < $paired} {incr k} {
+        set best ""
+        set most -1.0
+        dict for {role count} $wanted {
+            if {[dict get $given $role] >= $count} { continue }
+            set deficit [expr {double($count) * ($k + 1) / $paired - [dict get $given $role]}]
+            if {$deficit > $most + 1e-9 || (abs($deficit - $most) <= 1e-9 && $role eq $last)} {
+                set best $role
+                set most $deficit
+            }
+        }
+        dict incr given $best
+        set last $best
+        lset slots $k $best
+        lset slots [expr {$total - 1 - $k}] $best
+    }
+
+    # single fingers fill the middle
+    set middle [lsearch -all -exact $slots {}]
+    foreach role $singles position $middle {
+        lset slots $position $role
+    }
+
+    set result {}
+    set numbers {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        foreach role [lrange $slots [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]] {
+            dict incr numbers $role
+            lappend row [list $role [dict get $numbers $role]]
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+proc ::refbuf::singles {roles} {
+    return [lmap role $roles {list $role 1}]
+}
+
+# ---------------------------------------------------------------- taps
+# A strip of substrate or well tap with its contacts up to metal 1.
+
+proc ::refbuf::tap_strip {kind x0 y0 x1 y1} {
+    if {$kind eq "n"} {
+        set diffusion mvpsd
+        set contact   mvpsc
+    } else {
+        set diffusion mvnsd
+        set contact   mvnsc
+    }
+    paint_rect $diffusion $x0 $y0 $x1 $y1
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set yc [expr {($y0 + $y1) / 2.0}]
+    if {$x1 - $x0 >= $y1 - $y0} {
+        set a [expr {$x0 + 0.12}]
+        set b [expr {$x1 - 0.12}]
+        paint_rect $contact $a [expr {$yc - 0.085}] $b [expr {$yc + 0.085}]
+        paint_rect li [expr {$a - 0.08}] [expr {$yc - 0.085}] [expr {$b + 0.08}] [expr {$yc + 0.085}]
+        paint_rect mcon $a [expr {$yc - 0.085}] $b [expr {$yc + 0.085}]
+        paint_rect m1 [expr {$a - 0.06}] [expr {$yc - 0.2}] [expr {$b + 0.06}] [expr {$yc + 0.2}]
+    } else {
+        set a [expr {$y0 + 0.12}]
+        set b [expr {$y1 - 0.12}]
+        paint_rect $contact [expr {$xc - 0.085}] $a [expr {$xc + 0.085}] $b
+        paint_rect li [expr {$xc - 0.085}] [expr {$a - 0.08}] [expr {$xc + 0.085}] [expr {$b + 0.08}]
+        paint_rect mcon [expr {$xc - 0.085}] $a [expr {$xc + 0.085}] $b
+        paint_rect m1 [expr {$xc - 0.2}] [expr {$a - 0.06}] [expr {$xc + 0.2}] [expr {$b + 0.06}]
+    }
+}
+
+# ---------------------------------------------------------------- rows
+# Draws one row of fingers on its tap strip.  Terminals on the row's own
+# supply drop to the strip in metal 1; every other terminal is returned as
+# a request {net x y} for the routing channel above the row.  Devices map
+# each role to its model and size, topology each role to its terminals.
+
+proc ::refbuf::device_of {devices slot} {
+    lassign $slot role index
+    if {$role eq "dummy"} {
+        set role $index
+    }
+    set device [dict get $devices $role]
+    return [list [dict get $device model] [dict get $device w] [dict get $device l]]
+}
+
+proc ::refbuf::draw_row {devices topology row y0 xstart spines} {
+    variable places
+    set kind   [dict get $row kind]
+    set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
+    set tap_top [expr {$y0 + [rule tap_height]}]
+    set tap_mid [expr {$y0 + [rule tap_height] / 2.0}]
+    set base    [expr {$tap_top + [rule tap_to_poly]}]
+
+    set requests {}
+    set rings    {}
+    set cursor   ""
+    set previous ""
+    set top      $base
+    set dummies  0
+    foreach slot [dict get $row slots] {
+        set type [expr {$slot eq "ring" ? "ring" : "device"}]
+        if {$cursor eq ""} {
+            set left $xstart
+        } elseif {$type eq "ring" || $previous eq "ring"} {
+            set left [expr {$cursor + [rule ring_gap]}]
+        } else {
+            set left [expr {$cursor + [rule finger_gap]}]
+        }
+        set previous $type
+
+        if {$type eq "ring"} {
+            lappend rings $left
+            set cursor [expr {$left + [rule ring_width]}]
+            continue
+        }
+
+        lassign [device_of $devices $slot] model w l
+        set cell [finger $model $w $l]
+        lassign $slot role index
+        if {$role eq "dummy"} {
+            set name [string toupper $index]_DUMMY_[incr dummies]
+            set nets [list $supply $supply $supply]
+        } else {
+            set name [string toupper $role]_$index
+            set nets [lrange [dict get $topology $role] 0 2]
+            dict set places $name [list $role $index]
+        }
+        lassign [place [dict get $cell name] $name $left $base [dict get $cell left] [dict get $cell bottom]] ox oy
+        set cursor [expr {$left + [dict get $cell right] - [dict get $cell left]}]
+        set top [expr {max($top, $oy + [dict get $cell top])}]
+
+        lassign $nets drain gate source
+        foreach terminal {d s} net [list $drain $source] {
+            lassign [dict get $cell $terminal] a b c d
+            set x0 [expr {$ox + $a}]
+            set x1 [expr {$ox + $c}]
+            set yb [expr {$oy + $b}]
+            set yt [expr {$oy + $d}]
+            set xc [expr {($x0 + $x1) / 2.0}]
+            if {$net eq $supply} {
+                paint_rect m1 $x0 $tap_mid $x1 [expr {$yb + 0.01}]
+            } else {
+                set y [expr {$yt - $yb > 1.0 ? $yt - 0.3 : ($yb + $yt) / 2.0}]
+                lappend requests [list $net $xc $y]
+            }
+        }
+        lassign [dict get $cell g] a b c d
+        set gate_box [list [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]]
+        if {$gate eq $supply && $drain eq $supply && $source eq $supply} {
+            lassign [dict get $cell d] dx0 dy0 dx1 dy1
+            lassign [dict get $cell s] sx0 sy0 sx1 sy1
+            paint_rect m1 [expr {$ox + $dx0}] [expr {$oy + $dy1 - 0.01}] [expr {$ox + $dx1}] [expr {$oy + $d}]
+            paint_rect m1 [expr {$ox + $sx0}] [expr {$oy + $sy1 - 0.01}] [expr {$ox + $sx1}] [expr {$oy + $d}]
+            paint_rect m1 [expr {$ox + $dx0}] [expr {$oy + $b}] [expr {$ox + $sx1}] [expr {$oy + $d}]
+        } else {
+            lassign $gate_box gx0 gy0 gx1 gy1
+            lappend requests [list $gate [expr {($gx0 + $gx1) / 2.0}] [expr {($gy0 + $gy1) / 2.0}]]
+        }
+    }
+
+    # guard ring over the slots between the two markers
+    if {[llength $rings] == 2} {
+        lassign $rings r0 r1
+        set strip [expr {$top + [rule ring_gap]}]
+        set top   [expr {$strip + [rule tap_height]}]
+        tap_strip $kind $r0 $strip [expr {$r1 + [rule ring_width]}] $top
+        foreach r $rings {
+            tap_strip $kind $r $y0 [expr {$r + [rule ring_width]}] $top
+        }
+    } elseif {[llength $rings] != 0} {
+        error "layout: a ring needs exactly two markers"
+    }
+
+    # tap strip, tied to its supply spine
+    set xs [dict get $spines $supply]
+    tap_strip $kind [expr {$xstart - 0.3}] $y0 [expr {$cursor + 0.3}] $tap_top
+    paint_rect m1 [expr {$xs - 0.2}] [expr {$tap_mid - 0.2}] [expr {$xstart}] [expr {$tap_mid + 0.2}]
+    via1 $xs $tap_mid
+    spine_reach $supply $tap_mid
+
+    return [dict create top $top right [expr {$cursor + 0.3}] requests $requests]
+}
+
+# ---------------------------------------------------------------- channels
+# One metal 3 track per net above each row.  Metal 2 stubs rise from the
+# terminals to their track, and each track runs left to its net's spine.
+
+proc ::refbuf::spine_reach {net y} {
+    variable nets
+    if {[dict exists $nets $net]} {
+        lassign [dict get $nets $net] low high
+        dict set nets $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set nets $net [list $y $y]
+    }
+}
+
+proc ::refbuf::draw_channel {requests bottom spines} {
+    set order {}
+    foreach request $requests {
+        set net [lindex $request 0]
+        if {$net ni $order} { lappend order $net }
+    }
+    set tracks {}
+    set k 0
+    foreach net $order {
+        dict set tracks $net [expr {$bottom + [rule track_width] / 2.0 + $k * [rule track_pitch]}]
+        incr k
+    }
+
+    set reach {}
+    foreach request $requests {
+        lassign $request net x y
+        set track [dict get $tracks $net]
+        set half [expr {[rule stub_width] / 2.0}]
+        via1 $x $y
+        paint_rect m2 [expr {$x - $half}] [expr {$y - 0.18}] [expr {$x + $half}] [expr {$track + 0.19}]
+        via2 $x $track
+        if {![dict exists $reach $net] || [dict get $reach $net] < $x} {
+            dict set reach $net $x
+        }
+    }
+
+    set half [expr {[rule track_width] / 2.0}]
+    foreach net $order {
+        set track [dict get $tracks $net]
+        set xs [dict get $spines $net]
+        paint_rect m3 [expr {$xs - 0.2}] [expr {$track - $half}] [expr {[dict get $reach $net] + 0.2}] [expr {$track + $half}]
+        via2 $xs $track
+        spine_reach $net $track
+    }
+    return [expr {$bottom + [llength $order] * [rule track_pitch]}]
+}
+
+# ---------------------------------------------------------------- spines
+# One metal 2 spine per net at the left edge, signal nets first.
+
+proc ::refbuf::spine_order {topology} {
+    set order {}
+    dict for {role terminals} $topology {
+        foreach net $terminals {
+            if {$net ni $order && $net ni {VDD VSS}} { lappend order $net }
+        }
+    }
+    return [concat $order VDD VSS]
+}
+
+# Returns the spine of each net and the left edge of the rows.
+proc ::refbuf::spines {order} {
+    set spines {}
+    set x [expr {[rule edge] + [rule spine_pitch] / 2.0}]
+    foreach net $order {
+        dict set spines $net $x
+        set x [expr {$x + [rule spine_pitch]}]
+    }
+    return [list $spines [expr {$x - [rule spine_pitch] + [rule spine_to_rows]}]]
+}
+
+# Rows and their channels, NMOS first, with one n-well over the PMOS rows.
+# Returns the height reached and the right edge.
+proc ::refbuf::draw_rows {devices topology plan y xstart spines} {
+    set right $xstart
+    set kind n
+    set well {}
+    foreach row $plan {
+        if {[dict get $row kind] ne $kind} {
+            set y [expr {$y + [rule well_gap]}]
+            set kind [dict get $row kind]
+        }
+        set drawn [draw_row $devices $topology $row $y $xstart $spines]
+        if {$kind eq "p"} {
+            if {$well eq ""} { set well [list $y [dict get $drawn top] [dict get $drawn right]] }
+            lset well 1 [dict get $drawn top]
+            lset well 2 [expr {max([lindex $well 2], [dict get $drawn right])}]
+        }
+        set right [expr {max($right, [dict get $drawn right])}]
+        set y [draw_channel [dict get $drawn requests] [expr {[dict get $drawn top] + [rule channel_gap]}] $spines]
+        set y [expr {$y + [rule row_gap]}]
+    }
+    if {$well ne ""} {
+        lassign $well low high far
+        paint_rect nwell [expr {$xstart - 0.3 - [rule well_margin]}] [expr {$low - [rule well_margin]}] \
+            [expr {$far + [rule well_margin]}] [expr {$high + [rule well_margin]}]
+    }
+    return [list $y $right]
+}
+
+# Runs every spine up to the top edge where its net is a port or a probe,
+# and labels it there; ports are numbered in the order given.
+proc ::refbuf::draw_spines {order spines top ports probes} {
+    variable nets
+    set half [expr {[rule spine_width] / 2.0}]
+    foreach net $order {
+        if {![dict exists $nets $net]} {
+            error "layout: net $net of $::refbuf::top is never connected"
+        }
+        lassign [dict get $nets $net] low high
+        set labelled [expr {$net in $ports || $net in $probes}]
+        if {$labelled} { set high [expr {$top - 0.3}] }
+        set xs [dict get $spines $net]
+        paint_rect m2 [expr {$xs - $half}] [expr {$low - 0.19}] [expr {$xs + $half}] [expr {$high + 0.19}]
+        if {$labelled} {
+            pin $net [expr {$xs - $half}] [expr {$high - 0.1}] [expr {$xs + $half}] [expr {$high + 0.19}] metal2 $ports
+        }
+    }
+}
+
+# Labels a net on metal, and makes it a port if it is one of ports.
+proc ::refbuf::pin {net x0 y0 x1 y1 layer ports} {
+    box values [units $x0] [units $y0] [units $x1] [units $y1]
+    label $net c $layer
+    set number [lsearch -exact $ports $net]
+    if {$number >= 0} { port make [expr {$number + 1}] }
+}
+
+# Every schematic instance placed exactly once
+proc ::refbuf::check_placed {instances} {
+    variable places
+    set wanted [lsort [lmap instance $instances {dict get $instance name}]]
+    set drawn  [lsort [dict keys $places]]
+    if {$wanted ne $drawn} {
+        error "layout: placed devices differ from the schematic of $::refbuf::top"
+    }
+}
+
+# ---------------------------------------------------------------- run
+# Shared main of the generators: reads the settings from the environment and
+# the sizing file, draws the cell and writes every cell as .mag into the
+# working folder and the tree as GDS.
+
+proc ::refbuf::setting {name usage} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "layout: $name is not set (usage: $usage)"
+    }
+    return $::env($name)
+}
+
+proc ::refbuf::read_sizing {script usage} {
+    set source [setting REFBUF_SIZING $usage]
+    setting REFBUF_GDS $usage
+    set root [file dirname [file dirname $script]]
+    lappend ::auto_path [file join $root didas]
+    package require didas
+    return [::didas::sizing::read $source]
+}
+
+proc ::refbuf::start {cell} {
+    variable places
+    variable nets
+    variable top
+    set places {}
+    set nets {}
+    set top $cell
+    snap internal
+    drc off
+    cellname create $cell
+    load $cell
+}
+
+proc ::refbuf::write {cell extent} {
+    variable fingers
+    load $cell
+    puts "layout: $cell [llength [dict keys $::refbuf::places]] devices, [lmap v $extent {format %.2f $v}] um"
+    foreach name [concat [dict keys $fingers] $cell] {
+        load $name
+        save $name
+    }
+    gds write $::env(REFBUF_GDS)
+}
+
+proc ::refbuf::finish {main} {
+    if {[catch $main message]} {
+        puts stderr $message
+        exit 1
+    }
+    quit -noprompt
+}

@@ -1,0 +1,149 @@
+# =============================================================================
+# core_layout.test  Tests of the divider, bias and core generators
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root didas]
+package require didas
+
+set sizing    [file join $root didas sizing dual_refbuf.tcl]
+set work      [file join $root build tests core_layout]
+set magicrc   [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+file delete -force $work
+file mkdir $work
+
+# ---------------------------------------------------------------- helpers
+# Runs a generator in its own folder, with REFBUF_LIBRARY set to the folder
+# good where the children are written, unless settings name another.
+# Returns the exit status, whether a GDS was written and the last line
+# printed.
+
+proc generate {name script cell source {settings {}}} {
+    global root work magicrc
+    set folder [file join $work $name]
+    file mkdir $folder
+    set gds [file join $folder $cell.gds]
+    set log [file join $folder magic.log]
+    set status 0
+    set environment [concat [list REFBUF_SIZING=$source REFBUF_GDS=$gds \
+        REFBUF_LIBRARY=[file join $work good]] $settings]
+    if {[catch {
+        exec sh -c {cd "$1" && shift && exec env "$@" < /dev/null > magic.log 2>&1} sh $folder \
+            {*}$environment magic -dnull -noconsole -rcfile $magicrc [file join $root layout $script]
+    } message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
+    }
+    set channel [open $log r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    return [list $status [file exists $gds] [lindex $lines end]]
+}
+
+# Writes an edited copy of the real sizing (variable sizing inside edit).
+proc variant {name edit} {
+    global work
+    set sizing [::didas::sizing::read $::sizing]
+    eval $edit
+    set path [file join $work $name.tcl]
+    set channel [open $path w]
+    puts $channel $sizing
+    close $channel
+    return $path
+}
+
+# Centre x in um of every instance in a .mag file: name -> x
+proc instance_centres {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    set name ""
+    foreach line $lines {
+        if {[regexp {^use \S+\s+(\S+)} $line -> name]} { continue }
+        if {[regexp {^transform (\S+) \S+ (\S+)} $line -> a c]} { set turn $a; set shift $c }
+        if {$name ne "" && [regexp {^box (\S+) \S+ (\S+)} $line -> x0 x1]} {
+            dict set result $name [expr {($shift + $turn * ($x0 + $x1) / 2.0) / 200.0}]
+            set name ""
+        }
+    }
+    return $result
+}
+
+proc centroid {centres pattern} {
+    set xs [dict values [dict filter $centres key $pattern]]
+    return [list [llength $xs] [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+}
+
+# ---------------------------------------------------------------- good input
+
+test core-layout-1.1 {the divider is drawn and written as GDS} -body {
+    lrange [generate good refbuf_divider.tcl refbuf_divider $sizing] 0 1
+} -result {0 1}
+
+test core-layout-1.2 {the bias branch is drawn and written as GDS} -body {
+    lrange [generate good refbuf_bias.tcl refbuf_bias $sizing] 0 1
+} -result {0 1}
+
+test core-layout-1.3 {the core is drawn from the GDS of its children} -body {
+    foreach stage [dict keys [dict get [::didas::sizing::read $sizing] stages]] {
+        generate good refbuf_stage.tcl $stage $sizing [list REFBUF_STAGE=$stage]
+    }
+    lrange [generate core dual_refbuf_core.tcl dual_refbuf_core $sizing] 0 1
+} -result {0 1}
+
+test core-layout-1.4 {both divider halves have one centroid, within one grid step} -body {
+    set centres [instance_centres [file join $work good refbuf_divider.mag]]
+    lassign [centroid $centres RUPPER_*] upper_count upper
+    lassign [centroid $centres RLOWER_*] lower_count lower
+    list $upper_count $lower_count [expr {abs($upper - $lower) <= 0.005}]
+} -result {36 36 1}
+
+test core-layout-1.5 {the halves interleave, so neither half sits apart} -body {
+    set centres [instance_centres [file join $work good refbuf_divider.mag]]
+    set order [lmap {name x} [lsort -real -stride 2 -index 1 $centres] {
+        if {![string match RUPPER_* $name] && ![string match RLOWER_* $name]} { continue }
+        string index $name 1
+    }]
+    list [string range [join $order ""] 0 5] [string range [join $order ""] end-5 end]
+} -result {ULULUL LULULU}
+
+# ---------------------------------------------------------------- bad input
+
+set cases {
+    odd     {dict set sizing core divider segments 35}
+        {sizing: the divider has an odd count of 35 segments a half, which has no common centroid}
+    nodummy {dict set sizing core divider dummies 0}
+        {sizing: the divider has dummies '0', it needs at least 1 at each end}
+    nokey   {dict unset sizing core divider dummies}
+        {sizing: divider has no 'dummies'}
+    zero    {dict set sizing core divider l 0}
+        {sizing: the divider segment length 0 is below the kit minimum 0.5}
+    letters {dict set sizing core divider l 110u}
+        {sizing: the divider segment length '110u' is not a number}
+}
+set number 0
+foreach {name edit message} $cases {
+    set source [variant $name $edit]
+    incr number
+    test core-layout-2.$number "a divider sizing '$name' stops the divider generator and writes no GDS" -body {
+        generate divider_$name refbuf_divider.tcl refbuf_divider $source
+    } -result [list 1 0 $message]
+    test core-layout-3.$number "a divider sizing '$name' stops the core generator and writes no GDS" -body {
+        generate core_$name dual_refbuf_core.tcl dual_refbuf_core $source
+    } -result [list 1 0 $message]
+}
+
+test core-layout-4.1 {a missing child layout stops the core generator and writes no GDS} -body {
+    generate nochild dual_refbuf_core.tcl dual_refbuf_core $sizing \
+        [list REFBUF_LIBRARY=[file join $work no_such_folder]]
+} -match glob -result {1 0 {layout: cannot read the child layout '*refbuf_stage_vref.gds'}}
+
+test core-layout-4.2 {a sizing without a core stops the divider generator and writes no GDS} -body {
+    generate nocore refbuf_divider.tcl refbuf_divider [variant nocore {dict unset sizing core}]
+} -match glob -result {1 0 {layout: the sizing * has no core}}
+
+cleanupTests

@@ -2,7 +2,7 @@
 
 The dual reference buffer drives the capacitor DAC of a SAR ADC on SKY130. It takes a 1.0 V reference (VREF_IN) and delivers two low-impedance outputs, VREF_OUT at VREF_IN and VCM at VREF_OUT/2, each recharged within half an LSB of a 10-bit conversion after every bit cycle. Each output is a replica buffer stage: a cascoded symmetrical OTA with a PMOS input pair drives the common gate G of a replica follower N1, which closes the loop at V1, and of an output follower N2 scaled from N1 in whole fingers, which drives the pin.
 
-Didas is the sizing tool of the project, written in Tcl. This release holds the two replica buffer stages (refbuf_stage_vref and refbuf_stage_vcm) from a first-cut sizing file through generated netlists, schematics and Magic layouts to sign-off, and the benches of every specification row (dc with its 40-sample Monte Carlo, ota, settle, psrr and noise), which sign-off runs on the extracted stages at every corner. The datasheet doc/dual_refbuf.rst gives the figures of the CI run. The divider, the top cell with its decoupling and the later Didas steps are listed in signoff/pending until they are built. Until then the benches hold an ideal source at half of the VREF stage's V1 in place of the divider, and ideal 100 pF capacitors and switches in place of the top cell's decoupling and the DAC.
+Didas is the sizing tool of the project, written in Tcl. This release holds the core cell dual_refbuf_core: the two replica buffer stages (refbuf_stage_vref and refbuf_stage_vcm), the res_xhigh_po divider that feeds the VCM stage from V1 of the VREF stage with its matching load and bypass (refbuf_divider), and the bias branch that shares the one IBIAS input (refbuf_bias). They go from a first-cut sizing file through generated netlists, schematics and Magic layouts to sign-off, with the benches of every specification row (dc with its 40-sample Monte Carlo, ota, settle, psrr and noise), which sign-off runs on the extracted core at every corner. The datasheet doc/dual_refbuf.rst gives the figures of the CI run. The top cell with its decoupling and the later Didas steps are listed in signoff/pending until they are built; until then the benches hold ideal 100 pF capacitors and switches in place of the top cell's decoupling and the DAC.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The two commands below are run from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, builds the device tables and mismatch coefficients under build/didas/, types out the stage netlists, xschem schematics and symbols into xschem/ from didas/sizing/dual_refbuf.tcl, and draws the stage layouts into build/gds/ with Magic. |
+| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, builds the device tables and mismatch coefficients under build/didas/, types out the netlists, xschem schematics and symbols of the five cells into xschem/ from didas/sizing/dual_refbuf.tcl, and draws their layouts into build/gds/ with Magic. |
 | `make test` | Builds as `make` does, installs CACE 2.13.0 from PyPI into build/cace-venv, then runs the tcltest suite (`tclsh tests/all.tcl`), which closes on a line `N passed, N failed`. |
 
 `tclsh bin/didas budget DATASHEET` prints the budget of a CACE datasheet: the load charge, droop, slew current, unity-gain frequency, output transconductance and half-LSB decoupling of both outputs, and the current budget at ss and the hottest temperature against the supply_current limit. The current budget takes gm/ID from the EKV interpolation at a fixed inversion level of each device until the device tables of Didas exist.
@@ -44,9 +44,9 @@ The folders are listed below.
 | didas/ | the Tcl package: the datasheet and limits readers, the budget, the device tables and their lookup, the mismatch fits, the resistor temperature term, the parallel ngspice runner, the sizing file and its reader, the netlist writer, the headroom report, the settling figures of the settle bench, and the two plot scripts |
 | bin/ | the commands of the package (didas, didas-schematic, didas-headroom, didas-benchmark) |
 | cace/ | the CACE datasheet of the buffer, the input of Didas |
-| xschem/ | generated netlists, schematics and symbols of the stages |
-| layout/ | the Magic Tcl generator of the stages |
+| xschem/ | generated netlists, schematics and symbols of the five cells |
+| layout/ | the Magic Tcl generators of the stages, the divider, the bias branch and the core, and their common procedures |
 | benches/ | ngspice benches read by signoff (dc, ota, settle with its post script settle.tcl, psrr, noise), and the decks of the design review |
 | signoff/ | dual_refbuf.toml, the locked limits copy and pending |
 | doc/ | the datasheet (dual_refbuf.rst) with its figures in doc/figures/, the design review table (design_review.rst) and the headroom report (headroom.rst) |
-| tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults |
+| tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches of deliberate test bugs for the [[fault]] entries) |
