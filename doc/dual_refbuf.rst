@@ -297,3 +297,16 @@ vcm_error_pvt, which read 7.18 mV at ff_hot against a hand shift of
 VREF_IN / (4 x 36) = 6.9 mV. The entry on vcm_error itself cannot catch it
 while the clean core fails that row, and it stands in signoff/pending.
 
+9 Start-up
+----------
+
+ngspice's source stepping ends on an operating point with a stage off, so
+tests/startup.test powers the schematic core up from zero at all nine
+corners: VDD and VREF_IN ramp in 20 us with every node at 0 V and the bias
+current on. In its run in the working checkout of this release, VREF_OUT
+stood within 0.05 mV of VREF_IN after 0.5 ms at every corner. VCM settles
+with the bypass time constant of the divider, about 70 us, and stood 2.1 mV
+low after 0.5 ms at ss_cold and ss_hot, where the resistance is highest, and
+within 0.15 mV of VREF_OUT/2 after 1 ms at every corner. No corner ended on a
+second state.
+
