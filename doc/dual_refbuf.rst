@@ -66,9 +66,12 @@ output, and the settle bench switches its loads with ideal switches of
 gmin stepping and source stepping were tried first. On some corners and
 mismatch samples they drove the divider's voltage-dependent resistors out
 of range, which ngspice reports as an error, or ended on an operating point
-with a stage off. In the working checkout of this release the offsets after
-1 ms lay within 0.011 mV of those after 3 ms and 10 ms at tt, ss_cold,
-ff_cold and fs_cold.
+with a stage off. tests/divider.test holds the offsets of the extracted core
+after 1 ms within 0.02 mV of those after 3 ms at tt and ss_cold, and in its
+run in the working checkout of this release they differed by 0.011 mV at
+most (VCM at ss_cold). Runs of the dc decks of sign-off in the same checkout
+gave the same offsets after 3 ms and after 10 ms within 0.001 mV at tt,
+ss_cold, ff_cold and fs_cold.
 
 4 Specification and results
 ---------------------------

@@ -155,7 +155,7 @@ proc scale {factor line} {
     regsub -nocase {l=\S+} $line "l=[format %.4f [expr {0.0592 + ($length - 0.0592) * $factor}]]"
 }
 
-proc run {name corner path {mid ""}} {
+proc run {name corner path {mid ""} {settle 1m}} {
     global root work combined limits
     set fields [::didas::measure::corner $limits $corner]
     set res [expr {[dict exists $fields res] ? [dict get $fields res] : "nom"}]
@@ -169,11 +169,12 @@ proc run {name corner path {mid ""}} {
     set text [string map [list @COMBINED@ $combined @PROCESS@ [dict get $fields process] @RES@ $res \
         @CAP@ $cap @RESCAP@ $rescap @NETLIST@ $path @TEMP@ [dict get $fields temp] \
         @VDD@ [dict get $fields vdd] @MID@ $mid] $text]
+    set text [string map [list "optran 0 0 0 1u 1m 0" "optran 0 0 0 1u $settle 0"] $text]
     set deck [file join $folder deck.sp]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-    ::didas::measure::parse [::didas::measure::ngspice $deck $folder] {vref_offset_mv ratio}
+    ::didas::measure::parse [::didas::measure::ngspice $deck $folder] {vref_offset_mv vcm_error_mv ratio}
 }
 
 test divider-3.2 {the divider ratio at tt equals 36 / 72 within 0.1 %} -body {
@@ -262,4 +263,22 @@ test divider-4.1 {the divider current at every corner, against N1's} -body {
     lsort -unique $rows
 } -result 1
 
+# ---------------------------------------------------------------- operating point
+# The benches take their operating point from a pseudo-transient of 1 ms;
+# one of 3 ms must give the same offsets within 0.02 mV on the extracted
+# core, at tt and at ss_cold, where the divider is slowest.
+
+foreach corner {tt ss_cold} {
+    test divider-5.1-$corner "the 1 ms operating point at $corner against one of 3 ms" -body {
+        set short [run settle_short_$corner $corner $netlist "" 1m]
+        set long  [run settle_long_$corner $corner $netlist "" 3m]
+        puts [format "%s: VREF_OUT - VREF_IN %.4f against %.4f mV, VCM - VREF_OUT/2 %.4f against %.4f mV" $corner \
+                  [dict get $short vref_offset_mv] [dict get $long vref_offset_mv] \
+                  [dict get $short vcm_error_mv] [dict get $long vcm_error_mv]]
+        list [::didas::measure::within [dict get $short vref_offset_mv] [dict get $long vref_offset_mv] 0.02] \
+             [::didas::measure::within [dict get $short vcm_error_mv] [dict get $long vcm_error_mv] 0.02]
+    } -result {1 1}
+}
+
 cleanupTests
+

@@ -30,6 +30,7 @@ VDD    VDD      0  @VDD@
 VIN    VREF_IN  0  1.0
 IB     VDD      IBIAS  1u
 X1     VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
+CVCM   VCM      0  100p
 @MID@
 
 .control
@@ -43,8 +44,10 @@ set num_threads=1
 optran 0 0 0 1u 1m 0
 op
 let vref_offset_mv = (v(vref_out) - v(vref_in)) * 1e3
+let vcm_error_mv = (v(vcm) - v(vref_out) / 2) * 1e3
 let ratio = v(x1.mid) / v(x1.v1_vref)
 echo "vref_offset_mv = $&vref_offset_mv"
+echo "vcm_error_mv = $&vcm_error_mv"
 echo "ratio = $&ratio"
 .endc
 .end
