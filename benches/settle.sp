@@ -89,15 +89,15 @@ CLOADHIGH  LOAD_HIGH    0  5.12p
 SCHHIGH    LOAD_HIGH    PRECHARGE CHARGE 0 sw
 SSHHIGH    OUT_HIGH     LOAD_HIGH SHARE  0 sw
 
+* Newton starts from the levels of the outputs, the divider mid-point and
+* both V1 nodes.  Without them it can drive the divider's voltage-dependent
+* resistors out of range, which ngspice reports as an error, or end on a
+* state with a stage off.
+.nodeset v(out_full)=1.0 v(out_low)=0.5 v(xa.mid)=0.5 v(xa.v1_vref)=1.0 v(xa.v1_vcm)=0.5
+.nodeset v(out_step)=1.0 v(out_high)=0.5 v(xb.mid)=0.5 v(xb.v1_vref)=1.0 v(xb.v1_vcm)=0.5
+
 .control
 set num_threads=1
-
-* The operating point comes from a pseudo-transient of 1 ms, which leaves
-* the offsets within about 0.01 mV of a longer one.  Newton, gmin and
-* source stepping can drive the divider's voltage-dependent resistors out
-* of range, which ngspice reports as an error, or end on a state with a
-* stage off.
-optran 0 0 0 1u 1m 0
 tran 2n 42u 0 20n
 linearize v(share) v(vref_in) v(out_full) v(out_step) v(out_low) v(out_high)
 set wr_singlescale
