@@ -19,8 +19,8 @@ namespace eval ::didas::stage {
         bias_castop  {VCAS  VCAS  VSTACK VSS}
         bias_casbot  {VSTACK VSTACK VSS VSS}
         tail         {TAIL  VBP   VDD   VDD}
-        pair_fb      {DFB   V1    TAIL  VDD}
-        pair_in      {DIN   IN    TAIL  VDD}
+        pair_fb      {DFB   V1    TAIL  TAIL}
+        pair_in      {DIN   IN    TAIL  TAIL}
         load_fb      {DFB   DFB   VSS   VSS}
         load_in      {DIN   DIN   VSS   VSS}
         sink_fb      {XFB   DFB   VSS   VSS}

@@ -5,13 +5,20 @@
 source [file join [file dirname [info script]] refbuf_common.tcl]
 
 # ---------------------------------------------------------------- floorplan
-# The IBIAS mirror in one NMOS row, the PMOS diode between the two outputs
-# it mirrors in one PMOS row.
 
-proc ::refbuf::bias_floorplan {} {
-    return [list \
-        [dict create kind n slots [singles {share_in share_n}]] \
-        [dict create kind p slots [singles {share_vref share_pdiode share_vcm}]]]
+proc ::refbuf::counts {devices roles} {
+    return [concat {*}[lmap role $roles {list $role [dict get $devices $role fingers]}]]
+}
+
+# The IBIAS mirror in one NMOS row, the PMOS diode between the two outputs
+# it mirrors in one PMOS row.  Rows wrap only past twice the side of the
+# square, so that the few small devices stay in one line.
+proc ::refbuf::bias_floorplan {devices} {
+    set plan [list \
+        [dict create kind n groups [list [matched [counts $devices {share_in share_n}]]]] \
+        [dict create kind p groups [list [matched [counts $devices {share_vref share_pdiode share_vcm}]]]]]
+    set width [expr {2.0 * [square_width $devices]}]
+    return [lmap band $plan {wrap_band $devices $band $width}]
 }
 
 # ---------------------------------------------------------------- bias
@@ -23,7 +30,8 @@ proc ::refbuf::draw_bias {sizing} {
     set order [spine_order $topology]
     lassign [spines $order] spines xstart
 
-    lassign [draw_rows [dict get $sizing core bias] $topology [bias_floorplan] \
+    set devices [dict get $sizing core bias]
+    lassign [draw_bands $devices $topology [bias_floorplan $devices] \
                  [rule edge] $xstart $spines] y right
     set top [expr {$y + [rule edge]}]
 

@@ -6,6 +6,7 @@ namespace eval ::refbuf {
     variable grid    200
     variable fingers {}
     variable places  {}
+    variable dummies 0
     variable nets    {}
     variable top     ""
 
@@ -18,10 +19,12 @@ namespace eval ::refbuf {
         tap_metal      0.40
         tap_to_poly    0.60
         channel_gap    0.50
+        group_gap      1.00
         track_pitch    0.70
         track_width    0.34
         row_gap        0.40
         well_gap       2.00
+        well_space     2.00
         well_margin    1.00
         spine_pitch    0.60
         spine_width    0.28
@@ -268,11 +271,256 @@ proc ::refbuf::tap_strip {kind x0 y0 x1 y1} {
     }
 }
 
+# ---------------------------------------------------------------- groups
+# A group is a set of fingers drawn as a grid of rows: matched roles
+# interleaved by interleave, or single devices in a line.  A matched group
+# may name a dummy for each end of every row, and spare places left by a
+# row count that does not divide its fingers take dummies of its first role.
+
+proc ::refbuf::matched {counts {ends {}}} {
+    return [dict create type matched counts $counts ends $ends]
+}
+
+proc ::refbuf::line {roles} {
+    return [dict create type line roles $roles]
+}
+
+proc ::refbuf::group_size {group} {
+    if {[dict get $group type] eq "line"} {
+        return [llength [dict get $group roles]]
+    }
+    return [tcl::mathop::+ {*}[dict values [dict get $group counts]]]
+}
+
+# Rows of a group, bottom first, as {role index} slots
+proc ::refbuf::group_grid {group rows} {
+    set size    [group_size $group]
+    set columns [expr {($size + $rows - 1) / $rows}]
+    if {[dict get $group type] eq "line"} {
+        set slots [singles [dict get $group roles]]
+        set grid {}
+        for {set r 0} {$r < $rows} {incr r} {
+            set row [lrange $slots [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
+            if {[llength $row] > 0} { lappend grid $row }
+        }
+        return $grid
+    }
+
+    set counts [dict get $group counts]
+    set filler [list dummy [lindex [dict keys $counts] 0]]
+    set spare  [expr {$rows * $columns - $size}]
+    if {$spare > 0} { dict set counts spare $spare }
+    set grid {}
+    foreach row [interleave $counts $rows] {
+        set row [lmap slot $row {expr {[lindex $slot 0] eq "spare" ? $filler : $slot}}]
+        set ends [dict get $group ends]
+        if {[llength $ends] == 2} {
+            set row [concat [lrange $ends 0 0] $row [lrange $ends 1 1]]
+        }
+        lappend grid $row
+    }
+    return $grid
+}
+
+proc ::refbuf::slot_cell {devices slot} {
+    return [finger {*}[device_of $devices $slot]]
+}
+
+proc ::refbuf::row_width {devices row} {
+    set width [expr {-[rule finger_gap]}]
+    foreach slot $row {
+        set cell [slot_cell $devices $slot]
+        set width [expr {$width + [dict get $cell right] - [dict get $cell left] + [rule finger_gap]}]
+    }
+    return $width
+}
+
+proc ::refbuf::grid_width {devices grid} {
+    return [tcl::mathfunc::max {*}[lmap row $grid {row_width $devices $row}]]
+}
+
+# Width of the rows: the side of a square of the area that the fingers and
+# capacitors take with their taps, channels and gaps, or the widest device.
+proc ::refbuf::square_width {devices} {
+    set channel [expr {[rule tap_height] + [rule tap_to_poly] + [rule channel_gap] \
+                       + 3 * [rule track_pitch] + [rule row_gap]}]
+    set bus [expr {[rule cap_bus_gap] + [rule cap_bus_width] + [rule cap_gap]}]
+    set area  0.0
+    set least 0.0
+    dict for {role device} $devices {
+        if {[string match cap_* [dict get $device model]]} {
+            lassign [dict get [capacitor [dict get $device w] [dict get $device l]] box] x0 y0 x1 y1
+            set width  [expr {$x1 - $x0 + [rule cap_gap]}]
+            set height [expr {$y1 - $y0 + $bus}]
+        } else {
+            set cell [finger [dict get $device model] [dict get $device w] [dict get $device l]]
+            set width  [expr {[dict get $cell right] - [dict get $cell left] + [rule finger_gap]}]
+            set height [expr {[dict get $cell top] - [dict get $cell bottom] + $channel}]
+        }
+        set area  [expr {$area + [dict get $device fingers] * $width * $height}]
+        set least [expr {max($least, $width)}]
+    }
+    return [expr {max($least, sqrt($area))}]
+}
+
+# ---------------------------------------------------------------- bands
+# A band is a stack of rows of one kind on one well net, holding its groups
+# side by side.  Groups wrap into more rows, the widest first, until the
+# band fits the width given or no group can wrap further.  A band with a
+# ring closes a tap ring around all its rows.
+
+proc ::refbuf::band_supply {band} {
+    if {[dict exists $band supply]} {
+        return [dict get $band supply]
+    }
+    return [expr {[dict get $band kind] eq "n" ? "VSS" : "VDD"}]
+}
+
+proc ::refbuf::band_ring {band} {
+    return [expr {[dict exists $band ring] && [dict get $band ring]}]
+}
+
+proc ::refbuf::wrap_band {devices band width} {
+    set groups [dict get $band groups]
+    set rows   [lrepeat [llength $groups] 1]
+    set frame  [expr {[band_ring $band] ? 2 * ([rule ring_width] + [rule ring_gap]) : 0.0}]
+    while 1 {
+        set grids  [lmap group $groups count $rows {group_grid $group $count}]
+        set widths [lmap grid $grids {grid_width $devices $grid}]
+        set total  [expr {$frame + [tcl::mathop::+ {*}$widths] + ([llength $grids] - 1) * [rule group_gap]}]
+        if {$total <= $width} { break }
+
+        # one more row for the widest group that can still wrap
+        set widest -1
+        for {set k 0} {$k < [llength $groups]} {incr k} {
+            set size  [group_size [lindex $groups $k]]
+            set count [lindex $rows $k]
+            if {$count < $size && ($widest < 0 || [lindex $widths $k] > [lindex $widths $widest])} {
+                set widest $k
+            }
+        }
+        if {$widest < 0} { break }
+        set size    [group_size [lindex $groups $widest]]
+        set count   [lindex $rows $widest]
+        set columns [expr {($size + $count - 1) / $count}]
+        while {($size + $count - 1) / $count >= $columns} { incr count }
+        lset rows $widest $count
+    }
+    dict set band grids $grids
+    return $band
+}
+
+# Net count of the channel above a row of {slot x} entries
+proc ::refbuf::row_tracks {topology supply entries} {
+    set nets {}
+    foreach entry $entries {
+        set role [lindex $entry 0 0]
+        if {$role eq "dummy"} { continue }
+        lassign [dict get $topology $role] drain gate source
+        set wanted [list $drain $source]
+        if {!($gate eq $supply && $drain eq $supply && $source eq $supply)} {
+            lappend wanted $gate
+        }
+        foreach net $wanted {
+            if {$net ne $supply && $net ni $nets} { lappend nets $net }
+        }
+    }
+    return [llength $nets]
+}
+
+# Draws a band from its bottom y.  Every row of a group is centred in the
+# group's own column, and the rows share one pitch, so that interleaved
+# roles keep their centroids in both axes.  Returns the top reached, the
+# right edge and the band's well.
+proc ::refbuf::draw_band {devices topology band y xstart spines} {
+    set kind   [dict get $band kind]
+    set supply [band_supply $band]
+    set ring   [band_ring $band]
+    set grids  [dict get $band grids]
+
+    # columns of the groups, left to right
+    set left $xstart
+    if {$ring} { set left [expr {$xstart + [rule ring_width] + [rule ring_gap]}] }
+    set columns {}
+    set x $left
+    foreach grid $grids {
+        set width [grid_width $devices $grid]
+        lappend columns [list $x $width]
+        set x [expr {$x + $width + [rule group_gap]}]
+    }
+    set right [expr {$x - [rule group_gap]}]
+    set count [tcl::mathfunc::max {*}[lmap grid $grids {llength $grid}]]
+
+    # places of every row, and the pitch of the tallest row and channel
+    set lines {}
+    set pitch 0.0
+    for {set r 0} {$r < $count} {incr r} {
+        set entries {}
+        set height 0.0
+        foreach grid $grids column $columns {
+            if {$r >= [llength $grid]} { continue }
+            set row [lindex $grid $r]
+            lassign $column cx cw
+            set x [microns [units [expr {$cx + ($cw - [row_width $devices $row]) / 2.0}]]]
+            foreach slot $row {
+                set cell [slot_cell $devices $slot]
+                lappend entries [list $slot $x]
+                set x [expr {$x + [dict get $cell right] - [dict get $cell left] + [rule finger_gap]}]
+                set height [expr {max($height, [dict get $cell top] - [dict get $cell bottom])}]
+            }
+        }
+        lappend lines $entries
+        set span [expr {[rule tap_height] + [rule tap_to_poly] + $height + [rule channel_gap] \
+                        + [row_tracks $topology $supply $entries] * [rule track_pitch] + [rule row_gap]}]
+        set pitch [expr {max($pitch, $span)}]
+    }
+    set pitch [microns [expr {int(ceil([units $pitch]))}]]
+
+    # rows, their tap strips tied to the supply spine, and their channels
+    if {$ring} {
+        set strip_left  $xstart
+        set strip_right [expr {$right + [rule ring_gap] + [rule ring_width]}]
+    } else {
+        set strip_left  [expr {$xstart - 0.3}]
+        set strip_right [expr {$right + 0.3}]
+    }
+    set xs  [dict get $spines $supply]
+    set top $y
+    for {set r 0} {$r < $count} {incr r} {
+        set y0 [expr {$y + $r * $pitch}]
+        set tap_mid [expr {$y0 + [rule tap_height] / 2.0}]
+        set drawn [draw_row $devices $topology $kind $supply [lindex $lines $r] $y0]
+        tap_strip $kind $strip_left $y0 $strip_right [expr {$y0 + [rule tap_height]}]
+        paint_rect m1 [expr {$xs - 0.2}] [expr {$tap_mid - 0.2}] [expr {$strip_left + 0.3}] [expr {$tap_mid + 0.2}]
+        via1 $xs $tap_mid
+        spine_reach $supply $tap_mid
+
+        set row_top [dict get $drawn top]
+        if {$ring && $r == $count - 1} {
+            set strip [expr {$row_top + [rule ring_gap]}]
+            set row_top [expr {$strip + [rule tap_height]}]
+            tap_strip $kind $strip_left $strip $strip_right $row_top
+            foreach side [list $strip_left [expr {$strip_right - [rule ring_width]}]] {
+                tap_strip $kind $side $y [expr {$side + [rule ring_width]}] $row_top
+            }
+        }
+        set devices_top $row_top
+        set end [draw_channel [dict get $drawn requests] [expr {$row_top + [rule channel_gap]}] $spines]
+        set top [expr {max($top, $end + [rule row_gap])}]
+    }
+
+    set margin [rule well_margin]
+    set well [list [expr {$strip_left - $margin}] [expr {$y - $margin}] \
+                  [expr {$strip_right + $margin}] [expr {$devices_top + $margin}]]
+    return [dict create top $top right $strip_right well $well]
+}
+
 # ---------------------------------------------------------------- rows
-# Draws one row of fingers on its tap strip.  Terminals on the row's own
-# supply drop to the strip in metal 1; every other terminal is returned as
-# a request {net x y} for the routing channel above the row.  Devices map
-# each role to its model and size, topology each role to its terminals.
+# Draws one row of fingers at the given places above its tap strip.
+# Terminals on the row's own supply drop to the strip in metal 1; every
+# other terminal is returned as a request {net x y} for the routing channel
+# above the row.  Devices map each role to its model and size, topology each
+# role to its terminals, whose bulk must be the row's supply.
 
 proc ::refbuf::device_of {devices slot} {
     lassign $slot role index
@@ -283,50 +531,31 @@ proc ::refbuf::device_of {devices slot} {
     return [list [dict get $device model] [dict get $device w] [dict get $device l]]
 }
 
-proc ::refbuf::draw_row {devices topology row y0 xstart spines} {
+proc ::refbuf::draw_row {devices topology kind supply entries y0} {
     variable places
-    set kind   [dict get $row kind]
-    set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
-    set tap_top [expr {$y0 + [rule tap_height]}]
+    variable dummies
     set tap_mid [expr {$y0 + [rule tap_height] / 2.0}]
-    set base    [expr {$tap_top + [rule tap_to_poly]}]
+    set base    [expr {$y0 + [rule tap_height] + [rule tap_to_poly]}]
 
     set requests {}
-    set rings    {}
-    set cursor   ""
-    set previous ""
-    set top      $base
-    set dummies  0
-    foreach slot [dict get $row slots] {
-        set type [expr {$slot eq "ring" ? "ring" : "device"}]
-        if {$cursor eq ""} {
-            set left $xstart
-        } elseif {$type eq "ring" || $previous eq "ring"} {
-            set left [expr {$cursor + [rule ring_gap]}]
-        } else {
-            set left [expr {$cursor + [rule finger_gap]}]
-        }
-        set previous $type
-
-        if {$type eq "ring"} {
-            lappend rings $left
-            set cursor [expr {$left + [rule ring_width]}]
-            continue
-        }
-
-        lassign [device_of $devices $slot] model w l
-        set cell [finger $model $w $l]
+    set top $base
+    foreach entry $entries {
+        lassign $entry slot left
+        set cell [slot_cell $devices $slot]
         lassign $slot role index
         if {$role eq "dummy"} {
             set name [string toupper $index]_DUMMY_[incr dummies]
             set nets [list $supply $supply $supply]
         } else {
+            set terminals [dict get $topology $role]
+            if {[lindex $terminals 3] ne $supply} {
+                error "layout: $role has its bulk on [lindex $terminals 3], not on $supply of its row"
+            }
             set name [string toupper $role]_$index
-            set nets [lrange [dict get $topology $role] 0 2]
+            set nets [lrange $terminals 0 2]
             dict set places $name [list $role $index]
         }
         lassign [place [dict get $cell name] $name $left $base [dict get $cell left] [dict get $cell bottom]] ox oy
-        set cursor [expr {$left + [dict get $cell right] - [dict get $cell left]}]
         set top [expr {max($top, $oy + [dict get $cell top])}]
 
         lassign $nets drain gate source
@@ -345,7 +574,6 @@ proc ::refbuf::draw_row {devices topology row y0 xstart spines} {
             }
         }
         lassign [dict get $cell g] a b c d
-        set gate_box [list [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]]
         if {$gate eq $supply && $drain eq $supply && $source eq $supply} {
             lassign [dict get $cell d] dx0 dy0 dx1 dy1
             lassign [dict get $cell s] sx0 sy0 sx1 sy1
@@ -353,32 +581,10 @@ proc ::refbuf::draw_row {devices topology row y0 xstart spines} {
             paint_rect m1 [expr {$ox + $sx0}] [expr {$oy + $sy1 - 0.01}] [expr {$ox + $sx1}] [expr {$oy + $d}]
             paint_rect m1 [expr {$ox + $dx0}] [expr {$oy + $b}] [expr {$ox + $sx1}] [expr {$oy + $d}]
         } else {
-            lassign $gate_box gx0 gy0 gx1 gy1
-            lappend requests [list $gate [expr {($gx0 + $gx1) / 2.0}] [expr {($gy0 + $gy1) / 2.0}]]
+            lappend requests [list $gate [expr {$ox + ($a + $c) / 2.0}] [expr {$oy + ($b + $d) / 2.0}]]
         }
     }
-
-    # guard ring over the slots between the two markers
-    if {[llength $rings] == 2} {
-        lassign $rings r0 r1
-        set strip [expr {$top + [rule ring_gap]}]
-        set top   [expr {$strip + [rule tap_height]}]
-        tap_strip $kind $r0 $strip [expr {$r1 + [rule ring_width]}] $top
-        foreach r $rings {
-            tap_strip $kind $r $y0 [expr {$r + [rule ring_width]}] $top
-        }
-    } elseif {[llength $rings] != 0} {
-        error "layout: a ring needs exactly two markers"
-    }
-
-    # tap strip, tied to its supply spine
-    set xs [dict get $spines $supply]
-    tap_strip $kind [expr {$xstart - 0.3}] $y0 [expr {$cursor + 0.3}] $tap_top
-    paint_rect m1 [expr {$xs - 0.2}] [expr {$tap_mid - 0.2}] [expr {$xstart}] [expr {$tap_mid + 0.2}]
-    via1 $xs $tap_mid
-    spine_reach $supply $tap_mid
-
-    return [dict create top $top right [expr {$cursor + 0.3}] requests $requests]
+    return [dict create top $top requests $requests]
 }
 
 # ---------------------------------------------------------------- channels
@@ -456,31 +662,39 @@ proc ::refbuf::spines {order} {
     return [list $spines [expr {$x - [rule spine_pitch] + [rule spine_to_rows]}]]
 }
 
-# Rows and their channels, NMOS first, with one n-well over the PMOS rows.
-# Returns the height reached and the right edge.
-proc ::refbuf::draw_rows {devices topology plan y xstart spines} {
+# Bands and their channels from the bottom up, NMOS first.  Neighbouring
+# PMOS bands on one well net share an n-well; a band on another well net
+# gets its own, at the well spacing.  Returns the height reached and the
+# right edge.
+proc ::refbuf::draw_bands {devices topology plan y xstart spines} {
     set right $xstart
-    set kind n
-    set well {}
-    foreach row $plan {
-        if {[dict get $row kind] ne $kind} {
+    set kind  n
+    set wells {}
+    foreach band $plan {
+        set supply [band_supply $band]
+        if {[dict get $band kind] ne $kind} {
             set y [expr {$y + [rule well_gap]}]
-            set kind [dict get $row kind]
+            set kind [dict get $band kind]
+        } elseif {$kind eq "p" && [llength $wells] > 0 && [lindex $wells end 0] ne $supply} {
+            set y [expr {max($y, [lindex $wells end 1 3] + [rule well_space] + [rule well_margin])}]
         }
-        set drawn [draw_row $devices $topology $row $y $xstart $spines]
+        set drawn [draw_band $devices $topology $band $y $xstart $spines]
         if {$kind eq "p"} {
-            if {$well eq ""} { set well [list $y [dict get $drawn top] [dict get $drawn right]] }
-            lset well 1 [dict get $drawn top]
-            lset well 2 [expr {max([lindex $well 2], [dict get $drawn right])}]
+            set well [dict get $drawn well]
+            if {[llength $wells] > 0 && [lindex $wells end 0] eq $supply} {
+                lassign [lindex $wells end 1] x0 y0 x1 y1
+                lassign $well a b c d
+                set well [list [expr {min($x0, $a)}] [expr {min($y0, $b)}] [expr {max($x1, $c)}] [expr {max($y1, $d)}]]
+                lset wells end [list $supply $well]
+            } else {
+                lappend wells [list $supply $well]
+            }
         }
         set right [expr {max($right, [dict get $drawn right])}]
-        set y [draw_channel [dict get $drawn requests] [expr {[dict get $drawn top] + [rule channel_gap]}] $spines]
-        set y [expr {$y + [rule row_gap]}]
+        set y [dict get $drawn top]
     }
-    if {$well ne ""} {
-        lassign $well low high far
-        paint_rect nwell [expr {$xstart - 0.3 - [rule well_margin]}] [expr {$low - [rule well_margin]}] \
-            [expr {$far + [rule well_margin]}] [expr {$high + [rule well_margin]}]
+    foreach well $wells {
+        paint_rect nwell {*}[lindex $well 1]
     }
     return [list $y $right]
 }
@@ -546,9 +760,11 @@ proc ::refbuf::read_sizing {script usage} {
 
 proc ::refbuf::start {cell} {
     variable places
+    variable dummies
     variable nets
     variable top
     set places {}
+    set dummies 0
     set nets {}
     set top $cell
     snap internal
