@@ -13,12 +13,12 @@ proc ::refbuf::counts {devices roles} {
 # The IBIAS mirror in one NMOS row, the PMOS diode between the two outputs
 # it mirrors in one PMOS row.  Rows wrap only past twice the side of the
 # square, so that the few small devices stay in one line.
-proc ::refbuf::bias_floorplan {devices} {
-    set plan [list \
+proc ::refbuf::bias_floorplan {devices topology} {
+    set sections [list \
         [dict create kind n groups [list [matched [counts $devices {share_in share_n}]]]] \
         [dict create kind p groups [list [matched [counts $devices {share_vref share_pdiode share_vcm}]]]]]
     set width [expr {2.0 * [square_width $devices]}]
-    return [lmap band $plan {wrap_band $devices $band $width}]
+    return [concat {*}[lmap section $sections {pack_section $devices $topology $section $width}]]
 }
 
 # ---------------------------------------------------------------- bias
@@ -31,7 +31,7 @@ proc ::refbuf::draw_bias {sizing} {
     lassign [spines $order] spines xstart
 
     set devices [dict get $sizing core bias]
-    lassign [draw_bands $devices $topology [bias_floorplan $devices] \
+    lassign [draw_bands $devices $topology [bias_floorplan $devices $topology] \
                  [rule edge] $xstart $spines] y right
     set top [expr {$y + [rule edge]}]
 

@@ -18,6 +18,7 @@ namespace eval ::refbuf {
         tap_height     0.50
         tap_metal      0.40
         tap_to_poly    0.60
+        tap_reach     12.00
         channel_gap    0.50
         group_gap      1.00
         track_pitch    0.70
@@ -29,6 +30,7 @@ namespace eval ::refbuf {
         spine_pitch    0.60
         spine_width    0.28
         stub_width     0.28
+        stub_narrow    0.14
         spine_to_rows  2.00
         cap_gap        2.00
         cap_bus_gap    1.20
@@ -364,10 +366,12 @@ proc ::refbuf::square_width {devices} {
 }
 
 # ---------------------------------------------------------------- bands
-# A band is a stack of rows of one kind on one well net, holding its groups
-# side by side.  Groups wrap into more rows, the widest first, until the
-# band fits the width given or no group can wrap further.  A band with a
-# ring closes a tap ring around all its rows.
+# A band is a stack of rows of one kind on one well net, holding groups
+# side by side.  A section of the floorplan is packed into bands from the
+# bottom up: each group takes the fewest rows that fit it into the width,
+# and joins the band below where the band, with every group wrapped to the
+# band's row count, still fits and is no taller than the two bands apart.
+# A band with a ring closes a tap ring around all its rows.
 
 proc ::refbuf::band_supply {band} {
     if {[dict exists $band supply]} {
@@ -380,34 +384,70 @@ proc ::refbuf::band_ring {band} {
     return [expr {[dict exists $band ring] && [dict get $band ring]}]
 }
 
-proc ::refbuf::wrap_band {devices band width} {
-    set groups [dict get $band groups]
-    set rows   [lrepeat [llength $groups] 1]
-    set frame  [expr {[band_ring $band] ? 2 * ([rule ring_width] + [rule ring_gap]) : 0.0}]
-    while 1 {
-        set grids  [lmap group $groups count $rows {group_grid $group $count}]
-        set widths [lmap grid $grids {grid_width $devices $grid}]
-        set total  [expr {$frame + [tcl::mathop::+ {*}$widths] + ([llength $grids] - 1) * [rule group_gap]}]
-        if {$total <= $width} { break }
-
-        # one more row for the widest group that can still wrap
-        set widest -1
-        for {set k 0} {$k < [llength $groups]} {incr k} {
-            set size  [group_size [lindex $groups $k]]
-            set count [lindex $rows $k]
-            if {$count < $size && ($widest < 0 || [lindex $widths $k] > [lindex $widths $widest])} {
-                set widest $k
-            }
+# Row count of a group up to most: the narrowest, then the fewest spares
+proc ::refbuf::best_rows {group most} {
+    set size [group_size $group]
+    set best 1
+    set least ""
+    for {set rows 1} {$rows <= min($most, $size)} {incr rows} {
+        set columns [expr {($size + $rows - 1) / $rows}]
+        set score [list $columns [expr {$rows * $columns - $size}]]
+        if {$least eq "" || [lindex $score 0] < [lindex $least 0] ||
+            ([lindex $score 0] == [lindex $least 0] && [lindex $score 1] < [lindex $least 1])} {
+            set best $rows
+            set least $score
         }
-        if {$widest < 0} { break }
-        set size    [group_size [lindex $groups $widest]]
-        set count   [lindex $rows $widest]
-        set columns [expr {($size + $count - 1) / $count}]
-        while {($size + $count - 1) / $count >= $columns} { incr count }
-        lset rows $widest $count
     }
-    dict set band grids $grids
-    return $band
+    return $best
+}
+
+# Fewest rows that fit a group into the width, or one finger a row
+proc ::refbuf::fit_rows {devices group width} {
+    set size [group_size $group]
+    for {set rows 1} {$rows < $size} {incr rows} {
+        if {[grid_width $devices [group_grid $group $rows]] <= $width} { break }
+    }
+    return $rows
+}
+
+# Grids of groups wrapped to a band of rows, and their width side by side
+proc ::refbuf::shelf {devices groups rows} {
+    set grids [lmap group $groups {group_grid $group [best_rows $group $rows]}]
+    set width [expr {([llength $grids] - 1) * [rule group_gap]}]
+    foreach grid $grids {
+        set width [expr {$width + [grid_width $devices $grid]}]
+    }
+    return [list $grids $width]
+}
+
+proc ::refbuf::pack_section {devices topology section width} {
+    set frame [expr {[band_ring $section] ? 2 * ([rule ring_width] + [rule ring_gap]) : 0.0}]
+    set room  [expr {$width - $frame}]
+    set base  [dict remove $section groups]
+
+    set bands  {}
+    set groups {}
+    set rows   1
+    foreach group [dict get $section groups] {
+        set need [fit_rows $devices $group $room]
+        if {[llength $groups] > 0} {
+            set below [dict merge $base [dict create grids [lindex [shelf $devices $groups $rows] 0]]]
+            set alone [dict merge $base [dict create grids [lindex [shelf $devices [list $group] $need] 0]]]
+            lassign [shelf $devices [concat $groups [list $group]] [expr {max($rows, $need)}]] grids used
+            set joined [dict merge $base [dict create grids $grids]]
+            if {$used <= $room && [band_height $devices $topology $joined] <=
+                [band_height $devices $topology $below] + [band_height $devices $topology $alone]} {
+                lappend groups $group
+                set rows [expr {max($rows, $need)}]
+                continue
+            }
+            lappend bands $below
+        }
+        set groups [list $group]
+        set rows $need
+    }
+    lappend bands [dict merge $base [dict create grids [lindex [shelf $devices $groups $rows] 0]]]
+    return $bands
 }
 
 # Net count of the channel above a row of {slot x} entries
@@ -428,19 +468,16 @@ proc ::refbuf::row_tracks {topology supply entries} {
     return [llength $nets]
 }
 
-# Draws a band from its bottom y.  Every row of a group is centred in the
-# group's own column, and the rows share one pitch, so that interleaved
-# roles keep their centroids in both axes.  Returns the top reached, the
-# right edge and the band's well.
-proc ::refbuf::draw_band {devices topology band y xstart spines} {
-    set kind   [dict get $band kind]
+# Places of a band's rows from the left edge given.  Every row of a group is
+# centred in the group's own column, and the rows share one pitch, so that
+# interleaved roles keep their centroids in both axes.  Returns the {slot x}
+# entries of every row, the pitch and the right edge of the fingers.
+proc ::refbuf::band_rows {devices topology band left} {
     set supply [band_supply $band]
-    set ring   [band_ring $band]
     set grids  [dict get $band grids]
+    if {[band_ring $band]} { set left [expr {$left + [rule ring_width] + [rule ring_gap]}] }
 
     # columns of the groups, left to right
-    set left $xstart
-    if {$ring} { set left [expr {$xstart + [rule ring_width] + [rule ring_gap]}] }
     set columns {}
     set x $left
     foreach grid $grids {
@@ -475,6 +512,31 @@ proc ::refbuf::draw_band {devices topology band y xstart spines} {
         set pitch [expr {max($pitch, $span)}]
     }
     set pitch [microns [expr {int(ceil([units $pitch]))}]]
+    return [list $lines $pitch $right]
+}
+
+proc ::refbuf::band_height {devices topology band} {
+    lassign [band_rows $devices $topology $band 0.0] lines pitch
+    set height [expr {[llength $lines] * $pitch}]
+    set tallest 0.0
+    foreach entry [lindex $lines end] {
+        set cell [slot_cell $devices [lindex $entry 0]]
+        set tallest [expr {max($tallest, [dict get $cell top] - [dict get $cell bottom])}]
+    }
+    if {[band_ring $band] || [rule tap_height] + [rule tap_to_poly] + $tallest > [rule tap_reach]} {
+        set height [expr {$height + [rule ring_gap] + [rule tap_height]}]
+    }
+    return $height
+}
+
+# Draws a band from its bottom y.  Returns the top reached, the right edge
+# and the band's well.
+proc ::refbuf::draw_band {devices topology band y xstart spines} {
+    set kind   [dict get $band kind]
+    set supply [band_supply $band]
+    set ring   [band_ring $band]
+    lassign [band_rows $devices $topology $band $xstart] lines pitch right
+    set count [llength $lines]
 
     # rows, their tap strips tied to the supply spine, and their channels
     if {$ring} {
@@ -495,13 +557,20 @@ proc ::refbuf::draw_band {devices topology band y xstart spines} {
         via1 $xs $tap_mid
         spine_reach $supply $tap_mid
 
+        # a ring, or a row too tall for its strip alone, closes with a strip above
         set row_top [dict get $drawn top]
-        if {$ring && $r == $count - 1} {
+        if {$r == $count - 1 && ($ring || $row_top - $y0 > [rule tap_reach])} {
             set strip [expr {$row_top + [rule ring_gap]}]
             set row_top [expr {$strip + [rule tap_height]}]
+            set strip_mid [expr {$strip + [rule tap_height] / 2.0}]
             tap_strip $kind $strip_left $strip $strip_right $row_top
-            foreach side [list $strip_left [expr {$strip_right - [rule ring_width]}]] {
-                tap_strip $kind $side $y [expr {$side + [rule ring_width]}] $row_top
+            paint_rect m1 [expr {$xs - 0.2}] [expr {$strip_mid - 0.2}] [expr {$strip_left + 0.3}] [expr {$strip_mid + 0.2}]
+            via1 $xs $strip_mid
+            spine_reach $supply $strip_mid
+            if {$ring} {
+                foreach side [list $strip_left [expr {$strip_right - [rule ring_width]}]] {
+                    tap_strip $kind $side $y [expr {$side + [rule ring_width]}] $row_top
+                }
             }
         }
         set devices_top $row_top
@@ -518,8 +587,8 @@ proc ::refbuf::draw_band {devices topology band y xstart spines} {
 # ---------------------------------------------------------------- rows
 # Draws one row of fingers at the given places above its tap strip.
 # Terminals on the row's own supply drop to the strip in metal 1; every
-# other terminal is returned as a request {net x y} for the routing channel
-# above the row.  Devices map each role to its model and size, topology each
+# other terminal is returned as a request {net x y stub} for the routing
+# channel above the row, stub being the width of its metal 2.  Devices map each role to its model and size, topology each
 # role to its terminals, whose bulk must be the row's supply.
 
 proc ::refbuf::device_of {devices slot} {
@@ -558,6 +627,14 @@ proc ::refbuf::draw_row {devices topology kind supply entries y0} {
         lassign [place [dict get $cell name] $name $left $base [dict get $cell left] [dict get $cell bottom]] ox oy
         set top [expr {max($top, $oy + [dict get $cell top])}]
 
+        # stubs of the minimum width where the terminals crowd a short gate
+        set centres [lmap terminal {d g s} {
+            lassign [dict get $cell $terminal] a b c d
+            expr {($a + $c) / 2.0}
+        }]
+        set crowded [expr {min([lindex $centres 1] - [lindex $centres 0], [lindex $centres 2] - [lindex $centres 1])}]
+        set stub [expr {$crowded < [rule stub_width] + 0.17 ? [rule stub_narrow] : [rule stub_width]}]
+
         lassign $nets drain gate source
         foreach terminal {d s} net [list $drain $source] {
             lassign [dict get $cell $terminal] a b c d
@@ -570,7 +647,7 @@ proc ::refbuf::draw_row {devices topology kind supply entries y0} {
                 paint_rect m1 $x0 $tap_mid $x1 [expr {$yb + 0.01}]
             } else {
                 set y [expr {$yt - $yb > 1.0 ? $yt - 0.3 : ($yb + $yt) / 2.0}]
-                lappend requests [list $net $xc $y]
+                lappend requests [list $net $xc $y $stub]
             }
         }
         lassign [dict get $cell g] a b c d
@@ -581,7 +658,7 @@ proc ::refbuf::draw_row {devices topology kind supply entries y0} {
             paint_rect m1 [expr {$ox + $sx0}] [expr {$oy + $sy1 - 0.01}] [expr {$ox + $sx1}] [expr {$oy + $d}]
             paint_rect m1 [expr {$ox + $dx0}] [expr {$oy + $b}] [expr {$ox + $sx1}] [expr {$oy + $d}]
         } else {
-            lappend requests [list $gate [expr {$ox + ($a + $c) / 2.0}] [expr {$oy + ($b + $d) / 2.0}]]
+            lappend requests [list $gate [expr {$ox + ($a + $c) / 2.0}] [expr {$oy + ($b + $d) / 2.0}] $stub]
         }
     }
     return [dict create top $top requests $requests]
@@ -616,9 +693,9 @@ proc ::refbuf::draw_channel {requests bottom spines} {
 
     set reach {}
     foreach request $requests {
-        lassign $request net x y
+        lassign $request net x y stub
         set track [dict get $tracks $net]
-        set half [expr {[rule stub_width] / 2.0}]
+        set half [expr {$stub / 2.0}]
         via1 $x $y
         paint_rect m2 [expr {$x - $half}] [expr {$y - 0.18}] [expr {$x + $half}] [expr {$track + 0.19}]
         via2 $x $track

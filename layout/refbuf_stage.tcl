@@ -10,11 +10,13 @@ proc ::refbuf::count {sizing stage role} {
     return [dict get $sizing stages $stage devices $role fingers]
 }
 
-# Bands from bottom to top, each wrapped to the width given.  The input
-# pair stands in its own well on the net of its bulk, closed by a tap ring,
-# with a dummy at each end of every row.
+# Sections from bottom to top, each packed into bands of the width given:
+# the NMOS devices, the input pair in its own well on the net of its bulk,
+# closed by a tap ring, with a dummy at each end of every row, and the
+# other PMOS devices.
 proc ::refbuf::floorplan {sizing stage width} {
-    set devices [dict get $sizing stages $stage devices]
+    set devices  [dict get $sizing stages $stage devices]
+    set topology $::didas::stage::topology
     foreach role [::didas::stage::roles] {
         set c($role) [count $sizing $stage $role]
     }
@@ -23,16 +25,13 @@ proc ::refbuf::floorplan {sizing stage width} {
         error "layout: the input pair has its bulk on two nets"
     }
 
-    set plan [list \
+    set sections [list \
         [dict create kind n groups [list \
             [matched [dict create n4 $c(n4) n3 $c(n3)]] \
-            [line {bias_in bias_p bias_pc}]]] \
-        [dict create kind n groups [list \
-            [matched [dict create n2 $c(n2) n1 $c(n1)]]]] \
-        [dict create kind n groups [list \
+            [line {bias_in bias_p bias_pc}] \
+            [matched [dict create n2 $c(n2) n1 $c(n1)]] \
             [matched [dict create cas2 $c(cas2) cas1 $c(cas1)]] \
-            [line {bias_castop bias_casbot bias_ncdiode}]]] \
-        [dict create kind n groups [list \
+            [line {bias_castop bias_casbot bias_ncdiode}] \
             [matched [dict create sink_fb $c(sink_fb) sink_in $c(sink_in) \
                                   load_fb $c(load_fb) load_in $c(load_in)]] \
             [matched [dict create ncas_fb $c(ncas_fb) ncas_in $c(ncas_in)]]]] \
@@ -44,13 +43,25 @@ proc ::refbuf::floorplan {sizing stage width} {
             [matched [dict create pcas_ref $c(pcas_ref) pcas_out $c(pcas_out)]] \
             [matched [dict create tail $c(tail)]] \
             [line {bias_pdiode bias_nc bias_cas bias_pcdiode}]]]]
-    return [lmap band $plan {wrap_band $devices $band $width}]
+    return [concat {*}[lmap section $sections {pack_section $devices $topology $section $width}]]
 }
 
 # ---------------------------------------------------------------- capacitors
 # An array of as many columns as the rows are wide.  In every row the
 # bottom plates join in metal 3 and run to the VSS spine, and the top plates
 # rise in metal 4 to a bus above the row that drops onto the G spine.
+
+# Columns and rows of the array in the width given, and its size
+proc ::refbuf::capacitor_array {device width} {
+    lassign [dict get [capacitor [dict get $device w] [dict get $device l]] box] bx0 by0 bx1 by1
+    set count   [dict get $device fingers]
+    set columns [expr {max(1, int(($width + [rule cap_gap]) / ($bx1 - $bx0 + [rule cap_gap])))}]
+    set rows    [expr {($count + $columns - 1) / $columns}]
+    set columns [expr {($count + $rows - 1) / $rows}]
+    set pitch   [expr {$by1 - $by0 + [rule cap_bus_gap] + [rule cap_bus_width] + [rule cap_gap]}]
+    return [list $columns $rows [expr {$columns * ($bx1 - $bx0 + [rule cap_gap]) - [rule cap_gap]}] \
+                [expr {$rows * $pitch - [rule cap_gap]}]]
+}
 
 proc ::refbuf::draw_capacitors {sizing stage y0 xstart width spines} {
     variable places
@@ -59,11 +70,8 @@ proc ::refbuf::draw_capacitors {sizing stage y0 xstart width spines} {
     lassign [dict get $cell box] bx0 by0 bx1 by1
     lassign [dict get $cell plate] px0 py0 px1 py1
     lassign [::didas::stage::terminals comp] top_net bottom_net
-
-    set count   [dict get $device fingers]
-    set columns [expr {max(1, int(($width + [rule cap_gap]) / ($bx1 - $bx0 + [rule cap_gap])))}]
-    set rows    [expr {($count + $columns - 1) / $columns}]
-    set columns [expr {($count + $rows - 1) / $rows}]
+    set count [dict get $device fingers]
+    lassign [capacitor_array $device $width] columns rows
 
     set half [expr {[rule cap_bus_width] / 2.0}]
     set xs [dict get $spines $bottom_net]
@@ -112,6 +120,45 @@ proc ::refbuf::draw_capacitors {sizing stage y0 xstart width spines} {
 }
 
 # ---------------------------------------------------------------- stage
+# The width of the rows is chosen among steps from three of the widest
+# fingers to three times the side of the square of the device area, as the
+# one whose estimated cell has the smallest area times the square root of
+# its aspect ratio.
+
+proc ::refbuf::stage_plan {sizing stage xstart} {
+    set devices  [dict get $sizing stages $stage devices]
+    set topology $::didas::stage::topology
+    set square   [square_width $devices]
+    set least    0.0
+    dict for {role device} $devices {
+        if {$role ne "comp"} {
+            set cell [finger [dict get $device model] [dict get $device w] [dict get $device l]]
+            set least [expr {max($least, 3 * ([dict get $cell right] - [dict get $cell left] + [rule finger_gap]))}]
+        }
+    }
+
+    set best ""
+    for {set width $least} {$width <= 3.0 * $square} {set width [expr {$width * 1.05}]} {
+        set plan [floorplan $sizing $stage $width]
+        set height [expr {2 * [rule edge] + [rule well_gap] + 2 * [rule well_margin] + [rule well_space] + [rule cap_gap]}]
+        set right 0.0
+        foreach band $plan {
+            set height [expr {$height + [band_height $devices $topology $band]}]
+            lassign [band_rows $devices $topology $band 0.0] lines pitch band_right
+            set right [expr {max($right, $band_right)}]
+        }
+        lassign [capacitor_array [dict get $devices comp] [expr {max($width, $right)}]] columns rows cap_width cap_height
+        set right  [expr {max($right, $cap_width)}]
+        set height [expr {$height + $cap_height}]
+        set across [expr {$xstart + $right + [rule edge]}]
+        set aspect [expr {max($across, $height) / min($across, $height)}]
+        set score  [expr {$across * $height * sqrt($aspect)}]
+        if {$best eq "" || $score < [lindex $best 0]} {
+            set best [list $score $width $plan]
+        }
+    }
+    return [lrange $best 1 2]
+}
 
 proc ::refbuf::draw_stage {sizing stage} {
     start $stage
@@ -119,10 +166,9 @@ proc ::refbuf::draw_stage {sizing stage} {
     set devices [dict get $sizing stages $stage devices]
     set order [spine_order $topology]
     lassign [spines $order] spines xstart
-    set width [square_width $devices]
+    lassign [stage_plan $sizing $stage $xstart] width plan
 
-    lassign [draw_bands $devices $topology [floorplan $sizing $stage $width] \
-                 [rule edge] $xstart $spines] y right
+    lassign [draw_bands $devices $topology $plan [rule edge] $xstart $spines] y right
 
     # compensation capacitors
     set drawn [draw_capacitors $sizing $stage [expr {$y + [rule cap_gap]}] $xstart \
