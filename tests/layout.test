@@ -1,5 +1,5 @@
 # =============================================================================
-# layout.test  Tests of the Magic stage generator on bad input
+# layout.test  Tests of the Magic stage generator
 # =============================================================================
 
 package require tcltest
@@ -53,11 +53,112 @@ proc variant {name edit} {
     return $path
 }
 
+# Centre in um of every instance in a .mag file: name -> {x y}
+proc instance_centres {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    set name ""
+    foreach line $lines {
+        if {[regexp {^use \S+\s+(\S+)} $line -> name]} { continue }
+        regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> a b c d e f
+        if {$name ne "" && [regexp {^box (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            set xm [expr {($x0 + $x1) / 2.0}]
+            set ym [expr {($y0 + $y1) / 2.0}]
+            dict set result $name [list [expr {($c + $a * $xm + $b * $ym) / 200.0}] \
+                                        [expr {($f + $d * $xm + $e * $ym) / 200.0}]]
+            set name ""
+        }
+    }
+    return $result
+}
+
+# Count and centroid {x y} of the instances whose names match a pattern
+proc centroid {centres pattern} {
+    set places [dict values [dict filter $centres key $pattern]]
+    set count [llength $places]
+    set x [expr {[tcl::mathop::+ {*}[lmap place $places {lindex $place 0}]] / $count}]
+    set y [expr {[tcl::mathop::+ {*}[lmap place $places {lindex $place 1}]] / $count}]
+    return [list $count $x $y]
+}
+
+# N-well rectangles of a .mag file in um
+proc wells {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            set inside [expr {$layer eq "nwell"}]
+        } elseif {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            lappend result [lmap value [list $x0 $y0 $x1 $y1] {expr {$value / 200.0}}]
+        }
+    }
+    return $result
+}
+
+proc inside {place box} {
+    lassign $place x y
+    lassign $box x0 y0 x1 y1
+    return [expr {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1}]
+}
+
+set large [file join $root tests cases sizing_large.tcl]
+
 # ---------------------------------------------------------------- good input
 
 test layout-1.1 {the VCM stage is drawn and written as GDS} -body {
     lrange [generate good refbuf_stage_vcm $sizing] 0 1
 } -result {0 1}
+
+test layout-1.2 {the VREF stage of the large sizing is drawn in wrapped rows and written as GDS} -body {
+    lrange [generate large refbuf_stage_vref $large] 0 1
+} -result {0 1}
+
+test layout-1.3 {the stage of the large sizing is no more than 1.5 times as high as wide, or as wide as high} -body {
+    set channel [open [file join $work large magic.log] r]
+    set log [read $channel]
+    close $channel
+    regexp -line {^layout: refbuf_stage_vref .*, 0\.00 0\.00 (\S+) (\S+) um$} $log -> width height
+    expr {max($width, $height) / min($width, $height) <= 1.5}
+} -result 1
+
+test layout-1.4 {every matched role of the large sizing shares its group's centroid in both axes} -body {
+    set centres [instance_centres [file join $work large refbuf_stage_vref.mag]]
+    set result {}
+    foreach {first second} {PAIR_FB PAIR_IN LOAD_FB LOAD_IN SINK_FB SINK_IN MIRROR_REF MIRROR_OUT
+                            N1 N2 N3 N4 CAS1 CAS2} {
+        lassign [centroid $centres ${first}_\[0-9\]*] count x y
+        lassign [centroid $centres ${second}_\[0-9\]*] other u v
+        lappend result [expr {$count > 0 && $other > 0 && abs($x - $u) <= 0.005 && abs($y - $v) <= 0.005}]
+    }
+    lsort -unique $result
+} -result 1
+
+test layout-1.5 {the input pair and its dummies stand in an n-well of their own, 2 um or more from the other} -body {
+    set centres [instance_centres [file join $work large refbuf_stage_vref.mag]]
+    set wells [wells [file join $work large refbuf_stage_vref.mag]]
+    set pair {}
+    set other {}
+    foreach well $wells {
+        set pairs [dict filter $centres script {name place} {
+            expr {[string match PAIR_* $name] && [inside $place $well]}
+        }]
+        set rest [dict filter $centres script {name place} {
+            expr {![string match PAIR_* $name] && [inside $place $well]}
+        }]
+        if {[dict size $pairs] > 0 && [dict size $rest] == 0} { lappend pair $well }
+        if {[dict size $rest] > 0 && [dict size $pairs] == 0} { lappend other $well }
+    }
+    lassign [lindex $pair 0] x0 y0 x1 y1
+    lassign [lindex $other 0] a b c d
+    set gap [expr {max($a - $x1, $x0 - $c, $b - $y1, $y0 - $d)}]
+    set placed [dict size [dict filter $centres key PAIR_*]]
+    list [llength $pair] [llength $other] [expr {$gap >= 2.0}] $placed
+} -result {1 1 1 34}
 
 # ---------------------------------------------------------------- bad input
 
