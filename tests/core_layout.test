@@ -111,6 +111,28 @@ test core-layout-1.5 {the halves interleave, so neither half sits apart} -body {
     list [string range [join $order ""] 0 5] [string range [join $order ""] end-5 end]
 } -result {ULULUL LULULU}
 
+test core-layout-1.6 {the core stands in two rows, no more than 1.5 times as high as wide, or as wide as high} -body {
+    set channel [open [file join $work core magic.log] r]
+    set log [read $channel]
+    close $channel
+    regexp -line {^layout: dual_refbuf_core .*, 0\.00 0\.00 (\S+) (\S+) um$} $log -> width height
+    set channel [open [file join $work core dual_refbuf_core.mag] r]
+    set flipped [regexp -all -line {^transform 1 0 \S+ 0 -1 } [read $channel]]
+    close $channel
+    list [expr {$flipped > 0}] [expr {max($width, $height) / min($width, $height) <= 1.5}]
+} -result {1 1}
+
+test core-layout-1.7 {every port of the core is labelled on metal 3 at its left edge} -body {
+    set channel [open [file join $work core dual_refbuf_core.mag] r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {line name} [regexp -all -inline -line {^rlabel metal3 0 \S+ \S+ \S+ \S+ (\S+)$} $text] {
+        lappend names $name
+    }
+    expr {[lsort $names] eq [lsort $::didas::core::ports]}
+} -result 1
+
 # ---------------------------------------------------------------- bad input
 
 set cases {
