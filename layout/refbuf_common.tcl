@@ -341,8 +341,8 @@ proc ::refbuf::grid_width {devices grid} {
     return [tcl::mathfunc::max {*}[lmap row $grid {row_width $devices $row}]]
 }
 
-# Width of the rows: the side of a square of the area that the fingers and
-# capacitors take with their taps, channels and gaps, or the widest device.
+# Side of the square of the area that the fingers and capacitors take with
+# their taps, channels and gaps, or the widest device if that is wider.
 proc ::refbuf::square_width {devices} {
     set channel [expr {[rule tap_height] + [rule tap_to_poly] + [rule channel_gap] \
                        + 3 * [rule track_pitch] + [rule row_gap]}]
@@ -557,7 +557,9 @@ proc ::refbuf::draw_band {devices topology band y xstart spines} {
         via1 $xs $tap_mid
         spine_reach $supply $tap_mid
 
-        # a ring, or a row too tall for its strip alone, closes with a strip above
+        # A top row taller than tap_reach gets a second strip above it,
+        # because the latch-up rule LU.2 wants every diffusion within 15 um of
+        # a tap; a ring closes with that strip too.
         set row_top [dict get $drawn top]
         if {$r == $count - 1 && ($ring || $row_top - $y0 > [rule tap_reach])} {
             set strip [expr {$row_top + [rule ring_gap]}]
