@@ -16,9 +16,9 @@ NETLISTS := $(STAGES:%=xschem/%.spice)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
 DIDAS    := $(wildcard didas/*.tcl)
 
-.PHONY: all budget tables pelgrom plots schematics layouts cace headroom review test clean
+.PHONY: all budget tables pelgrom plots sizing closure schematics layouts cace headroom review test test-slow clean
 
-all: budget tables pelgrom schematics layouts
+all: budget tables pelgrom sizing schematics layouts
 
 # ---------------------------------------------------------------- budget
 budget: build/didas/budget.txt
@@ -47,11 +47,29 @@ plots: tables pelgrom cace
 	$(VENV)/bin/python didas/plot_tables.py build/didas/tables doc/figures/gm_id.png
 	$(VENV)/bin/python didas/plot_pelgrom.py build/didas/pelgrom/sigmas.txt doc/figures/pelgrom.png
 
+# ---------------------------------------------------------------- sizing
+# The sizing comes from the datasheet at the knobs that the closure
+# recorded; `make closure` runs the closure itself, which simulates the
+# schematic at every corner and takes about half an hour on 8 cores.
+RECORD   := didas/sizing/closure.tcl
+
+sizing: build/didas/size.txt
+
+build/didas/size.txt: $(SHEET) $(RECORD) $(DIDAS) bin/didas build/didas/tables/done build/didas/pelgrom/done
+	tclsh bin/didas size $(SHEET) -knobs $(RECORD) -o $(SIZING) -report $@ \
+	    -predictions build/didas/predictions.tcl > /dev/null
+
+$(SIZING): build/didas/size.txt
+
+closure: tables pelgrom
+	tclsh bin/didas size $(SHEET) -closure build/didas/closure -j $(JOBS) -record $(RECORD) \
+	    -o $(SIZING) -report build/didas/size.txt -predictions build/didas/predictions.tcl > /dev/null
+
 # ---------------------------------------------------------------- schematics
 schematics: $(NETLISTS)
 
-$(NETLISTS) &: $(SIZING) $(DIDAS) bin/didas-schematic
-	tclsh bin/didas-schematic $(SIZING) xschem
+$(NETLISTS) &: $(SIZING) $(DIDAS) bin/didas
+	tclsh bin/didas schematic $(SIZING) xschem
 
 # ---------------------------------------------------------------- layouts
 CELLS    := refbuf_divider refbuf_bias
@@ -99,6 +117,10 @@ $(VENV)/bin/cace:
 # ---------------------------------------------------------------- tests
 test: all cace
 	tclsh tests/all.tcl
+
+# The closure at 9 and 10 bits, about an hour on 8 cores; not run in CI.
+test-slow: tables pelgrom
+	tclsh tests/all.tcl -directory tests/slow
 
 clean:
 	rm -rf build

@@ -49,7 +49,7 @@ proc run_command {args} {
 }
 
 proc schematic_command {source directory} {
-    return [run_command [info nameofexecutable] bin/didas-schematic $source $directory]
+    return [run_command [info nameofexecutable] bin/didas schematic $source $directory]
 }
 
 proc write_sizing {name sizing} {
@@ -182,7 +182,7 @@ proc xschem_netlist {schematic} {
 
 # ---------------------------------------------------------------- generated files
 
-test schematic-1.1 {bin/didas-schematic writes netlist, schematic and symbol of every cell} -body {
+test schematic-1.1 {didas schematic writes netlist, schematic and symbol of every cell} -body {
     lassign [schematic_command $sizing_file $fresh] status output
     list $status [lsort [lmap path [glob -nocomplain -directory $fresh *] { file tail $path }]]
 } -result [list 0 [lsort [concat {*}[lmap cell $cells { list $cell.spice $cell.sch $cell.sym }]]]]
@@ -371,9 +371,9 @@ foreach {number name edit message} {
 }
 
 test schematic-3.5 {a wrong argument count exits with the usage} -body {
-    lassign [run_command [info nameofexecutable] bin/didas-schematic $sizing_file] status output
-    list $status $output
-} -result {2 {usage: didas-schematic SIZING DIRECTORY}}
+    lassign [run_command [info nameofexecutable] bin/didas schematic $sizing_file] status output
+    list $status [string match "*didas schematic SIZING DIRECTORY*" $output]
+} -result {2 1}
 
 # ---------------------------------------------------------------- xschem round trip
 

@@ -1,0 +1,1172 @@
+# =============================================================================
+# size.tcl  Sizing of both stages from the datasheet, tables and matching
+# =============================================================================
+
+namespace eval ::didas::size {
+    # Fixed choices of the topology.  Currents are whole multiples of the
+    # IBIAS unit, because every branch mirrors it in repeated fingers.
+    variable rules {
+        mirror_ratio     3
+        tail_units       {vref 4 vcm 2}
+        replica_units    4
+        vcm_slew_share   0.25
+        sigma_factor     3.8
+        margin           1.4
+        divider_share    0.01
+        divider_least    8
+        divider_most     98
+        finger_most      25.0
+        pair_length      8.0
+        follower_length  8.0
+        cascode_length   1.0
+        cascode_most     50.0
+        mirror_gm_id     6.0
+        sink_aspect      0.5
+        mim_side         30.0
+        mim_density      2.0e-15
+        peaking_margin   1.0
+        psrr_margin_db   6.0
+        psrr_frequency   200e3
+        bypass_fingers   6
+        vref_sink_least  4
+        current_share    0.85
+    }
+
+    # Bias of each family at tt for the lookups: device, VDS, VSB.
+    variable bias {
+        pair      {pfet_g5v0d10v5 0.7 0.0}
+        load      {nfet_g5v0d10v5 1.2 0.0}
+        mirror    {pfet_g5v0d10v5 0.7 0.0}
+        follower  {nfet_g5v0d10v5 1.2 @level}
+        sink      {nfet_g5v0d10v5 @level 0.0}
+    }
+
+    # Devices that no matching term sizes.  The shared bias mirror runs at
+    # L = 8: at L = 2 its output conductance let VDD ripple into both IBIAS
+    # currents, which the slow loops passed to the outputs at 200 kHz.
+    variable fixed {
+        bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
+        bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.0   fingers 1}
+        bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
+        bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 8.0   fingers 1}
+        bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
+        bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.0   fingers 1}
+        bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 8.0   fingers 1}
+        share_pdiode {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
+        share_vref   {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
+        share_vcm    {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
+    }
+    variable stages {refbuf_stage_vref refbuf_stage_vcm}
+    variable tt_temperature 27
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# ---------------------------------------------------------------- rounding
+
+proc ::didas::size::grid {value step} {
+    expr {max($step, ceil($value / $step - 1e-9) * $step)}
+}
+
+# ---------------------------------------------------------------- lookups
+# The operating point at a current density: gm/ID is searched so that ID/W
+# of the table meets the density, since ID/W falls as gm/ID rises.
+
+proc ::didas::size::at_density {tables device corner temperature length vds vsb density} {
+    ::didas::tables::table $tables $device $corner $temperature
+    set low 0.5
+    set high 60.0
+    set found {}
+    foreach probe {1 2 3 4 6 8 10 12 15 18 21 24 27 30 33 36} {
+        if {![catch {::didas::tables::lookup $tables $device $corner $temperature $length $vds $vsb $probe} point]} {
+            if {$found eq ""} { set low $probe }
+            set found $point
+            set high $probe
+        }
+    }
+    if {$found eq ""} {
+        error "size: no gm/ID of $device at L $length um is inside the table"
+    }
+    set least [::didas::tables::lookup $tables $device $corner $temperature $length $vds $vsb $high]
+    set most  [::didas::tables::lookup $tables $device $corner $temperature $length $vds $vsb $low]
+    if {$density <= [dict get $least id_w]} { return $least }
+    if {$density >= [dict get $most id_w]} {
+        error "size: $device at L $length um cannot carry [format %.3g $density] A/um at gm/ID $low or above"
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set point [::didas::tables::lookup $tables $device $corner $temperature $length $vds $vsb $middle]
+        if {[dict get $point id_w] > $density} { set low $middle } else { set high $middle }
+    }
+    return $point
+}
+
+# The length at which a device of a given gm/ID and current has the area.
+proc ::didas::size::length_for {tables device vds vsb current gm_id area} {
+    variable tt_temperature
+    set lengths $::didas::tables::lengths
+    set shortest [lindex $lengths 0]
+    set longest  [lindex $lengths end]
+    set area_at [lambda {length} {
+        upvar tables tables device device vds vds vsb vsb current current gm_id gm_id
+        set point [::didas::tables::lookup $tables $device tt $::didas::size::tt_temperature $length $vds $vsb $gm_id]
+        expr {$current / [dict get $point id_w] * $length}
+    }]
+    if {[apply $area_at $longest] < $area} { return $longest }
+    if {[apply $area_at $shortest] > $area} { return $shortest }
+    set low $shortest
+    set high $longest
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[apply $area_at $middle] < $area} { set low $middle } else { set high $middle }
+    }
+    return $high
+}
+
+proc ::didas::size::lambda {arguments body} {
+    list $arguments $body
+}
+
+# ---------------------------------------------------------------- allocation
+# Least total area under a variance budget: term i adds c_i / a_i of
+# variance and costs w_i a_i of area, so a_i = sqrt(c_i / w_i) x
+# sum_j sqrt(c_j w_j) / budget.
+
+proc ::didas::size::allocate {terms budget} {
+    if {$budget <= 0} {
+        error "size: the offset budget leaves no variance for the matched devices"
+    }
+    set sum 0.0
+    dict for {name term} $terms {
+        lassign $term c w
+        if {$c < 0 || $w <= 0} {
+            error "size: the term $name has a negative variance or no area"
+        }
+        set sum [expr {$sum + sqrt($c * $w)}]
+    }
+    set areas {}
+    dict for {name term} $terms {
+        lassign $term c w
+        dict set areas $name [expr {sqrt($c / $w) * $sum / $budget}]
+    }
+    return $areas
+}
+
+# ---------------------------------------------------------------- one stage
+# Returns the devices, the offset terms in mV^2 referred to the output and
+# the operating figures of the matched devices at tt.
+
+proc ::didas::size::stage {context name level sink_units {extra {}}} {
+    variable rules
+    variable bias
+    variable fixed
+    variable tt_temperature
+    dict with context {}
+    set ratio    [dict get $rules mirror_ratio]
+    set replica  [dict get $rules replica_units]
+    set tail     [dict get $rules tail_units [string range $name [string last _ $name]+1 end]]
+    set widest   [dict get $rules finger_most]
+    set unit     $ibias
+    set half     [expr {$tail * $unit / 2.0}]
+    set k        [expr {double($sink_units) / $replica}]
+    set an       [dict get $matching nfet_g5v0d10v5 coefficient]
+    set ap       [dict get $matching pfet_g5v0d10v5 coefficient]
+
+    # gm/ID at the first guess of each density
+    set gm_id(pair)     20.0
+    set gm_id(follower) 20.0
+    set gm_id(load)     [dict get $rules mirror_gm_id]
+    set gm_id(mirror)   [dict get $rules mirror_gm_id]
+    set gm_id(sink)     [dict get $rules mirror_gm_id]
+    set vds_sink $level
+    set vsb_follower $level
+
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set rn [expr {$gm_id(load)   / $gm_id(pair)}]
+        set rm [expr {$gm_id(mirror) / $gm_id(pair)}]
+        set rs [expr {$gm_id(sink)   / $gm_id(follower)}]
+        set terms [dict create \
+            pair     [list [expr {2 * $ap * $ap}] 2.0] \
+            load     [list [expr {2 * $rn * $rn * $an * $an * (1 + 1.0 / $ratio)}] [expr {2.0 * (1 + $ratio)}]] \
+            mirror   [list [expr {2 * $rm * $rm * $ap * $ap}] 2.0] \
+            follower [list [expr {$an * $an * (1 + 1.0 / $k)}] [expr {1 + $k}]] \
+            sink     [list [expr {$rs * $rs * $an * $an * (1 + 1.0 / $k)}] [expr {1 + $k}]]]
+        set terms [dict merge $terms $extra]
+        set areas [allocate $terms $budget]
+
+        # geometry of each family from its area
+        set shapes {}
+        set length [dict get $rules pair_length]
+        set width  [expr {[dict get $areas pair] / $length}]
+        set fingers [expr {int(ceil($width / $widest))}]
+        dict set shapes pair [list [grid [expr {$width / $fingers}] 0.5] $length $fingers]
+
+        foreach family {load mirror} device {nfet_g5v0d10v5 pfet_g5v0d10v5} current [list $half [expr {$ratio * $half}]] {
+            lassign [dict get $bias $family] device vds vsb
+            set length [length_for $tables $device $vds $vsb $current [dict get $rules mirror_gm_id] [dict get $areas $family]]
+            set length [expr {min([lindex $::didas::tables::lengths end], [grid $length 0.5])}]
+            set width  [expr {[dict get $areas $family] / $length}]
+            set fingers [expr {int(ceil($width / $widest))}]
+            dict set shapes $family [list [grid [expr {$width / $fingers}] 0.5] $length $fingers]
+        }
+
+        set length [dict get $rules follower_length]
+        set width  [expr {[dict get $areas follower] / $length}]
+        set per_unit [expr {max(1, int(ceil($width / $widest / $replica)))}]
+        dict set shapes follower [list [grid [expr {$width / ($per_unit * $replica)}] 0.5] $length $per_unit]
+
+        set aspect [dict get $rules sink_aspect]
+        set longest [lindex $::didas::tables::lengths end]
+        set sl [expr {min($longest, [grid [expr {sqrt([dict get $areas sink] / $replica / $aspect)}] 0.5])}]
+        dict set shapes sink [list [grid [expr {$aspect * $sl}] 0.5] $sl 1]
+
+        # gm/ID of each family at its density
+        foreach family {pair load mirror follower sink} {
+            lassign [dict get $shapes $family] w l count
+            lassign [dict get $bias $family] device vds vsb
+            set vds [string map [list @level $level] $vds]
+            set vsb [string map [list @level $level] $vsb]
+            switch -- $family {
+                pair     { set current $half;                 set total [expr {$w * $count}] }
+                load     { set current $half;                 set total [expr {$w * $count}] }
+                mirror   { set current [expr {$ratio * $half}]; set total [expr {$w * $count}] }
+                follower { set current $unit;                  set total [expr {$w * $count}] }
+                sink     { set current $unit;                  set total $w }
+            }
+            set point [at_density $tables $device tt $tt_temperature $l $vds $vsb [expr {$current / $total}]]
+            set gm_id($family) [dict get $point gm_id]
+            set operating($family) $point
+        }
+    }
+
+    # variance of each term at the rounded geometry
+    set variance {}
+    lassign [dict get $shapes pair] w l count
+    dict set variance pair [expr {2 * $ap * $ap / ($w * $l * $count)}]
+    lassign [dict get $shapes load] w l count
+    dict set variance load [expr {2 * $rn * $rn * $an * $an * (1 + 1.0 / $ratio) / ($w * $l * $count)}]
+    lassign [dict get $shapes mirror] w l count
+    dict set variance mirror [expr {2 * $rm * $rm * $ap * $ap / ($w * $l * $count)}]
+    lassign [dict get $shapes follower] w l count
+    set follower_area [expr {$w * $l * $count * $replica}]
+    dict set variance follower [expr {$an * $an * (1 + 1.0 / $k) / $follower_area}]
+    lassign [dict get $shapes sink] w l count
+    set sink_area [expr {$w * $l * $replica}]
+    dict set variance sink [expr {$rs * $rs * $an * $an * (1 + 1.0 / $k) / $sink_area}]
+
+    # devices
+    set n     nfet_g5v0d10v5
+    set p     pfet_g5v0d10v5
+    lassign [dict get $shapes pair] pw pl pc
+    lassign [dict get $shapes load] lw ll lc
+    lassign [dict get $shapes mirror] mw ml mc
+    lassign [dict get $shapes follower] fw fl fu
+    lassign [dict get $shapes sink] sw sl
+    set cl [dict get $rules cascode_length]
+    set devices {}
+    foreach role {bias_in bias_p bias_pc} {
+        dict set devices $role [list model $n w $sw l $sl fingers 1]
+    }
+    foreach role {bias_pdiode bias_pcdiode bias_nc bias_ncdiode bias_cas bias_castop bias_casbot} {
+        dict set devices $role [dict get $fixed $role]
+    }
+    set tail_device [dict get $fixed bias_pdiode]
+    dict set tail_device fingers $tail
+    dict set devices tail $tail_device
+    dict set devices pair_fb    [list model $p w $pw l $pl fingers $pc]
+    dict set devices pair_in    [list model $p w $pw l $pl fingers $pc]
+    dict set devices load_fb    [list model $n w $lw l $ll fingers $lc]
+    dict set devices load_in    [list model $n w $lw l $ll fingers $lc]
+    dict set devices sink_fb    [list model $n w $lw l $ll fingers [expr {$ratio * $lc}]]
+    dict set devices sink_in    [list model $n w $lw l $ll fingers [expr {$ratio * $lc}]]
+    dict set devices ncas_fb    [list model $n w 4.0 l $cl fingers $ratio]
+    dict set devices ncas_in    [list model $n w 4.0 l $cl fingers $ratio]
+    dict set devices mirror_ref [list model $p w $mw l $ml fingers $mc]
+    dict set devices mirror_out [list model $p w $mw l $ml fingers $mc]
+    dict set devices pcas_ref   [list model $p w 4.0 l $cl fingers $ratio]
+    dict set devices pcas_out   [list model $p w 4.0 l $cl fingers $ratio]
+    dict set devices n1         [list model $n w $fw l $fl fingers [expr {$fu * $replica}]]
+    dict set devices n2         [list model $n w $fw l $fl fingers [expr {$fu * $sink_units}]]
+    dict set devices n3         [list model $n w $sw l $sl fingers $replica]
+    dict set devices n4         [list model $n w $sw l $sl fingers $sink_units]
+    dict set devices cas1       [list model $n w $fw l $cl fingers [expr {$fu * $replica}]]
+    set cascode [expr {$fw * $fu * $sink_units}]
+    set cascode_fingers [expr {int(ceil($cascode / [dict get $rules cascode_most]))}]
+    dict set devices cas2       [list model $n w [grid [expr {$cascode / $cascode_fingers}] 0.5] l $cl fingers $cascode_fingers]
+    dict set devices comp       [list model cap_mim_m3_1 w [dict get $rules mim_side] l [dict get $rules mim_side] fingers 1]
+
+    foreach name [dict keys $extra] {
+        lassign [dict get $extra $name] c w
+        dict set variance $name [expr {$c / [dict get $areas $name]}]
+    }
+    return [dict create devices $devices variance $variance k $k sink_units $sink_units \
+                gm_id [array get gm_id] shapes $shapes areas $areas operating [array get operating]]
+}
+
+# ---------------------------------------------------------------- divider
+# Total resistance from the share of N1's current, width from the area
+# that the VCM split gives, and an even segment count whose matching load
+# of 2 x segments / k segments is whole.
+
+proc ::didas::size::divider {context area sink_units} {
+    variable rules
+    dict with context {}
+    set replica [dict get $rules replica_units]
+    set total   [expr {$reference / ([dict get $rules divider_share] * $replica * $ibias)}]
+    set half    [expr {$total / 2.0}]
+    set sheet   [dict get $resistor rs]
+
+    set wanted [expr {sqrt($area * $sheet / $half)}]
+    set model ""
+    foreach {name width} $::didas::sizing::resistors {
+        if {$width >= $wanted} { set model $name; break }
+    }
+    if {$model eq ""} {
+        error "size: the divider needs a width of [format %.2f $wanted] um, wider than every res_xhigh_po"
+    }
+    set width [dict get $::didas::sizing::resistors $model]
+    set length [expr {$half * $width / $sheet}]
+
+    set segments ""
+    for {set count [dict get $rules divider_least]} {$count <= [dict get $rules divider_most]} {incr count 2} {
+        if {(2 * $count * $replica) % $sink_units == 0} { set segments $count; break }
+    }
+    if {$segments eq ""} {
+        error "size: no even segment count from [dict get $rules divider_least] to [dict get $rules divider_most]\
+gives a whole matching load for k = $sink_units / $replica"
+    }
+    set load [expr {2 * $segments * $replica / $sink_units}]
+    return [dict create model $model w $width l [grid [expr {$length / $segments}] 0.01] \
+                segments $segments dummies 1 load $load]
+}
+
+# ---------------------------------------------------------------- capacitor at G
+# The loop crosses at gm_ota / C_G.  Holding 60 degrees of phase margin
+# against the sum of the non-dominant time constants (load and mirror of
+# the feedback side, and V1) sets the least C_G; the MIM fingers make up
+# what N1 and N2 do not give.
+
+proc ::didas::size::capacitance {context devices operating} {
+    variable rules
+    dict with context {}
+    set ratio [dict get $rules mirror_ratio]
+    set half  [expr {[dict get $devices tail fingers] * $ibias / 2.0}]
+    array set point $operating
+
+    set width(pair)     [expr {[dict get $devices pair_fb w] * [dict get $devices pair_fb fingers]}]
+    set width(load)     [expr {[dict get $devices load_fb w] * [dict get $devices load_fb fingers]}]
+    set width(sink)     [expr {[dict get $devices sink_fb w] * [dict get $devices sink_fb fingers]}]
+    set width(mirror)   [expr {[dict get $devices mirror_ref w] * [dict get $devices mirror_ref fingers]}]
+    set width(n1)       [expr {[dict get $devices n1 w] * [dict get $devices n1 fingers]}]
+    set width(n2)       [expr {[dict get $devices n2 w] * [dict get $devices n2 fingers]}]
+
+    set gm_pair [expr {[dict get $point(pair) gm_id] * $half}]
+    set gm_ota  [expr {$ratio * $gm_pair}]
+    set load_node   [expr {[dict get $point(load) cgg_w] * ($width(load) + $width(sink)) \
+                               + [dict get $point(pair) cgd_w] * $width(pair)}]
+    set mirror_node [expr {2 * [dict get $point(mirror) cgg_w] * $width(mirror)}]
+    set v1_node     [expr {[dict get $point(pair) cgs_w] * $width(pair) + [dict get $point(follower) cgs_w] * $width(n1)}]
+    set gm_load   [expr {[dict get $point(load) gm_id] * $half}]
+    set gm_mirror [expr {[dict get $point(mirror) gm_id] * $ratio * $half}]
+    set gm_n1     [expr {[dict get $point(follower) gm_id] * [dict get $rules replica_units] * $ibias}]
+    set tau [expr {$load_node / $gm_load + $mirror_node / $gm_mirror + $v1_node / $gm_n1}]
+
+    set needed [expr {$gm_ota * $tau / [dict get $rules peaking_margin]}]
+    set parasitic [expr {[dict get $point(follower) cgg_w] * $width(n2) \
+                             + [dict get $point(follower) cgd_w] * $width(n1)}]
+    set side [dict get $rules mim_side]
+    set finger [expr {$side * $side * [dict get $rules mim_density]}]
+    set fingers [expr {max(1, int(ceil(($needed - $parasitic) / $finger)))}]
+    set total [expr {$parasitic + $fingers * $finger}]
+    return [dict create gm_ota $gm_ota tau $tau needed $needed parasitic $parasitic fingers $fingers \
+                total $total load_node $load_node mirror_node $mirror_node v1_node $v1_node \
+                fug [expr {$gm_ota / (2 * acos(-1) * $total)}] \
+                kick [expr {[dict get $point(follower) cgg_w] * $width(n2) / $total}]]
+}
+
+# ---------------------------------------------------------------- currents
+# Every branch in IBIAS units: the stage's own bias (IBIAS mirror, VBP,
+# VBPC, VBNC and VCAS), the tail, the two output branches of the OTA, N1
+# and N2; and the core's input and shared branch.
+
+proc ::didas::size::currents {context sink_units} {
+    variable rules
+    dict with context {}
+    set ratio [dict get $rules mirror_ratio]
+    set lines {}
+    foreach name {vref vcm} {
+        set tail [dict get $rules tail_units $name]
+        set upper [string toupper $name]
+        set sink [dict get $sink_units $name]
+        lappend lines [list "$upper follower N2" [expr {$sink * $ibias}]]
+        lappend lines [list "$upper replica N1" [expr {[dict get $rules replica_units] * $ibias}]]
+        lappend lines [list "$upper OTA, M = $ratio" [expr {($tail + $tail * $ratio) * $ibias}]]
+        lappend lines [list "$upper stage bias" [expr {5 * $ibias}]]
+    }
+    lappend lines [list "core bias branch" [expr {2 * $ibias}]]
+    set total 0.0
+    foreach line $lines { set total [expr {$total + [lindex $line 1]}] }
+    return [dict create lines $lines total $total]
+}
+
+# ---------------------------------------------------------------- PSRR
+# Ripple currents into G over the OTA transconductance, which the loop
+# leaves of them at the output below its crossing: VDD through each
+# follower cascode onto the drain and Cgd into G, and the output
+# conductance of the cascoded OTA output.
+
+proc ::didas::size::psrr {context devices operating capacitor} {
+    variable rules
+    dict with context {}
+    array set point $operating
+    set omega [expr {2 * acos(-1) * [dict get $rules psrr_frequency]}]
+    set gm_ota [dict get $capacitor gm_ota]
+    set cascode [::didas::tables::lookup $tables nfet_g5v0d10v5 tt 27 [dict get $rules cascode_length] 1.2 1.0 \
+                     [dict get $point(follower) gm_id]]
+    set attenuation [expr {[dict get $cascode gds_w] / [dict get $cascode gm_w]}]
+    set cgd 0.0
+    foreach role {n1 n2} {
+        set cgd [expr {$cgd + [dict get $point(follower) cgd_w] * [dict get $devices $role w] * [dict get $devices $role fingers]}]
+    }
+    set drains [expr {$omega * $cgd * $attenuation / $gm_ota}]
+    set width [expr {[dict get $devices mirror_out w] * [dict get $devices mirror_out fingers]}]
+    set output [expr {[dict get $point(mirror) gds_w] * $width * $attenuation / $gm_ota}]
+    set lines [list [list "follower drains through the cascodes" $drains] \
+                    [list "OTA output through its cascode" $output]]
+    set total [expr {$drains + $output}]
+    return [dict create lines $lines total $total db [expr {20 * log10($total)}]]
+}
+
+# ---------------------------------------------------------------- context
+# The datasheet's limits in SI units (mV stays mV for the offsets), the
+# tables, the matching coefficients and the resistor card.
+
+proc ::didas::size::limit {sheet parameter bound} {
+    foreach spec [::didas::datasheet::specs $sheet] {
+        lassign $spec name metric minimum maximum
+        if {$name ne $parameter} { continue }
+        set value [expr {$bound eq "maximum" ? $maximum : $minimum}]
+        if {$value eq ""} { break }
+        set unit [dict get $sheet parameters $name unit]
+        if {$unit in {mV dB}} { return $value }
+        return [expr {$value * [::didas::datasheet::scale $name $unit]}]
+    }
+    error "datasheet: parameter '$parameter' with a $bound is missing, and the sizing needs it"
+}
+
+proc ::didas::size::context {sheet tables pelgrom} {
+    set budget [::didas::budget::compute $sheet]
+    set matching [dict get [::didas::pelgrom::read $pelgrom] devices]
+    ::didas::tables::load $tables
+    set ibias [::didas::datasheet::positive $sheet ibias]
+    return [dict create \
+        sheet     $sheet \
+        budget    $budget \
+        tables    $tables \
+        matching  $matching \
+        resistor  [::didas::resistor::card nom] \
+        ibias     $ibias \
+        reference [dict get $budget reference] \
+        offset    [expr {min([limit $sheet vref_offset maximum], -[limit $sheet vref_offset minimum])}] \
+        error     [expr {min([limit $sheet vcm_error maximum], -[limit $sheet vcm_error minimum])}] \
+        supply    [limit $sheet supply_current maximum] \
+        psrr_vref [limit $sheet vref_psrr_200k maximum] \
+        psrr_vcm  [limit $sheet vcm_psrr_200k maximum] \
+        settle    [limit $sheet vref_settle maximum]]
+}
+
+# ---------------------------------------------------------------- systematic
+# The OTA's finite gain leaves level / A between V1 and the input; the
+# divider current is carried by the matching load and the sf and fs
+# threshold shifts by repeated fingers, so both leave no term.
+
+proc ::didas::size::systematic {context level devices operating} {
+    variable rules
+    dict with context {}
+    array set point $operating
+    set ratio [dict get $rules mirror_ratio]
+    set half  [expr {[dict get $devices tail fingers] * $ibias / 2.0}]
+    set gm_ota [expr {$ratio * [dict get $point(pair) gm_id] * $half}]
+    set cl [dict get $rules cascode_length]
+    set pcas [::didas::tables::lookup $tables pfet_g5v0d10v5 tt 27 $cl 0.7 0.0 10]
+    set ncas [::didas::tables::lookup $tables nfet_g5v0d10v5 tt 27 $cl 0.7 0.0 10]
+    set mirror_gds [expr {[dict get $point(mirror) gds_w] * [dict get $devices mirror_out w] * [dict get $devices mirror_out fingers]}]
+    set sink_gds   [expr {[dict get $point(load) gds_w] * [dict get $devices sink_in w] * [dict get $devices sink_in fingers]}]
+    set up   [expr {[dict get $pcas gm_gds] / $mirror_gds}]
+    set down [expr {[dict get $ncas gm_gds] / $sink_gds}]
+    set gain [expr {$gm_ota * $up * $down / ($up + $down)}]
+    return [dict create gain $gain ota_mv [expr {1e3 * $level / $gain}] divider_mv 0.0 threshold_mv 0.0]
+}
+
+# ---------------------------------------------------------------- design
+# knobs: vref_sink and vcm_sink in IBIAS units, vref_comp and vcm_comp as
+# the least MIM fingers at G.
+
+proc ::didas::size::design {context knobs} {
+    variable rules
+    variable fixed
+    dict with context {}
+    set factor [dict get $rules sigma_factor]
+    set replica [dict get $rules replica_units]
+    set units [dict create vref [dict get $knobs vref_sink] vcm [dict get $knobs vcm_sink]]
+    set vcm_level [expr {$reference / 2.0}]
+
+    # current budget first: it binds before any area
+    set current [currents $context $units]
+    set allowed [expr {[dict get $rules current_share] * $supply}]
+    if {[dict get $current total] > $allowed * (1 + 1e-9)} {
+        error "size: the binding constraint is supply_current: the branches need\
+[format %.1f [expr {[dict get $current total] * 1e6}]] uA against [format %.1f [expr {$allowed * 1e6}]] uA,\
+[format %.0f [expr {100 * [dict get $rules current_share]}]] % of the [format %.1f [expr {$supply * 1e6}]] uA limit"
+    }
+    set slew [expr {[dict get $budget vcm charge] / [dict get $budget window]}]
+    if {[dict get $units vcm] * $ibias < $slew} {
+        error "size: the VCM sink of [dict get $units vcm] units cannot remove the charge of a 1.0 V load\
+([format %.1f [expr {$slew * 1e6}]] uA of slew current)"
+    }
+
+    # VREF split, its mean from a first pass
+    # The rounded fingers can land past the split, so the budget shrinks
+    # until the drawn devices hold the offset rule.
+    set mean 0.0
+    set shrink 1.0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set allowed [expr {($offset - abs($mean)) / $factor}]
+        if {$allowed <= 0} {
+            error "size: the binding constraint is vref_offset: the systematic offset of\
+[format %.3f $mean] mV leaves no room for mismatch"
+        }
+        set context_vref [dict replace $context budget [expr {$shrink * $allowed * $allowed}]]
+        set vref [stage $context_vref refbuf_stage_vref $reference [dict get $units vref]]
+        set vref_mean [systematic $context $reference [dict get $vref devices] [dict get $vref operating]]
+        set mean [dict get $vref_mean ota_mv]
+        set drawn [expr {sqrt([total [dict get $vref variance]])}]
+        if {$pass > 0 && abs($mean) + $factor * $drawn <= $offset} { break }
+        set shrink [expr {$shrink * min(1.0, 0.99 * pow(($offset - abs($mean)) / ($factor * $drawn), 2))}]
+    }
+    if {abs($mean) + $factor * $drawn > $offset} {
+        error "size: the binding constraint is vref_offset: the drawn devices give\
+[format %.3f [expr {abs($mean) + $factor * $drawn}]] mV"
+    }
+
+    # VCM split: its own stage and the divider, with half of the VREF
+    # follower terms already spent
+    set follower_half [expr {0.25 * ([dict get $vref variance follower] + [dict get $vref variance sink])}]
+    set an_r [expr {[dict get $matching res_xhigh_po coefficient] / 100.0}]
+    set c_divider [expr {pow(1e3 * $reference / 4.0, 2) * 2 * $an_r * $an_r}]
+    set k [dict get $vref k]
+    set extra [dict create divider [list $c_divider [expr {2.0 + 2.0 / $k}]]]
+    set mean_vcm 0.0
+    set shrink 1.0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set allowed [expr {pow(($error - abs($mean_vcm)) / $factor, 2) - $follower_half}]
+        if {$allowed <= 0} {
+            error "size: the binding constraint is vcm_error: half of the VREF follower terms\
+([format %.3f [expr {sqrt($follower_half)}]] mV) leave no room for the VCM stage"
+        }
+        set context_vcm [dict replace $context budget [expr {$shrink * $allowed}]]
+        set vcm [stage $context_vcm refbuf_stage_vcm $vcm_level [dict get $units vcm] $extra]
+        set vcm_mean [systematic $context $vcm_level [dict get $vcm devices] [dict get $vcm operating]]
+        set mean_vcm [dict get $vcm_mean ota_mv]
+        set drawn [expr {sqrt([total [dict get $vcm variance]] + $follower_half)}]
+        if {$pass > 0 && abs($mean_vcm) + $factor * $drawn <= $error} { break }
+        set shrink [expr {$shrink * min(1.0, 0.99 * (pow(($error - abs($mean_vcm)) / $factor, 2) - $follower_half) \
+                                             / ($drawn * $drawn - $follower_half))}]
+    }
+    if {abs($mean_vcm) + $factor * $drawn > $error} {
+        error "size: the binding constraint is vcm_error: the drawn devices give\
+[format %.3f [expr {abs($mean_vcm) + $factor * $drawn}]] mV"
+    }
+    set divider [divider $context [dict get $vcm areas divider] [dict get $units vref]]
+
+    # capacitor at G and PSRR of each stage
+    set result {}
+    foreach name {vref vcm} stage_name {refbuf_stage_vref refbuf_stage_vcm} {
+        set part [set $name]
+        set devices [dict get $part devices]
+        set capacitor [capacitance $context $devices [dict get $part operating]]
+        set fingers [expr {max([dict get $capacitor fingers], [dict get $knobs ${name}_comp])}]
+        dict set devices comp fingers $fingers
+        set side [dict get $rules mim_side]
+        set added [expr {$fingers * $side * $side * [dict get $rules mim_density]}]
+        dict set capacitor fingers $fingers
+        dict set capacitor total [expr {[dict get $capacitor parasitic] + $added}]
+        dict set capacitor fug [expr {[dict get $capacitor gm_ota] / (2 * acos(-1) * [dict get $capacitor total])}]
+        dict set capacitor kick [expr {([dict get $capacitor total] - $added - 0.0) / [dict get $capacitor total]}]
+        set ripple [psrr $context $devices [dict get $part operating] $capacitor]
+        set limit [set psrr_$name]
+        if {[dict get $ripple db] > $limit - [dict get $rules psrr_margin_db]} {
+            error "size: the binding constraint is ${name}_psrr_200k: the path budget gives\
+[format %.1f [dict get $ripple db]] dB against [format %.1f [expr {$limit - [dict get $rules psrr_margin_db]}]] dB with the margin"
+        }
+        dict set part devices $devices
+        dict set part capacitor $capacitor
+        dict set part psrr $ripple
+        dict set part mean [set ${name}_mean]
+        dict set result $name $part
+    }
+
+    # core: divider, bypass and the shared bias
+    set unit [dict get $result vref devices n3]
+    dict set unit fingers 1
+    set bias [dict create share_in $unit share_n $unit]
+    foreach role {share_pdiode share_vref share_vcm} {
+        dict set bias $role [dict get $fixed $role]
+    }
+    set bypass [list model cap_mim_m3_1 w [dict get $rules mim_side] l [dict get $rules mim_side] \
+                    fingers [dict get $rules bypass_fingers]]
+
+    set sizing [dict create kit sky130 origin "didas size" stages [dict create \
+        refbuf_stage_vref [dict create input $reference devices [dict get $result vref devices]] \
+        refbuf_stage_vcm  [dict create input $vcm_level devices [dict get $result vcm devices]]] \
+        core [dict create divider $divider bypass $bypass bias $bias]]
+    ::didas::sizing::check $sizing "the sizing of didas size"
+
+    set sigma_vref [expr {sqrt([total [dict get $result vref variance]])}]
+    set sigma_vcm  [expr {sqrt([total [dict get $result vcm variance]] + $follower_half)}]
+    return [dict create sizing $sizing parts $result current $current knobs $knobs \
+                follower_half $follower_half \
+                sigma [dict create vref $sigma_vref vcm $sigma_vcm]]
+}
+
+proc ::didas::size::total {values} {
+    set sum 0.0
+    dict for {name value} $values { set sum [expr {$sum + $value}] }
+    return $sum
+}
+
+# ---------------------------------------------------------------- writing
+
+proc ::didas::size::device_text {role device} {
+    format "            %-12s {model %-15s w %-5s l %-5s fingers %s}" $role [dict get $device model] \
+        [dict get $device w] [dict get $device l] [dict get $device fingers]
+}
+
+proc ::didas::size::sizing_text {sizing source} {
+    set lines [list \
+        "# =============================================================================" \
+        "# dual_refbuf.tcl  Sizing of both replica buffer stages and the core" \
+        "# =============================================================================" \
+        "# Generated by didas size (didas/size.tcl) from $source, with the device" \
+        "# tables and matching coefficients that didas tables and didas pelgrom build." \
+        "# Widths and lengths are in um and are those of one finger; fingers counts" \
+        "# repeated nf=1 instances." \
+        "" \
+        "kit    [dict get $sizing kit]" \
+        "origin {[dict get $sizing origin]}" \
+        "" \
+        "stages \{"]
+    dict for {stage body} [dict get $sizing stages] {
+        lappend lines "    $stage \{" "        input [dict get $body input]" "        devices \{"
+        foreach role [::didas::stage::roles] {
+            lappend lines [device_text $role [dict get $body devices $role]]
+        }
+        lappend lines "        \}" "    \}"
+    }
+    lappend lines "\}" "core \{"
+    set divider [dict get $sizing core divider]
+    lappend lines "    divider \{"
+    foreach key {model w l segments dummies load} {
+        lappend lines [format "        %-9s %s" $key [dict get $divider $key]]
+    }
+    lappend lines "    \}"
+    set bypass [dict get $sizing core bypass]
+    lappend lines "    bypass {model [dict get $bypass model] w [dict get $bypass w] l [dict get $bypass l] fingers [dict get $bypass fingers]}"
+    lappend lines "    bias \{"
+    foreach role [::didas::core::bias_roles] {
+        lappend lines [string range [device_text $role [dict get $sizing core bias $role]] 4 end]
+    }
+    lappend lines "    \}" "\}"
+    return [join $lines \n]\n
+}
+
+# ---------------------------------------------------------------- predictions
+# gm of the matched roles at the design density, at each sign-off corner's
+# process and temperature, the loop crossing, the supply current and the
+# offset sigma of each output.
+
+proc ::didas::size::predict {context design limits corners} {
+    variable rules
+    dict with context {}
+    set ratio   [dict get $rules mirror_ratio]
+    set replica [dict get $rules replica_units]
+    set result [dict create corners $corners]
+    foreach name {vref vcm} stage {refbuf_stage_vref refbuf_stage_vcm} level [list $reference [expr {$reference / 2.0}]] {
+        set part [dict get $design parts $name]
+        set devices [dict get $part devices]
+        set tail [dict get $devices tail fingers]
+        set half [expr {$tail * $ibias / 2.0}]
+        set sink [dict get $design knobs ${name}_sink]
+        set roles [dict create \
+            tail       [list pfet_g5v0d10v5 [expr {$tail * $ibias}] 0.7 0.0] \
+            pair_in    [list pfet_g5v0d10v5 $half 0.7 0.0] \
+            load_in    [list nfet_g5v0d10v5 $half 1.2 0.0] \
+            sink_in    [list nfet_g5v0d10v5 [expr {$ratio * $half}] 1.2 0.0] \
+            mirror_out [list pfet_g5v0d10v5 [expr {$ratio * $half}] 0.7 0.0] \
+            n1         [list nfet_g5v0d10v5 [expr {$replica * $ibias}] 1.2 $level] \
+            n2         [list nfet_g5v0d10v5 [expr {$sink * $ibias}] 1.2 $level] \
+            n3         [list nfet_g5v0d10v5 [expr {$replica * $ibias}] $level 0.0] \
+            n4         [list nfet_g5v0d10v5 [expr {$sink * $ibias}] $level 0.0]]
+        foreach corner $corners {
+            set fields [::didas::measure::corner $limits $corner]
+            set process [dict get $fields process]
+            set temperature [dict get $fields temp]
+            dict for {role entry} $roles {
+                lassign $entry device current vds vsb
+                set device_size [dict get $devices $role]
+                set width [expr {[dict get $device_size w] * [dict get $device_size fingers]}]
+                set point [at_density $tables $device $process $temperature [dict get $device_size l] \
+                               $vds $vsb [expr {$current / $width}]]
+                dict set result devices $stage $role $corner \
+                    [dict create gm [expr {[dict get $point gm_id] * $current}] id $current]
+                if {$role eq "pair_in"} {
+                    set gm_ota [expr {$ratio * [dict get $point gm_id] * $current}]
+                    set total [dict get $part capacitor total]
+                    dict set result loops $name $corner [dict create fug [expr {$gm_ota / (2 * acos(-1) * $total)}]]
+                }
+            }
+        }
+        dict set result offset $name [dict create sigma_mv [dict get $design sigma $name]]
+    }
+    foreach corner $corners {
+        dict set result supply $corner [dict get $design current total]
+    }
+    return $result
+}
+
+proc ::didas::size::predictions_text {predictions source} {
+    set lines [list \
+        "# =============================================================================" \
+        "# predictions.tcl  Figures of the sizing that didas prove checks" \
+        "# =============================================================================" \
+        "# Generated by didas size from $source." "" \
+        "corners {[dict get $predictions corners]}" "devices \{"]
+    dict for {stage roles} [dict get $predictions devices] {
+        lappend lines "    $stage \{"
+        dict for {role corners} $roles {
+            set entries {}
+            dict for {corner figures} $corners {
+                lappend entries "$corner {gm [format %.5g [dict get $figures gm]] id [format %.5g [dict get $figures id]]}"
+            }
+            lappend lines [format "        %-10s {%s}" $role [join $entries " "]]
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}" "loops \{"
+    dict for {name corners} [dict get $predictions loops] {
+        set entries {}
+        dict for {corner figures} $corners {
+            lappend entries "$corner {fug [format %.5g [dict get $figures fug]]}"
+        }
+        lappend lines "    $name {[join $entries " "]}"
+    }
+    lappend lines "\}"
+    set entries {}
+    dict for {corner value} [dict get $predictions supply] {
+        lappend entries "$corner [format %.5g $value]"
+    }
+    lappend lines "supply {[join $entries " "]}" "offset \{"
+    dict for {name figures} [dict get $predictions offset] {
+        lappend lines "    $name {sigma_mv [format %.4f [dict get $figures sigma_mv]]}"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+# ---------------------------------------------------------------- report
+
+proc ::didas::size::report {context design source closure} {
+    variable rules
+    dict with context {}
+    set lines [list "Sizing from $source" ""]
+    set labels {
+        pair     "input pair"
+        load     "NMOS load mirror"
+        mirror   "PMOS output mirror"
+        follower "followers N1 and N2"
+        sink     "sinks N3 and N4"
+        divider  "divider halves"
+    }
+    set factor [dict get $rules sigma_factor]
+    foreach name {vref vcm} limit [list $offset $error] {
+        set part [dict get $design parts $name]
+        lappend lines "Offset split of [string toupper $name], referred to the output (sigma in mV at tt)"
+        dict for {term variance} [dict get $part variance] {
+            lappend lines [format "  %-36s %8.3f" [dict get $labels $term] [expr {sqrt($variance)}]]
+        }
+        if {$name eq "vcm"} {
+            lappend lines [format "  %-36s %8.3f" "half of the VREF follower terms" [expr {sqrt([dict get $design follower_half])}]]
+        }
+        set mean [dict get $part mean]
+        set sigma [dict get $design sigma $name]
+        lappend lines [format "  %-36s %8.3f" "sigma" $sigma]
+        lappend lines [format "  %-36s %8.3f  (OTA gain %.0f)" "mean, OTA finite gain" [dict get $mean ota_mv] [dict get $mean gain]]
+        lappend lines [format "  %-36s %8.3f" "mean, divider current" [dict get $mean divider_mv]]
+        lappend lines [format "  %-36s %8.3f" "mean, sf and fs threshold scaling" [dict get $mean threshold_mv]]
+        lappend lines [format "  %-36s %8.3f  against %.2f" "|mean| + $factor sigma" \
+                           [expr {abs([dict get $mean ota_mv]) + $factor * $sigma}] $limit]
+        lappend lines ""
+    }
+
+    lappend lines "Settling and loop of each stage (tt)"
+    foreach name {vref vcm} {
+        set capacitor [dict get $design parts $name capacitor]
+        lappend lines [format "  %-5s OTA gm %.1f uS, C_G %.1f pF (%d MIM fingers), loop f_ug %.0f kHz, kick Cgs2/C_G %.2f, non-dominant time constants %.0f ns" \
+                           [string toupper $name] [expr {[dict get $capacitor gm_ota] * 1e6}] \
+                           [expr {[dict get $capacitor total] * 1e12}] [dict get $capacitor fingers] \
+                           [expr {[dict get $capacitor fug] / 1e3}] [dict get $capacitor kick] \
+                           [expr {[dict get $capacitor tau] * 1e9}]]
+    }
+    lappend lines ""
+
+    lappend lines "PSRR budget at [format %.0f [expr {[dict get $rules psrr_frequency] / 1e3}]] kHz (dB)"
+    foreach name {vref vcm} {
+        set ripple [dict get $design parts $name psrr]
+        foreach line [dict get $ripple lines] {
+            lassign $line label value
+            lappend lines [format "  %-5s %-40s %8.1f" [string toupper $name] $label [expr {20 * log10($value)}]]
+        }
+        lappend lines [format "  %-5s %-40s %8.1f  against %.1f with %.0f dB of margin" [string toupper $name] "sum" \
+                           [dict get $ripple db] [set psrr_$name] [dict get $rules psrr_margin_db]]
+    }
+    lappend lines ""
+
+    lappend lines "Current budget (uA, mirrored from IBIAS at every corner)"
+    foreach line [dict get $design current lines] {
+        lassign $line label value
+        lappend lines [format "  %-36s %8.1f" $label [expr {$value * 1e6}]]
+    }
+    lappend lines [format "  %-36s %8.1f  against %.1f" total [expr {[dict get $design current total] * 1e6}] [expr {$supply * 1e6}]]
+    lappend lines ""
+
+    set area 0.0
+    foreach stage {refbuf_stage_vref refbuf_stage_vcm} {
+        dict for {role device} [dict get $design sizing stages $stage devices] {
+            set area [expr {$area + [dict get $device w] * [dict get $device l] * [dict get $device fingers]}]
+        }
+    }
+    lappend lines [format "Drawn device area of both stages, gates and MIM: %.0f um2" $area]
+    if {$closure ne ""} {
+        lappend lines "" {*}$closure
+    }
+    return [join $lines \n]
+}
+
+# ---------------------------------------------------------------- closure
+# The schematic's benches at the sign-off corners: the ota bench for the
+# peaking of each loop, the settle bench for the residual and the level of
+# VREF_OUT, and the psrr bench.  Each run writes its netlists and decks
+# under work.
+
+proc ::didas::size::simulate {sizing work bench corners workers} {
+    variable root
+    set netlists [file join $work xschem]
+    file delete -force $netlists
+    file mkdir $netlists
+    ::didas::schematic::write_all $sizing "didas size" $netlists
+    set limits [file join $root signoff dual_refbuf.limits.toml]
+    set jobs [::didas::bench::jobs [file join $root benches $bench.sp] $netlists $limits $corners \
+                  [file join $work $bench]]
+    set outputs [::didas::pool::run $jobs $workers]
+    set result {}
+    foreach job $jobs output $outputs {
+        set corner [dict get $job corner]
+        switch -- $bench {
+            settle {
+                set table [::didas::settle::read_table [file join [dict get $job folder] settle.dat] \
+                               $::didas::settle::columns]
+                dict set result $corner [::didas::settle::figures $table]
+            }
+            ota {
+                dict set result $corner [::didas::measure::parse $output {vref_peak_db vcm_peak_db}]
+            }
+            psrr {
+                dict set result $corner [::didas::measure::parse $output {vref_200k_db vcm_200k_db}]
+            }
+        }
+    }
+    return $result
+}
+
+# The worst corner of one figure and its value.
+proc ::didas::size::worst {figures names} {
+    set pick {}
+    dict for {corner values} $figures {
+        foreach name $names {
+            set value [dict get $values $name]
+            if {$pick eq "" || $value > [dict get $pick value]} {
+                set pick [dict create corner $corner name $name value $value]
+            }
+        }
+    }
+    return $pick
+}
+
+# Closes the VREF sink current on the worst-corner residual: the least
+# whole number of IBIAS units whose largest residual and level stay under
+# the target, searched both ways from the starting point.  Peaking above
+# its row adds MIM fingers at G before the residual is judged.
+proc ::didas::size::closure_run {context knobs work corners workers target limits} {
+    variable rules
+    set log {}
+    set peak_limit 1.25
+    set tried {}
+    set designs 0
+    set most_designs 8
+    set growths 0
+    set most_growths 4
+    set settle_corners $corners
+    while {1} {
+        set design [design $context $knobs]
+        set sizing [dict get $design sizing]
+
+        set peaks [simulate $sizing $work ota $corners $workers]
+        set grown 0
+        foreach name {vref vcm} {
+            set worst_peak [worst $peaks ${name}_peak_db]
+            if {[dict get $worst_peak value] > $peak_limit} {
+                set fingers [dict get $sizing stages refbuf_stage_$name devices comp fingers]
+                dict set knobs ${name}_comp [expr {$fingers + max(1, $fingers / 4)}]
+                lappend log [format "  %-5s peaks %.2f dB at %s, C_G grows to %d MIM fingers" \
+                                 [string toupper $name] [dict get $worst_peak value] [dict get $worst_peak corner] \
+                                 [dict get $knobs ${name}_comp]]
+                puts stderr [lindex $log end]
+                set grown 1
+            }
+        }
+        if {$grown} {
+            if {[incr growths] > $most_growths} {
+                error "size: the binding constraint is vref_peak: the loops still peak after $most_growths\
+growths of the capacitor at G"
+            }
+            continue
+        }
+        if {[incr designs] > $most_designs} {
+            error "size: the closure did not settle within $most_designs designs"
+        }
+
+        set settle [simulate $sizing $work settle $settle_corners $workers]
+        set pick [worst $settle {vref_residual_mv vref_level_mv}]
+        set residual [dict get $pick value]
+        set sink [dict get $knobs vref_sink]
+        dict set tried $sink [list $residual $design $knobs]
+        lappend log [format "  VREF sink %2d units, C_G %d and %d MIM fingers: worst %s %.4f mV at %s against %.4f mV" \
+                         $sink [dict get $sizing stages refbuf_stage_vref devices comp fingers] \
+                         [dict get $sizing stages refbuf_stage_vcm devices comp fingers] \
+                         [dict get $pick name] $residual [dict get $pick corner] [expr {1e3 * $target}]]
+        puts stderr [lindex $log end]
+        if {[llength $settle_corners] > 2} {
+            set ranked {}
+            dict for {corner values} $settle {
+                lappend ranked [list $corner [expr {max([dict get $values vref_residual_mv], [dict get $values vref_level_mv])}]]
+            }
+            set settle_corners [lmap entry [lrange [lsort -real -decreasing -index 1 $ranked] 0 1] {lindex $entry 0}]
+        }
+
+        set passing [lsort -integer [lmap {units entry} $tried {expr {[lindex $entry 0] <= 1e3 * $target ? $units : [continue]}}]]
+        set failing [lsort -integer [lmap {units entry} $tried {expr {[lindex $entry 0] > 1e3 * $target ? $units : [continue]}}]]
+        if {[llength $passing] && (([llength $failing] && [lindex $passing 0] == [lindex $failing end] + 1) \
+                                       || [lindex $passing 0] <= [dict get $rules vref_sink_least])} {
+            # the candidate must hold at every corner, not only the two worst
+            set best [lindex $passing 0]
+            lassign [dict get $tried $best] residual design knobs
+            set full [simulate [dict get $design sizing] $work settle $corners $workers]
+            set pick [worst $full {vref_residual_mv vref_level_mv}]
+            lappend log [format "  VREF sink %2d units at every corner: worst %s %.4f mV at %s" \
+                             $best [dict get $pick name] [dict get $pick value] [dict get $pick corner]]
+            puts stderr [lindex $log end]
+            if {[dict get $pick value] <= 1e3 * $target} {
+                break
+            }
+            dict set tried $best [list [dict get $pick value] $design $knobs]
+            set ranked {}
+            dict for {corner values} $full {
+                lappend ranked [list $corner [expr {max([dict get $values vref_residual_mv], [dict get $values vref_level_mv])}]]
+            }
+            set settle_corners [lmap entry [lrange [lsort -real -decreasing -index 1 $ranked] 0 1] {lindex $entry 0}]
+            set passing [lrange $passing 1 end]
+            set failing [lsort -integer [concat $failing $best]]
+            set sink $best
+            if {[incr designs] > $most_designs} {
+                error "size: the closure did not settle within $most_designs designs"
+            }
+        }
+        if {[llength $passing] == 0} {
+            set next [expr {$sink + max(1, int(ceil($sink * 0.15)))}]
+            if {[llength $failing] && $next <= [lindex $failing end]} { set next [expr {[lindex $failing end] + 1}] }
+        } elseif {[llength $failing] == 0} {
+            set next [expr {max([dict get $rules vref_sink_least], $sink - max(1, int($sink * 0.25)))}]
+        } else {
+            set next [expr {([lindex $passing 0] + [lindex $failing end]) / 2}]
+        }
+        set total [dict get [currents $context [dict create vref $next vcm [dict get $knobs vcm_sink]]] total]
+        if {$total > [dict get $rules current_share] * [dict get $context supply] * (1 + 1e-9)} {
+            error "size: the binding constraint is vref_settle: [format %.4f $residual] mV at $sink units,\
+and more sink current passes the supply_current budget"
+        }
+        dict set knobs vref_sink $next
+    }
+
+    set psrr [simulate [dict get $design sizing] $work psrr $corners $workers]
+    foreach name {vref vcm} {
+        set worst_psrr [worst $psrr ${name}_200k_db]
+        set limit [dict get $context psrr_$name]
+        lappend log [format "  %-5s PSRR at 200 kHz, worst %.2f dB at %s against %.1f dB with %.0f dB of margin" \
+                         [string toupper $name] [dict get $worst_psrr value] [dict get $worst_psrr corner] \
+                         $limit [dict get $rules psrr_margin_db]]
+        if {[dict get $worst_psrr value] > $limit - [dict get $rules psrr_margin_db]} {
+            error "size: the binding constraint is ${name}_psrr_200k: the schematic gives\
+[format %.2f [dict get $worst_psrr value]] dB at [dict get $worst_psrr corner]"
+        }
+    }
+    lappend log [format "  closed at %d units: worst %s %.4f mV at %s (every corner)" \
+                     $best [dict get $pick name] [dict get $pick value] [dict get $pick corner]]
+    return [dict create design $design log $log worst $pick settle $full psrr $psrr]
+}
+
+# ---------------------------------------------------------------- command
+# didas size DATASHEET ?-tables DIR? ?-pelgrom FILE? ?-o SIZING?
+#     ?-report FILE? ?-predictions FILE? ?-closure WORK? ?-knobs FILE?
+#     ?-record FILE? ?-j WORKERS?
+# -closure simulates and closes the design and -record writes the closed
+# knobs with the closure's log; -knobs sizes at recorded knobs without
+# simulating.  With neither, the sizing stays at its starting point.
+
+proc ::didas::size::main {arguments} {
+    variable root
+    variable rules
+    if {[llength $arguments] < 1 || [llength $arguments] % 2 != 1} {
+        puts stderr "usage: didas size DATASHEET ?-tables DIR? ?-pelgrom FILE? ?-o SIZING? ?-report FILE?\
+?-predictions FILE? ?-closure WORK? ?-j WORKERS?"
+        return 2
+    }
+    set source [lindex $arguments 0]
+    set options [dict create -tables build/didas/tables -pelgrom build/didas/pelgrom/coefficients.tcl \
+                     -o "" -report "" -predictions "" -closure "" -knobs "" -record "" \
+                     -j [::didas::pool::cores]]
+    foreach {key value} [lrange $arguments 1 end] {
+        if {![dict exists $options $key]} {
+            puts stderr "didas size: unknown option '$key'"
+            return 2
+        }
+        dict set options $key $value
+    }
+    set limits [file join $root signoff dual_refbuf.limits.toml]
+    set corners {tt ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot}
+
+    if {[catch {
+        set sheet [::didas::datasheet::read $source]
+        set context [context $sheet [dict get $options -tables] [dict get $options -pelgrom]]
+        set budget [dict get $context budget]
+        set target [expr {2.0 ** -([dict get $budget resolution] + 1) * [dict get $budget reference] \
+                              / [dict get $rules margin]}]
+        set unit [dict get $context ibias]
+        set vcm_sink [expr {int(ceil([dict get $budget vcm charge] / ([dict get $rules vcm_slew_share] \
+                                * [dict get $budget window]) / $unit - 1e-9))}]
+
+        # start at the f_ug rule, or the most that the current budget allows
+        set n2 [at_density [dict get $context tables] nfet_g5v0d10v5 ss 125 [dict get $rules follower_length] \
+                    1.2 [dict get $budget reference] 1e-7]
+        set start [expr {int(ceil([dict get $budget vref gm] / [dict get $n2 gm_id] / $unit))}]
+        set spare [expr {int(floor(([dict get $rules current_share] * [dict get $context supply] - [dict get [currents $context \
+                        [dict create vref 0 vcm $vcm_sink]] total]) / $unit + 1e-9))}]
+        if {$spare < [dict get $rules vref_sink_least]} {
+            error "size: the binding constraint is supply_current: [format %.1f [expr {1e6 * [dict get $context supply]}]] uA\
+leaves $spare IBIAS units for the VREF follower, fewer than [dict get $rules vref_sink_least]"
+        }
+        set knobs [dict create vref_sink [expr {min($start, $spare)}] vcm_sink $vcm_sink vref_comp 0 vcm_comp 0]
+        set closure ""
+        set head [format "Closure: target 2^-(N+1) x VREF_IN / m = %.4f mV (N = %d, m = %.2f); f_ug rule start %d units, current budget allows %d" \
+                      [expr {1e3 * $target}] [dict get $budget resolution] [dict get $rules margin] $start $spare]
+        set record ""
+        if {[dict get $options -closure] ne "" && [dict get $options -knobs] ne ""} {
+            error "didas size: -closure and -knobs exclude each other"
+        }
+        if {[dict get $options -closure] ne ""} {
+            set closed [closure_run $context $knobs [dict get $options -closure] $corners [dict get $options -j] $target $limits]
+            set design [dict get $closed design]
+            set closure [list $head {*}[dict get $closed log]]
+            set record [record_text [dict get $design knobs] $closure $source]
+        } elseif {[dict get $options -knobs] ne ""} {
+            lassign [read_record [dict get $options -knobs]] knobs log
+            set design [design $context $knobs]
+            set closure [list "Closure recorded in [dict get $options -knobs]:" {*}$log]
+        } else {
+            set design [design $context $knobs]
+            set closure [list $head "  not simulated: the sizing stands at its starting point"]
+        }
+        set text [report $context $design $source $closure]
+        set predictions [predict $context $design $limits $corners]
+    } message]} {
+        puts stderr $message
+        return 1
+    }
+
+    puts [::didas::budget::report $budget $source]
+    puts ""
+    puts $text
+    foreach {option body} [list -o [sizing_text [dict get $design sizing] $source] \
+                               -report $text\n -predictions [predictions_text $predictions $source] \
+                               -record $record] {
+        set path [dict get $options $option]
+        if {$path eq ""} { continue }
+        if {$body eq ""} {
+            puts stderr "didas size: -record needs -closure"
+            return 2
+        }
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $body
+        close $channel
+    }
+    return 0
+}
+
+# ---------------------------------------------------------------- closure record
+# The closed knobs and the closure's log, so that the sizing can be made
+# again from the datasheet without its simulations.
+
+proc ::didas::size::record_text {knobs log source} {
+    set lines [list \
+        "# =============================================================================" \
+        "# closure.tcl  Knobs that the sizing closure of didas size closed on" \
+        "# =============================================================================" \
+        "# Generated by didas size -closure from $source." "" \
+        "knobs \{"]
+    foreach key {vref_sink vcm_sink vref_comp vcm_comp} {
+        lappend lines [format "    %-9s %s" $key [dict get $knobs $key]]
+    }
+    lappend lines "\}" "log \{"
+    foreach line $log {
+        lappend lines "    [list $line]"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc ::didas::size::read_record {path} {
+    if {![file readable $path]} {
+        error "size: cannot read the closure record '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match "#*" [string trimleft $line]]} { continue }
+        append body $line \n
+    }
+    if {[catch {dict size $body}] || ![dict exists $body knobs] || ![dict exists $body log]} {
+        error "size: the closure record '$path' is not a dict of knobs and log"
+    }
+    set knobs [dict get $body knobs]
+    foreach key {vref_sink vcm_sink vref_comp vcm_comp} {
+        if {![dict exists $knobs $key]} {
+            error "size: the closure record '$path' has no knob '$key'"
+        }
+        set value [dict get $knobs $key]
+        if {![string is entier -strict $value] || $value < 0} {
+            error "size: the knob '$key' of '$path' is '$value', not a whole number"
+        }
+    }
+    return [list $knobs [dict get $body log]]
+}

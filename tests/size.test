@@ -1,0 +1,284 @@
+# =============================================================================
+# size.test  Didas sizing: allocation, lookups, divider and bad datasheets
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root didas]
+package require didas
+
+set work      [file join $root build tests size]
+set datasheet [file join $root cace dual_refbuf.yaml]
+set tables    [file join $root build didas tables]
+set pelgrom   [file join $root build didas pelgrom coefficients.tcl]
+file delete -force $work
+file mkdir $work
+
+# ---------------------------------------------------------------- running
+
+proc didas_size {path arguments} {
+    global root work
+    set status 0
+    set printed [file join $work printed.txt]
+    set errors  [file join $work errors.txt]
+    if {[catch {exec [info nameofexecutable] [file join $root bin didas] size $path {*}$arguments \
+                    > $printed 2> $errors} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set texts {}
+    foreach path [list $printed $errors] {
+        set channel [open $path r]
+        lappend texts [string trim [read $channel]]
+        close $channel
+    }
+    return [list $status {*}$texts]
+}
+
+proc variant {name source replacements} {
+    global work
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    foreach {old new} $replacements {
+        set at [string first $old $text]
+        if {$at < 0} { error "variant $name: '$old' is not in $source" }
+        set text [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    }
+    set path [file join $work $name.yaml]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc context {} {
+    global datasheet tables pelgrom
+    ::didas::size::context [::didas::datasheet::read $datasheet] $tables $pelgrom
+}
+
+# ---------------------------------------------------------------- allocation
+# Two terms of variance 4/a and 1/a at equal cost under a budget of 1 mV^2:
+# sum sqrt(c w) = 3, so a = 6 and 3 um^2, and the variances add to 1.
+
+test size-1.1 {the least-area split gives the hand areas} -body {
+    set areas [::didas::size::allocate {big {4.0 1.0} small {1.0 1.0}} 1.0]
+    list [format %.6f [dict get $areas big]] [format %.6f [dict get $areas small]]
+} -result {6.000000 3.000000}
+
+test size-1.2 {the split uses the whole budget} -body {
+    set terms {pair {3.0 2.0} load {0.5 8.0} follower {2.0 4.0}}
+    set areas [::didas::size::allocate $terms 0.49]
+    set sum 0.0
+    dict for {name term} $terms {
+        set sum [expr {$sum + [lindex $term 0] / [dict get $areas $name]}]
+    }
+    format %.6f $sum
+} -result 0.490000
+
+test size-1.3 {the split does not depend on the order of the terms} -body {
+    set first  [::didas::size::allocate {a {9.0 1.0} b {1.0 4.0}} 2.0]
+    set second [::didas::size::allocate {b {1.0 4.0} a {9.0 1.0}} 2.0]
+    list [expr {abs([dict get $first a] - [dict get $second a]) < 1e-12}] \
+         [expr {abs([dict get $first b] - [dict get $second b]) < 1e-12}] \
+         [expr {[dict get $first a] > [dict get $first b]}]
+} -result {1 1 1}
+
+test size-1.4 {an empty budget fails} -body {
+    ::didas::size::allocate {a {1.0 1.0}} 0.0
+} -returnCodes error -match glob -result {*leaves no variance*}
+
+test size-1.5 {a term with no area cost fails} -body {
+    ::didas::size::allocate {a {1.0 0.0}} 1.0
+} -returnCodes error -match glob -result {*no area*}
+
+# ---------------------------------------------------------------- density lookup
+# The gm/ID found at a density gives that density back from the table.
+
+test size-2.1 {the density search lands on the table's ID/W} -body {
+    set point [::didas::tables::lookup $tables nfet_g5v0d10v5 tt 27 4 1.2 0.0 12]
+    set density [dict get $point id_w]
+    set found [::didas::size::at_density $tables nfet_g5v0d10v5 tt 27 4 1.2 0.0 $density]
+    list [expr {abs([dict get $found gm_id] - 12) < 0.01}] \
+         [expr {abs([dict get $found id_w] / $density - 1) < 0.001}]
+} -result {1 1}
+
+test size-2.2 {a density past the strong-inversion end of the table fails} -body {
+    ::didas::size::at_density $tables nfet_g5v0d10v5 tt 27 4 1.2 0.0 1.0
+} -returnCodes error -match glob -result {*cannot carry*}
+
+test size-2.3 {a length outside the table fails} -body {
+    ::didas::size::at_density $tables nfet_g5v0d10v5 tt 27 17 1.2 0.0 1e-7
+} -returnCodes error -match glob -result {*inside the table*}
+
+test size-2.4 {a corner that is not in the kit fails} -body {
+    ::didas::size::at_density $tables nfet_g5v0d10v5 nokit 27 4 1.2 0.0 1e-7
+} -returnCodes error -match glob -result {*nokit*}
+
+# ---------------------------------------------------------------- worst picks
+
+test size-3.1 {the worst corner is the greater value, in both orders} -body {
+    set first  [::didas::size::worst {tt {a 0.10 b 0.30} ss_hot {a 0.20 b 0.25}} {a b}]
+    set second [::didas::size::worst {ss_hot {a 0.20 b 0.25} tt {a 0.10 b 0.30}} {a b}]
+    list [dict get $first corner] [dict get $first name] [dict get $second corner] [dict get $second name]
+} -result {tt b tt b}
+
+test size-3.2 {the worst of one figure over two corners, in both orders} -body {
+    list [dict get [::didas::size::worst {tt {a 0.1} sf_hot {a 0.4}} a] corner] \
+         [dict get [::didas::size::worst {sf_hot {a 0.4} tt {a 0.1}} a] corner]
+} -result {sf_hot sf_hot}
+
+# ---------------------------------------------------------------- divider
+# 2 x segments x 4 / sink must be whole: 12 units take the first even
+# multiple of 3 from 8, 12, and a load of 8; 7 units the first even
+# multiple of 7, 14, and a load of 16.
+
+test size-4.1 {the divider segments give a whole matching load} -body {
+    set context [context]
+    set twelve [::didas::size::divider $context 3000.0 12]
+    set seven  [::didas::size::divider $context 3000.0 7]
+    list [dict get $twelve segments] [dict get $twelve load] [dict get $seven segments] [dict get $seven load]
+} -result {12 8 14 16}
+
+test size-4.2 {the divider width follows its area} -body {
+    set context [context]
+    list [dict get [::didas::size::divider $context 2000.0 12] model] \
+         [dict get [::didas::size::divider $context 9000.0 12] model]
+} -result {res_xhigh_po_0p69 res_xhigh_po_1p41}
+
+test size-4.3 {a divider wider than every resistor fails} -body {
+    ::didas::size::divider [context] 1e9 12
+} -returnCodes error -match glob -result {*wider than every res_xhigh_po*}
+
+# Hand resistance: 1.0 V over 1 % of 4 uA is 25 Mohm, 12.5 Mohm a half,
+# whose segments in series give the sheet resistance times L / W.
+test size-4.4 {the divider halves hold the hand resistance within 1 %} -body {
+    set context [context]
+    set divider [::didas::size::divider $context 3000.0 12]
+    set sheet [dict get $context resistor rs]
+    set half [expr {[dict get $divider segments] * $sheet * [dict get $divider l] / [dict get $divider w]}]
+    expr {abs($half / 12.5e6 - 1) < 0.01}
+} -result 1
+
+# ---------------------------------------------------------------- design
+# The pair term by hand: 2 A_VT^2 / (W L fingers) of the drawn pair.
+
+set design [::didas::size::design [context] {vref_sink 13 vcm_sink 6 vref_comp 0 vcm_comp 0}]
+
+test size-5.1 {the pair term is the hand Pelgrom figure of the drawn pair} -body {
+    set pair [dict get $design sizing stages refbuf_stage_vref devices pair_in]
+    set avt [dict get [::didas::pelgrom::read $pelgrom] devices pfet_g5v0d10v5 coefficient]
+    set hand [expr {2 * $avt * $avt / ([dict get $pair w] * [dict get $pair l] * [dict get $pair fingers])}]
+    expr {abs([dict get $design parts vref variance pair] / $hand - 1) < 1e-9}
+} -result 1
+
+test size-5.2 {both outputs meet |mean| + 3.8 sigma within the offset rows} -body {
+    set misses {}
+    foreach name {vref vcm} {
+        set figure [expr {abs([dict get $design parts $name mean ota_mv]) + 3.8 * [dict get $design sigma $name]}]
+        if {$figure > 3.0} { lappend misses "$name $figure" }
+    }
+    set misses
+} -result {}
+
+test size-5.3 {N2 carries k times N1 in whole fingers, and so does N4 over N3} -body {
+    set devices [dict get $design sizing stages refbuf_stage_vref devices]
+    list [expr {[dict get $devices n2 fingers] * 4 == [dict get $devices n1 fingers] * 13}] \
+         [expr {[dict get $devices n4 fingers] * 4 == [dict get $devices n3 fingers] * 13}]
+} -result {1 1}
+
+test size-5.4 {the sizing file reads back through the sizing checks} -body {
+    set path [file join $work sizing.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [::didas::size::sizing_text [dict get $design sizing] datasheet]
+    close $channel
+    set read [::didas::sizing::read $path]
+    set misses {}
+    foreach stage {refbuf_stage_vref refbuf_stage_vcm} {
+        dict for {role device} [dict get $design sizing stages $stage devices] {
+            foreach key {w l fingers} {
+                if {[dict get $read stages $stage devices $role $key] != [dict get $device $key]} {
+                    lappend misses "$stage $role $key"
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
+# The branches at 18 VREF sink units need 68 uA, 85 % of the 80 uA row;
+# one unit more passes it.
+test size-5.5 {the current budget takes 18 VREF sink units and refuses 19} -body {
+    set context [context]
+    list [format %.1f [expr {1e6 * [dict get [::didas::size::currents $context {vref 18 vcm 6}] total]}]] \
+         [catch {::didas::size::design $context {vref_sink 18 vcm_sink 6 vref_comp 0 vcm_comp 0}}] \
+         [catch {::didas::size::design $context {vref_sink 19 vcm_sink 6 vref_comp 0 vcm_comp 0}} message] \
+         [string match "*binding constraint is supply_current*" $message]
+} -result {68.0 0 1 1}
+
+test size-5.6 {a VCM sink below the charge of a 1.0 V load over the window fails} -body {
+    ::didas::size::design [context] {vref_sink 13 vcm_sink 1 vref_comp 0 vcm_comp 0}
+} -returnCodes error -match glob -result {*cannot remove the charge*}
+
+# ---------------------------------------------------------------- closure record
+
+test size-7.1 {the committed closure record reads back} -body {
+    lassign [::didas::size::read_record [file join $root didas sizing closure.tcl]] knobs log
+    list [lsort [dict keys $knobs]] [string match "*closed at*" [lindex $log end]]
+} -result {{vcm_comp vcm_sink vref_comp vref_sink} 1}
+
+test size-7.2 {a record with a knob that is not a whole number fails} -body {
+    set path [file join $work record.tcl]
+    set channel [open $path w]
+    puts $channel "knobs {vref_sink 13.5 vcm_sink 6 vref_comp 21 vcm_comp 25}\nlog {}"
+    close $channel
+    ::didas::size::read_record $path
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test size-7.3 {a record without a knob fails} -body {
+    set path [file join $work record.tcl]
+    set channel [open $path w]
+    puts $channel "knobs {vref_sink 13 vcm_sink 6 vref_comp 21}\nlog {}"
+    close $channel
+    ::didas::size::read_record $path
+} -returnCodes error -match glob -result {*no knob 'vcm_comp'*}
+
+test size-7.4 {the sizing made again from the record equals the committed sizing file} -body {
+    set target [file join $work again.tcl]
+    set here [pwd]
+    cd $root
+    lassign [didas_size cace/dual_refbuf.yaml [list -knobs didas/sizing/closure.tcl -o $target]] status
+    cd $here
+    set channel [open $target r]; set again [read $channel]; close $channel
+    set channel [open [file join $root didas sizing dual_refbuf.tcl] r]; set committed [read $channel]; close $channel
+    list $status [expr {$again eq $committed}]
+} -result {0 1}
+
+# ---------------------------------------------------------------- bad datasheets
+
+test size-6.1 {20 uA of supply names the binding constraint and writes nothing} -body {
+    set path [variant supply_20 $datasheet {"          value: 80.0" "          value: 20.0"}]
+    set target [file join $work supply_20.tcl]
+    file delete -force $target
+    lassign [didas_size $path [list -o $target]] status printed errors
+    list $status [string match "*binding constraint is supply_current*" $errors] [file exists $target]
+} -result {1 1 0}
+
+test size-6.2 {a missing datasheet fails and writes nothing} -body {
+    set target [file join $work missing.tcl]
+    lassign [didas_size [file join $work missing.yaml] [list -o $target]] status printed errors
+    list $status [expr {$errors ne ""}] [file exists $target]
+} -result {1 1 0}
+
+test size-6.3 {an unknown option fails} -body {
+    lindex [didas_size $datasheet {-nokit 1}] 0
+} -result 2
+
+test size-6.4 {a missing table folder fails and writes nothing} -body {
+    set target [file join $work no_tables.tcl]
+    lassign [didas_size $datasheet [list -tables [file join $work none] -o $target]] status printed errors
+    list $status [string match "*holds no table*" $errors] [file exists $target]
+} -result {1 1 0}
+
+cleanupTests

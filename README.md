@@ -42,7 +42,7 @@ The folders are listed below.
 | Folder | Content |
 |---|---|
 | didas/ | the Tcl package: the datasheet and limits readers, the budget, the device tables and their lookup, the mismatch fits, the resistor temperature term, the parallel ngspice runner, the sizing file and its reader, the netlist writer, the headroom report, the settling figures of the settle bench, and the two plot scripts |
-| bin/ | the commands of the package (didas, didas-schematic, didas-headroom, didas-benchmark) |
+| bin/ | the commands of the package (didas, didas-headroom, didas-benchmark) |
 | cace/ | the CACE datasheet of the buffer, the input of Didas |
 | xschem/ | generated netlists, schematics and symbols of the five cells |
 | layout/ | the Magic Tcl generators of the stages, the divider, the bias branch and the core, and their common procedures |
