@@ -9,12 +9,13 @@ lappend auto_path [file join $root didas]
 package require didas
 
 set work        [file join $root build tests prove]
-set sizing      [file join $root didas sizing dual_refbuf.tcl]
+set sizing      [file join $root tests cases sizing_first_cut.tcl]
 set predictions [file join $root tests cases prove_predictions.tcl]
 set limits      [file join $root signoff dual_refbuf.limits.toml]
-set xschem      [file join $root xschem]
-file delete -force $work
+set xschem      [file join $root build tests prove_netlists]
+file delete -force $work $xschem
 file mkdir $work
+::didas::schematic::write_all [::didas::sizing::read $sizing] tests/cases/sizing_first_cut.tcl $xschem
 
 # ---------------------------------------------------------------- helpers
 
@@ -313,7 +314,7 @@ set standin [changed standin {
 
 test prove-6.1 {a stand-in run compares everything and exits 0 with its misses} -body {
     set report [file join $work report.txt]
-    lassign [standin [list $sizing $standin -j 2 -o $report -mc {tt ff_hot}]] status printed errors
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -o $report -mc {tt ff_hot}]] status printed errors
     set last [lindex [split $printed \n] end]
     list $status $errors $last [string equal [string trim [slurp $report]] $printed]
 } -result {0 {} {3 misses in 356 comparisons} 1}
@@ -336,27 +337,27 @@ test prove-6.4 {the spreads only at the Monte Carlo corners} -body {
 
 test prove-6.5 {a gm printed as nan fails the run} -body {
     set name "@m.xcore.xvcm.xn3_2.msky130_fd_pr__nfet_g5v0d10v5\[gm\]"
-    lassign [standin [list $sizing $standin -j 2 -mc tt] [list $name nan]] status printed errors
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -mc tt] [list $name nan]] status printed errors
     list $status $printed $errors
 } -match glob -result {1 {} {prove: '@m.xcore.xvcm.xn3_2.msky130_fd_pr__nfet_g5v0d10v5\[gm\]' is not a number: 'nan' in */tt/op/deck.sp}}
 
 test prove-6.6 {a loop figure missing from the output fails the run} -body {
-    lassign [standin [list $sizing $standin -j 2 -mc tt] {fug_hz missing}] status printed errors
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -mc tt] {fug_hz missing}] status printed errors
     list $status $printed $errors
 } -match glob -result {1 {} {prove: 1 of 3 values are missing, the first 'fug_hz' in */tt/loop_vref/deck.sp}}
 
 test prove-6.7 {a garbled sample fails the run} -body {
-    lassign [standin [list $sizing $standin -j 2 -mc tt] {mid_mv_7 0.1x}] status printed errors
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -mc tt] {mid_mv_7 0.1x}] status printed errors
     list $status $printed $errors
 } -match glob -result {1 {} {prove: 'mid_mv_7' is not a number: '0.1x' in */tt/refbuf_divider_001/deck.sp}}
 
 test prove-6.8 {predictions without a sign-off corner fail before any run} -body {
-    lassign [standin [list $sizing [cornered ttonly tt] -j 2]] status printed errors
+    lassign [standin [list $sizing [cornered ttonly tt] -n $xschem -j 2]] status printed errors
     list $status $printed $errors
 } -result {1 {} {prove: the predictions have no sign-off corner ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot}}
 
 test prove-6.9 {a Monte Carlo corner outside the predictions fails} -body {
-    lassign [standin [list $sizing $standin -j 2 -mc {tt ss_cld}]] status printed errors
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -mc {tt ss_cld}]] status printed errors
     list $status $printed $errors
 } -result {1 {} {prove: Monte Carlo corner 'ss_cld' is not a corner of the predictions}}
 
