@@ -18,7 +18,8 @@ namespace eval ::refbuf {
         tap_height     0.50
         tap_metal      0.40
         tap_to_poly    0.60
-        tap_reach     12.00
+        tap_reach     14.50
+        tap_column     0.41
         channel_gap    0.50
         group_gap      1.00
         track_pitch    0.70
@@ -273,11 +274,106 @@ proc ::refbuf::tap_strip {kind x0 y0 x1 y1} {
     }
 }
 
+# ---------------------------------------------------------------- reach
+# The latch-up rules LU.2 and LU.3 want every diffusion within 15 um of a
+# tap contact.  Every row has a strip below it and, where that one does not
+# reach its fingers, a strip above.  The reach of a strip is taken from its
+# middle and keeps a margin to the rule.  Heights are from the poly foot of
+# the row.
+
+# Diffusion of a finger cell: {bottom top}
+proc ::refbuf::diffusion {cell} {
+    lassign [dict get $cell active] x0 y0 x1 y1
+    set foot [dict get $cell bottom]
+    return [list [expr {$y0 - $foot}] [expr {$y1 - $foot}]]
+}
+
+# Top of the reach of the strip below a row
+proc ::refbuf::reach_below {} {
+    return [expr {[rule tap_reach] - [rule tap_height] / 2.0 - [rule tap_to_poly]}]
+}
+
+# Bottom of the reach of the strip above a row of the given height
+proc ::refbuf::reach_above {height} {
+    return [expr {$height + [rule ring_gap] + [rule tap_height] / 2.0 - [rule tap_reach]}]
+}
+
+# Whether a finger in a row of the given height needs the strip above, and
+# whether the two strips reach all its diffusion
+proc ::refbuf::finger_reach {cell height} {
+    lassign [diffusion $cell] bottom top
+    set below [reach_below]
+    set above [reach_above $height]
+    set needs [expr {$top > $below}]
+    set reached [expr {!$needs || $above <= $below || $bottom >= $above}]
+    return [list $needs $reached]
+}
+
+proc ::refbuf::finger_height {cell} {
+    return [expr {[dict get $cell top] - [dict get $cell bottom]}]
+}
+
+proc ::refbuf::group_cells {devices group} {
+    if {[dict get $group type] eq "line"} {
+        set roles [dict get $group roles]
+    } else {
+        set roles [dict keys [dict get $group counts]]
+    }
+    return [lmap role $roles {slot_cell $devices [list $role 1]}]
+}
+
+# A group whose tallest row the strips below and above do not reach
+proc ::refbuf::group_tapped {devices group} {
+    set cells  [group_cells $devices $group]
+    set height [tcl::mathfunc::max {*}[lmap cell $cells {finger_height $cell}]]
+    foreach cell $cells {
+        if {![lindex [finger_reach $cell $height] 1]} { return 1 }
+    }
+    return 0
+}
+
+# A group that the strip below its rows does not reach alone
+proc ::refbuf::group_tall {devices group} {
+    foreach cell [group_cells $devices $group] {
+        if {[lindex [diffusion $cell] 1] > [reach_below]} { return 1 }
+    }
+    return 0
+}
+
+# Whether a row of {slot x} entries needs the strip above, and whether its
+# strips and tap columns reach every finger
+proc ::refbuf::row_reach {devices entries} {
+    set height 0.0
+    foreach entry $entries {
+        set slot [lindex $entry 0]
+        if {![is_column $slot]} {
+            set height [expr {max($height, [finger_height [slot_cell $devices $slot]])}]
+        }
+    }
+    set needs   0
+    set reached 1
+    set last [expr {[llength $entries] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set slot [lindex $entries $k 0]
+        if {[is_column $slot]} { continue }
+        if {$k > 0 && $k < $last && [is_column [lindex $entries $k-1 0]] &&
+            [is_column [lindex $entries $k+1 0]]} {
+            continue
+        }
+        lassign [finger_reach [slot_cell $devices $slot] $height] wants reaches
+        set needs   [expr {$needs || $wants}]
+        set reached [expr {$reached && $reaches}]
+    }
+    return [list $needs $reached]
+}
+
 # ---------------------------------------------------------------- groups
 # A group is a set of fingers drawn as a grid of rows: matched roles
 # interleaved by interleave, or single devices in a line.  A matched group
 # may name a dummy for each end of every row, and spare places left by a
 # row count that does not divide its fingers take dummies of its first role.
+# A group too tall for the strips below and above its rows has a tap column
+# beside every finger, so its rows keep one finger pitch.
 
 proc ::refbuf::matched {counts {ends {}}} {
     return [dict create type matched counts $counts ends $ends]
@@ -296,6 +392,17 @@ proc ::refbuf::group_size {group} {
 
 # Rows of a group, bottom first, as {role index} slots
 proc ::refbuf::group_grid {group rows} {
+    set grid [group_slots $group $rows]
+    if {[dict exists $group taps] && [dict get $group taps]} {
+        set column [list tap 0]
+        set grid [lmap row $grid {
+            concat [list $column] {*}[lmap slot $row {list $slot $column}]
+        }]
+    }
+    return $grid
+}
+
+proc ::refbuf::group_slots {group rows} {
     set size    [group_size $group]
     set columns [expr {($size + $rows - 1) / $rows}]
     if {[dict get $group type] eq "line"} {
@@ -328,11 +435,22 @@ proc ::refbuf::slot_cell {devices slot} {
     return [finger {*}[device_of $devices $slot]]
 }
 
+proc ::refbuf::is_column {slot} {
+    return [expr {[lindex $slot 0] eq "tap"}]
+}
+
+proc ::refbuf::slot_width {devices slot} {
+    if {[is_column $slot]} {
+        return [rule tap_column]
+    }
+    set cell [slot_cell $devices $slot]
+    return [expr {[dict get $cell right] - [dict get $cell left]}]
+}
+
 proc ::refbuf::row_width {devices row} {
     set width [expr {-[rule finger_gap]}]
     foreach slot $row {
-        set cell [slot_cell $devices $slot]
-        set width [expr {$width + [dict get $cell right] - [dict get $cell left] + [rule finger_gap]}]
+        set width [expr {$width + [slot_width $devices $slot] + [rule finger_gap]}]
     }
     return $width
 }
@@ -371,7 +489,9 @@ proc ::refbuf::square_width {devices} {
 # bottom up: each group takes the fewest rows that fit it into the width,
 # and joins the band below where the band, with every group wrapped to the
 # band's row count, still fits and is no taller than the two bands apart.
-# A band with a ring closes a tap ring around all its rows.
+# Where the strips of the joined band would not reach every finger, its
+# groups that reach above the strip below take tap columns.  A band with a
+# ring closes a tap ring around all its rows.
 
 proc ::refbuf::band_supply {band} {
     if {[dict exists $band supply]} {
@@ -429,15 +549,25 @@ proc ::refbuf::pack_section {devices topology section width} {
     set groups {}
     set rows   1
     foreach group [dict get $section groups] {
+        dict set group taps [group_tapped $devices $group]
         set need [fit_rows $devices $group $room]
         if {[llength $groups] > 0} {
             set below [dict merge $base [dict create grids [lindex [shelf $devices $groups $rows] 0]]]
             set alone [dict merge $base [dict create grids [lindex [shelf $devices [list $group] $need] 0]]]
-            lassign [shelf $devices [concat $groups [list $group]] [expr {max($rows, $need)}]] grids used
+            set joining [concat $groups [list $group]]
+            lassign [shelf $devices $joining [expr {max($rows, $need)}]] grids used
             set joined [dict merge $base [dict create grids $grids]]
+            if {![band_reached $devices $topology $joined]} {
+                set joining [lmap member $joining {
+                    if {[group_tall $devices $member]} { dict set member taps 1 }
+                    set member
+                }]
+                lassign [shelf $devices $joining [expr {max($rows, $need)}]] grids used
+                set joined [dict merge $base [dict create grids $grids]]
+            }
             if {$used <= $room && [band_height $devices $topology $joined] <=
                 [band_height $devices $topology $below] + [band_height $devices $topology $alone]} {
-                lappend groups $group
+                set groups $joining
                 set rows [expr {max($rows, $need)}]
                 continue
             }
@@ -455,7 +585,7 @@ proc ::refbuf::row_tracks {topology supply entries} {
     set nets {}
     foreach entry $entries {
         set role [lindex $entry 0 0]
-        if {$role eq "dummy"} { continue }
+        if {$role in {dummy tap}} { continue }
         lassign [dict get $topology $role] drain gate source
         set wanted [list $drain $source]
         if {!($gate eq $supply && $drain eq $supply && $source eq $supply)} {
@@ -471,7 +601,8 @@ proc ::refbuf::row_tracks {topology supply entries} {
 # Places of a band's rows from the left edge given.  Every row of a group is
 # centred in the group's own column, and the rows share one pitch, so that
 # interleaved roles keep their centroids in both axes.  Returns the {slot x}
-# entries of every row, the pitch and the right edge of the fingers.
+# entries of every row, the pitch, the right edge of the fingers and which
+# rows have a strip above them, the last row of a ring always.
 proc ::refbuf::band_rows {devices topology band left} {
     set supply [band_supply $band]
     set grids  [dict get $band grids]
@@ -488,9 +619,10 @@ proc ::refbuf::band_rows {devices topology band left} {
     set right [expr {$x - [rule group_gap]}]
     set count [tcl::mathfunc::max {*}[lmap grid $grids {llength $grid}]]
 
-    # places of every row, and the pitch of the tallest row and channel
-    set lines {}
-    set pitch 0.0
+    # places of every row, and the pitch of the tallest row, strips and channel
+    set lines  {}
+    set strips {}
+    set pitch  0.0
     for {set r 0} {$r < $count} {incr r} {
         set entries {}
         set height 0.0
@@ -500,33 +632,39 @@ proc ::refbuf::band_rows {devices topology band left} {
             lassign $column cx cw
             set x [microns [units [expr {$cx + ($cw - [row_width $devices $row]) / 2.0}]]]
             foreach slot $row {
-                set cell [slot_cell $devices $slot]
                 lappend entries [list $slot $x]
-                set x [expr {$x + [dict get $cell right] - [dict get $cell left] + [rule finger_gap]}]
-                set height [expr {max($height, [dict get $cell top] - [dict get $cell bottom])}]
+                set x [expr {$x + [slot_width $devices $slot] + [rule finger_gap]}]
+                if {![is_column $slot]} {
+                    set height [expr {max($height, [finger_height [slot_cell $devices $slot]])}]
+                }
             }
         }
-        lappend lines $entries
+        set strip [expr {[lindex [row_reach $devices $entries] 0] || ([band_ring $band] && $r == $count - 1)}]
+        lappend lines  $entries
+        lappend strips $strip
         set span [expr {[rule tap_height] + [rule tap_to_poly] + $height + [rule channel_gap] \
                         + [row_tracks $topology $supply $entries] * [rule track_pitch] + [rule row_gap]}]
+        if {$strip} {
+            set span [expr {$span + [rule ring_gap] + [rule tap_height]}]
+        }
         set pitch [expr {max($pitch, $span)}]
     }
     set pitch [microns [expr {int(ceil([units $pitch]))}]]
-    return [list $lines $pitch $right]
+    return [list $lines $pitch $right $strips]
 }
 
 proc ::refbuf::band_height {devices topology band} {
     lassign [band_rows $devices $topology $band 0.0] lines pitch
-    set height [expr {[llength $lines] * $pitch}]
-    set tallest 0.0
-    foreach entry [lindex $lines end] {
-        set cell [slot_cell $devices [lindex $entry 0]]
-        set tallest [expr {max($tallest, [dict get $cell top] - [dict get $cell bottom])}]
+    return [expr {[llength $lines] * $pitch}]
+}
+
+# Whether the strips and tap columns of a band reach every finger
+proc ::refbuf::band_reached {devices topology band} {
+    lassign [band_rows $devices $topology $band 0.0] lines
+    foreach entries $lines {
+        if {![lindex [row_reach $devices $entries] 1]} { return 0 }
     }
-    if {[band_ring $band] || [rule tap_height] + [rule tap_to_poly] + $tallest > [rule tap_reach]} {
-        set height [expr {$height + [rule ring_gap] + [rule tap_height]}]
-    }
-    return $height
+    return 1
 }
 
 # Draws a band from its bottom y.  Returns the top reached, the right edge
@@ -535,8 +673,11 @@ proc ::refbuf::draw_band {devices topology band y xstart spines} {
     set kind   [dict get $band kind]
     set supply [band_supply $band]
     set ring   [band_ring $band]
-    lassign [band_rows $devices $topology $band $xstart] lines pitch right
+    lassign [band_rows $devices $topology $band $xstart] lines pitch right strips
     set count [llength $lines]
+    if {![band_reached $devices $topology $band]} {
+        error "layout: a band of $::refbuf::top has fingers beyond the reach of its taps"
+    }
 
     # rows, their tap strips tied to the supply spine, and their channels
     if {$ring} {
@@ -557,11 +698,9 @@ proc ::refbuf::draw_band {devices topology band y xstart spines} {
         via1 $xs $tap_mid
         spine_reach $supply $tap_mid
 
-        # A top row taller than tap_reach gets a second strip above it,
-        # because the latch-up rule LU.2 wants every diffusion within 15 um of
-        # a tap; a ring closes with that strip too.
+        # strip above the row
         set row_top [dict get $drawn top]
-        if {$r == $count - 1 && ($ring || $row_top - $y0 > [rule tap_reach])} {
+        if {[lindex $strips $r]} {
             set strip [expr {$row_top + [rule ring_gap]}]
             set row_top [expr {$strip + [rule tap_height]}]
             set strip_mid [expr {$strip + [rule tap_height] / 2.0}]
@@ -569,7 +708,7 @@ proc ::refbuf::draw_band {devices topology band y xstart spines} {
             paint_rect m1 [expr {$xs - 0.2}] [expr {$strip_mid - 0.2}] [expr {$strip_left + 0.3}] [expr {$strip_mid + 0.2}]
             via1 $xs $strip_mid
             spine_reach $supply $strip_mid
-            if {$ring} {
+            if {$ring && $r == $count - 1} {
                 foreach side [list $strip_left [expr {$strip_right - [rule ring_width]}]] {
                     tap_strip $kind $side $y [expr {$side + [rule ring_width]}] $row_top
                 }
@@ -587,8 +726,8 @@ proc ::refbuf::draw_band {devices topology band y xstart spines} {
 }
 
 # ---------------------------------------------------------------- rows
-# Draws one row of fingers at the given places above its tap strip.
-# Terminals on the row's own supply drop to the strip in metal 1; every
+# Draws one row of fingers and tap columns at the given places above its
+# tap strip.  Terminals on the row's own supply drop to the strip in metal 1; every
 # other terminal is returned as a request {net x y stub} for the routing
 # channel above the row, stub being the width of its metal 2.  Devices map each role to its model and size, topology each
 # role to its terminals, whose bulk must be the row's supply.
@@ -608,10 +747,24 @@ proc ::refbuf::draw_row {devices topology kind supply entries y0} {
     set tap_mid [expr {$y0 + [rule tap_height] / 2.0}]
     set base    [expr {$y0 + [rule tap_height] + [rule tap_to_poly]}]
 
+    # tap columns up to the diffusion of the fingers beside them
+    set last [expr {[llength $entries] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        lassign [lindex $entries $k] slot left
+        if {![is_column $slot]} { continue }
+        set reach 0.0
+        foreach side [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$side < 0 || $side > $last || [is_column [lindex $entries $side 0]]} { continue }
+            set reach [expr {max($reach, [lindex [diffusion [slot_cell $devices [lindex $entries $side 0]]] 1])}]
+        }
+        tap_strip $kind $left $y0 [expr {$left + [rule tap_column]}] [expr {$base + $reach}]
+    }
+
     set requests {}
     set top $base
     foreach entry $entries {
         lassign $entry slot left
+        if {[is_column $slot]} { continue }
         set cell [slot_cell $devices $slot]
         lassign $slot role index
         if {$role eq "dummy"} {

@@ -106,7 +106,54 @@ proc inside {place box} {
     return [expr {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1}]
 }
 
+# Count of the markers of the latch-up rules (LU.2, LU.3) that the full DRC
+# of Magic finds in a GDS written by generate
+proc latchup {name stage} {
+    global work magicrc
+    set folder [file join $work $name drc]
+    file mkdir $folder
+    set channel [open [file join $folder latchup.tcl] w]
+    puts $channel [string map [list @GDS@ [file join $work $name $stage.gds] @CELL@ $stage] {
+        drc off
+        gds read @GDS@
+        load @CELL@
+        select top cell
+        expand
+        drc euclidean on
+        drc style drc(full)
+        drc check
+        drc catchup
+        set count 0
+        foreach {why boxes} [drc listall why] {
+            if {[string match {*(LU.*} $why]} { incr count [llength $boxes] }
+        }
+        puts "latchup: $count"
+        quit -noprompt
+    }]
+    close $channel
+    set log [exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" latchup.tcl < /dev/null 2>&1} \
+                 sh $folder $magicrc]
+    if {![regexp -line {^latchup: (\d+)$} $log -> count]} {
+        error "no latch-up count in [file join $folder latchup.tcl]"
+    }
+    return $count
+}
+
+# Whether both roles of every pair have one centroid, in x or in both axes
+proc shared_centroids {path pairs {axes {x y}}} {
+    set centres [instance_centres $path]
+    set result {}
+    foreach {first second} $pairs {
+        lassign [centroid $centres ${first}_\[0-9\]*] count x y
+        lassign [centroid $centres ${second}_\[0-9\]*] other u v
+        if {$axes eq "x"} { set y $v }
+        lappend result [expr {$count > 0 && $other > 0 && abs($x - $u) <= 0.005 && abs($y - $v) <= 0.005}]
+    }
+    return [lsort -unique $result]
+}
+
 set large [file join $root tests cases sizing_large.tcl]
+set didas [file join $root tests cases sizing_didas.tcl]
 
 # ---------------------------------------------------------------- good input
 
@@ -127,15 +174,8 @@ test layout-1.3 {the stage of the large sizing is no more than 1.5 times as high
 } -result 1
 
 test layout-1.4 {every matched role of the large sizing shares its group's centroid in both axes} -body {
-    set centres [instance_centres [file join $work large refbuf_stage_vref.mag]]
-    set result {}
-    foreach {first second} {PAIR_FB PAIR_IN LOAD_FB LOAD_IN SINK_FB SINK_IN MIRROR_REF MIRROR_OUT
-                            N1 N2 N3 N4 CAS1 CAS2} {
-        lassign [centroid $centres ${first}_\[0-9\]*] count x y
-        lassign [centroid $centres ${second}_\[0-9\]*] other u v
-        lappend result [expr {$count > 0 && $other > 0 && abs($x - $u) <= 0.005 && abs($y - $v) <= 0.005}]
-    }
-    lsort -unique $result
+    shared_centroids [file join $work large refbuf_stage_vref.mag] {
+        PAIR_FB PAIR_IN LOAD_FB LOAD_IN SINK_FB SINK_IN MIRROR_REF MIRROR_OUT N1 N2 N3 N4 CAS1 CAS2}
 } -result 1
 
 test layout-1.5 {the input pair and its dummies stand in an n-well of their own, 2 um or more from the other} -body {
@@ -159,6 +199,18 @@ test layout-1.5 {the input pair and its dummies stand in an n-well of their own,
     set placed [dict size [dict filter $centres key PAIR_*]]
     list [llength $pair] [llength $other] [expr {$gap >= 2.0}] $placed
 } -result {1 1 1 34}
+
+test layout-1.6 {the VCM stage of the Didas sizing, with fingers up to 47 um wide, is drawn and written as GDS} -body {
+    lrange [generate didas refbuf_stage_vcm $didas] 0 1
+} -result {0 1}
+
+test layout-1.7 {no diffusion of the Didas sizing's VCM stage is beyond the latch-up reach of a tap} -body {
+    latchup didas refbuf_stage_vcm
+} -result 0
+
+test layout-1.8 {the matched roles of even finger counts in the Didas sizing share one x centroid beside tap columns} -body {
+    shared_centroids [file join $work didas refbuf_stage_vcm.mag] {PAIR_FB PAIR_IN N1 N2 N3 N4 CAS1 CAS2} x
+} -result 1
 
 # ---------------------------------------------------------------- bad input
 
