@@ -16,7 +16,7 @@ NETLISTS := $(STAGES:%=xschem/%.spice)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
 DIDAS    := $(wildcard didas/*.tcl)
 
-.PHONY: all budget tables pelgrom plots sizing closure schematics layouts cace headroom review test test-slow clean
+.PHONY: all budget tables pelgrom plots sizing closure prove schematics layouts cace headroom review test test-slow clean
 
 all: budget tables pelgrom sizing schematics layouts
 
@@ -64,6 +64,11 @@ $(SIZING): build/didas/size.txt
 closure: tables pelgrom
 	tclsh bin/didas size $(SHEET) -closure build/didas/closure -j $(JOBS) -record $(RECORD) \
 	    -o $(SIZING) -report build/didas/size.txt -predictions build/didas/predictions.tcl > /dev/null
+
+# The proof, with its 300-sample Monte Carlo at tt; about 9 minutes on 2
+# cores, so CI does not run it.
+prove: sizing schematics
+	tclsh bin/didas prove $(SIZING) build/didas/predictions.tcl -mc tt -j $(JOBS) -o build/didas/prove.txt
 
 # ---------------------------------------------------------------- schematics
 schematics: $(NETLISTS)

@@ -24,13 +24,18 @@ CVCM     VCM      0 100p
 
 * Newton starts from the levels of the outputs, the divider mid-point and
 * both V1 nodes.  Without them it can drive the divider's voltage-dependent
-* resistors out of range, which ngspice reports as an error, or end on a
-* state with a stage off.
+* resistors out of range, which ngspice reports as an error.  Even with them
+* an odd mismatch sample can end on a state with a stage off; the control
+* block then takes the state that a power-up from zero reaches.
 .nodeset v(vref_out)=1.0 v(vcm)=0.5 v(xcore.mid)=0.5 v(xcore.v1_vref)=1.0 v(xcore.v1_vcm)=0.5
 
 .control
 set num_threads=1
 op
+if abs(v(vref_out) - 1.0) > 0.05 | abs(v(vcm) - 0.5) > 0.05
+  optran 0 0 0 1u 1m 0
+  op
+end
 
 * output over ripple at 1 Hz, taken as DC
 ac lin 1 1 1

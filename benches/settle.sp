@@ -91,13 +91,19 @@ SSHHIGH    OUT_HIGH     LOAD_HIGH SHARE  0 sw
 
 * Newton starts from the levels of the outputs, the divider mid-point and
 * both V1 nodes.  Without them it can drive the divider's voltage-dependent
-* resistors out of range, which ngspice reports as an error, or end on a
-* state with a stage off.
+* resistors out of range, which ngspice reports as an error.  Even with them
+* an odd mismatch sample can end on a state with a stage off; the control
+* block then takes the state that a power-up from zero reaches.
 .nodeset v(out_full)=1.0 v(out_low)=0.5 v(xa.mid)=0.5 v(xa.v1_vref)=1.0 v(xa.v1_vcm)=0.5
 .nodeset v(out_step)=1.0 v(out_high)=0.5 v(xb.mid)=0.5 v(xb.v1_vref)=1.0 v(xb.v1_vcm)=0.5
 
 .control
 set num_threads=1
+op
+if abs(v(out_full) - 1.0) > 0.05 | abs(v(out_low) - 0.5) > 0.05 | abs(v(out_step) - 1.0) > 0.05 | abs(v(out_high) - 0.5) > 0.05
+  optran 0 0 0 1u 1m 0
+  op
+end
 tran 2n 42u 0 20n
 linearize v(share) v(vref_in) v(out_full) v(out_step) v(out_low) v(out_high)
 set wr_singlescale

@@ -50,8 +50,8 @@ The findings of the first review are listed below by number.
      - The divider is built, with the matching load that the third review
        put in place of the 2 % rule (section 4, finding 1). In the CI run
        the dc bench on the extracted core gave vref_offset_pvt between
-       -0.034 mV and +0.044 mV (ff_hot) and vcm_error_pvt between
-       +0.059 mV and +0.144 mV (ff_hot) over the nine corners. The temperature term of the model card is in
+       -0.193 mV (ss_cold) and +0.100 mV and vcm_error_pvt between
+       +0.069 mV and +0.106 mV (ff_hot) over the nine corners. The temperature term of the model card is in
        didas/resistor.tcl, and tests/resistor.test shows the flat ngspice
        resistance beside the card's value at -40 C, 27 C and 125 C.
    * - 2
@@ -63,13 +63,16 @@ The findings of the first review are listed below by number.
        bias_casbot), and two 30 um x 25 um MIM capacitors at G. Both are
        built in both stages and pass DRC and LVS in the CI run.
      - vref_psrr_200k and vcm_psrr_200k from benches/psrr.sp at all nine
-       corners in the CI run. The worst figures were -61.2 dB (VREF_OUT,
-       ss_hot) and -47.7 dB (VCM, ff_cold) against -40 dB. The divider
-       bypass is sized for the VCM figure, because the VCM input pair
-       couples VDD into the divider mid-point. The per-path
-       budget is part of the Didas sizing (didas:size). tests/benches.test
-       (benches-3.1) checks the bench against the hand figures of an ideal
-       stand-in.
+       corners in the CI run. The worst figures were -49.2 dB (VREF_OUT,
+       ss_hot) and -44.6 dB (VCM, ff_cold) against -40 dB. The psrr bench
+       runs inside the closure of didas size, which asks 6 dB of margin on
+       the schematic (-53.3 dB and -47.4 dB). The input pair sits in a well
+       tied to its sources and the shared bias mirror runs at L = 8 um,
+       because the matched pair's well and the bias currents were the
+       paths that the large devices opened. The per-path budget of didas
+       size misses the bias path and stands in signoff/pending
+       (didas:size:psrr_budget). tests/benches.test (benches-3.1) checks
+       the bench against the hand figures of an ideal stand-in.
    * - 3
      - The droop at the pin kicks G through Cgs of N2, so the recovery is
        set by the OTA loop and the residual grows past the one-pole figure.
@@ -80,36 +83,42 @@ The findings of the first review are listed below by number.
        G, which lowers the kick fraction.
      - vref_settle from benches/settle.sp, the largest error from 2 us
        after each event up to the next, at all nine corners in the CI run.
-       The worst figure was 0.021 mV (sf_hot) against 0.49 mV. The Didas
-       proof (didas:prove) and its prediction of the residual are not
-       built.
+       The worst figure was 0.239 mV (ss_hot) against 0.49 mV. The
+       closure of didas size closes the VREF sink current on the simulated
+       worst-corner residual and level of the schematic (0.217 mV at
+       ss_hot), and its report prints the kick fraction Cgs2/C_G (0.11).
+       The proof predicts the loop crossing but not the residual itself.
    * - 4
      - Two followers at 445 uS, the replicas, the bias and two OTAs of
        60 uS need 81.4 uA at ss_hot, past the 80 uA row.
      - high
      - The VCM follower is sized for VCM's binding rows only, and each
-       OTA is to get its own line in the current budget. The first-cut
-       sizing gives N4 12 fingers of about 1 uA in the VCM stage against
-       18 in the VREF stage. The current budget itself is not built.
+       OTA has its own line in the current budget of didas size, which
+       holds the branches at 85 % of the row. The sizing gives N4 6 units
+       of 1 uA in the VCM stage against 13 in the VREF stage.
      - supply_current from benches/dc.sp, both IBIAS inputs fed from VDD,
-       at all nine corners in the CI run. The worst figure was 69.5 uA
+       at all nine corners in the CI run. The worst figure was 67.5 uA
        (ff_hot) against 80 uA, with the bias branch of the core. ``didas budget cace/dual_refbuf.yaml``
        prints the current budget at ss and 125 C. With both followers at
        the f_ug rule it sums to 81.4 uA, over the row, and with each
        follower sized from its own droop to 59.6 uA. tests/budget.test
        (budget-2.5) checks a follower line and the 81.4 uA against a hand
        calculation. The
-       budget takes gm/ID from the EKV interpolation until the device
-       tables exist (didas:tables), and the current table against .op is
-       part of the proof (didas:prove), which is not built.
+       budget of didas budget takes gm/ID from the EKV interpolation; didas
+       size takes it from the device tables, and the proof holds the
+       supply current within 9 % of the .op at every corner.
    * - 5
      - The settle_9bit fault cannot fail, because the f_ug rule settles
        both 9 and 10 bits far inside 0.49 mV.
      - medium
      - The sizing closes on the simulated residual with a target of
        2^-(N+1) x VREF_IN / m and a fixed margin m.
-     - Not built. The fault entry (didas:fault:settle_9bit) and the Didas
-       sizing closure (didas:size) will cover it.
+     - tests/slow/closure.test runs the closure at 9 and 10 bits (``make
+       test-slow``), which CI does not run; the closure of the sizing of
+       this release is the 10-bit case (0.217 mV at ss_hot against
+       0.349 mV).
+       The fault entry (didas:fault:settle_9bit) is not written and stands
+       in signoff/pending.
    * - 6
      - The offset is judged without the DAC load, which draws 1.02 uA on
        average from N2.
@@ -119,8 +128,8 @@ The findings of the first review are listed below by number.
        Didas must not add the average-current term to the offset budget.
      - The stretch row vref_offset_loaded from benches/settle.sp, the
        final value before the next event minus VREF_IN under a 5.12 pF
-       load every 5 us. In the CI run it lay between -0.036 mV and
-       +0.044 mV (ff_hot).
+       load every 5 us. In the CI run it lay between -0.192 mV (ss_cold)
+       and +0.102 mV.
    * - 7
      - The OTA gain measured on the bare OTA has neither its bias nor its
        output level, and fails a good circuit.
@@ -129,9 +138,12 @@ The findings of the first review are listed below by number.
        A = v(G)/(v(input) - v(V1)) at 1 Hz, with G and V1 labelled in the
        stage layouts.
      - Covered by vref_ota_gain and vcm_ota_gain on the extracted core at
-       all nine corners in the CI run. The least figures were 80.6 dB
-       (VREF stage, fs_cold) and 84.7 dB (VCM stage, sf_hot) against
-       60 dB.
+       all nine corners in the CI run. The least figures were 66.8 dB
+       (VREF stage, sf_hot) and 90.1 dB (VCM stage, sf_hot) against
+       60 dB. The cascodes of each OTA carry 1 uA a finger at any tail
+       current; with the first cut's three fingers at the VREF OTA's
+       6 uA its PMOS mirror went into triode and the gain fell to
+       60.1 dB.
    * - 8
      - One wide instance against repeated fingers gives a different sf and
        fs threshold shift, about 1.3 mV apart.
@@ -151,8 +163,11 @@ The findings of the first review are listed below by number.
      - medium
      - The proof's Monte Carlo runs 300 samples, and the sizing keeps
        \|mean\| + 3 x 1.18 x sigma inside 3 mV.
-     - Not built. The Didas proof (didas:prove) and the sizing
-       (didas:size) will cover it.
+     - ``didas prove`` runs 300 samples of each stage and of the divider at
+       tt. In its run in the working checkout the sigma of VREF_OUT was
+       predicted at 0.778 mV against 0.781 mV simulated, and that of VCM at
+       0.782 mV against 0.708 mV. tests/prove.test checks the 25 % bar
+       just past it in both directions.
 
 The headroom that the first review found sound is reported for the extracted
 stages in doc/headroom.rst, which ``make headroom`` writes.
@@ -194,11 +209,11 @@ listed below by number.
      - benches/settle.sp switches a load at 0 V onto one VCM stage and a
        load at 1.0 V onto another, and prints the worse residual as
        vcm_residual_mv (stretch row vcm_settle). In the CI run the worst
-       was 0.289 mV at sf_hot after the 1.0 V load (0.192 mV after the
-       0 V load). tests/settle.test
-       picks the worse with either load the larger. The rule that the
-       Didas sizing (didas:size) sizes N4 for a 1.0 V load stands in that
-       pending row.
+       was 3.42 mV at sf_hot, unmet and pending. tests/settle.test picks
+       the worse with either load the larger. didas size gives N4 of the
+       VCM stage the charge of a 1.0 V load over a quarter of the window
+       (6 uA), which removes the charge but leaves the slow VCM loop to
+       recover.
    * - 2
      - The residual is taken against the level just before the next
        identical event, after the first event is dropped. A slow OTA lets
@@ -217,9 +232,9 @@ listed below by number.
        counted from the first, under loads of 5.12, 5.12, 5.12, 0.32,
        2.56, 0.08, 1.28 and 0.02 pF. It is the binding row vref_level of
        signoff/dual_refbuf.toml at 0.49 mV. In the CI run the worst was
-       0.021 mV (sf_hot). The rule that the Didas sizing (didas:size)
-       closes on the worse of this and the locked figure stands in that
-       pending row.
+       0.240 mV (ss_hot). The closure of didas size closes on the worse of
+       this and the locked residual; it was the level that bound at 13
+       units (0.217 mV on the schematic).
    * - 3
      - The offset budget lowers VREF_OUT by n UT ln(1 + Iavg/I4) for the
        average DAC current. At 125 C this term alone uses the whole 3 mV,
@@ -233,10 +248,10 @@ listed below by number.
        whole period (-2.52 mV simulated), not the level that the DAC
        samples.
      - The loaded offset settle.vref_offset_mv (stretch row
-       vref_offset_loaded) lay between -0.036 mV and +0.044 mV in the CI
-       run. The rule that the Didas sizing (didas:size) leaves the
-       average-current term out of its offset split stands in that pending
-       row.
+       vref_offset_loaded) lay between -0.192 mV and +0.102 mV in the CI
+       run. The offset split of didas size holds the OTA's finite gain,
+       the divider current and the sf and fs threshold scaling as
+       systematic terms, and no average-current term.
 
 4 Findings of the third review
 ------------------------------
@@ -281,12 +296,14 @@ are listed below by number.
        held to at most 1.25 dB at every corner.
      - The binding rows vref_peak and vcm_peak of
        signoff/dual_refbuf.toml, from benches/ota.sp, at all nine corners
-       in the CI run. The worst figures were 0.111 dB (VREF stage, ff_hot)
-       and 0.043 dB (VCM stage, ff_hot) against 1.25 dB.
-       tests/benches.test (benches-2.2) checks the peaking against the
-       hand figure of an ideal stand-in with the larger bump at either end
-       of the sweep. The budget lines (didas:size) and the phase margin of
-       the proof (didas:prove) are not built.
+       in the CI run. The worst figures were 0.509 dB (VREF stage, ff_cold)
+       and 0.933 dB (VCM stage, ff_cold) against 1.25 dB. didas size sets
+       the capacitor at G from the time constants of the load node, the
+       mirror node and V1, and its closure grew it in steps to 21
+       and 26 MIM fingers on the schematic's peaking. The proof's loop gain
+       gave a phase margin of 52.5 to 63.7 degrees. tests/benches.test
+       (benches-2.2) checks the peaking against the hand figure of an
+       ideal stand-in with the larger bump at either end of the sweep.
    * - 3
      - VCM - VREF_OUT/2 cancels the VREF OTA's offset but not the offset
        between V1 and VREF_OUT, so budgeting the VCM stage and divider to
@@ -296,19 +313,21 @@ are listed below by number.
        follower terms.
      - The core feeds the VCM stage from the divider on V1 of the VREF
        stage, so vcm_error carries half of the offset between V1 and
-       VREF_OUT and the divider's own mismatch. In the CI run the 40-sample
-       figures of the extracted core at tt were -10.63 mV for vcm_error and
-       -11.87 mV for vref_offset (mean less 3 sigma), both unmet and
-       pending. The offset split (didas:size) and the predicted sigma of
-       each output (didas:prove) are not built.
+       VREF_OUT and the divider's own mismatch. The offset split of didas
+       size budgets VCM as its own stage, the divider and half of the VREF
+       follower terms (0.229 mV). In the CI run the 40-sample figures of
+       the extracted core at tt were 2.35 mV for vcm_error and 1.95 mV for
+       vref_offset (mean plus 3 sigma), both met. The proof predicted the
+       sigma of VCM at 0.782 mV against 0.708 mV simulated.
    * - 4
      - The 1.18 factor covers the spread of the sampled sigma but not of
        the sampled mean, so a design at the limit fails about one fixed
        seed in ten.
      - medium
      - The sizing holds \|mean\| + 3.8 x sigma inside 3 mV.
-     - Not built. The sizing's offset target and its test (didas:size)
-       stand in signoff/pending.
+     - didas size shrinks its budget until the drawn devices hold
+       \|mean\| + 3.8 x sigma inside 3 mV (2.97 mV and 2.98 mV), and
+       tests/size.test (size-5.2) checks both outputs.
    * - 5
      - The expected droop ignores the capacitance of the pin itself, which
        grows with N2 and N4.

@@ -11,7 +11,9 @@ with a PMOS input pair drives the common gate G of a replica follower N1 and
 its sink N3, which close the loop at V1, and of an output follower N2 and its
 sink N4, scaled from N1 and N3 in whole fingers, which drive the pin. NMOS
 cascodes on the follower drains keep VDD out of G, and a MIM capacitor at G
-sets the loop.
+sets the loop. The input pair sits in its own n-well tied to its sources
+(TAIL), because the gate-to-well capacitance of the large matched pair
+otherwise couples VDD into V1 and the divider mid-point.
 
 The VCM stage takes its input from a res_xhigh_po divider between V1 of the
 VREF stage and VSS, so VCM follows the VREF path without its load. The two
@@ -25,9 +27,10 @@ res_xhigh_po_0p69 and cap_mim_m3_1).
 
 This release holds the core cell dual_refbuf_core, which contains the stages
 refbuf_stage_vref and refbuf_stage_vcm, the divider refbuf_divider and the
-bias branch refbuf_bias, sized by a first-cut sizing file from the hand
-figures of the budget. The top cell with its two 100 pF MIM arrays and the
-Didas sizing are not built yet, and each stands in signoff/pending.
+bias branch refbuf_bias. Every device is sized by ``didas size`` from the
+CACE datasheet, the device tables and the matching coefficients (section
+10). The top cell with its two 100 pF MIM arrays is not built yet and stands
+in signoff/pending.
 
 2 Pins
 ------
@@ -53,7 +56,7 @@ XVCM_G) are labelled in the core for probing.
 
 Every figure below comes from the sign-off step of the CI run of this
 release, ``signoff run signoff/dual_refbuf.toml`` within ``bash .ci/run`` on
-a clean clone, on 2026-12-24. It simulates the benches of benches/ on the
+a clean clone, on 2026-12-25. It simulates the benches of benches/ on the
 netlist that sign-off extracts from the layout of the core, at the nine
 corners of the specification (tt; ss, ff, sf and fs, each cold and hot, from
 3.0 V to 3.6 V and from -40 C to 125 C). The rows with 40 samples add
@@ -61,17 +64,19 @@ mismatch at tt with fixed seeds.
 
 Until the top cell exists, the testbenches hold an ideal 100 pF on each
 output, and the settle bench switches its loads with ideal switches of
-100 ohm. Every bench finds its operating point by a pseudo-transient of
-1 ms from zero (ngspice's optran), which sign-off notes. Newton iteration,
-gmin stepping and source stepping were tried first. On some corners and
-mismatch samples they drove the divider's voltage-dependent resistors out
-of range, which ngspice reports as an error, or ended on an operating point
-with a stage off. tests/divider.test holds the offsets of the extracted core
-after 1 ms within 0.02 mV of those after 3 ms at tt and ss_cold, and in its
-run in the working checkout of this release they differed by 0.011 mV at
-most (VCM at ss_cold). Runs of the dc decks of sign-off in the same checkout
-gave the same offsets after 3 ms and after 10 ms within 0.001 mV at tt,
-ss_cold, ff_cold and fs_cold.
+100 ohm. Every bench starts Newton iteration from .nodeset values on the
+outputs, the divider mid-point and both V1 nodes (1.0 V and 0.5 V). If the
+operating point then leaves an output more than 50 mV from its level, the
+control block runs a pseudo-transient of 1 ms from zero (ngspice's optran),
+the state that a power-up reaches, and sign-off notes that fallback. One of
+the 40 mismatch samples of the sign-off run of the working checkout before
+the fallback existed (sample 7) ended on a state with VREF_OUT 0.5 V high
+and VCM near 0 V, which is why the fallback is there. The .nodeset start
+replaced the pseudo-transient of every run because it takes about a third
+of the time. On the first-cut schematic core at tt and ff_hot both gave the
+ota, psrr and noise figures within 0.1 dB, 0.05 dB and 0.01 %, the settle
+figures within 0.001 mV, and the dc offsets within 0.015 mV at all nine
+corners.
 
 4 Specification and results
 ---------------------------
@@ -83,16 +88,16 @@ the mean plus and minus 3 sigma at tt.
 ==================  ======================================  ==============  ==============  ==========  =========
 Row                 Figure                                  Limit           Worst           Where       Status
 ==================  ======================================  ==============  ==============  ==========  =========
-vref_offset         VREF_OUT - VREF_IN, 40 samples          -3 to 3 mV      -11.87 mV       tt          unmet
-vref_offset_pvt     VREF_OUT - VREF_IN                      -3 to 3 mV      0.044 mV        ff_hot      met
-vcm_error           VCM - VREF_OUT/2, 40 samples            -3 to 3 mV      -10.63 mV       tt          unmet
-vcm_error_pvt       VCM - VREF_OUT/2                        -3 to 3 mV      0.144 mV        ff_hot      met
-vref_ota_gain       VREF OTA gain at 1 Hz in the loop       >= 60 dB        80.59 dB        fs_cold     met
-vcm_ota_gain        VCM OTA gain at 1 Hz in the loop        >= 60 dB        84.74 dB        sf_hot      met
-vref_settle         VREF_OUT residual from 2 us             <= 0.49 mV      0.021 mV        sf_hot      met
-vref_psrr_200k      VREF_OUT over VDD at 200 kHz            <= -40 dB       -61.20 dB       ss_hot      met
-vcm_psrr_200k       VCM over VDD at 200 kHz                 <= -40 dB       -47.73 dB       ff_cold     met
-supply_current      current from VDD, bias included         <= 80 uA        69.50 uA        ff_hot      met
+vref_offset         VREF_OUT - VREF_IN, 40 samples          -3 to 3 mV      1.95 mV         tt          met
+vref_offset_pvt     VREF_OUT - VREF_IN                      -3 to 3 mV      -0.193 mV       ss_cold     met
+vcm_error           VCM - VREF_OUT/2, 40 samples            -3 to 3 mV      2.35 mV         tt          met
+vcm_error_pvt       VCM - VREF_OUT/2                        -3 to 3 mV      0.106 mV        ff_hot      met
+vref_ota_gain       VREF OTA gain at 1 Hz in the loop       >= 60 dB        66.84 dB        sf_hot      met
+vcm_ota_gain        VCM OTA gain at 1 Hz in the loop        >= 60 dB        90.09 dB        sf_hot      met
+vref_settle         VREF_OUT residual from 2 us             <= 0.49 mV      0.239 mV        ss_hot      met
+vref_psrr_200k      VREF_OUT over VDD at 200 kHz            <= -40 dB       -49.16 dB       ss_hot      met
+vcm_psrr_200k       VCM over VDD at 200 kHz                 <= -40 dB       -44.60 dB       ff_cold     met
+supply_current      current from VDD, bias included         <= 80 uA        67.46 uA        ff_hot      met
 ==================  ======================================  ==============  ==============  ==========  =========
 
 The stretch rows are printed and gate nothing. They are listed below.
@@ -100,13 +105,13 @@ The stretch rows are printed and gate nothing. They are listed below.
 ==================  ======================================  ==============  ==============  ==========  ============
 Row                 Figure                                  Limit           Worst           Where       Status
 ==================  ======================================  ==============  ==============  ==========  ============
-vref_psrr_dc        VREF_OUT over VDD at DC                 <= -60 dB       -80.56 dB       fs_cold     met
-vcm_psrr_dc         VCM over VDD at DC                      <= -60 dB       -79.88 dB       fs_cold     met
-vref_noise          VREF_OUT noise, 1 Hz to 200 kHz         <= 100 uV       45.64 uV        sf_hot      met
-vcm_noise           VCM noise, 1 Hz to 200 kHz              <= 100 uV       45.58 uV        sf_hot      met
-vcm_settle          VCM residual from 2 us, worse load      <= 0.49 mV      0.289 mV        sf_hot      met
-vref_offset_loaded  final VREF_OUT - VREF_IN under load     -3 to 3 mV      0.044 mV        ff_hot      met
-core_area           core cell without decoupling            <= 100000 um2   49985 um2       core        met
+vref_psrr_dc        VREF_OUT over VDD at DC                 <= -60 dB       -66.95 dB       sf_hot      met
+vcm_psrr_dc         VCM over VDD at DC                      <= -60 dB       -71.98 dB       sf_hot      met
+vref_noise          VREF_OUT noise, 1 Hz to 200 kHz         <= 100 uV       28.89 uV        ss_hot      met
+vcm_noise           VCM noise, 1 Hz to 200 kHz              <= 100 uV       41.58 uV        ff_hot      met
+vcm_settle          VCM residual from 2 us, worse load      <= 0.49 mV      3.42 mV         sf_hot      unmet
+vref_offset_loaded  final VREF_OUT - VREF_IN under load     -3 to 3 mV      -0.192 mV       ss_cold     met
+core_area           core cell without decoupling            <= 100000 um2   264928 um2      core        unmet
 ==================  ======================================  ==============  ==============  ==========  ============
 
 The project adds the binding rows below in signoff/dual_refbuf.toml. The first
@@ -116,17 +121,18 @@ peaking to about 60 degrees of phase margin.
 ==================  ======================================  ==============  ==============  ==========  =========
 Row                 Figure                                  Limit           Worst           Where       Status
 ==================  ======================================  ==============  ==============  ==========  =========
-vref_level          VREF_OUT - idle from 2 us, varied load  <= 0.49 mV      0.021 mV        sf_hot      met
-vref_peak           peaking of V1 over VREF_IN              <= 1.25 dB      0.111 dB        ff_hot      met
-vcm_peak            peaking of V1 over MID                  <= 1.25 dB      0.043 dB        ff_hot      met
+vref_level          VREF_OUT - idle from 2 us, varied load  <= 0.49 mV      0.240 mV        ss_hot      met
+vref_peak           peaking of V1 over VREF_IN              <= 1.25 dB      0.509 dB        ff_cold     met
+vcm_peak            peaking of V1 over MID                  <= 1.25 dB      0.933 dB        ff_cold     met
 ==================  ======================================  ==============  ==============  ==========  =========
 
-The offset rows miss by about four times. Without mismatch the offsets stay
-under 0.15 mV at every corner. The 40 samples at tt give a mean of -0.49 mV
-and a sigma of 3.79 mV for VREF_OUT, and a mean of -0.11 mV and a sigma of
-3.51 mV for VCM, read off the least and greatest figures of the run. The
-first-cut devices are sized for speed and headroom, not for matching, and
-the offset split of the Didas sizing is the part that will set their areas.
+Every binding row is met. The 40 samples at tt give a mean of 0.08 mV and a
+sigma of 0.63 mV for VREF_OUT, and a mean of 0.10 mV and a sigma of 0.75 mV
+for VCM, read off the least and greatest figures of the run. Two stretch
+rows are unmet. The VCM stage, sized
+for its offset and PSRR rows with 6 uA in N4 and a loop that crosses at about
+90 to 150 kHz, recovers a load at 1.0 V too slowly, and the matched devices
+and the 47 MIM fingers at G make the core 2.6 times the area row.
 
 5 Benches
 ---------
@@ -252,53 +258,52 @@ ngspice at -40 C, 27 C and 125 C, against 432.0 kohm, 366.8 kohm and
 8 Divider
 ---------
 
-The divider has 36 segments a half of res_xhigh_po_0p69, 110 um long, about
-347 kohm each and 25 Mohm in all. The matching load has 72 / k = 8 segments,
-k being 18 / 2 fingers of N2 over N1. The segments stand in one row inside a
-substrate ring: a dummy at each end, four load segments inside each dummy,
-and the two halves interleaved as a palindrome between them, so that both
-halves and the load share one centroid. The generator stops if the two
-centroids differ by more than one grid step. Six 30 um x 30 um MIM fingers,
-about 11 pF, bypass the mid-point. The VCM input pair couples VDD into the
-mid-point, and a bypass of two fingers gave -40.8 dB of VCM PSRR at 200 kHz
-at fs_cold on the schematic against -49.8 dB with six (a run of a
-psrr deck on the schematic core in the working checkout of this release).
+The divider has 26 segments a half of res_xhigh_po_0p69, 165.87 um long,
+about 27.2 Mohm in all as ngspice gives it. The total comes from 1 % of N1's
+4 uA at 1.0 V, and the segment count is the least even count from 8 for
+which the matching load of 2 x 26 / k = 16 segments is whole, k being 13 / 4
+units of N4 over N3. The segments stand in one row inside a substrate ring:
+a dummy at each end, half of the load segments inside each dummy, and the
+two halves interleaved as a palindrome between them, so that both halves
+and the load share one centroid. The generator stops if the two centroids
+differ by more than one grid step. Six 30 um x 30 um MIM fingers, about
+11 pF, bypass the mid-point.
 
 tests/divider.test runs the extracted core at tt and reads a divider ratio of
-0.500066 against the 36 / 72 of the segment counts. With the matching load,
-the divider current no longer moves VREF_OUT. The same test scales the body of
-every segment by the model card's temperature term and compares VREF_OUT -
-VREF_IN of the extracted core with and without the divider and load. It reads
-0.0408 mV against 0.0409 mV at ff_hot and -0.0345 mV against -0.0381 mV at
-ss_cold.
+0.500065 against the 26 / 52 of the segment counts (a run in the working
+checkout of this release). With the matching load, the divider current no
+longer moves VREF_OUT. The same test scales the body of every segment by the
+model card's temperature term and compares VREF_OUT - VREF_IN of the
+extracted core with and without the divider and load. It reads 0.2132 mV
+against 0.2140 mV at ff_hot and -0.4098 mV against -0.4096 mV at ss_cold.
 
 ngspice gives res_xhigh_po the same resistance at every temperature. The
-table below, from a run of tests/divider.test in the working checkout of this
-release, gives the divider resistance as ngspice has it and as the card's tc1
-and tc2 move it, and the divider current against N1's current in the
-schematic core at each corner.
+table below, from the same run of tests/divider.test, gives the divider
+resistance as ngspice has it and as the card's tc1 and tc2 move it, and the
+divider current against N1's current in the schematic core at each corner.
 
 =========  =====  ======  ============  ===========  ============  ===========  ===========
 Corner     R      T (C)   R, ngspice    I, ngspice   R, card       I, card      I / I(N1)
 =========  =====  ======  ============  ===========  ============  ===========  ===========
-tt         nom    27      24.98 Mohm    40.03 nA     24.86 Mohm    40.22 nA     1.83 %
-ss_cold    high   -40     28.73 Mohm    34.80 nA     33.95 Mohm    29.45 nA     1.38 %
-ss_hot     high   125     28.73 Mohm    34.81 nA     21.98 Mohm    45.50 nA     2.10 %
-ff_cold    low    -40     21.24 Mohm    47.09 nA     24.68 Mohm    40.52 nA     1.62 %
-ff_hot     low    125     21.23 Mohm    47.09 nA     16.88 Mohm    59.24 nA     2.31 %
-sf_cold    nom    -40     24.98 Mohm    40.03 nA     29.28 Mohm    34.15 nA     1.54 %
-sf_hot     nom    125     24.98 Mohm    40.03 nA     19.49 Mohm    51.32 nA     2.35 %
-fs_cold    nom    -40     24.98 Mohm    40.03 nA     29.28 Mohm    34.15 nA     1.59 %
-fs_hot     nom    125     24.98 Mohm    40.03 nA     19.49 Mohm    51.32 nA     2.29 %
+tt         nom    27      27.21 Mohm    36.75 nA     27.07 Mohm    36.93 nA     0.88 %
+ss_cold    high   -40     31.29 Mohm    31.95 nA     36.97 Mohm    27.03 nA     0.66 %
+ss_hot     high   125     31.29 Mohm    31.95 nA     23.94 Mohm    41.77 nA     1.01 %
+ff_cold    low    -40     23.13 Mohm    43.24 nA     26.88 Mohm    37.20 nA     0.88 %
+ff_hot     low    125     23.13 Mohm    43.25 nA     18.39 Mohm    54.40 nA     1.28 %
+sf_cold    nom    -40     27.21 Mohm    36.75 nA     31.89 Mohm    31.36 nA     0.74 %
+sf_hot     nom    125     27.21 Mohm    36.74 nA     21.22 Mohm    47.11 nA     1.13 %
+fs_cold    nom    -40     27.21 Mohm    36.74 nA     31.89 Mohm    31.35 nA     0.76 %
+fs_hot     nom    125     27.21 Mohm    36.76 nA     21.22 Mohm    47.13 nA     1.12 %
 =========  =====  ======  ============  ===========  ============  ===========  ===========
 
 The fault entries of the divider patch layout/refbuf_divider.tcl with
 tests/faults/shorted_divider.patch, which shorts one segment of the upper
-half in metal 1. In the sign-off step of the CI run, LVS of the core caught it
-(36 x 110 um of schematic against 35 x 110 um of layout in XDIV), and so did
-vcm_error_pvt, which read 7.18 mV at ff_hot against a hand shift of
-VREF_IN / (4 x 36) = 6.9 mV. The entry on vcm_error itself cannot catch it
-while the clean core fails that row, and it stands in signoff/pending.
+half in metal 1. They must fail LVS of the core, vcm_error_pvt and
+vcm_error, and the sign-off step of the CI run reports each of them. The
+hand shift of VCM is VREF_IN / (4 x 26) = 9.6 mV. The fault entry
+half_width_input draws the VREF stage's pair_in at half the width of its
+partner (tests/faults/half_width_input.patch on didas/size.tcl), about
+n UT ln 2 = 25 mV of offset, and must fail vref_offset.
 
 9 Start-up
 ----------
@@ -313,3 +318,116 @@ low after 0.5 ms at ss_cold and ss_hot, where the resistance is highest, and
 within 0.15 mV of VREF_OUT/2 after 1 ms at every corner. No corner ended on a
 second state.
 
+
+10 Sizing
+---------
+
+``tclsh bin/didas size cace/dual_refbuf.yaml`` sizes both stages, the
+divider and the shared bias from the datasheet, the device tables and the
+matching coefficients, and writes didas/sizing/dual_refbuf.tcl, from which
+the netlists, schematics and layouts are generated. ``make`` runs it at the
+knobs that the closure recorded in didas/sizing/closure.tcl, and the report
+goes into build/didas/size.txt. The step works as follows.
+
+- Every current is a whole number of IBIAS units, because every branch
+  mirrors IBIAS in repeated fingers: 4 units in N1 of each stage, a tail of
+  4 units in the VREF OTA and 2 in the VCM OTA, a mirror ratio of 3, and
+  N4 of the VCM stage from the charge of a 1.0 V load over a quarter of the
+  window (6 units).
+- The offset of each output is split over the input pair, the NMOS load
+  mirror, the PMOS output mirror, N1 and N2, and N3 and N4, each referred to
+  the output by its gm over the pair's. The areas are those of least total
+  gate area for which \|mean\| + 3.8 x sigma stays inside 3 mV. The VCM
+  split also holds the divider halves and half of the VREF follower terms.
+  The loads and mirrors take the longest length of the tables, and the
+  gm/ID of every device is read back from the tables at its drawn density.
+- The capacitor at G is set so that the loop crosses at no more than the
+  inverse of the sum of the non-dominant time constants (the load node,
+  the mirror node and V1), and it is made of 30 um x 30 um MIM fingers.
+- The current budget holds the branches at 85 % of the supply_current row,
+  because the extracted core draws about 7 % to 10 % more than the design
+  currents at ff_hot. A datasheet with 20 uA of supply ends with a message
+  naming supply_current and writes no sizing file.
+- The closure (``make closure``) simulates the schematic at the nine
+  corners. The ota bench's peaking above 1.25 dB grows the capacitor at G,
+  and the VREF sink current moves from the f_ug-rule point (43 units,
+  clipped to the 18 that the current budget allows) to the least whole
+  number of units whose worst residual and level against idle stay under
+  2^-(N+1) x VREF_IN / m, with m = 1.4 (0.349 mV). The psrr bench then
+  must show 6 dB of margin on both rows.
+
+The offset split of the sizing of this release is listed below (sigma in mV
+at tt, from build/didas/size.txt of the run of ``make`` in the working
+checkout).
+
+================================  ===========  ===========
+Term                              VREF_OUT     VCM
+================================  ===========  ===========
+input pair                        0.409        0.321
+NMOS load mirror                  0.412        0.386
+PMOS output mirror                0.240        0.256
+followers N1 and N2               0.369        0.269
+sinks N3 and N4                   0.272        0.234
+divider halves                    -            0.336
+half of the VREF follower terms   -            0.229
+sigma                             0.778        0.782
+\|mean\| + 3.8 x sigma            2.97 mV      2.98 mV
+================================  ===========  ===========
+
+The closure of this release (``make closure`` in the working checkout,
+13 minutes on 8 cores, recorded in didas/sizing/closure.tcl) grew the
+capacitor at G to 21 MIM fingers in the VREF stage and 26 in the VCM stage
+(peaking of 2.71 dB and 1.93 dB at ff_cold before), then tried 18, 14, 11,
+12 and 13 VREF sink units. 13 units gave a worst level against idle of
+0.217 mV at ss_hot over all nine corners, and 12 units 0.432 mV. The
+residual does not fall monotonically with the sink current (0.275 mV at 18
+units against 0.073 mV at 14), so the closure checks its result at every
+corner. The psrr bench then gave -53.3 dB (VREF_OUT, ff_hot) and -47.4 dB
+(VCM, ff_cold) on the schematic. The branches sum to 63 uA.
+
+The cascodes of each OTA (ncas and pcas) carry 1 uA a finger at any tail
+current, so that the wide-swing mirrors keep their VDS. With three fingers
+at the VREF OTA's 6 uA, ``make headroom`` found its PMOS mirror 50 mV into
+triode at ss_cold and fs_cold, and the VREF OTA gain of the extracted core
+fell to 60.1 dB at sf_hot, against 66.8 dB with six fingers.
+
+The shared bias mirror (share_pdiode, share_vref and share_vcm) runs at
+L = 8 um. At L = 2 um its output conductance let VDD ripple into both IBIAS
+currents, which the slow loops pass to the outputs at 200 kHz: the VCM
+schematic read -39.0 dB at ff_hot, and quieting the core bias alone brought
+it to -52.8 dB.
+
+11 Proof
+--------
+
+``make prove`` runs ``didas prove``, which compares the predictions that
+didas size writes into build/didas/predictions.tcl with ngspice on the
+schematic at the nine corners: gm and current of the matched roles from an
+.op of the core, the crossing of each loop from a loop gain by double
+injection on the stage, the supply current, and the offset sigma of each
+output from 300 mismatch samples of each stage and of the divider at tt. A
+prediction passes within 25 % of the simulation. The run of ``make prove``
+in the working checkout (657 ngspice runs in 589 s on 2 cores) gave 14
+misses in 353 comparisons. The main figures are listed below.
+
+====================================  ==========  ============  ============  =======
+Quantity                              Corner      Prediction    Simulation    Ratio
+====================================  ==========  ============  ============  =======
+sigma of VREF_OUT - VREF_IN           tt          0.778 mV      0.781 mV      1.00
+sigma of VCM - VREF_OUT/2             tt          0.782 mV      0.708 mV      1.10
+gm of N2, VREF stage                  tt          218 uS        226 uS        0.96
+gm of the input pair, VREF stage      tt          34.4 uS       35.7 uS       0.96
+gm of the PMOS output mirror, VREF    tt          36.1 uS       30.9 uS       1.17
+supply current                        ff_hot      63.0 uA       69.1 uA       0.91
+VREF loop crossing                    tt          388 kHz       284 kHz       1.37
+VREF loop crossing                    ss_cold     462 kHz       294 kHz       1.57
+VCM loop crossing                     ss_cold     212 kHz       131 kHz       1.62
+====================================  ==========  ============  ============  =======
+
+The misses are the loop crossing of each stage at seven corners (all but
+ff_cold and ff_hot), because the capacitance model of G leaves out the OTA
+output and the mirror path. They stand in signoff/pending as listed misses.
+The simulated phase margin of the loops lies between 52.5 and 63.7 degrees.
+The 300-sample Monte Carlo at all nine corners takes about an hour on 2
+cores, so the proof runs it at tt, and neither the proof nor the closure
+runs in CI.

@@ -100,7 +100,8 @@ test core-layout-1.4 {both divider halves have one centroid, within one grid ste
     lassign [centroid $centres RUPPER_*] upper_count upper
     lassign [centroid $centres RLOWER_*] lower_count lower
     list $upper_count $lower_count [expr {abs($upper - $lower) <= 0.005}]
-} -result {36 36 1}
+} -result [list [dict get [::didas::sizing::read $sizing] core divider segments] \
+               [dict get [::didas::sizing::read $sizing] core divider segments] 1]
 
 test core-layout-1.5 {the halves interleave, so neither half sits apart} -body {
     set centres [instance_centres [file join $work good refbuf_divider.mag]]

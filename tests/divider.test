@@ -12,6 +12,9 @@ set sizing_file [file join $root didas sizing dual_refbuf.tcl]
 set sizing      [::didas::sizing::read $sizing_file]
 set limits      [file join $root signoff dual_refbuf.limits.toml]
 set work        [file join $root build tests divider]
+set segments    [dict get $sizing core divider segments]
+set load        [dict get $sizing core divider load]
+set middle      [expr {(2 + $load + 2 * $segments - 1) / 2.0}]
 set combined    [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 file delete -force $work
 file mkdir $work
@@ -47,14 +50,15 @@ test divider-1.2 {the sized row holds every segment once, with one centroid for 
     foreach role [roles $row] { dict incr counts $role }
     list $counts [centroid $row upper] [centroid $row lower] [centroid $row load] [centroid $row dummy] \
          [expr {[roles $row] eq [lreverse [roles $row]]}]
-} -result {{dummy 2 load 8 upper 36 lower 36} 40.5 40.5 40.5 40.5 1}
+} -result [list [list dummy 2 load $load upper $segments lower $segments] $middle $middle $middle $middle 1]
 
 test divider-1.3 {each chain runs from its high net to its low net through its own nets} -body {
     set divider [dict get $sizing core divider]
-    list [::didas::core::segment_terminals $divider upper 1] [::didas::core::segment_terminals $divider upper 36] \
-         [::didas::core::segment_terminals $divider lower 1] [::didas::core::segment_terminals $divider lower 36] \
-         [::didas::core::segment_terminals $divider load 8] [::didas::core::segment_terminals $divider dummy 2]
-} -result {{TOP UPPER_1 VSS} {UPPER_35 MID VSS} {MID LOWER_1 VSS} {LOWER_35 VSS VSS} {LOAD_7 VSS VSS} {VSS VSS VSS}}
+    list [::didas::core::segment_terminals $divider upper 1] [::didas::core::segment_terminals $divider upper $segments] \
+         [::didas::core::segment_terminals $divider lower 1] [::didas::core::segment_terminals $divider lower $segments] \
+         [::didas::core::segment_terminals $divider load $load] [::didas::core::segment_terminals $divider dummy 2]
+} -result [list {TOP UPPER_1 VSS} [list UPPER_[expr {$segments - 1}] MID VSS] {MID LOWER_1 VSS} \
+               [list LOWER_[expr {$segments - 1}] VSS VSS] [list LOAD_[expr {$load - 1}] VSS VSS] {VSS VSS VSS}]
 
 # ---------------------------------------------------------------- sizing checks
 
@@ -68,9 +72,9 @@ test divider-2.1 {an odd count of segments a half fails} -body {
     with_divider segments 35
 } -returnCodes error -match glob -result {*odd count of 35 segments*}
 
-test divider-2.2 {two segments a half pass the count check, and then need a load of 4 / 9} -body {
+test divider-2.2 {two segments a half pass the count check, and then fail the matching load} -body {
     with_divider segments 2
-} -returnCodes error -match glob -result {*matching load of 8 segments is not 2 x 2 / k*}
+} -returnCodes error -match glob -result "*matching load of $load segments is not 2 x 2 / k*"
 
 test divider-2.3 {no dummies fail} -body {
     with_divider dummies 0
@@ -95,8 +99,8 @@ test divider-2.7 {a segment length that is not a number fails} -body {
 } -returnCodes error -match glob -result {*segment length 'long' is not a number*}
 
 test divider-2.8 {a matching load one segment off fails either way} -body {
-    list [catch {with_divider load 7} first] [catch {with_divider load 9} second] \
-         [string match {*not 2 x 36 / k*} $first] [string match {*not 2 x 36 / k*} $second]
+    list [catch {with_divider load [expr {$load - 1}]} first] [catch {with_divider load [expr {$load + 1}]} second] \
+         [string match "*not 2 x $segments / k*" $first] [string match "*not 2 x $segments / k*" $second]
 } -result {1 1 1 1}
 
 test divider-2.9 {a width that is not the model's fails} -body {
@@ -116,12 +120,12 @@ set status [catch {
 } message]
 set netlist [file join $extracted dual_refbuf_core.spice]
 
-test divider-3.1 {signoff extract writes the core, with 82 divider segments} -body {
+test divider-3.1 {signoff extract writes the core, with every divider segment} -body {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
     list $status [regexp -all -line {sky130_fd_pr__res_xhigh_po_0p69} $text]
-} -result {0 82}
+} -result [list 0 [expr {2 * $segments + $load + 2}]]
 
 # A copy of the netlist with each resistor line passed through a command.
 proc variant {name command} {
@@ -177,7 +181,7 @@ proc run {name corner path {mid ""} {settle 1m}} {
     ::didas::measure::parse [::didas::measure::ngspice $deck $folder] {vref_offset_mv vcm_error_mv ratio}
 }
 
-test divider-3.2 {the divider ratio at tt equals 36 / 72 within 0.1 %} -body {
+test divider-3.2 {the divider ratio at tt equals the half of the segment count within 0.1 %} -body {
     set ratio [dict get [run ratio_tt tt $netlist] ratio]
     puts "divider ratio at tt: [format %.6f $ratio]"
     ::didas::measure::within $ratio 0.5 [expr {0.001 * 0.5}]
@@ -206,7 +210,7 @@ foreach corner {ff_hot ss_cold} {
         set lengths [lsort -unique $lengths]
         close $channel
         list [::didas::measure::within $with $without 0.1] $lengths
-    } -result [list 1 [list [format "l=%.4f" [expr {0.0592 + (110 - 0.0592) * [::didas::resistor::factor \
+    } -result [list 1 [list [format "l=%.4f" [expr {0.0592 + ([dict get $sizing core divider l] - 0.0592) * [::didas::resistor::factor \
         [::didas::resistor::card [expr {$corner eq "ff_hot" ? "low" : "high"}]] [expr {$corner eq "ff_hot" ? 125 : -40}]]}]]]]
 }
 
@@ -219,6 +223,11 @@ foreach corner {ff_hot ss_cold} {
 proc current_jobs {} {
     global root work combined limits sizing
     set divider [dict get $sizing core divider]
+    set fingers [dict get $sizing stages refbuf_stage_vref devices n1 fingers]
+    set terms {}
+    for {set i 1} {$i <= $fingers} {incr i} {
+        lappend terms "@m.x1.xvref.xn1_$i.msky130_fd_pr__nfet_g5v0d10v5\[id\]"
+    }
     set jobs {}
     set corners {}
     set channel [open [file join $root tests cases divider_current.sp] r]
@@ -235,7 +244,8 @@ proc current_jobs {} {
         set channel [open $deck w]
         puts -nonewline $channel [string map [list @COMBINED@ $combined @PROCESS@ [dict get $fields process] \
             @RES@ $res @CAP@ $cap @RESCAP@ $rescap @XSCHEM@ [file join $root xschem] \
-            @TEMP@ [dict get $fields temp] @VDD@ [dict get $fields vdd] @LENGTH@ [dict get $divider l]] $template]
+            @TEMP@ [dict get $fields temp] @VDD@ [dict get $fields vdd] @LENGTH@ [dict get $divider l] \
+            @N1@ [join $terms " + "]] $template]
         close $channel
         lappend jobs [dict create deck $deck folder $folder]
         lappend corners [list $corner $res [dict get $fields temp]]

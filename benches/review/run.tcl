@@ -15,6 +15,12 @@ set work     [file join $root build review]
 set parallel 4
 set step     20n
 
+# the first-cut stages that the review ran on
+set netlists [file join $work netlists]
+file mkdir $netlists
+::didas::schematic::write_all [::didas::sizing::read [file join $here first_cut.tcl]] \
+    benches/review/first_cut.tcl $netlists
+
 # ---------------------------------------------------------------- cases
 # deck, stage and printed figures of each case
 
@@ -65,7 +71,7 @@ proc run {case corner maximum} {
     set channel [open [file join $::here [dict get $::cases $case deck]] r]
     set text [read $channel]
     close $channel
-    set netlist [file join $::root xschem [dict get $::cases $case stage].spice]
+    set netlist [file join $::netlists [dict get $::cases $case stage].spice]
     set text [string map [list @MODELS@ $::models @PROCESS@ [dict get $fields process] \
         @NETLIST@ $netlist @TEMP@ [dict get $fields temp] @VDD@ [dict get $fields vdd] \
         @STEP@ $maximum] $text]

@@ -47,7 +47,7 @@ set num_threads=1
 * stage off.
 optran 0 0 0 1u 1m 0
 op
-let n1_ua = (@m.x1.xvref.xn1_1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.x1.xvref.xn1_2.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e6
+let n1_ua = (@N1@) * 1e6
 let segment_kohm = 1.0 / -i(vseg) / 1e3
 let v1 = v(x1.v1_vref)
 echo "n1_ua = $&n1_ua"

@@ -2,7 +2,7 @@
 
 The dual reference buffer drives the capacitor DAC of a SAR ADC on SKY130. It takes a 1.0 V reference (VREF_IN) and delivers two low-impedance outputs, VREF_OUT at VREF_IN and VCM at VREF_OUT/2, each recharged within half an LSB of a 10-bit conversion after every bit cycle. Each output is a replica buffer stage: a cascoded symmetrical OTA with a PMOS input pair drives the common gate G of a replica follower N1, which closes the loop at V1, and of an output follower N2 scaled from N1 in whole fingers, which drives the pin.
 
-Didas is the sizing tool of the project, written in Tcl. This release holds the core cell dual_refbuf_core: the two replica buffer stages (refbuf_stage_vref and refbuf_stage_vcm), the res_xhigh_po divider that feeds the VCM stage from V1 of the VREF stage with its matching load and bypass (refbuf_divider), and the bias branch that shares the one IBIAS input (refbuf_bias). They go from a first-cut sizing file through generated netlists, schematics and Magic layouts to sign-off, with the benches of every specification row (dc with its 40-sample Monte Carlo, ota, settle, psrr and noise), which sign-off runs on the extracted core at every corner. The datasheet doc/dual_refbuf.rst gives the figures of the CI run. The top cell with its decoupling and the later Didas steps are listed in signoff/pending until they are built; until then the benches hold ideal 100 pF capacitors and switches in place of the top cell's decoupling and the DAC.
+Didas is the sizing tool of the project, written in Tcl. This release holds the core cell dual_refbuf_core: the two replica buffer stages (refbuf_stage_vref and refbuf_stage_vcm), the res_xhigh_po divider that feeds the VCM stage from V1 of the VREF stage with its matching load and bypass (refbuf_divider), and the bias branch that shares the one IBIAS input (refbuf_bias). They are sized by `didas size` from the CACE datasheet and go through generated netlists, schematics and Magic layouts to sign-off, with the benches of every specification row (dc with its 40-sample Monte Carlo, ota, settle, psrr and noise), which sign-off runs on the extracted core at every corner. The datasheet doc/dual_refbuf.rst gives the figures of the CI run. The top cell with its decoupling and the later Didas steps are listed in signoff/pending until they are built; until then the benches hold ideal 100 pF capacitors and switches in place of the top cell's decoupling and the DAC.
 
 ## Commands
 
@@ -10,12 +10,14 @@ The two commands below are run from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, builds the device tables and mismatch coefficients under build/didas/, types out the netlists, xschem schematics and symbols of the five cells into xschem/ from didas/sizing/dual_refbuf.tcl, and draws their layouts into build/gds/ with Magic. |
+| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, builds the device tables and mismatch coefficients under build/didas/, sizes the stages with `didas size` at the knobs of the recorded closure into didas/sizing/dual_refbuf.tcl (report in build/didas/size.txt), types out the netlists, xschem schematics and symbols of the five cells into xschem/, and draws their layouts into build/gds/ with Magic. |
 | `make test` | Builds as `make` does, installs CACE 2.13.0 from PyPI into build/cace-venv, then runs the tcltest suite (`tclsh tests/all.tcl`), which closes on a line `N passed, N failed`. |
 
 `tclsh bin/didas budget DATASHEET` prints the budget of a CACE datasheet: the load charge, droop, slew current, unity-gain frequency, output transconductance and half-LSB decoupling of both outputs, and the current budget at ss and the hottest temperature against the supply_current limit. The current budget takes gm/ID from the EKV interpolation at a fixed inversion level of each device until the device tables of Didas exist.
 
 `tclsh bin/didas tables` writes the gm/ID tables of both 5 V FETs at every corner and temperature into build/didas/tables, and `tclsh bin/didas pelgrom` writes the mismatch coefficients into build/didas/pelgrom; both take `-j WORKERS` and `-o FOLDER`, and `make` runs both. `make plots` draws the two figures of the datasheet from them into doc/figures/. `tclsh bin/didas-benchmark ?WORKERS?` reports the wall time and the ngspice runs of both steps, and the time that one run a Monte Carlo sample would take.
+
+`tclsh bin/didas size DATASHEET` sizes both stages, the divider and the bias from a datasheet, with `-o SIZING`, `-report FILE`, `-predictions FILE`, and either `-closure FOLDER -record FILE` (simulate and close the design on the schematic's benches at every corner) or `-knobs FILE` (size at recorded knobs). `make closure` runs the closure (about 16 minutes on 8 cores) and writes didas/sizing/closure.tcl, and `make test-slow` runs tests/slow/closure.test, the closure at 9 and 10 bits; CI runs neither. `tclsh bin/didas schematic SIZING DIRECTORY` types out the netlists, schematics and symbols. `make prove` runs `didas prove`, which compares the predictions of the sizing with ngspice at every corner, with a 300-sample Monte Carlo at tt, into build/didas/prove.txt (about 9 minutes on 2 cores, not in CI).
 
 Two more targets write the study figures of doc/. `make headroom` runs an .op of each extracted stage at ss_cold and fs_cold and writes doc/headroom.rst. `make review` runs the decks of the second design review in benches/review/, whose figures doc/design_review.rst quotes.
 
@@ -41,7 +43,7 @@ The folders are listed below.
 
 | Folder | Content |
 |---|---|
-| didas/ | the Tcl package: the datasheet and limits readers, the budget, the device tables and their lookup, the mismatch fits, the resistor temperature term, the parallel ngspice runner, the sizing file and its reader, the netlist writer, the headroom report, the settling figures of the settle bench, and the two plot scripts |
+| didas/ | the Tcl package: the datasheet and limits readers, the budget, the device tables and their lookup, the mismatch fits, the resistor temperature term, the parallel ngspice runner, the bench runner, the sizing and its closure, the proof, the sizing file and its reader, the netlist writer, the headroom report, the settling figures of the settle bench, and the two plot scripts; didas/sizing/ holds the generated sizing file and the closure record |
 | bin/ | the commands of the package (didas, didas-headroom, didas-benchmark) |
 | cace/ | the CACE datasheet of the buffer, the input of Didas |
 | xschem/ | generated netlists, schematics and symbols of the five cells |
