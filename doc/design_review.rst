@@ -116,7 +116,10 @@ The findings of the first review are listed below by number.
      - tests/slow/closure.test runs the closure at 9 and 10 bits (``make
        test-slow``), which CI does not run; the closure of the sizing of
        this release is the 10-bit case (0.217 mV at ss_hot against
-       0.349 mV).
+       0.349 mV). The 9-bit case is a listed miss: in its run in the
+       working checkout the closure stopped at 12 units with 0.432 mV,
+       because 11 units read 0.699 mV against the 0.698 mV target, so
+       whole IBIAS units are too coarse a step to save the fault.
        The fault entry (didas:fault:settle_9bit) is not written and stands
        in signoff/pending.
    * - 6
