@@ -1,0 +1,65 @@
+# =============================================================================
+# output.tcl  Output files written whole or not at all
+# =============================================================================
+
+namespace eval ::didas::output {}
+
+# ---------------------------------------------------------------- checks
+# A path is refused before any work when its folder cannot be made: the
+# nearest existing ancestor must be a writable folder.  Root passes every
+# permission test, so a path under a plain file is the usual refusal.
+
+proc ::didas::output::writable {command option path} {
+    if {$path eq ""} {
+        error "$command: $option is empty"
+    }
+    set normal [file normalize $path]
+    if {[file isdirectory $normal]} {
+        error "$command: $option '$path' is a folder, not a file"
+    }
+    if {[file exists $normal] && ![file writable $normal]} {
+        error "$command: $option '$path' cannot be written"
+    }
+    set ancestor [file dirname $normal]
+    while {![file exists $ancestor]} {
+        set parent [file dirname $ancestor]
+        if {$parent eq $ancestor} { break }
+        set ancestor $parent
+    }
+    if {![file isdirectory $ancestor] || ![file writable $ancestor]} {
+        error "$command: $option '$path' cannot be written, because '$ancestor' is not a writable folder"
+    }
+}
+
+# ---------------------------------------------------------------- writing
+# Each file is written as PATH.partial and renamed only once every file of
+# the step is whole; on any error the partial files are removed.
+
+proc ::didas::output::commit {command files} {
+    set written {}
+    set failure ""
+    dict for {path text} $files {
+        set partial $path.partial
+        if {[catch {
+            file mkdir [file dirname $path]
+            set channel [open $partial w]
+            fconfigure $channel -translation lf
+            puts -nonewline $channel $text
+            close $channel
+        } message]} {
+            set failure "$command: cannot write '$path': [lindex [split $message \n] 0]"
+            catch {close $channel}
+            lappend written $partial
+            break
+        }
+        lappend written $partial
+    }
+    if {$failure ne ""} {
+        foreach partial $written { catch {file delete -- $partial} }
+        error $failure
+    }
+    dict for {path text} $files {
+        file rename -force -- $path.partial $path
+    }
+    return [dict keys $files]
+}
