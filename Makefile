@@ -5,18 +5,22 @@
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-SIZING   := didas/sizing/dual_refbuf.tcl
+SIZING   := build/didas/sizing/dual_refbuf.tcl
+XSCHEM   := build/xschem
 SHEET    := cace/dual_refbuf.yaml
 STAGES   := refbuf_stage_vref refbuf_stage_vcm
 VENV     := build/cace-venv
 CACE     := 2.13.0
 JOBS     ?= $(shell nproc)
 
-NETLISTS := $(STAGES:%=xschem/%.spice)
+CELLS    := refbuf_divider refbuf_bias
+CORE     := dual_refbuf_core
+VIEWS    := $(foreach cell,$(STAGES) $(CELLS) $(CORE),$(foreach type,spice sch sym,$(cell).$(type)))
+NETLISTS := $(VIEWS:%=$(XSCHEM)/%)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
 DIDAS    := $(wildcard didas/*.tcl)
 
-.PHONY: all budget tables pelgrom plots sizing closure prove schematics layouts cace headroom review test test-slow clean
+.PHONY: all budget tables pelgrom plots sizing closure prove schematics views layouts cases cace headroom review test test-slow clean
 
 all: budget tables pelgrom sizing schematics layouts
 
@@ -50,7 +54,9 @@ plots: tables pelgrom cace
 # ---------------------------------------------------------------- sizing
 # The sizing comes from the datasheet at the knobs that the closure
 # recorded; `make closure` runs the closure itself, which simulates the
-# schematic at every corner and takes about half an hour on 8 cores.
+# schematic at every corner.  Generated views are written into build/ and
+# compared with their committed copies by sign-off; `make views` copies
+# them over the committed ones after a deliberate change.
 RECORD   := didas/sizing/closure.tcl
 
 sizing: build/didas/size.txt
@@ -68,17 +74,19 @@ closure: tables pelgrom
 # The proof, with its 300-sample Monte Carlo at tt; about 9 minutes on 2
 # cores, so CI does not run it.
 prove: sizing schematics
-	tclsh bin/didas prove $(SIZING) build/didas/predictions.tcl -mc tt -j $(JOBS) -o build/didas/prove.txt
+	tclsh bin/didas prove $(SIZING) build/didas/predictions.tcl -n $(XSCHEM) -mc tt -j $(JOBS) -o build/didas/prove.txt
 
 # ---------------------------------------------------------------- schematics
 schematics: $(NETLISTS)
 
 $(NETLISTS) &: $(SIZING) $(DIDAS) bin/didas
-	tclsh bin/didas schematic $(SIZING) xschem
+	tclsh bin/didas schematic $(SIZING) $(XSCHEM)
+
+views: sizing schematics
+	cp $(SIZING) didas/sizing/dual_refbuf.tcl
+	cp $(NETLISTS) xschem/
 
 # ---------------------------------------------------------------- layouts
-CELLS    := refbuf_divider refbuf_bias
-CORE     := dual_refbuf_core
 COMMON   := layout/refbuf_common.tcl
 CHILDREN := $(LAYOUTS) $(CELLS:%=build/gds/%.gds)
 
@@ -102,6 +110,23 @@ $(CELLS:%=build/gds/%.gds): build/gds/%.gds: $(SIZING) $(DIDAS) layout/%.tcl $(C
 
 build/gds/$(CORE).gds: $(SIZING) $(DIDAS) layout/$(CORE).tcl $(COMMON) $(CHILDREN)
 	$(call magic_run,$(CORE),layout/$(CORE).tcl,REFBUF_LIBRARY=$(CURDIR)/build/gds)
+
+# ---------------------------------------------------------------- layout cases
+# The Didas sizing case with fingers up to 47 um wide, drawn with its
+# netlist for its own sign-off configuration (DRC, LVS and extraction).
+CASE     := tests/cases/sizing_didas.tcl
+CASE_GDS := build/cases/gds/refbuf_stage_vcm.gds
+
+cases: $(CASE_GDS)
+
+$(CASE_GDS): $(CASE) $(DIDAS) bin/didas layout/refbuf_stage.tcl $(COMMON)
+	tclsh bin/didas schematic $(CASE) build/cases/xschem
+	mkdir -p build/cases/gds build/cases/magic
+	rm -f $@
+	cd build/cases/magic && REFBUF_STAGE=refbuf_stage_vcm REFBUF_SIZING=$(CURDIR)/$(CASE) REFBUF_GDS=$(CURDIR)/$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/refbuf_stage.tcl \
+	    < /dev/null > magic.log 2>&1 || { tail -n 40 magic.log; exit 1; }
+	test -s $@
 
 # ---------------------------------------------------------------- headroom
 headroom: layouts

@@ -45,6 +45,18 @@ foreach {option value} $argv {
     }
 }
 
+# ---------------------------------------------------------------- test names
+# A test is named GROUP-N.M, optionally with -WORD after it, where GROUP is
+# its file's name with '_' written as '-'.  Listed misses name whole tests.
+
+proc grouped {name {file ""}} {
+    set group {[a-z0-9]+(?:-[a-z0-9]+)*}
+    if {$file ne ""} {
+        set group [string map {_ -} [file rootname [file tail $file]]]
+    }
+    regexp "^${group}-\\d+\\.\\d+(?:-\\w+)?\$" $name
+}
+
 # ---------------------------------------------------------------- listed misses
 
 proc read_misses {path} {
@@ -63,6 +75,9 @@ proc read_misses {path} {
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
             error "$path line $number names no reason: '$line'"
+        }
+        if {![grouped $name]} {
+            error "$path line $number names '$name', not a grouped test name such as size-7.4"
         }
         if {[dict exists $result $name]} {
             error "$path line $number lists '$name' twice"
@@ -140,7 +155,7 @@ proc parse {output} {
             }
         } elseif {$line eq "Number of tests skipped for each constraint:"} {
             set in_skips 1
-        } elseif {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> name]} {
+        } elseif {[regexp {^\+\+\+\+ (.+) PASSED$} $line -> name]} {
             lappend passes $name
         } elseif {[regexp {^==== (\S+) .*FAILED$} $line -> name]} {
             set block $name
@@ -202,6 +217,14 @@ foreach file $files {
         lappend seen $test
         if {[dict exists $listed $test]} {
             puts "listed miss passes: $test ([dict get $listed $test]), narrow the list"
+        }
+    }
+
+    # names
+    foreach test [concat [dict get $result passes] [dict get $result failures]] {
+        if {![grouped $test $name]} {
+            incr file_failed
+            lappend notes "test '$test' is not named [string map {_ -} [file rootname $name]]-N.M"
         }
     }
 

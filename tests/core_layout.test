@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root didas]
 package require didas
 
-set sizing    [file join $root didas sizing dual_refbuf.tcl]
+set sizing    [file join $root build didas sizing dual_refbuf.tcl]
 set work      [file join $root build tests core_layout]
 set magicrc   [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 file delete -force $work

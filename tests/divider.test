@@ -8,7 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root didas]
 package require didas
 
-set sizing_file [file join $root didas sizing dual_refbuf.tcl]
+set sizing_file [file join $root build didas sizing dual_refbuf.tcl]
 set sizing      [::didas::sizing::read $sizing_file]
 set limits      [file join $root signoff dual_refbuf.limits.toml]
 set work        [file join $root build tests divider]
@@ -243,7 +243,7 @@ proc current_jobs {} {
         set deck [file join $folder deck.sp]
         set channel [open $deck w]
         puts -nonewline $channel [string map [list @COMBINED@ $combined @PROCESS@ [dict get $fields process] \
-            @RES@ $res @CAP@ $cap @RESCAP@ $rescap @XSCHEM@ [file join $root xschem] \
+            @RES@ $res @CAP@ $cap @RESCAP@ $rescap @XSCHEM@ [file join $root build xschem] \
             @TEMP@ [dict get $fields temp] @VDD@ [dict get $fields vdd] @LENGTH@ [dict get $divider l] \
             @N1@ [join $terms " + "]] $template]
         close $channel

@@ -48,19 +48,19 @@ set status [catch {
         sh $root $stage [file join $work extracted]
 } message]
 
-test corner-lookup-missing {a corner that is not in the limits file fails} -body {
+test fingers-1.1 {a corner that is not in the limits file fails} -body {
     corner nokit_cold
 } -returnCodes error -match glob -result {*not in the limits file*}
 
-test extracted-netlist {signoff extract writes the extracted stage} -body {
+test fingers-1.2 {signoff extract writes the extracted stage} -body {
     list $status [file exists $extracted]
 } -result {0 1}
 
 # ---------------------------------------------------------------- offsets
 
 foreach name {sf_cold sf_hot fs_cold fs_hot} {
-    test offset-$name "schematic and extracted offsets agree within $limit_mv mV at $name" -body {
-        set schematic [offset [file join $root xschem $stage.spice] $name schematic]
+    test fingers-2.1-$name "schematic and extracted offsets agree within $limit_mv mV at $name" -body {
+        set schematic [offset [file join $root build xschem $stage.spice] $name schematic]
         set layout    [offset $extracted $name extracted]
         puts "$name: schematic [format %.4f $schematic] mV, extracted [format %.4f $layout] mV"
         ::didas::measure::within $schematic $layout $limit_mv

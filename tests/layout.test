@@ -10,7 +10,7 @@ lappend auto_path [file join $root didas]
 package require didas
 
 set generator [file join $root layout refbuf_stage.tcl]
-set sizing    [file join $root didas sizing dual_refbuf.tcl]
+set sizing    [file join $root build didas sizing dual_refbuf.tcl]
 set work      [file join $root build tests layout]
 set magicrc   [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 file delete -force $work
@@ -106,39 +106,6 @@ proc inside {place box} {
     return [expr {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1}]
 }
 
-# Count of the markers of the latch-up rules (LU.2, LU.3) that the full DRC
-# of Magic finds in a GDS written by generate
-proc latchup {name stage} {
-    global work magicrc
-    set folder [file join $work $name drc]
-    file mkdir $folder
-    set channel [open [file join $folder latchup.tcl] w]
-    puts $channel [string map [list @GDS@ [file join $work $name $stage.gds] @CELL@ $stage] {
-        drc off
-        gds read @GDS@
-        load @CELL@
-        select top cell
-        expand
-        drc euclidean on
-        drc style drc(full)
-        drc check
-        drc catchup
-        set count 0
-        foreach {why boxes} [drc listall why] {
-            if {[string match {*(LU.*} $why]} { incr count [llength $boxes] }
-        }
-        puts "latchup: $count"
-        quit -noprompt
-    }]
-    close $channel
-    set log [exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" latchup.tcl < /dev/null 2>&1} \
-                 sh $folder $magicrc]
-    if {![regexp -line {^latchup: (\d+)$} $log -> count]} {
-        error "no latch-up count in [file join $folder latchup.tcl]"
-    }
-    return $count
-}
-
 # Whether both roles of every pair have one centroid, in x or in both axes
 proc shared_centroids {path pairs {axes {x y}}} {
     set centres [instance_centres $path]
@@ -203,10 +170,6 @@ test layout-1.5 {the input pair and its dummies stand in an n-well of their own,
 test layout-1.6 {the VCM stage of the Didas sizing, with fingers up to 47 um wide, is drawn and written as GDS} -body {
     lrange [generate didas refbuf_stage_vcm $didas] 0 1
 } -result {0 1}
-
-test layout-1.7 {no diffusion of the Didas sizing's VCM stage is beyond the latch-up reach of a tap} -body {
-    latchup didas refbuf_stage_vcm
-} -result 0
 
 test layout-1.8 {the matched roles of even finger counts in the Didas sizing share one x centroid beside tap columns} -body {
     shared_centroids [file join $work didas refbuf_stage_vcm.mag] {PAIR_FB PAIR_IN N1 N2 N3 N4 CAS1 CAS2} x

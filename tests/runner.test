@@ -86,9 +86,9 @@ test runner-2.5 {a folder without test files fails} -body {
 test runner-3.1 {a listed failing test is printed as a miss and does not fail} -body {
     set result [run_on miss {miss.test} [file join $inputs misses.txt]]
     list [summary $result] \
-         [regexp -line {^miss: runner-miss-1 } [lindex $result 2]] \
-         [regexp -line {^listed miss passes: runner-miss-2 } [lindex $result 2]] \
-         [regexp -line {^listed miss not run: runner-gone-1 } [lindex $result 2]]
+         [regexp -line {^miss: miss-1.1 } [lindex $result 2]] \
+         [regexp -line {^listed miss passes: miss-1.2 } [lindex $result 2]] \
+         [regexp -line {^listed miss not run: gone-1.1 } [lindex $result 2]]
 } -result {{0 {1 passed, 0 failed}} 1 1 1}
 
 test runner-3.2 {a missing list of misses fails} -body {
@@ -99,9 +99,37 @@ test runner-3.3 {a list entry without a reason fails} -body {
     file mkdir $work
     set path [file join $work garbled_misses.txt]
     set channel [open $path w]
-    puts $channel "runner-pass-1"
+    puts $channel "pass-1.1"
     close $channel
     summary [run_on garbled {pass.test} $path]
 } -result {1 {0 passed, 1 failed}}
+
+test runner-3.4 {a list entry that is not a grouped test name fails} -body {
+    file mkdir $work
+    set path [file join $work ungrouped_misses.txt]
+    set channel [open $path w]
+    puts $channel "extracted-netlist  an ungrouped name"
+    close $channel
+    summary [run_on ungrouped_list {pass.test} $path]
+} -result {1 {0 passed, 1 failed}}
+
+test runner-3.5 {a listed miss matches the whole name, not its first characters} -body {
+    file mkdir $work
+    set path [file join $work prefix_misses.txt]
+    set channel [open $path w]
+    puts $channel "prefix-1.1  a shorter name than the failing prefix-1.10"
+    close $channel
+    set result [run_on prefix {prefix.test} $path]
+    list [summary $result] [regexp -line {^listed miss not run: prefix-1.1 } [lindex $result 2]]
+} -result {{1 {1 passed, 1 failed}} 1}
+
+# ---------------------------------------------------------------- test names
+
+test runner-4.1 {a test outside its file's group fails, one count for each} -body {
+    set result [run_on ungrouped {ungrouped.test}]
+    list [summary $result] \
+         [regexp {test 'extracted-netlist' is not named ungrouped-N.M} [lindex $result 2]] \
+         [regexp {test 'pass-1.1' is not named ungrouped-N.M} [lindex $result 2]]
+} -result {{1 {3 passed, 2 failed}} 1 1}
 
 cleanupTests

@@ -244,17 +244,6 @@ test size-7.3 {a record without a knob fails} -body {
     ::didas::size::read_record $path
 } -returnCodes error -match glob -result {*no knob 'vcm_comp'*}
 
-test size-7.4 {the sizing made again from the record equals the committed sizing file} -body {
-    set target [file join $work again.tcl]
-    set here [pwd]
-    cd $root
-    lassign [didas_size cace/dual_refbuf.yaml [list -knobs didas/sizing/closure.tcl -o $target]] status
-    cd $here
-    set channel [open $target r]; set again [read $channel]; close $channel
-    set channel [open [file join $root didas sizing dual_refbuf.tcl] r]; set committed [read $channel]; close $channel
-    list $status [expr {$again eq $committed}]
-} -result {0 1}
-
 # ---------------------------------------------------------------- bad datasheets
 
 test size-6.1 {20 uA of supply names the binding constraint and writes nothing} -body {

@@ -35,7 +35,7 @@ proc jobs {} {
         set deck [file join $folder deck.sp]
         set channel [open $deck w]
         puts -nonewline $channel [string map [list @COMBINED@ $combined @PROCESS@ [dict get $fields process] \
-            @RES@ $res @CAP@ $cap @RESCAP@ $rescap @XSCHEM@ [file join $root xschem] \
+            @RES@ $res @CAP@ $cap @RESCAP@ $rescap @XSCHEM@ [file join $root build xschem] \
             @TEMP@ [dict get $fields temp] @VDD@ [dict get $fields vdd]] $template]
         close $channel
         lappend result [dict create deck $deck folder $folder]

@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-test runner-crash-1 {runs before the stop} -body { expr {1 + 1} } -result 2
+test crash-1.1 {runs before the stop} -body { expr {1 + 1} } -result 2
 error "stopped on purpose before cleanupTests"
 
 cleanupTests

@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-test runner-pass-1 {one} -body { expr {1 + 1} } -result 2
-test runner-pass-2 {two} -body { string length abc } -result 3
+test pass-1.1 {one} -body { expr {1 + 1} } -result 2
+test pass-1.2 {two} -body { string length abc } -result 3
 
 cleanupTests

@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-test runner-skip-1 {skipped} -constraints notDefined -body { expr {1 + 1} } -result 2
-test runner-skip-2 {runs} -body { expr {1 + 1} } -result 2
+test skip-1.1 {skipped} -constraints notDefined -body { expr {1 + 1} } -result 2
+test skip-1.2 {runs} -body { expr {1 + 1} } -result 2
 
 cleanupTests

@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-test runner-status-1 {passes} -body { expr {1 + 1} } -result 2
+test status-1.1 {passes} -body { expr {1 + 1} } -result 2
 
 cleanupTests
 exit 4
