@@ -70,8 +70,10 @@ proc ::didas::budget::output {level units unit_cap precharges window resolution 
 }
 
 # ---------------------------------------------------------------- budget
+# The settling figures of both outputs, and the current budget, which every
+# datasheet must allow.
 
-proc ::didas::budget::compute {sheet} {
+proc ::didas::budget::settling {sheet} {
     set resolution [::didas::datasheet::count $sheet resolution 1 24]
     set window     [::didas::datasheet::positive $sheet settle_time]
     set reference  [::didas::datasheet::positive $sheet vref_in]
@@ -92,12 +94,15 @@ proc ::didas::budget::compute {sheet} {
         set precharges [::didas::datasheet::values $sheet ${name}_precharge]
         dict set budget $name [output $level $units $unit_cap $precharges $window $resolution $lsb $decoupling]
         if {[dict get $budget $name step] <= 0} {
-            error "datasheet: condition '${name}_precharge' leaves the load no step"
+            ::didas::datasheet::fail $sheet "condition '${name}_precharge' leaves the load no step"
         }
     }
-    if {[::didas::datasheet::has $sheet corner]} {
-        dict set budget current [current $sheet $budget]
-    }
+    return $budget
+}
+
+proc ::didas::budget::compute {sheet} {
+    set budget [settling $sheet]
+    dict set budget current [current $sheet $budget]
     return $budget
 }
 
@@ -110,22 +115,17 @@ proc ::didas::budget::current {sheet budget} {
     variable assumptions
     set corners [::didas::datasheet::corners $sheet]
     if {"ss" ni $corners} {
-        error "datasheet: condition 'corner' lacks ss, where the current budget is made"
+        ::didas::datasheet::fail $sheet "condition 'corner' lacks ss, where the current budget is made"
     }
     if {[dict get $budget decoupling] eq ""} {
-        error "datasheet: condition 'decoupling' is missing, and the current budget needs it"
+        ::didas::datasheet::fail $sheet "condition 'decoupling' is missing, and the current budget needs it"
     }
     set hot [::didas::measure::largest [::didas::datasheet::values $sheet temperature]]
-    set limit ""
-    foreach spec [::didas::datasheet::specs $sheet] {
-        lassign $spec parameter metric minimum maximum
-        if {$parameter eq "supply_current"} {
-            set unit [dict get $sheet parameters supply_current unit]
-            set limit [expr {$maximum * [::didas::datasheet::scale supply_current $unit]}]
-        }
-    }
-    if {$limit eq ""} {
-        error "datasheet: parameter 'supply_current' with a maximum is missing"
+    set unit    [::didas::datasheet::unit $sheet supply_current]
+    set maximum [::didas::datasheet::bound $sheet supply_current maximum]
+    set limit   [expr {$maximum * [::didas::datasheet::scale $sheet "parameter 'supply_current'" $unit]}]
+    if {$limit <= 0} {
+        ::didas::datasheet::fail $sheet "parameter 'supply_current' has the maximum $maximum $unit, which is not above zero"
     }
 
     set ut [thermal $hot]
@@ -173,7 +173,7 @@ proc ::didas::budget::si {value unit} {
     return "[format %.3g [expr {$value / 1e-15}]] f$unit"
 }
 
-proc ::didas::budget::report {budget source} {
+proc ::didas::budget::settling_text {budget source} {
     set lines {}
     lappend lines "Budget from $source"
     lappend lines [format "%d bits, settling window %s, reference %s, LSB %s, eps 2^-%d" \
@@ -204,15 +204,13 @@ proc ::didas::budget::report {budget source} {
     if {[dict get $budget decoupling] ne ""} {
         lappend lines "" "Decoupling on each output: [si [dict get $budget decoupling] F]"
     }
-    if {![dict exists $budget current]} {
-        lappend lines "" "Current budget: not made, the datasheet lists no corner"
-        return [join $lines \n]
-    }
+    return [join $lines \n]
+}
 
-    set current [dict get $budget current]
-    lappend lines "" [format "Current budget at %s, %s C (UT %s, EKV gm/ID)" \
+proc ::didas::budget::current_text {current} {
+    set lines [list [format "Current budget at %s, %s C (UT %s, EKV gm/ID)" \
         [dict get $current corner] [format %g [dict get $current temperature]] \
-        [si [dict get $current ut] V]]
+        [si [dict get $current ut] V]]]
     lappend lines [format "%-36s %10s %10s %10s" Line gm gm/ID current]
     foreach line [dict get $current lines] {
         lassign $line label gm gmid amount
@@ -231,4 +229,8 @@ proc ::didas::budget::report {budget source} {
                                          : "over by [si [expr {$rule - $limit}] A]"}]
     lappend lines "with both followers at the f_ug rule: [si $rule A], $verdict"
     return [join $lines \n]
+}
+
+proc ::didas::budget::report {budget source} {
+    return "[settling_text $budget $source]\n\n[current_text [dict get $budget current]]"
 }

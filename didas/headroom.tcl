@@ -5,16 +5,19 @@
 namespace eval ::didas::headroom {
     variable floor   0.05
     variable models  {nfet_g5v0d10v5 pfet_g5v0d10v5}
+    variable skipped {cap_mim_m3_1}
     variable corners {ss_cold fs_cold}
     variable supply  3.0
 }
 
 # ---------------------------------------------------------------- netlist
 # Reads the transistors of one subcircuit: name, drain, gate, source, body
-# and model.  Continuation lines are joined first.
+# and model.  Continuation lines are joined first.  A capacitor has no
+# saturation margin and is skipped, and any other model is an error.
 
 proc ::didas::headroom::transistors {text cell} {
     variable models
+    variable skipped
     set joined {}
     foreach line [split $text \n] {
         if {[string match "+*" $line]} {
@@ -50,7 +53,10 @@ proc ::didas::headroom::transistors {text cell} {
         if {$model eq ""} {
             error "headroom: device '[lindex $words 0]' has no kit model"
         }
-        if {$model ni $models} { continue }
+        if {$model in $skipped} { continue }
+        if {$model ni $models} {
+            error "headroom: device '[lindex $words 0]' of '$cell' has the model '$model', which the headroom report does not know"
+        }
         if {[llength $words] < 6} {
             error "headroom: device '[lindex $words 0]' has too few terminals"
         }
@@ -94,6 +100,29 @@ proc ::didas::headroom::role_of {device} {
         error "headroom: device '[dict get $device name]' ($d $g $s $b) matches [llength $matches] roles"
     }
     return [lindex $matches 0]
+}
+
+# The roles of a stage of the sizing that the report measures.
+proc ::didas::headroom::roles {sizing stage} {
+    variable models
+    set result {}
+    foreach role [::didas::stage::roles] {
+        if {[dict get $sizing stages $stage devices $role model] in $models} { lappend result $role }
+    }
+    return $result
+}
+
+# Every role must have a device in the extraction.
+proc ::didas::headroom::covered {devices roles cell} {
+    set found {}
+    foreach device $devices { lappend found [role_of $device] }
+    set missing {}
+    foreach role $roles {
+        if {$role ni $found} { lappend missing $role }
+    }
+    if {[llength $missing] > 0} {
+        error "headroom: the extraction of '$cell' has no device of role [join $missing {, }] of the sizing"
+    }
 }
 
 # ---------------------------------------------------------------- deck
@@ -154,12 +183,12 @@ proc ::didas::headroom::below {margins} {
     return $result
 }
 
-proc ::didas::headroom::measure {netlist cell input corner models folder} {
+proc ::didas::headroom::measure {netlist cell input corner models folder roles} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
     set devices [transistors $text $cell]
-    foreach device $devices { role_of $device }
+    covered $devices $roles $cell
 
     set lines [concat [deck $netlist $cell $input $corner $models] \
                       [probe_lines $devices] [list ".endc" ".end"]]

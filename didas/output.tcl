@@ -32,14 +32,20 @@ proc ::didas::output::writable {command option path} {
 }
 
 # ---------------------------------------------------------------- writing
-# Each file is written as PATH.partial and renamed only once every file of
-# the step is whole; on any error the partial files are removed.
+# Each file is written under its partial name and renamed only once every
+# file of the step is whole; on any error the partial files are removed.
+# The partial name holds the process id, because parallel runs of one
+# script may write the same file.
+
+proc ::didas::output::partial {path} {
+    return $path.partial-[pid]
+}
 
 proc ::didas::output::commit {command files} {
     set written {}
     set failure ""
     dict for {path text} $files {
-        set partial $path.partial
+        set partial [partial $path]
         if {[catch {
             file mkdir [file dirname $path]
             set channel [open $partial w]
@@ -59,7 +65,7 @@ proc ::didas::output::commit {command files} {
         error $failure
     }
     dict for {path text} $files {
-        file rename -force -- $path.partial $path
+        file rename -force -- [partial $path] $path
     }
     return [dict keys $files]
 }

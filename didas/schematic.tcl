@@ -180,26 +180,25 @@ proc ::didas::schematic::sym {stage source} {
 }
 
 # ---------------------------------------------------------------- writing
+# The netlist, schematic and symbol of every cell are written as one set, so
+# that a failure leaves none of them.
 
-proc ::didas::schematic::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+proc ::didas::schematic::paths {sizing directory} {
+    set result {}
+    foreach cell [::didas::core::cell_names $sizing] {
+        set base [file join $directory $cell]
+        lappend result $base.spice $base.sch $base.sym
+    }
+    return $result
 }
 
 proc ::didas::schematic::write_all {sizing source directory} {
-    file mkdir $directory
-    set written {}
-    set cells [dict keys [dict get $sizing stages]]
-    if {[dict exists $sizing core]} {
-        set cells [::didas::core::cell_names $sizing]
+    set files {}
+    foreach cell [::didas::core::cell_names $sizing] {
+        set base [file join $directory $cell]
+        dict set files $base.spice [spice $sizing $cell $source]
+        dict set files $base.sch   [sch $sizing $cell $source]
+        dict set files $base.sym   [sym $cell $source]
     }
-    foreach stage $cells {
-        set base [file join $directory $stage]
-        write_file $base.spice [spice $sizing $stage $source]
-        write_file $base.sch   [sch $sizing $stage $source]
-        write_file $base.sym   [sym $stage $source]
-        lappend written $base.spice $base.sch $base.sym
-    }
-    return $written
+    return [::didas::output::commit schematic $files]
 }

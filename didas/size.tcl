@@ -444,16 +444,10 @@ proc ::didas::size::psrr {context devices operating capacitor} {
 # tables, the matching coefficients and the resistor card.
 
 proc ::didas::size::limit {sheet parameter bound} {
-    foreach spec [::didas::datasheet::specs $sheet] {
-        lassign $spec name metric minimum maximum
-        if {$name ne $parameter} { continue }
-        set value [expr {$bound eq "maximum" ? $maximum : $minimum}]
-        if {$value eq ""} { break }
-        set unit [dict get $sheet parameters $name unit]
-        if {$unit in {mV dB}} { return $value }
-        return [expr {$value * [::didas::datasheet::scale $name $unit]}]
-    }
-    error "datasheet: parameter '$parameter' with a $bound is missing, and the sizing needs it"
+    set value [::didas::datasheet::bound $sheet $parameter $bound]
+    set unit  [::didas::datasheet::unit $sheet $parameter]
+    if {$unit in {mV dB}} { return $value }
+    return [expr {$value * [::didas::datasheet::scale $sheet "parameter '$parameter'" $unit]}]
 }
 
 proc ::didas::size::context {sheet tables pelgrom} {

@@ -4,6 +4,7 @@
 
 namespace eval ::didas::sizing {
     variable kits   {sky130}
+    variable stages {refbuf_stage_vref refbuf_stage_vcm}
     variable models {
         nfet_g5v0d10v5 {kind fet  wmin 0.42 lmin 0.5}
         pfet_g5v0d10v5 {kind fet  wmin 0.42 lmin 0.5}
@@ -186,19 +187,29 @@ proc ::didas::sizing::check_core {sizing} {
     }
 }
 
+# The core instantiates both stages, so a sizing must hold both and the
+# core itself.
+
 proc ::didas::sizing::check {sizing {path sizing}} {
     variable kits
+    variable stages
     check_keys $sizing {kit origin stages core} $path
     set kit [require $sizing kit $path]
     if {$kit ni $kits} {
         error "sizing: unknown kit '$kit' in $path"
     }
-    set stages [require $sizing stages $path]
-    if {[catch {dict size $stages}] || [dict size $stages] == 0} {
+    set given [require $sizing stages $path]
+    if {[catch {dict size $given}] || [dict size $given] == 0} {
         error "sizing: $path has no stages"
     }
-    check_keys $stages {} $path
-    dict for {stage body} $stages {
+    check_keys $given $stages $path
+    foreach stage $stages {
+        if {![dict exists $given $stage]} {
+            error "sizing: $path has no stage '$stage'"
+        }
+    }
+    require $sizing core $path
+    dict for {stage body} $given {
         if {[catch {dict size $body}]} {
             error "sizing: stage '$stage' is not a dict"
         }
@@ -224,8 +235,6 @@ proc ::didas::sizing::check {sizing {path sizing}} {
             check_device $stage $role $device
         }
     }
-    if {[dict exists $sizing core]} {
-        check_core $sizing
-    }
+    check_core $sizing
     return $sizing
 }

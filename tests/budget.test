@@ -9,8 +9,9 @@ lappend auto_path [file join $root didas]
 package require didas
 
 set work      [file join $root build tests budget]
+set cases     [file join $root tests cases]
 set datasheet [file join $root cace dual_refbuf.yaml]
-set study     [file join $root tests cases study_budget.yaml]
+set study     [file join $cases study_budget.yaml]
 set limits    [file join $root signoff dual_refbuf.limits.toml]
 file delete -force $work
 file mkdir $work
@@ -65,6 +66,18 @@ proc variant {name source replacements} {
     return $path
 }
 
+# What didas budget must give for a refused datasheet: exit status 1, no
+# report, one line naming the file, and no output file.
+proc refusal {path text} {
+    list 1 {} "datasheet '$path': $text" 0
+}
+
+# The same for a variant of the given name.
+proc refused {name text} {
+    global work
+    refusal [file join $work $name.yaml] $text
+}
+
 # The two figures of a report line, VREF_OUT then VCM.
 proc row {report label} {
     foreach line [split $report \n] {
@@ -107,16 +120,23 @@ test budget-1.1 {the fixture holds the study's five figures} -body {
     llength [fixture]
 } -result 15
 
-test budget-1.2 {didas budget prints the study's five figures} -body {
-    lassign [didas_budget $study] status report
+# The study's case lists no corner, so it has settling figures but no
+# current budget, and didas budget refuses it.
+test budget-1.2 {the settling budget of the study gives its five figures} -body {
+    set budget [::didas::budget::settling [::didas::datasheet::read $study]]
+    set report [::didas::budget::settling_text $budget $study]
     set misses {}
     foreach {quantity output figure} [fixture] {
         set figures [row $report [dict get $labels $quantity]]
         set printed [lindex $figures [expr {$output eq "vref" ? 0 : 1}]]
         if {$printed ne $figure} { lappend misses "$quantity $output: $printed, not $figure" }
     }
-    list $status $misses
-} -result {0 {}}
+    set misses
+} -result {}
+
+test budget-1.3 {didas budget refuses the study's case, which has no kit and no corner} -body {
+    lrange [didas_budget $study study] 0 3
+} -result [refusal $study "key 'PDK' is missing, so corners cannot be checked"]
 
 # ---------------------------------------------------------------- the buffer
 # Hand figures: 5.12 pF at 0 V onto 100 pF from 1.0 V shares
@@ -191,7 +211,7 @@ test budget-4.1 {24 bits pass and 25 fail} -body {
     typical: 10} {unit: bit
     typical: 25}}]
     list [lindex [didas_budget $pass] 0] [lrange [didas_budget $fail bits25] 0 3]
-} -result {0 {1 {} {datasheet: condition 'resolution' is 25, outside 1 to 24} 0}}
+} -result [list 0 [refused bits25 "condition 'resolution' is 25, outside 1 to 24"]]
 
 test budget-4.2 {1 bit passes and 0 fail} -body {
     set pass [variant bits1 $datasheet {{unit: bit
@@ -201,7 +221,7 @@ test budget-4.2 {1 bit passes and 0 fail} -body {
     typical: 10} {unit: bit
     typical: 0}}]
     list [lindex [didas_budget $pass] 0] [lrange [didas_budget $fail bits0] 0 3]
-} -result {0 {1 {} {datasheet: condition 'resolution' is 0, outside 1 to 24} 0}}
+} -result [list 0 [refused bits0 "condition 'resolution' is 0, outside 1 to 24"]]
 
 test budget-4.3 {a zero or negative capacitance fails, a small one passes} -body {
     set small [variant cap_small $datasheet {{typical: 100} {typical: 0.001}}]
@@ -211,7 +231,8 @@ test budget-4.3 {a zero or negative capacitance fails, a small one passes} -body
   vref_load_units}}]
     list [lindex [didas_budget $small] 0] [lrange [didas_budget $zero cap_zero] 0 3] \
          [lrange [didas_budget $minus cap_minus] 0 3]
-} -match glob -result {0 {1 {} {datasheet: condition 'decoupling' must be above zero, not 0.0} 0} {1 {} {datasheet: condition 'dac_unit_cap' must be above zero, not -1*e-14} 0}}
+} -result [list 0 [refused cap_zero "condition 'decoupling' must be above zero, not 0 pF"] \
+                 [refused cap_minus "condition 'dac_unit_cap' must be above zero, not -10 fF"]]
 
 test budget-4.4 {a zero or negative time fails, a short one passes} -body {
     set short [variant time_short $datasheet {{typical: 2
@@ -225,22 +246,23 @@ test budget-4.4 {a zero or negative time fails, a short one passes} -body {
   resolution}}]
     list [lindex [didas_budget $short] 0] [lrange [didas_budget $zero time_zero] 0 3] \
          [lrange [didas_budget $minus time_minus] 0 3]
-} -match glob -result {0 {1 {} {datasheet: condition 'settle_time' must be above zero, not 0.0} 0} {1 {} {datasheet: condition 'settle_time' must be above zero, not -2*e-*6} 0}}
+} -result [list 0 [refused time_zero "condition 'settle_time' must be above zero, not 0 us"] \
+                 [refused time_minus "condition 'settle_time' must be above zero, not -2 us"]]
 
 test budget-4.5 {a precharge level equal to the output level everywhere leaves no step} -body {
     lrange [didas_budget [variant no_step $datasheet {{enumerate: [0.0]} {enumerate: [1.0]}}] no_step] 0 3
-} -result {1 {} {datasheet: condition 'vref_precharge' leaves the load no step} 0}
+} -result [refused no_step "condition 'vref_precharge' leaves the load no step"]
 
 # ---------------------------------------------------------------- bad input
 
 test budget-5.1 {a missing file fails} -body {
     lrange [didas_budget [file join $work none.yaml] missing] 0 3
-} -match glob -result {1 {} {datasheet: cannot read file *none.yaml'} 0}
+} -result [refused none "the file cannot be read"]
 
 test budget-5.2 {garbled YAML fails} -body {
     set path [variant garbled $datasheet {{description: Buffered} {description: "Buffered}}]
     lrange [didas_budget $path garbled] 0 3
-} -match glob -result {1 {} {datasheet: * is not valid YAML: *} 0}
+} -match glob -result [refused garbled "the file is not valid YAML (*)"]
 
 test budget-5.3 {a file that parses to no datasheet fails} -body {
     set path [file join $work scrap.yaml]
@@ -248,29 +270,29 @@ test budget-5.3 {a file that parses to no datasheet fails} -body {
     puts $channel "name: \["
     close $channel
     lrange [didas_budget $path scrap] 0 3
-} -match glob -result {1 {} {datasheet: * has no key 'default_conditions'} 0}
+} -result [refusal [file join $work scrap.yaml] "key 'default_conditions' is missing"]
 
 test budget-5.4 {a missing key is named} -body {
     lrange [didas_budget [variant no_key $datasheet {{  settle_time:} {  settle_span:}}] no_key] 0 3
-} -result {1 {} {datasheet: condition 'settle_time' is missing} 0}
+} -result [refused no_key "condition 'settle_time' is missing"]
 
 test budget-5.5 {a value that is not a number is named} -body {
     lrange [didas_budget [variant text $datasheet {{typical: 10
   vref_load_units} {typical: ten
   vref_load_units}}] text] 0 3
-} -result {1 {} {datasheet: condition 'dac_unit_cap' holds 'ten', not a number} 0}
+} -result [refused text "condition 'dac_unit_cap' holds 'ten', not a number"]
 
 test budget-5.6 {a corner that is not in the kit is named} -body {
     lrange [didas_budget [variant nokit $datasheet {{[tt, ss, ff, sf, fs]} {[tt, ss, nokit]}}] nokit] 0 3
-} -result {1 {} {datasheet: condition 'corner' names 'nokit', which is not a corner of sky130A} 0}
+} -result [refused nokit "condition 'corner' names 'nokit', which is not a corner of sky130A"]
 
 test budget-5.7 {a kit that is not on this machine is named} -body {
     lrange [didas_budget [variant kit $datasheet {{PDK: sky130A} {PDK: nokit}}] kit] 0 3
-} -result {1 {} {datasheet: key 'PDK' names 'nokit', which is not a kit on this machine} 0}
+} -result [refused kit "key 'PDK' names 'nokit', which is not a kit on this machine"]
 
 test budget-5.8 {an unknown unit is named} -body {
     lrange [didas_budget [variant unit $datasheet {{unit: fF} {unit: fX}}] unit] 0 3
-} -result {1 {} {datasheet: condition 'dac_unit_cap' has the unknown unit 'fX'} 0}
+} -result [refused unit "condition 'dac_unit_cap' has the unknown unit 'fX'"]
 
 test budget-5.9 {a good datasheet writes its report with -o} -body {
     lassign [didas_budget $datasheet good] status output message written
@@ -279,7 +301,119 @@ test budget-5.9 {a good datasheet writes its report with -o} -body {
 
 test budget-5.10 {a missing supply_current limit stops the current budget} -body {
     lrange [didas_budget [variant no_limit $datasheet {{  supply_current:} {  supply_draw:}}] no_limit] 0 3
-} -result {1 {} {datasheet: parameter 'supply_current' with a maximum is missing} 0}
+} -result [refused no_limit "parameter 'supply_current' is missing"]
+
+# ---------------------------------------------------------------- garbled datasheets
+# Each garbled case is refused with exit status 1 and one line that names
+# the file, the key and the bad value, and leaves no report behind.
+
+set supply_block "idd_ua:\n        maximum:\n          value: 80.0\n          fail: true"
+
+test budget-8.1 {conditions given as a list are refused} -body {
+    set path [file join $cases datasheet_conditions_list.yaml]
+    lrange [didas_budget $path conditions_list] 0 3
+} -result [refusal [file join $cases datasheet_conditions_list.yaml] \
+               "key 'default_conditions' is the list \[a, b, c\], not a table"]
+
+test budget-8.2 {parameters given as a number are refused} -body {
+    set path [file join $cases datasheet_parameters_word.yaml]
+    lrange [didas_budget $path parameters_word] 0 3
+} -result [refusal [file join $cases datasheet_parameters_word.yaml] \
+               "key 'parameters' is '5', not a table"]
+
+test budget-8.3 {a spec given as a word is refused} -body {
+    set path [file join $cases datasheet_spec_word.yaml]
+    lrange [didas_budget $path spec_word] 0 3
+} -result [refusal [file join $cases datasheet_spec_word.yaml] \
+               "key 'spec' of parameter 'supply_current' is 'tight', not a table"]
+
+test budget-8.4 {a supply_current without a unit is refused} -body {
+    set path [variant no_unit $datasheet {{description: Total current from VDD, bias included
+    unit: uA} {description: Total current from VDD, bias included}}]
+    lrange [didas_budget $path no_unit] 0 3
+} -result [refused no_unit "parameter 'supply_current' has no unit"]
+
+test budget-8.5 {a supply_current with only a minimum is refused} -body {
+    set path [variant only_minimum $datasheet [list $supply_block [string map {maximum minimum} $supply_block]]]
+    lrange [didas_budget $path only_minimum] 0 3
+} -result [refused only_minimum "parameter 'supply_current' has no maximum"]
+
+test budget-8.6 {a supply_current maximum of -80 uA is refused} -body {
+    set path [variant minus_limit $datasheet [list $supply_block [string map {80.0 -80.0} $supply_block]]]
+    lrange [didas_budget $path minus_limit] 0 3
+} -result [refused minus_limit "parameter 'supply_current' has the maximum -80.0 uA, which is not above zero"]
+
+test budget-8.7 {a supply_current maximum of 0 is refused and one of 0.001 uA passes} -body {
+    set zero  [variant zero_limit $datasheet [list $supply_block [string map {80.0 0.0} $supply_block]]]
+    set small [variant small_limit $datasheet [list $supply_block [string map {80.0 0.001} $supply_block]]]
+    lassign [didas_budget $small] status report
+    list [lrange [didas_budget $zero zero_limit] 0 3] $status \
+         [string match "*supply_current limit of 1 nA: over by*" $report]
+} -result [list [refused zero_limit "parameter 'supply_current' has the maximum 0.0 uA, which is not above zero"] 0 1]
+
+test budget-8.8 {a bound given as a bare number is refused} -body {
+    set path [variant bare_bound $datasheet [list $supply_block "idd_ua:\n        maximum: 80.0"]]
+    lrange [didas_budget $path bare_bound] 0 3
+} -result [refused bare_bound "the maximum of parameter 'supply_current' is '80.0', not a table"]
+
+test budget-8.9 {a bound without a value is refused} -body {
+    set path [variant no_value $datasheet [list $supply_block "idd_ua:\n        maximum:\n          fail: true"]]
+    lrange [didas_budget $path no_value] 0 3
+} -result [refused no_value "the maximum of parameter 'supply_current' has no value"]
+
+test budget-8.10 {two metrics that both give the supply_current maximum are refused} -body {
+    set path [variant two_metrics $datasheet [list $supply_block \
+        "$supply_block\n      idd_peak_ua:\n        maximum:\n          value: 90.0\n          fail: true"]]
+    lrange [didas_budget $path two_metrics] 0 3
+} -result [refused two_metrics "parameter 'supply_current' gives a maximum in 2 metrics (80.0, 90.0)"]
+
+test budget-8.11 {an output under a plain file is refused before any work} -body {
+    set plain [file join $work plain.txt]
+    set channel [open $plain w]
+    close $channel
+    set target [file join $plain out.txt]
+    set message "didas budget: -o '$target' cannot be written, because '$plain' is not a writable folder"
+    set printed [file join $work printed.txt]
+    set results {}
+    foreach path [list $datasheet [file join $work none.yaml]] {
+        set status [catch {exec [info nameofexecutable] [file join $root bin didas] budget $path -o $target \
+                               > $printed} output]
+        set channel [open $printed r]
+        set report [read $channel]
+        close $channel
+        lappend results [list $status [expr {$output eq $message}] $report [file exists $target]]
+    }
+    set results
+} -result {{1 1 {} 0} {1 1 {} 0}}
+
+set no_corner {{  corner:
+    display: Corner
+    description: Process corner
+    enumerate: [tt, ss, ff, sf, fs]
+} {}}
+
+test budget-8.12 {didas budget refuses a datasheet without a corner} -body {
+    lrange [didas_budget [variant no_corner $datasheet $no_corner] no_corner] 0 3
+} -result [refused no_corner "condition 'corner' is missing"]
+
+test budget-8.13 {didas size refuses a datasheet without a corner and writes no sizing} -body {
+    set path [variant size_no_corner $datasheet $no_corner]
+    set sizing [file join $work size_no_corner.tcl]
+    set status [catch {exec [info nameofexecutable] [file join $root bin didas] size $path -o $sizing \
+                           -tables [file join $root build didas tables] \
+                           -pelgrom [file join $root build didas pelgrom coefficients.tcl]} output]
+    list $status $output [file exists $sizing]
+} -result [list 1 "datasheet '[file join $work size_no_corner.yaml]': condition 'corner' is missing" 0]
+
+test budget-8.14 {the limits of the sizing name a parameter without a unit} -body {
+    set path [variant offset_no_unit $datasheet {{VREF_IN, mean and 3 sigma of 40 mismatch samples
+    unit: mV} {VREF_IN, mean and 3 sigma of 40 mismatch samples}}]
+    ::didas::size::limit [::didas::datasheet::read $path] vref_offset maximum
+} -returnCodes error -result "datasheet '[file join $work offset_no_unit.yaml]': parameter 'vref_offset' has no unit"
+
+test budget-8.15 {the limits of the sizing name a missing bound} -body {
+    ::didas::size::limit [::didas::datasheet::read $datasheet] vref_settle minimum
+} -returnCodes error -result "datasheet '$datasheet': parameter 'vref_settle' has no minimum"
 
 # ---------------------------------------------------------------- the datasheet against the locked limits
 # Every row of the limits file is a parameter of the same name, whose spec

@@ -167,6 +167,6 @@ test core-layout-4.1 {a missing child layout stops the core generator and writes
 
 test core-layout-4.2 {a sizing without a core stops the divider generator and writes no GDS} -body {
     generate nocore refbuf_divider.tcl refbuf_divider [variant nocore {dict unset sizing core}]
-} -match glob -result {1 0 {layout: the sizing * has no core}}
+} -match glob -result {1 0 {sizing: *nocore.tcl has no 'core'}}
 
 cleanupTests

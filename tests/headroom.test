@@ -11,6 +11,8 @@ package require didas
 
 set work   [file join $root build tests headroom]
 set limits [file join $root signoff dual_refbuf.limits.toml]
+set sizing [::didas::sizing::read [file join $root didas sizing dual_refbuf.tcl]]
+set roles  [::didas::headroom::roles $sizing refbuf_stage_vref]
 set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 file delete -force $work
 file mkdir $work
@@ -44,6 +46,10 @@ test headroom-1.5 {a continuation line before any card fails} -body {
     ::didas::headroom::transistors "+ a b\n" cell
 } -returnCodes error -result {headroom: continuation line before any card}
 
+test headroom-1.6 {a device of a model that the report does not know fails} -body {
+    ::didas::headroom::transistors ".subckt cell a\nX1 a g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\nX2 a g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends cell\n" cell
+} -returnCodes error -result {headroom: device 'X2' of 'cell' has the model 'nfet_01v8', which the headroom report does not know}
+
 # ---------------------------------------------------------------- roles
 
 test headroom-2.1 {a device is matched with drain and source in either order} -body {
@@ -58,6 +64,23 @@ test headroom-2.2 {a device with every terminal on one net is a dummy} -body {
 test headroom-2.3 {a device on nets of no role fails} -body {
     ::didas::headroom::role_of [device X4 d2 vbp out vss]
 } -returnCodes error -result {headroom: device 'X4' (D2 VBP OUT VSS) matches 0 roles}
+
+test headroom-2.4 {the roles of the sizing are its transistors, without the capacitor} -body {
+    list [llength $roles] [expr {"comp" in $roles}] [expr {"n2" in $roles}]
+} -result [list [expr {[llength [::didas::stage::roles]] - 1}] 0 1]
+
+test headroom-2.5 {a role of the sizing without a device fails and names the role and the cell} -body {
+    ::didas::headroom::covered [list [device X1 d2 g out vss] [device X2 VDD VDD VDD VDD pfet_g5v0d10v5]] \
+        {n2 n4} refbuf_stage_vref
+} -returnCodes error -result {headroom: the extraction of 'refbuf_stage_vref' has no device of role n4 of the sizing}
+
+test headroom-2.6 {every missing role is named} -body {
+    ::didas::headroom::covered [list [device X1 d2 g out vss]] {n1 n2 n4} refbuf_stage_vref
+} -returnCodes error -result {headroom: the extraction of 'refbuf_stage_vref' has no device of role n1, n4 of the sizing}
+
+test headroom-2.7 {devices of every role pass} -body {
+    ::didas::headroom::covered [list [device X1 d2 g out vss] [device X2 out ibias vss vss]] {n2 n4} refbuf_stage_vref
+} -result {}
 
 # ---------------------------------------------------------------- least and floor
 
@@ -89,7 +112,7 @@ test headroom-4.1 {the extracted VREF stage gives every margin at ss_cold} -body
     set netlist [file join $work extracted refbuf_stage_vref.spice]
     set corner [::didas::measure::corner $limits ss_cold]
     set result [::didas::headroom::measure $netlist refbuf_stage_vref 1.0 $corner $models \
-                    [file join $work ss_cold]]
+                    [file join $work ss_cold] $roles]
     list $status [llength [dict keys [dict get $result margins]]]
 } -result [list 0 [expr {[llength [::didas::stage::roles]] - 1}]]
 
@@ -102,5 +125,41 @@ test headroom-4.2 {the tail margin agrees with VDD minus V(TAIL)} -body {
 test headroom-4.3 {V1 follows the 1.0 V input within 10 mV} -body {
     ::didas::measure::within [dict get $result nodes node_v1] 1.0 0.01
 } -result 1
+
+test headroom-4.4 {the extracted VREF stage without its N2 fingers fails before ngspice runs} -body {
+    set channel [open [file join $work extracted refbuf_stage_vref.spice] r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach device [::didas::headroom::transistors $text refbuf_stage_vref] {
+        if {[::didas::headroom::role_of $device] eq "n2"} { lappend names [dict get $device name] }
+    }
+    set kept [lmap line [split $text \n] {
+        if {[lindex $line 0] in $names} continue
+        set line
+    }]
+    set netlist [file join $work no_n2.spice]
+    set channel [open $netlist w]
+    puts $channel [join $kept \n]
+    close $channel
+    set folder [file join $work no_n2]
+    set status [catch {::didas::headroom::measure $netlist refbuf_stage_vref 1.0 \
+                           [::didas::measure::corner $limits ss_cold] $models $folder $roles} message]
+    list [expr {[llength $names] > 0}] $status $message [file exists $folder]
+} -result {1 1 {headroom: the extraction of 'refbuf_stage_vref' has no device of role n2 of the sizing} 0}
+
+# ---------------------------------------------------------------- command
+
+test headroom-5.1 {didas-headroom refuses a report under a plain file before any work} -body {
+    set plain [file join $work plain.txt]
+    set channel [open $plain w]
+    close $channel
+    set report [file join $plain headroom.rst]
+    set folder [file join $work command]
+    set status [catch {exec [info nameofexecutable] [file join $root bin didas-headroom] \
+                           [file join $root didas sizing dual_refbuf.tcl] $folder $report} output]
+    list $status $output [file exists $folder] [file exists $report]
+} -result [list 1 "didas-headroom: REPORT '[file join $work plain.txt headroom.rst]' cannot be written,\
+because '[file join $work plain.txt]' is not a writable folder" 0 0]
 
 cleanupTests

@@ -370,6 +370,44 @@ foreach {number name edit message} {
     } -result {1 1 0}
 }
 
+test schematic-3.10 {a sizing without the VCM stage exits 1, names the stage and writes nothing} -body {
+    set directory [file join $scratch no_vcm]
+    set bad $sizing
+    dict unset bad stages refbuf_stage_vcm
+    set path [write_sizing no_vcm.tcl $bad]
+    lassign [schematic_command $path $directory] status output
+    list $status $output [file exists $directory]
+} -result [list 1 "sizing: [file join $scratch no_vcm.tcl] has no stage 'refbuf_stage_vcm'" 0]
+
+test schematic-3.11 {a sizing without the core exits 1 and writes nothing} -body {
+    set directory [file join $scratch no_core]
+    set bad $sizing
+    dict unset bad core
+    set path [write_sizing no_core.tcl $bad]
+    lassign [schematic_command $path $directory] status output
+    list $status $output [file exists $directory]
+} -result [list 1 "sizing: [file join $scratch no_core.tcl] has no 'core'" 0]
+
+test schematic-3.12 {a folder under a plain file is refused before any work} -body {
+    set plain [file join $scratch plain.txt]
+    set channel [open $plain w]
+    close $channel
+    set directory [file join $plain cells]
+    lassign [schematic_command $sizing_file $directory] status output
+    list $status $output
+} -result [list 1 "didas schematic: DIRECTORY '[file join $scratch plain.txt cells [lindex $cells 0]].spice'\
+cannot be written, because '[file normalize [file join $scratch plain.txt]]' is not a writable folder"]
+
+# A folder where one partial file belongs makes the writing fail half-way.
+test schematic-3.13 {a failure while writing leaves none of the cells' files} -body {
+    set directory [file join $scratch half]
+    file mkdir [::didas::output::partial [file join $directory refbuf_bias.sch]]
+    set status [catch {::didas::schematic::write_all $sizing $sizing_file $directory} message]
+    list $status [llength [split $message \n]] \
+         [string match "schematic: cannot write '*refbuf_bias.sch': *" $message] \
+         [glob -nocomplain -directory $directory *.spice *.sch *.sym]
+} -result {1 1 1 {}}
+
 test schematic-3.5 {a wrong argument count exits with the usage} -body {
     lassign [run_command [info nameofexecutable] bin/didas schematic $sizing_file] status output
     list $status [string match "*didas schematic SIZING DIRECTORY*" $output]

@@ -100,6 +100,24 @@ test sizing-2.7 {an unknown key in a stage fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref output 1.0}
 } -returnCodes error -match glob -result {sizing: *stage 'refbuf_stage_vref'*unknown key 'output'*}
 
+# The core instantiates both stages, so a sizing without one of them or
+# without the core would give a core netlist of a cell never written.
+test sizing-2.8 {a sizing without the VCM stage fails and names the file and the stage} -body {
+    read_variant {dict unset sizing stages refbuf_stage_vcm}
+} -returnCodes error -result "sizing: [file join $scratch variant.tcl] has no stage 'refbuf_stage_vcm'"
+
+test sizing-2.9 {a sizing without the VREF stage fails and names the file and the stage} -body {
+    read_variant {dict unset sizing stages refbuf_stage_vref}
+} -returnCodes error -result "sizing: [file join $scratch variant.tcl] has no stage 'refbuf_stage_vref'"
+
+test sizing-2.10 {a sizing without the core fails and names the file} -body {
+    read_variant {dict unset sizing core}
+} -returnCodes error -result "sizing: [file join $scratch variant.tcl] has no 'core'"
+
+test sizing-2.11 {a stage that the core does not instantiate fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_nokit [dict get $sizing stages refbuf_stage_vcm]}
+} -returnCodes error -result "sizing: [file join $scratch variant.tcl] has unknown key 'refbuf_stage_nokit'"
+
 # ---------------------------------------------------------------- devices
 
 test sizing-3.1 {a device without w fails} -body {
