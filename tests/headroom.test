@@ -12,7 +12,6 @@ package require didas
 set work   [file join $root build tests headroom]
 set limits [file join $root signoff dual_refbuf.limits.toml]
 set sizing [::didas::sizing::read [file join $root didas sizing dual_refbuf.tcl]]
-set roles  [::didas::headroom::roles $sizing refbuf_stage_vref]
 set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 file delete -force $work
 file mkdir $work
@@ -66,6 +65,7 @@ test headroom-2.3 {a device on nets of no role fails} -body {
 } -returnCodes error -result {headroom: device 'X4' (D2 VBP OUT VSS) matches 0 roles}
 
 test headroom-2.4 {the roles of the sizing are its transistors, without the capacitor} -body {
+    set roles [::didas::headroom::roles $sizing refbuf_stage_vref]
     list [llength $roles] [expr {"comp" in $roles}] [expr {"n2" in $roles}]
 } -result [list [expr {[llength [::didas::stage::roles]] - 1}] 0 1]
 
@@ -112,7 +112,7 @@ test headroom-4.1 {the extracted VREF stage gives every margin at ss_cold} -body
     set netlist [file join $work extracted refbuf_stage_vref.spice]
     set corner [::didas::measure::corner $limits ss_cold]
     set result [::didas::headroom::measure $netlist refbuf_stage_vref 1.0 $corner $models \
-                    [file join $work ss_cold] $roles]
+                    [file join $work ss_cold] [::didas::headroom::roles $sizing refbuf_stage_vref]]
     list $status [llength [dict keys [dict get $result margins]]]
 } -result [list 0 [expr {[llength [::didas::stage::roles]] - 1}]]
 
@@ -144,7 +144,8 @@ test headroom-4.4 {the extracted VREF stage without its N2 fingers fails before 
     close $channel
     set folder [file join $work no_n2]
     set status [catch {::didas::headroom::measure $netlist refbuf_stage_vref 1.0 \
-                           [::didas::measure::corner $limits ss_cold] $models $folder $roles} message]
+                           [::didas::measure::corner $limits ss_cold] $models $folder \
+                           [::didas::headroom::roles $sizing refbuf_stage_vref]} message]
     list [expr {[llength $names] > 0}] $status $message [file exists $folder]
 } -result {1 1 {headroom: the extraction of 'refbuf_stage_vref' has no device of role n2 of the sizing} 0}
 
