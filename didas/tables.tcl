@@ -28,6 +28,7 @@ namespace eval ::didas::tables {
 
     variable runs            0
     variable cache           {}
+    variable partial         .partial
 }
 
 # ---------------------------------------------------------------- kit
@@ -294,13 +295,15 @@ proc ::didas::tables::write {path device corner temperature curves} {
 
 # ---------------------------------------------------------------- building
 # One ngspice run per corner, in its own folder, with every temperature.
-# Tables are written under a temporary name and renamed once all are
-# good, so a failed step leaves none behind.
+# sweep writes the tables under partial names and publish renames them once
+# the step has passed its checks, so a failed step leaves no table behind,
+# whole or partial.  Both return the finished names.
 
-proc ::didas::tables::build {folder workers {corners_built {}} {temperatures_built {}}} {
+proc ::didas::tables::sweep {folder workers {corners_built {}} {temperatures_built {}}} {
     variable devices
     variable temperatures
     variable runs
+    variable partial
     if {![string is entier -strict $workers] || $workers < 1} {
         error "tables: the worker count must be a whole number of 1 or more, not '$workers'"
     }
@@ -310,19 +313,19 @@ proc ::didas::tables::build {folder workers {corners_built {}} {temperatures_bui
     set temperatures_built [lmap temperature $temperatures_built { celsius $temperature }]
     library
 
+    set paths {}
     set targets {}
     foreach corner $corners_built {
         foreach temperature $temperatures_built {
             foreach device $devices {
-                lappend targets [list $device $corner $temperature \
-                                     [file join $folder [name $device $corner $temperature]]]
+                set path [file join $folder [name $device $corner $temperature]]
+                lappend targets [list $device $corner $temperature $path]
+                lappend paths $path
             }
         }
     }
     file mkdir $folder
-    foreach target $targets {
-        file delete -force [lindex $target 3] "[lindex $target 3].partial"
-    }
+    discard $paths
 
     set status [catch {
         set jobs {}
@@ -342,25 +345,36 @@ proc ::didas::tables::build {folder workers {corners_built {}} {temperatures_bui
         foreach target $targets {
             lassign $target device corner temperature path
             set curves [sweeps [file join $folder runs $corner ${device}_$temperature.dat] $device]
-            write $path.partial $device $corner $temperature $curves
-        }
-        set written {}
-        foreach target $targets {
-            set path [lindex $target 3]
-            file rename -force $path.partial $path
-            lappend written $path
+            write $path$partial $device $corner $temperature $curves
         }
         foreach corner $corners_built {
             file delete {*}[glob -nocomplain -directory [file join $folder runs $corner] *.dat]
         }
     } message options]
     if {$status} {
-        foreach target $targets {
-            file delete -force [lindex $target 3] "[lindex $target 3].partial"
-        }
+        discard $paths
         return -options $options $message
     }
-    return $written
+    return $paths
+}
+
+proc ::didas::tables::publish {paths} {
+    variable partial
+    foreach path $paths {
+        file rename -force -- $path$partial $path
+    }
+    return $paths
+}
+
+proc ::didas::tables::discard {paths} {
+    variable partial
+    foreach path $paths {
+        file delete -force -- $path $path$partial
+    }
+}
+
+proc ::didas::tables::build {folder workers {corners_built {}} {temperatures_built {}}} {
+    publish [sweep $folder $workers $corners_built $temperatures_built]
 }
 
 # ---------------------------------------------------------------- reading
@@ -499,21 +513,48 @@ proc ::didas::tables::cached {path} {
     return [dict get $cache $path table]
 }
 
+# Every table of the kit's corners and of the temperatures must be there
+# under its finished name.  Tables that still carry the partial name come
+# from a step that failed or has not passed its checks, and are refused.
+
 proc ::didas::tables::load {folder} {
-    set paths [lsort [glob -nocomplain -directory $folder *.table]]
+    variable devices
+    variable temperatures
+    variable partial
+    set paths {}
+    set missing {}
+    foreach corner [corners] {
+        foreach temperature $temperatures {
+            foreach device $devices {
+                set path [file join $folder [name $device $corner $temperature]]
+                if {[file isfile $path]} { lappend paths $path } else { lappend missing [file tail $path] }
+            }
+        }
+    }
     if {[llength $paths] == 0} {
+        set partials [glob -nocomplain -directory $folder *.table$partial]
+        if {[llength $partials] > 0} {
+            error "tables: folder '$folder' holds no table, only [llength $partials] partial tables\
+of a didas tables step that did not pass its checks"
+        }
         error "tables: folder '$folder' holds no table"
+    }
+    if {[llength $missing] > 0} {
+        error "tables: folder '$folder' holds [llength $paths] of its [expr {[llength $paths] + [llength $missing]}]\
+tables, without [lindex $missing 0]"
     }
     foreach path $paths { cached $path }
     return $paths
 }
 
-proc ::didas::tables::table {folder device corner temperature} {
+# suffix names a table that still carries its partial name, for the check
+# before publish.
+proc ::didas::tables::table {folder device corner temperature {suffix ""}} {
     known_device $device
     known_corner $corner
-    set path [file join $folder [name $device $corner $temperature]]
+    set path [file join $folder [name $device $corner $temperature]]$suffix
     if {![file exists $path]} {
-        set built [lsort [glob -nocomplain -tails -directory $folder "${device}_${corner}_*.table"]]
+        set built [lsort [glob -nocomplain -tails -directory $folder "${device}_${corner}_*.table$suffix"]]
         error "tables: no table of $device at $corner and [celsius $temperature] C in '$folder'\
 (found: [expr {[llength $built] ? [join $built {, }] : "none"}])"
     }
@@ -591,8 +632,8 @@ proc ::didas::tables::along {curve gates gm_id} {
 # VSB between the eight curves around the bias.  Keys: vgs, id_w, gm_w,
 # gmb_w, gds_w, cgg_w, cgs_w, cgd_w, vth, gm_id and gm_gds.
 
-proc ::didas::tables::lookup {folder device corner temperature length vds vsb gm_id} {
-    set table [table $folder $device $corner $temperature]
+proc ::didas::tables::lookup {folder device corner temperature length vds vsb gm_id {suffix ""}} {
+    set table [table $folder $device $corner $temperature $suffix]
     if {![::didas::datasheet::is_number $gm_id] || $gm_id <= 0} {
         error "tables: gm/ID '$gm_id' is not a number above zero"
     }
@@ -678,7 +719,7 @@ proc ::didas::tables::worst {folder device length vds vsb gm_id key extreme {cor
 # Returns rows of device, figure, table value, simulated value and
 # deviation in percent, and fails if a deviation passes the limit.
 
-proc ::didas::tables::check {folder workers {corner tt} {temperature 125}} {
+proc ::didas::tables::check {folder workers {corner tt} {temperature 125} {suffix ""}} {
     variable devices
     variable probes
     variable probe_supply
@@ -692,7 +733,7 @@ proc ::didas::tables::check {folder workers {corner tt} {temperature 125}} {
     foreach device $devices {
         set probe [dict get $probes $device]
         dict set points $device [lookup $folder $device $corner $temperature [dict get $probe length] \
-                                     [dict get $probe vds] [dict get $probe vsb] [dict get $probe gm_id]]
+                                     [dict get $probe vds] [dict get $probe vsb] [dict get $probe gm_id] $suffix]
     }
 
     set nfet [dict get $probes nfet_g5v0d10v5]
@@ -753,7 +794,7 @@ proc ::didas::tables::check {folder workers {corner tt} {temperature 125}} {
         }
     }
     if {[llength $failures] > 0} {
-        error "tables: the table is off the .op by more than $limit_percent %: [join $failures {, }]"
+        error "tables: the tables in '$folder' are off the .op by more than $limit_percent %: [join $failures {, }]"
     }
     return $rows
 }
@@ -762,6 +803,7 @@ proc ::didas::tables::check {folder workers {corner tt} {temperature 125}} {
 
 proc ::didas::tables::main {arguments} {
     variable runs
+    variable partial
     set workers [::didas::pool::cores]
     set folder  [file join build didas tables]
     set status [catch {
@@ -775,10 +817,17 @@ proc ::didas::tables::main {arguments} {
                 default { error "usage: didas tables ?-j WORKERS? ?-o FOLDER?" }
             }
         }
+        if {[file exists $folder] && ![file isdirectory $folder]} {
+            error "tables: -o '$folder' is a file, not a folder"
+        }
         set runs 0
         set start [clock milliseconds]
-        set files [build $folder $workers]
-        set rows  [check $folder $workers]
+        set files [sweep $folder $workers]
+        if {[catch {check $folder $workers tt 125 $partial} rows]} {
+            discard $files
+            error $rows
+        }
+        publish $files
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     } message]
     if {$status} {

@@ -391,6 +391,67 @@ test tables-8.2 {a worker count of zero returns 1} -body {
     ::didas::tables::main [list -j 0 -o [file join $work zero]]
 } -errorOutput "tables: the worker count must be a whole number of 1 or more, not '0'\n" -result 1
 
+# ---------------------------------------------------------------- check before publish
+# didas tables at 125 C alone, so that its five runs stay short.  The
+# tables keep their partial names until the .op check has passed.
+
+proc tables_main {folder limit} {
+    set temperatures $::didas::tables::temperatures
+    set limit_percent $::didas::tables::limit_percent
+    set ::didas::tables::temperatures 125
+    set ::didas::tables::limit_percent $limit
+    set status [catch {::didas::tables::main [list -j 2 -o $folder]} result]
+    set ::didas::tables::temperatures $temperatures
+    set ::didas::tables::limit_percent $limit_percent
+    if {$status} { error $result }
+    list $result [llength [glob -nocomplain -directory $folder *.table]] \
+        [llength [glob -nocomplain -directory $folder *.partial]]
+}
+
+test tables-10.1 {a failed .op check leaves no table, finished or partial, and load refuses the folder} -body {
+    set folder [file join $work unchecked]
+    set outcome [tables_main $folder 0.001]
+    lappend outcome [catch {::didas::tables::load $folder} message] $message
+} -match glob -result {1 0 0 1 {tables: folder '*unchecked' holds no table}} \
+  -errorOutput "tables: the tables in '*unchecked' are off the .op by more than 0.001 %: *\n"
+
+test tables-10.2 {a passed .op check publishes every table under its finished name} -body {
+    tables_main [file join $work checked] 2.0
+} -match glob -result {0 10 0} -output "*tables = 10*"
+
+# Empty files stand for the tables, since load refuses the folder before
+# it reads any.
+proc names {folder suffix {left_out {}}} {
+    file mkdir $folder
+    foreach corner [::didas::tables::corners] {
+        foreach temperature $::didas::tables::temperatures {
+            foreach device $::didas::tables::devices {
+                set name [::didas::tables::name $device $corner $temperature]
+                if {$name ne $left_out} { close [open [file join $folder $name$suffix] w] }
+            }
+        }
+    }
+}
+
+test tables-10.3 {load refuses a folder of partial tables and names it} -body {
+    set folder [file join $work partial]
+    names $folder .partial
+    ::didas::tables::load $folder
+} -returnCodes error -match glob \
+  -result {tables: folder '*partial' holds no table, only 30 partial tables of a didas tables step that did not pass its checks}
+
+test tables-10.4 {load refuses a folder without one of its tables and names both} -body {
+    set folder [file join $work incomplete]
+    names $folder "" pfet_g5v0d10v5_fs_-40.table
+    ::didas::tables::load $folder
+} -returnCodes error -match glob \
+  -result {tables: folder '*incomplete' holds 29 of its 30 tables, without pfet_g5v0d10v5_fs_-40.table}
+
+test tables-10.5 {an output folder that is a plain file returns 1 with one line} -body {
+    set plain [write_file [file join $work plain.txt] plain\n]
+    ::didas::tables::main [list -j 2 -o $plain]
+} -match glob -result 1 -errorOutput "tables: -o '*plain.txt' is a file, not a folder\n"
+
 # ---------------------------------------------------------------- plot
 
 set python [file join $root build cace-venv bin python]
