@@ -297,6 +297,7 @@ proc ::didas::pelgrom::sigma {kind values} {
 
 # ---------------------------------------------------------------- files
 
+# Both files are written whole or not at all.
 proc ::didas::pelgrom::write_files {folder coefficients} {
     set lines {}
     foreach key {corner copies pairs runs seconds} {
@@ -311,19 +312,20 @@ proc ::didas::pelgrom::write_files {folder coefficients} {
         lappend lines "    \}"
     }
     lappend lines "\}"
-    set channel [open [file join $folder coefficients.tcl] w]
-    puts $channel [join $lines \n]
-    close $channel
+    set coefficients_text [join $lines \n]\n
 
-    set channel [open [file join $folder sigmas.txt] w]
-    puts $channel "device quantity area_um2 sigma coefficient error"
+    set lines [list "device quantity area_um2 sigma coefficient error"]
     dict for {device entry} [dict get $coefficients devices] {
         foreach area [dict get $entry areas] sigma [dict get $entry sigmas] {
-            puts $channel [format "%s %s %.6g %.6g %.6g %.6g" $device [dict get $entry quantity] \
+            lappend lines [format "%s %s %.6g %.6g %.6g %.6g" $device [dict get $entry quantity] \
                                $area $sigma [dict get $entry coefficient] [dict get $entry error]]
         }
     }
-    close $channel
+    set sigmas_text [join $lines \n]\n
+
+    ::didas::output::commit pelgrom [dict create \
+        [file join $folder coefficients.tcl] $coefficients_text \
+        [file join $folder sigmas.txt]       $sigmas_text]
 }
 
 proc ::didas::pelgrom::read {path} {

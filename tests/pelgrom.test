@@ -427,6 +427,31 @@ test pelgrom-8.4 {a worker count of zero fails} -body {
     list $status $errors [file exists [file join $work zero]]
 } -match glob -result {1 {*worker count*not '0'} 0}
 
+# ---------------------------------------------------------------- whole files
+# Both files are written under partial names and renamed together, so a
+# file that cannot be written leaves neither.
+
+test pelgrom-10.1 {a sigma table that cannot be written leaves no coefficients file either} -body {
+    set target [file join $work unwritable]
+    file mkdir [file join $target sigmas.txt.partial]
+    file mkdir [file join $target sigmas.txt.partial keep]
+    set status [catch {::didas::pelgrom::write_files $target \
+                           [::didas::pelgrom::read [file join $good coefficients.tcl]]} message]
+    list $status [string match "pelgrom: cannot write '*sigmas.txt'*" $message] \
+        [lsort [glob -nocomplain -tails -directory $target *]]
+} -result {1 1 sigmas.txt.partial}
+
+test pelgrom-10.2 {a build writes both files whole, with no partial file left} -body {
+    lsort [glob -nocomplain -tails -directory $good *]
+} -result {coefficients.tcl runs sigmas.txt}
+
+test pelgrom-10.3 {an output folder under a plain file returns 1 with one line and writes nothing} -body {
+    set plain [file join $work plain.txt]
+    spit $plain plain\n
+    lassign [pelgrom_main [list -j 2 -o [file join $plain out]]] status report errors
+    list $status [llength [split $errors \n]] [string match "*plain.txt/out*" $errors] [file exists $plain/out]
+} -result {1 1 1 0}
+
 # ---------------------------------------------------------------- plot
 
 test pelgrom-9.1 {the plot of the good table is a PNG} -body {
