@@ -5,6 +5,9 @@
 namespace eval ::didas::size {
     # Fixed choices of the topology.  Currents are whole multiples of the
     # IBIAS unit, because every branch mirrors it in repeated fingers.
+    # comp_most bounds the MIM fingers at G that a knob or the closure may
+    # ask for: 64 fingers of 1.8 pF give about 115 pF, more than the 100 pF
+    # output array and more than twice the 26 fingers of the closed design.
     variable rules {
         mirror_ratio     3
         tail_units       {vref 4 vcm 2}
@@ -30,6 +33,7 @@ namespace eval ::didas::size {
         bypass_fingers   6
         vref_sink_least  4
         current_share    0.85
+        comp_most        64
     }
 
     # Bias of each family at tt for the lookups: device, VDS, VSB.
@@ -59,6 +63,12 @@ namespace eval ::didas::size {
     variable stages {refbuf_stage_vref refbuf_stage_vcm}
     variable tt_temperature 27
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable knob_names {vref_sink vcm_sink vref_comp vcm_comp}
+    variable synopsis "didas size DATASHEET ?-tables FOLDER? ?-pelgrom FILE? ?-o SIZING? ?-report FILE?\
+?-predictions FILE? ?-closure WORK ?-record RECORD?? ?-knobs RECORD? ?-j WORKERS?"
+
+    # ngspice runs that simulate has started
+    variable runs 0
 }
 
 # ---------------------------------------------------------------- rounding
@@ -862,6 +872,7 @@ proc ::didas::size::report {context design source closure} {
 
 proc ::didas::size::simulate {sizing work bench corners workers} {
     variable root
+    variable runs
     set netlists [file join $work xschem]
     file delete -force $netlists
     file mkdir $netlists
@@ -869,6 +880,7 @@ proc ::didas::size::simulate {sizing work bench corners workers} {
     set limits [file join $root signoff dual_refbuf.limits.toml]
     set jobs [::didas::bench::jobs [file join $root benches $bench.sp] $netlists $limits $corners \
                   [file join $work $bench]]
+    incr runs [llength $jobs]
     set outputs [::didas::pool::run $jobs $workers]
     set result {}
     foreach job $jobs output $outputs {
@@ -910,6 +922,8 @@ proc ::didas::size::worst {figures names} {
 # its row adds MIM fingers at G before the residual is judged.
 proc ::didas::size::closure_run {context knobs work corners workers target limits} {
     variable rules
+    variable runs
+    set first_run $runs
     set log {}
     set peak_limit 1.25
     set tried {}
@@ -928,7 +942,12 @@ proc ::didas::size::closure_run {context knobs work corners workers target limit
             set worst_peak [worst $peaks ${name}_peak_db]
             if {[dict get $worst_peak value] > $peak_limit} {
                 set fingers [dict get $sizing stages refbuf_stage_$name devices comp fingers]
-                dict set knobs ${name}_comp [expr {$fingers + max(1, $fingers / 4)}]
+                set larger [expr {$fingers + max(1, $fingers / 4)}]
+                if {$larger > [dict get $rules comp_most]} {
+                    error "size: the binding constraint is ${name}_peak: C_G would grow to $larger MIM fingers,\
+past the rule comp_most of [dict get $rules comp_most]"
+                }
+                dict set knobs ${name}_comp $larger
                 lappend log [format "  %-5s peaks %.2f dB at %s, C_G grows to %d MIM fingers" \
                                  [string toupper $name] [dict get $worst_peak value] [dict get $worst_peak corner] \
                                  [dict get $knobs ${name}_comp]]
@@ -1023,40 +1042,165 @@ and more sink current passes the supply_current budget"
     }
     lappend log [format "  closed at %d units: worst %s %.4f mV at %s (every corner)" \
                      $best [dict get $pick name] [dict get $pick value] [dict get $pick corner]]
-    return [dict create design $design log $log worst $pick settle $full psrr $psrr]
+    return [dict create design $design log $log worst $pick settle $full psrr $psrr \
+                runs [expr {$runs - $first_run}]]
+}
+
+# ---------------------------------------------------------------- knob ranges
+# The most whole IBIAS units of one sink that the current budget leaves
+# beside the other sink, by the test that design makes.
+
+proc ::didas::size::most_units {context name units} {
+    variable rules
+    set allowed [expr {[dict get $rules current_share] * [dict get $context supply] * (1 + 1e-9)}]
+    dict set units $name 0
+    set base [dict get [currents $context $units] total]
+    set most [expr {int(floor(($allowed - $base) / [dict get $context ibias])) + 1}]
+    dict set units $name $most
+    while {$most >= 0 && [dict get [currents $context $units] total] > $allowed} {
+        incr most -1
+        dict set units $name $most
+    }
+    return $most
+}
+
+# The least VCM sink units whose current removes the charge of a 1.0 V
+# load within the window, by the test that design makes.
+proc ::didas::size::least_vcm_units {context} {
+    set slew [expr {[dict get $context budget vcm charge] / [dict get $context budget window]}]
+    set ibias [dict get $context ibias]
+    set least [expr {max(1, int(ceil($slew / $ibias)) - 1)}]
+    while {$least * $ibias < $slew} { incr least }
+    return $least
+}
+
+# Each knob inside its range, named with the record that gives it: the
+# VREF sink from the rule vref_sink_least to what the current budget leaves
+# beside the VCM sink, the VCM sink from its slew current to what the
+# budget leaves beside the least VREF sink, and the MIM fingers at G from 0
+# (C_G from the capacitance model alone) to the rule comp_most.
+
+proc ::didas::size::check_knobs {context knobs where} {
+    variable rules
+    set vref_least [dict get $rules vref_sink_least]
+    set vref_most  [most_units $context vref [dict create vcm [dict get $knobs vcm_sink]]]
+    set vcm_least  [least_vcm_units $context]
+    set vcm_most   [most_units $context vcm [dict create vref $vref_least]]
+    set comp_most  [dict get $rules comp_most]
+    set ranges [dict create \
+        vcm_sink  [list $vcm_least "the $vcm_least units that remove the charge of a 1.0 V load within the window" \
+                       $vcm_most "the $vcm_most units that the supply_current budget leaves beside\
+$vref_least VREF sink units (rule vref_sink_least)"] \
+        vref_sink [list $vref_least "the least of $vref_least units (rule vref_sink_least)" $vref_most \
+                       "the $vref_most units that the supply_current budget leaves beside\
+[dict get $knobs vcm_sink] VCM sink units"] \
+        vref_comp [list 0 "0 MIM fingers" $comp_most "the most of $comp_most MIM fingers (rule comp_most)"] \
+        vcm_comp  [list 0 "0 MIM fingers" $comp_most "the most of $comp_most MIM fingers (rule comp_most)"]]
+    dict for {key range} $ranges {
+        lassign $range least least_text most most_text
+        set value [dict get $knobs $key]
+        if {$value < $least} {
+            error "size: $where gives $key $value, below $least_text"
+        }
+        if {$value > $most} {
+            error "size: $where gives $key $value, above $most_text"
+        }
+    }
+}
+
+# ---------------------------------------------------------------- options
+# Every option and every pair of options is checked before any work, so
+# that a refused command writes nothing.
+
+proc ::didas::size::options {source arguments} {
+    set options [dict create -tables build/didas/tables -pelgrom build/didas/pelgrom/coefficients.tcl \
+                     -o "" -report "" -predictions "" -closure "" -knobs "" -record "" \
+                     -j [::didas::pool::cores]]
+    set given {}
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "didas size: unknown option '$key'"
+        }
+        if {[dict exists $given $key]} {
+            error "didas size: $key is given twice, as '[dict get $given $key]' and '$value'"
+        }
+        if {$value eq ""} {
+            error "didas size: $key is empty"
+        }
+        dict set given $key $value
+        dict set options $key $value
+    }
+
+    set workers [dict get $options -j]
+    if {![regexp {^[1-9][0-9]*$} $workers]} {
+        error "didas size: -j is '$workers', not a whole number of 1 or more"
+    }
+    set closure [dict get $options -closure]
+    set knobs   [dict get $options -knobs]
+    set record  [dict get $options -record]
+    if {$closure ne "" && $knobs ne ""} {
+        error "didas size: -closure '$closure' and -knobs '$knobs' exclude each other"
+    }
+    if {$record ne "" && $closure eq ""} {
+        error "didas size: -record '$record' needs -closure"
+    }
+
+    # the closure's work folder
+    if {$closure ne ""} {
+        set folder [file normalize $closure]
+        if {[file exists $folder] && ![file isdirectory $folder]} {
+            error "didas size: -closure '$closure' is a file, not a folder"
+        }
+        set ancestor $folder
+        while {![file exists $ancestor] && [file dirname $ancestor] ne $ancestor} {
+            set ancestor [file dirname $ancestor]
+        }
+        if {![file isdirectory $ancestor] || ![file writable $ancestor]} {
+            error "didas size: -closure '$closure' cannot be made, because '$ancestor' is not a writable folder"
+        }
+    }
+
+    # outputs, each its own file and none an input
+    set taken [dict create [file normalize $source] "the datasheet"]
+    foreach option {-knobs -pelgrom} {
+        if {[dict get $options $option] ne ""} {
+            dict set taken [file normalize [dict get $options $option]] $option
+        }
+    }
+    foreach option {-o -report -predictions -record} {
+        set path [dict get $options $option]
+        if {$path eq ""} { continue }
+        ::didas::output::writable "didas size" $option $path
+        set normal [file normalize $path]
+        if {[dict exists $taken $normal]} {
+            error "didas size: $option '$path' is also [dict get $taken $normal]"
+        }
+        dict set taken $normal $option
+    }
+    return $options
 }
 
 # ---------------------------------------------------------------- command
-# didas size DATASHEET ?-tables DIR? ?-pelgrom FILE? ?-o SIZING?
-#     ?-report FILE? ?-predictions FILE? ?-closure WORK? ?-knobs FILE?
-#     ?-record FILE? ?-j WORKERS?
 # -closure simulates and closes the design and -record writes the closed
-# knobs with the closure's log; -knobs sizes at recorded knobs without
-# simulating.  With neither, the sizing stays at its starting point.
+# knobs, the closure's run count and its log; -knobs sizes at recorded
+# knobs without simulating.  With neither, the sizing stays at its
+# starting point.  Every output is written whole or not at all.
 
 proc ::didas::size::main {arguments} {
     variable root
     variable rules
+    variable synopsis
     if {[llength $arguments] < 1 || [llength $arguments] % 2 != 1} {
-        puts stderr "usage: didas size DATASHEET ?-tables DIR? ?-pelgrom FILE? ?-o SIZING? ?-report FILE?\
-?-predictions FILE? ?-closure WORK? ?-j WORKERS?"
-        return 2
+        puts stderr "usage: $synopsis"
+        return 1
     }
     set source [lindex $arguments 0]
-    set options [dict create -tables build/didas/tables -pelgrom build/didas/pelgrom/coefficients.tcl \
-                     -o "" -report "" -predictions "" -closure "" -knobs "" -record "" \
-                     -j [::didas::pool::cores]]
-    foreach {key value} [lrange $arguments 1 end] {
-        if {![dict exists $options $key]} {
-            puts stderr "didas size: unknown option '$key'"
-            return 2
-        }
-        dict set options $key $value
-    }
     set limits [file join $root signoff dual_refbuf.limits.toml]
     set corners {tt ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot}
 
     if {[catch {
+        set options [options $source [lrange $arguments 1 end]]
+        set workers [dict get $options -j]
         set sheet [::didas::datasheet::read $source]
         set context [context $sheet [dict get $options -tables] [dict get $options -pelgrom]]
         set budget [dict get $context budget]
@@ -1070,73 +1214,81 @@ proc ::didas::size::main {arguments} {
         set n2 [at_density [dict get $context tables] nfet_g5v0d10v5 ss 125 [dict get $rules follower_length] \
                     1.2 [dict get $budget reference] 1e-7]
         set start [expr {int(ceil([dict get $budget vref gm] / [dict get $n2 gm_id] / $unit))}]
-        set spare [expr {int(floor(([dict get $rules current_share] * [dict get $context supply] - [dict get [currents $context \
-                        [dict create vref 0 vcm $vcm_sink]] total]) / $unit + 1e-9))}]
+        set spare [most_units $context vref [dict create vcm $vcm_sink]]
         if {$spare < [dict get $rules vref_sink_least]} {
             error "size: the binding constraint is supply_current: [format %.1f [expr {1e6 * [dict get $context supply]}]] uA\
 leaves $spare IBIAS units for the VREF follower, fewer than [dict get $rules vref_sink_least]"
         }
         set knobs [dict create vref_sink [expr {min($start, $spare)}] vcm_sink $vcm_sink vref_comp 0 vcm_comp 0]
-        set closure ""
         set head [format "Closure: target 2^-(N+1) x VREF_IN / m = %.4f mV (N = %d, m = %.2f); f_ug rule start %d units, current budget allows %d" \
                       [expr {1e3 * $target}] [dict get $budget resolution] [dict get $rules margin] $start $spare]
         set record ""
-        if {[dict get $options -closure] ne "" && [dict get $options -knobs] ne ""} {
-            error "didas size: -closure and -knobs exclude each other"
-        }
         if {[dict get $options -closure] ne ""} {
-            set closed [closure_run $context $knobs [dict get $options -closure] $corners [dict get $options -j] $target $limits]
+            set started [clock milliseconds]
+            set closed [closure_run $context $knobs [dict get $options -closure] $corners $workers $target $limits]
+            set figures [dict create runs [dict get $closed runs] \
+                             seconds [expr {max(1, ([clock milliseconds] - $started) / 1000)}] \
+                             workers $workers cores [::didas::pool::cores]]
             set design [dict get $closed design]
-            set closure [list $head {*}[dict get $closed log]]
-            set record [record_text [dict get $design knobs] $closure $source]
+            set log [dict get $closed log]
+            set closure [list $head {*}$log [figures_line $figures]]
+            set record [record_text [dict get $design knobs] $figures [list $head {*}$log] $source]
         } elseif {[dict get $options -knobs] ne ""} {
-            lassign [read_record [dict get $options -knobs]] knobs log
+            set path [dict get $options -knobs]
+            lassign [read_record $path] knobs log figures
+            check_knobs $context $knobs "the closure record '$path'"
             set design [design $context $knobs]
-            set closure [list "Closure recorded in [dict get $options -knobs]:" {*}$log]
+            set closure [list "Closure recorded in $path:" {*}$log [figures_line $figures]]
         } else {
             set design [design $context $knobs]
             set closure [list $head "  not simulated: the sizing stands at its starting point"]
         }
         set text [report $context $design $source $closure]
         set predictions [predict $context $design $limits $corners]
+
+        set files {}
+        foreach {option body} [list -o [sizing_text [dict get $design sizing] $source] \
+                                   -report $text\n -predictions [predictions_text $predictions $source] \
+                                   -record $record] {
+            set path [dict get $options $option]
+            if {$path ne ""} { dict set files $path $body }
+        }
+        ::didas::output::commit "didas size" $files
     } message]} {
-        puts stderr $message
+        puts stderr [join [split [string trim $message] \n] " "]
         return 1
     }
 
     puts [::didas::budget::report $budget $source]
     puts ""
     puts $text
-    foreach {option body} [list -o [sizing_text [dict get $design sizing] $source] \
-                               -report $text\n -predictions [predictions_text $predictions $source] \
-                               -record $record] {
-        set path [dict get $options $option]
-        if {$path eq ""} { continue }
-        if {$body eq ""} {
-            puts stderr "didas size: -record needs -closure"
-            return 2
-        }
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel $body
-        close $channel
-    }
     return 0
 }
 
 # ---------------------------------------------------------------- closure record
-# The closed knobs and the closure's log, so that the sizing can be made
-# again from the datasheet without its simulations.
+# The closed knobs, the closure's ngspice runs and wall time with the
+# workers it had, and its log, so that the sizing can be made again from
+# the datasheet without its simulations.
 
-proc ::didas::size::record_text {knobs log source} {
+proc ::didas::size::figures_line {figures} {
+    format "  %d ngspice runs in %.1f minutes, %d workers on %d cores" [dict get $figures runs] \
+        [expr {[dict get $figures seconds] / 60.0}] [dict get $figures workers] [dict get $figures cores]
+}
+
+proc ::didas::size::record_text {knobs figures log source} {
+    variable knob_names
     set lines [list \
         "# =============================================================================" \
         "# closure.tcl  Knobs that the sizing closure of didas size closed on" \
         "# =============================================================================" \
         "# Generated by didas size -closure from $source." "" \
         "knobs \{"]
-    foreach key {vref_sink vcm_sink vref_comp vcm_comp} {
+    foreach key $knob_names {
         lappend lines [format "    %-9s %s" $key [dict get $knobs $key]]
+    }
+    lappend lines "\}" "closure \{"
+    foreach key {runs seconds workers cores} {
+        lappend lines [format "    %-7s %s" $key [dict get $figures $key]]
     }
     lappend lines "\}" "log \{"
     foreach line $log {
@@ -1146,7 +1298,9 @@ proc ::didas::size::record_text {knobs log source} {
     return [join $lines \n]\n
 }
 
+# Returns the knobs, the log and the closure's figures of a record.
 proc ::didas::size::read_record {path} {
+    variable knob_names
     if {![file readable $path]} {
         error "size: cannot read the closure record '$path'"
     }
@@ -1158,18 +1312,55 @@ proc ::didas::size::read_record {path} {
         if {[string match "#*" [string trimleft $line]]} { continue }
         append body $line \n
     }
-    if {[catch {dict size $body}] || ![dict exists $body knobs] || ![dict exists $body log]} {
-        error "size: the closure record '$path' is not a dict of knobs and log"
+    if {[catch {dict size $body}]} {
+        error "size: the closure record '$path' is not a dict of knobs, closure and log"
     }
+    foreach key {knobs log} {
+        if {![dict exists $body $key]} {
+            error "size: the closure record '$path' has no '$key'"
+        }
+    }
+
+    # knobs
     set knobs [dict get $body knobs]
-    foreach key {vref_sink vcm_sink vref_comp vcm_comp} {
+    if {[catch {dict size $knobs}]} {
+        error "size: the knobs of the closure record '$path' are not a dict"
+    }
+    set seen {}
+    foreach {key value} $knobs {
+        if {$key ni $knob_names} {
+            error "size: the closure record '$path' has an unknown knob '$key'"
+        }
+        if {$key in $seen} {
+            error "size: the closure record '$path' gives the knob '$key' twice"
+        }
+        lappend seen $key
+        if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+            error "size: the closure record '$path' gives $key '$value', not a whole number"
+        }
+    }
+    foreach key $knob_names {
         if {![dict exists $knobs $key]} {
             error "size: the closure record '$path' has no knob '$key'"
         }
-        set value [dict get $knobs $key]
-        if {![string is entier -strict $value] || $value < 0} {
-            error "size: the knob '$key' of '$path' is '$value', not a whole number"
+    }
+
+    # run count, wall time and workers
+    if {![dict exists $body closure]} {
+        error "size: the closure record '$path' has no 'closure' with its run count"
+    }
+    set figures [dict get $body closure]
+    if {[catch {dict size $figures}]} {
+        error "size: the closure figures of the record '$path' are not a dict"
+    }
+    foreach key {runs seconds workers cores} {
+        if {![dict exists $figures $key]} {
+            error "size: the closure record '$path' has no closure figure '$key'"
+        }
+        set value [dict get $figures $key]
+        if {![regexp {^[1-9][0-9]*$} $value]} {
+            error "size: the closure record '$path' gives the closure figure $key '$value', not a whole number of 1 or more"
         }
     }
-    return [list $knobs [dict get $body log]]
+    return [list $knobs [dict get $body log] $figures]
 }

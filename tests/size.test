@@ -58,6 +58,25 @@ proc context {} {
     ::didas::size::context [::didas::datasheet::read $datasheet] $tables $pelgrom
 }
 
+# A closure record with the knobs given and the figures of a closure.
+proc record {name knobs {figures {runs 98 seconds 800 workers 4 cores 8}}} {
+    global work
+    set path [file join $work $name.tcl]
+    set channel [open $path w]
+    puts $channel "knobs {$knobs}\nclosure {$figures}\nlog {{  closed at 13 units}}"
+    close $channel
+    return $path
+}
+
+proc outputs {names} {
+    global work
+    lmap name $names { file exists [file join $work $name] }
+}
+
+proc lines {text} {
+    llength [split $text \n]
+}
+
 # ---------------------------------------------------------------- allocation
 # Two terms of variance 4/a and 1/a at equal cost under a budget of 1 mV^2:
 # sum sqrt(c w) = 3, so a = 6 and 3 um^2, and the variances add to 1.
@@ -271,14 +290,233 @@ test size-6.2 {a missing datasheet fails and writes nothing} -body {
     list $status [expr {$errors ne ""}] [file exists $target]
 } -result {1 1 0}
 
-test size-6.3 {an unknown option fails} -body {
-    lindex [didas_size $datasheet {-nokit 1}] 0
-} -result 2
+test size-6.3 {an unknown option fails with one line} -body {
+    lassign [didas_size $datasheet {-nokit 1}] status printed errors
+    list $status $errors
+} -result {1 {didas size: unknown option '-nokit'}}
 
 test size-6.4 {a missing table folder fails and writes nothing} -body {
     set target [file join $work no_tables.tcl]
     lassign [didas_size $datasheet [list -tables [file join $work none] -o $target]] status printed errors
     list $status [string match "*holds no table*" $errors] [file exists $target]
 } -result {1 1 0}
+
+# ---------------------------------------------------------------- record reading
+
+test size-7.5 {a record with an unknown knob fails} -body {
+    ::didas::size::read_record [record unknown {vref_sink 13 vcm_sink 6 vref_comp 21 vcm_comp 26 vref_snk 13}]
+} -returnCodes error -match glob -result {*unknown.tcl' has an unknown knob 'vref_snk'}
+
+test size-7.6 {a record that gives a knob twice fails} -body {
+    ::didas::size::read_record [record twice {vref_sink 13 vcm_sink 6 vref_comp 21 vcm_comp 26 vref_sink 14}]
+} -returnCodes error -match glob -result {*twice.tcl' gives the knob 'vref_sink' twice}
+
+test size-7.7 {a knob with a leading zero fails, since Tcl would read it as octal} -body {
+    ::didas::size::read_record [record octal {vref_sink 013 vcm_sink 6 vref_comp 21 vcm_comp 26}]
+} -returnCodes error -match glob -result {*octal.tcl' gives vref_sink '013', not a whole number}
+
+test size-7.8 {a negative MIM finger count fails} -body {
+    ::didas::size::read_record [record negative {vref_sink 13 vcm_sink 6 vref_comp -1 vcm_comp 26}]
+} -returnCodes error -match glob -result {*negative.tcl' gives vref_comp '-1', not a whole number}
+
+test size-7.9 {a record without the closure's run count fails} -body {
+    ::didas::size::read_record [record nocount {vref_sink 13 vcm_sink 6 vref_comp 21 vcm_comp 26} \
+                                    {seconds 800 workers 4 cores 8}]
+} -returnCodes error -match glob -result {*nocount.tcl' has no closure figure 'runs'}
+
+test size-7.10 {a garbled run count fails} -body {
+    ::didas::size::read_record [record garbled {vref_sink 13 vcm_sink 6 vref_comp 21 vcm_comp 26} \
+                                    {runs 9x8 seconds 800 workers 4 cores 8}]
+} -returnCodes error -match glob -result {*garbled.tcl' gives the closure figure runs '9x8', not a whole number of 1 or more}
+
+test size-7.11 {a record without its closure figures fails} -body {
+    set path [file join $work nofigures.tcl]
+    set channel [open $path w]
+    puts $channel "knobs {vref_sink 13 vcm_sink 6 vref_comp 21 vcm_comp 26}\nlog {}"
+    close $channel
+    ::didas::size::read_record $path
+} -returnCodes error -match glob -result {*nofigures.tcl' has no 'closure' with its run count}
+
+# ---------------------------------------------------------------- options
+# Every option and pair of options is refused before any output is
+# written, with exit status 1 and one line.
+
+set record [file join $root didas sizing closure.tcl]
+set plain  [file join $work plain.txt]
+set channel [open $plain w]
+puts $channel plain
+close $channel
+
+proc refused {name arguments} {
+    global datasheet
+    foreach output {a.tcl b.txt c.tcl d.tcl} { file delete -force [file join $::work $name $output] }
+    lassign [didas_size $datasheet $arguments] status printed errors
+    list $status [lines $errors] $errors [outputs [lmap output {a.tcl b.txt c.tcl d.tcl} {file join $name $output}]]
+}
+
+proc targets {name} {
+    global work
+    file mkdir [file join $work $name]
+    lmap option {-o -report -predictions -record} output {a.tcl b.txt c.tcl d.tcl} {
+        list $option [file join $work $name $output]
+    }
+}
+
+test size-8.1 {-record without -closure writes none of the outputs} -body {
+    refused record [list -knobs $record {*}[concat {*}[targets record]]]
+} -match glob -result {1 1 {didas size: -record '*d.tcl' needs -closure} {0 0 0 0}}
+
+test size-8.2 {an output under a plain file stops the command before the others are written} -body {
+    set options [concat {*}[lrange [targets plain] 0 1]]
+    lappend options -predictions [file join $plain c.tcl] -knobs $record
+    refused plain $options
+} -match glob -result {1 1 {didas size: -predictions '*plain.txt/c.tcl' cannot be written, because '*plain.txt' is not a writable folder} {0 0 0 0}}
+
+test size-8.3 {-closure and -knobs together fail before any work} -body {
+    refused both [list -knobs $record -closure [file join $work both runs] {*}[concat {*}[lrange [targets both] 0 1]]]
+} -match glob -result {1 1 {didas size: -closure '*runs' and -knobs '*closure.tcl' exclude each other} {0 0 0 0}}
+
+test size-8.4 {an option given twice fails} -body {
+    lassign [targets twice] first second
+    refused twice [list -knobs $record -o [lindex $first 1] -o [lindex $second 1]]
+} -match glob -result {1 1 {didas size: -o is given twice, as '*a.tcl' and '*b.txt'} {0 0 0 0}}
+
+test size-8.5 {two outputs on one file fail} -body {
+    lassign [targets same] first
+    refused same [list -knobs $record -o [lindex $first 1] -report [lindex $first 1]]
+} -match glob -result {1 1 {didas size: -report '*a.tcl' is also -o} {0 0 0 0}}
+
+test size-8.6 {an output on the datasheet fails} -body {
+    refused sheet [list -knobs $record -report $datasheet]
+} -match glob -result {1 1 {didas size: -report '*dual_refbuf.yaml' is also the datasheet} {0 0 0 0}}
+
+test size-8.7 {a -closure folder that is a plain file fails} -body {
+    refused folder [list -closure $plain -j 1]
+} -match glob -result {1 1 {didas size: -closure '*plain.txt' is a file, not a folder} {0 0 0 0}}
+
+foreach {number workers} {8 0 9 abc 10 -1 11 1.5} {
+    test size-8.$number "-j $workers with -knobs fails and writes nothing" -body {
+        refused j$number [list -knobs $record -j $workers {*}[concat {*}[lrange [targets j$number] 0 2]]]
+    } -result [list 1 1 "didas size: -j is '$workers', not a whole number of 1 or more" {0 0 0 0}]
+}
+
+test size-8.12 {-j 1 with -knobs sizes and writes every output} -body {
+    lassign [didas_size $datasheet [list -knobs $record -j 1 {*}[concat {*}[lrange [targets one] 0 2]]]] status
+    list $status [outputs {one/a.tcl one/b.txt one/c.tcl}] [glob -nocomplain -directory [file join $work one] *.partial]
+} -result {0 {1 1 1} {}}
+
+# Both usage strings name every option that didas size takes.
+test size-8.13 {the usage of didas and of didas size name every option} -body {
+    set missing {}
+    foreach arguments {{} size} {
+        catch {exec [info nameofexecutable] [file join $root bin didas] {*}$arguments} text
+        foreach option {-tables -pelgrom -o -report -predictions -closure -record -knobs -j} {
+            if {![regexp "didas size DATASHEET.*\\?$option " $text]} { lappend missing "'$arguments' $option" }
+        }
+    }
+    set missing
+} -result {}
+
+test size-8.14 {didas size without its datasheet prints the usage in one line and exits 1} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root bin didas] size} text options]
+    list [lindex [dict get $options -errorcode] 2] [lines $text] [string match "usage: didas size DATASHEET *" $text]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- knob ranges
+# At the datasheet: the VCM sink from 2 units (1.28 uA of slew current) to
+# the 20 that the 68 uA budget leaves beside 4 VREF units, the VREF sink
+# from 4 units (rule vref_sink_least) to the 18 left beside 6 VCM units, and
+# the MIM fingers at G from 0 to 64 (rule comp_most).  Each bound is met
+# and then passed by one.
+
+set knob_context [context]
+foreach {number changes result} {
+    1  {vref_sink 4}                inside
+    2  {vref_sink 3}                {vref_sink 3, below the least of 4 units (rule vref_sink_least)}
+    3  {vref_sink 18}               inside
+    4  {vref_sink 19}               {vref_sink 19, above the 18 units that the supply_current budget leaves beside 6 VCM sink units}
+    5  {vcm_sink 2}                 inside
+    6  {vcm_sink 1}                 {vcm_sink 1, below the 2 units that remove the charge of a 1.0 V load within the window}
+    7  {vref_sink 4 vcm_sink 20}    inside
+    8  {vref_sink 4 vcm_sink 21}    {vcm_sink 21, above the 20 units that the supply_current budget leaves beside 4 VREF sink units (rule vref_sink_least)}
+    9  {vref_comp 0 vcm_comp 0}     inside
+    10 {vref_comp 64 vcm_comp 64}   inside
+    11 {vref_comp 65}               {vref_comp 65, above the most of 64 MIM fingers (rule comp_most)}
+    12 {vcm_comp 65}                {vcm_comp 65, above the most of 64 MIM fingers (rule comp_most)}
+    13 {vref_sink 0}                {vref_sink 0, below the least of 4 units (rule vref_sink_least)}
+    14 {vcm_sink 0}                 {vcm_sink 0, below the 2 units that remove the charge of a 1.0 V load within the window}
+} {
+    test size-9.$number "knobs $changes against their ranges" -body {
+        set knobs [dict merge {vref_sink 13 vcm_sink 6 vref_comp 21 vcm_comp 26} $changes]
+        if {[catch {::didas::size::check_knobs $knob_context $knobs "the record 'r.tcl'"} message]} {
+            return $message
+        }
+        return inside
+    } -result [expr {$result eq "inside" ? "inside" : "size: the record 'r.tcl' gives $result"}]
+}
+
+test size-9.15 {the design takes the knobs at every bound that the ranges give} -body {
+    set failed {}
+    foreach changes {{vref_sink 4} {vref_sink 18} {vcm_sink 2} {vref_sink 4 vcm_sink 20} {vref_comp 64 vcm_comp 64}} {
+        set knobs [dict merge {vref_sink 13 vcm_sink 6 vref_comp 21 vcm_comp 26} $changes]
+        if {[catch {::didas::size::design $knob_context $knobs} message]} { lappend failed "$changes: $message" }
+    }
+    set failed
+} -result {}
+
+foreach {number knobs result} {
+    16 {vref_sink 0 vcm_sink 6 vref_comp 21 vcm_comp 26}  {vref_sink 0, below the least of 4 units*}
+    17 {vref_sink 3 vcm_sink 6 vref_comp 21 vcm_comp 26}  {vref_sink 3, below the least of 4 units*}
+    18 {vref_sink 19 vcm_sink 6 vref_comp 21 vcm_comp 26} {vref_sink 19, above the 18 units*}
+} {
+    test size-9.$number "didas size at a record with [lrange $knobs 0 1] exits 1 with one line and writes nothing" -body {
+        set path [record knobs$number $knobs]
+        lassign [didas_size $datasheet [list -knobs $path -o [file join $work sizing$number.tcl]]] status printed errors
+        list $status [lines $errors] $errors [outputs sizing$number.tcl]
+    } -match glob -result [list 1 1 "size: the closure record '*knobs$number.tcl' gives $result" 0]
+}
+
+# ---------------------------------------------------------------- run count
+# A stand-in ngspice prints both peaks of the ota bench; simulate counts
+# one run a corner as it starts them.
+
+set standin [file join $work standin]
+file mkdir $standin
+set channel [open [file join $standin ngspice] w]
+puts $channel "#!/bin/sh\necho 'vref_peak_db = 0.5'\necho 'vcm_peak_db = 0.4'"
+close $channel
+file attributes [file join $standin ngspice] -permissions 0755
+
+test size-10.1 {simulate counts one ngspice run a corner as it starts them} -body {
+    set before $::didas::size::runs
+    set saved $::env(PATH)
+    set ::env(PATH) $standin:$saved
+    set status [catch {::didas::size::simulate [dict get $design sizing] [file join $work simulate] ota \
+                           {tt ss_hot ff_cold} 2} message]
+    set ::env(PATH) $saved
+    list $status [expr {$::didas::size::runs - $before}] [dict keys $message]
+} -result {0 3 {tt ss_hot ff_cold}}
+
+# The committed closure ran the ota bench once a design (seven designs, two
+# peaks lines of one sweep count once), the settle bench at nine corners
+# for the first design and at two after (four), nine for the check at every
+# corner and the psrr bench at nine: 63 + 9 + 8 + 9 + 9 = 98.
+test size-10.2 {the committed record gives the closure's own run count} -body {
+    lassign [::didas::size::read_record $record] knobs log figures
+    dict get $figures runs
+} -result 98
+
+# ---------------------------------------------------------------- unfinished tables
+
+test size-11.1 {a table folder with only partial tables fails in one line that names it} -body {
+    set folder [file join $work partial_tables]
+    file mkdir $folder
+    foreach name {nfet_g5v0d10v5_tt_27.table.partial pfet_g5v0d10v5_tt_27.table.partial} {
+        close [open [file join $folder $name] w]
+    }
+    lassign [didas_size $datasheet [list -tables $folder -knobs $record -o [file join $work partial.tcl]]] \
+        status printed errors
+    list $status [lines $errors] $errors [outputs partial.tcl]
+} -match glob -result {1 1 {tables: folder '*partial_tables' holds no table, only 2 partial tables of a didas tables step that did not pass its checks} 0}
 
 cleanupTests

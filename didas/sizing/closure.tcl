@@ -9,6 +9,12 @@ knobs {
     vref_comp 21
     vcm_comp  26
 }
+closure {
+    runs    98
+    seconds 1005
+    workers 4
+    cores   8
+}
 log {
     {Closure: target 2^-(N+1) x VREF_IN / m = 0.3488 mV (N = 10, m = 1.40); f_ug rule start 43 units, current budget allows 18}
     {  VREF  peaks 2.71 dB at ff_cold, C_G grows to 17 MIM fingers}
