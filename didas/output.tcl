@@ -42,6 +42,11 @@ proc ::didas::output::partial {path} {
 }
 
 proc ::didas::output::commit {command files} {
+    dict for {path text} $files {
+        if {[file isdirectory $path]} {
+            error "$command: cannot write '$path', because it is a folder"
+        }
+    }
     set written {}
     set failure ""
     dict for {path text} $files {

@@ -1152,6 +1152,17 @@ proc ::didas::size::options {source arguments} {
         if {![file isdirectory $ancestor] || ![file writable $ancestor]} {
             error "didas size: -closure '$closure' cannot be made, because '$ancestor' is not a writable folder"
         }
+
+        # The closure empties its run folders, so it takes only a folder of
+        # its own: a new one, or one that holds nothing but those folders.
+        if {[file isdirectory $folder]} {
+            set foreign [lsort [lmap entry [glob -nocomplain -tails -directory $folder *] {
+                expr {$entry in {xschem ota settle psrr} ? [continue] : $entry}
+            }]]
+            if {[llength $foreign] > 0} {
+                error "didas size: -closure '$closure' holds '[lindex $foreign 0]', which is not a folder of a closure run"
+            }
+        }
     }
 
     # outputs, each its own file and none an input

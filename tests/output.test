@@ -86,5 +86,15 @@ test output-2.3 {an existing file keeps its old text when the step fails} -setup
     file delete -force $kept $plain
 } -result [list "old\n" {kept.txt plain.txt}]
 
+test output-2.4 {a folder in place of one file leaves none of the files} -setup {
+    file mkdir [file join $scratch taken]
+} -body {
+    set first [file join $scratch a.txt]
+    set code [catch {::didas::output::commit didas [dict create $first "one\n" [file join $scratch taken] "x\n"]} message]
+    list $code $message [leftovers] [glob -nocomplain -tails -directory [file join $scratch taken] *]
+} -cleanup {
+    file delete -force [file join $scratch taken]
+} -match glob -result {1 {didas: cannot write '*taken', because it is a folder} {} {}}
+
 file delete -force $scratch
 cleanupTests

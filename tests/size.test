@@ -383,6 +383,15 @@ test size-8.7 {a -closure folder that is a plain file fails} -body {
     refused folder [list -closure $plain -j 1]
 } -match glob -result {1 1 {didas size: -closure '*plain.txt' is a file, not a folder} {0 0 0 0}}
 
+test size-8.15 {a -closure folder that holds other files fails and leaves them} -setup {
+    file mkdir [file join $work foreign xschem]
+    set kept [file join $work foreign keep.txt]
+    set channel [open $kept w]; puts $channel kept; close $channel
+} -body {
+    list {*}[refused foreign [list -closure [file join $work foreign] -j 1]] \
+        [file exists $kept] [file isdirectory [file join $work foreign xschem]]
+} -match glob -result {1 1 {didas size: -closure '*foreign' holds 'keep.txt', which is not a folder of a closure run} {0 0 0 0} 1 1}
+
 foreach {number workers} {8 0 9 abc 10 -1 11 1.5} {
     test size-8.$number "-j $workers with -knobs fails and writes nothing" -body {
         refused j$number [list -knobs $record -j $workers {*}[concat {*}[lrange [targets j$number] 0 2]]]

@@ -10,7 +10,7 @@ The two commands below are run from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, builds the device tables and mismatch coefficients under build/didas/, sizes the stages with `didas size` at the knobs of the recorded closure into didas/sizing/dual_refbuf.tcl (report in build/didas/size.txt), types out the netlists, xschem schematics and symbols of the five cells into xschem/, and draws their layouts into build/gds/ with Magic. |
+| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, builds the device tables and mismatch coefficients under build/didas/, sizes the stages with `didas size` at the knobs of the recorded closure into build/didas/sizing/dual_refbuf.tcl (report in build/didas/size.txt), types out the netlists, xschem schematics and symbols of the five cells into build/xschem/, and draws their layouts into build/gds/ with Magic. It changes no committed file. |
 | `make test` | Builds as `make` does, installs CACE 2.13.0 from PyPI into build/cace-venv, then runs the tcltest suite (`tclsh tests/all.tcl`), which closes on a line `N passed, N failed`. |
 
 `tclsh bin/didas budget DATASHEET` prints the budget of a CACE datasheet: the load charge, droop, slew current, unity-gain frequency, output transconductance and half-LSB decoupling of both outputs, and the current budget at ss and the hottest temperature against the supply_current limit. The current budget takes gm/ID from the EKV interpolation at a fixed inversion level of each device until the device tables of Didas exist.
@@ -21,7 +21,11 @@ The two commands below are run from the top of the repository.
 
 Two more targets write the study figures of doc/. `make headroom` runs an .op of each extracted stage at ss_cold and fs_cold and writes doc/headroom.rst. `make review` runs the decks of the second design review in benches/review/, whose figures doc/design_review.rst quotes.
 
-`bash .ci/run` is the continuous integration: it installs what is missing, builds every netlist and layout from source, runs `make test`, prints signoff/pending and runs `signoff run signoff/dual_refbuf.toml`.
+The sizing file and the netlists, schematics and symbols are generated views. Each is committed (didas/sizing/dual_refbuf.tcl and xschem/), and the [[rebuilt]] entries of signoff/dual_refbuf.toml compare every committed copy with the one that the build has just written, so a generator change whose views are not committed fails sign-off. The layouts, the benches and every test read the views in build/. `make views` copies the built views over the committed ones after a deliberate change.
+
+`make cases` draws the stage generator's wide-finger case (tests/cases/sizing_didas.tcl, fingers up to 47 um wide) into build/cases/ with its netlist, and `signoff run signoff/layout_cases.toml --only drc,lvs,pex` gives it the kit's DRC (latch-up rules included), LVS and extraction; that configuration has no bench, so only those three checks are run on it.
+
+`bash .ci/run` is the continuous integration: it installs what is missing, builds every netlist and layout from source, runs `make test`, runs the DRC, LVS and extraction of the layout case, prints signoff/pending and runs `signoff run signoff/dual_refbuf.toml`.
 
 ## Tools
 
@@ -46,9 +50,9 @@ The folders are listed below.
 | didas/ | the Tcl package: the datasheet and limits readers, the budget, the device tables and their lookup, the mismatch fits, the resistor temperature term, the parallel ngspice runner, the bench runner, the sizing and its closure, the proof, the sizing file and its reader, the netlist writer, the headroom report, the settling figures of the settle bench, and the two plot scripts; didas/sizing/ holds the generated sizing file and the closure record |
 | bin/ | the commands of the package (didas, didas-headroom, didas-benchmark) |
 | cace/ | the CACE datasheet of the buffer, the input of Didas |
-| xschem/ | generated netlists, schematics and symbols of the five cells |
+| xschem/ | committed copies of the generated netlists, schematics and symbols of the five cells |
 | layout/ | the Magic Tcl generators of the stages, the divider, the bias branch and the core, and their common procedures |
 | benches/ | ngspice benches read by signoff (dc, ota, settle with its post script settle.tcl, psrr, noise), and the decks of the design review |
-| signoff/ | dual_refbuf.toml, the locked limits copy and pending |
+| signoff/ | dual_refbuf.toml, layout_cases.toml, the locked limits copy and pending |
 | doc/ | the datasheet (dual_refbuf.rst) with its figures in doc/figures/, the design review table (design_review.rst) and the headroom report (headroom.rst) |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches of deliberate test bugs for the [[fault]] entries) |
