@@ -54,7 +54,7 @@ plots: tables pelgrom cace
 # ---------------------------------------------------------------- sizing
 # The sizing comes from the datasheet at the knobs that the closure
 # recorded; `make closure` runs the closure itself, which simulates the
-# schematic at every corner.  Generated views are written into build/ and
+# schematic at every corner (its record gives the runs and the time).  Generated views are written into build/ and
 # compared with their committed copies by sign-off; `make views` copies
 # them over the committed ones after a deliberate change.
 RECORD   := didas/sizing/closure.tcl

@@ -374,8 +374,9 @@ sigma                             0.778        0.782
 \|mean\| + 3.8 x sigma            2.97 mV      2.98 mV
 ================================  ===========  ===========
 
-The closure of this release (``make closure`` in the working checkout,
-13 minutes on 8 cores, recorded in didas/sizing/closure.tcl) grew the
+The closure of this release (``make closure JOBS=4`` in the working
+checkout, 98 ngspice runs in 1005 s with 4 workers on a shared 8-core
+machine, recorded with its run count in didas/sizing/closure.tcl) grew the
 capacitor at G to 21 MIM fingers in the VREF stage and 26 in the VCM stage
 (peaking of 2.71 dB and 1.93 dB at ff_cold before), then tried 18, 14, 11,
 12 and 13 VREF sink units. 13 units gave a worst level against idle of

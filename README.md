@@ -15,9 +15,9 @@ The two commands below are run from the top of the repository.
 
 `tclsh bin/didas budget DATASHEET` prints the budget of a CACE datasheet: the load charge, droop, slew current, unity-gain frequency, output transconductance and half-LSB decoupling of both outputs, and the current budget at ss and the hottest temperature against the supply_current limit. The current budget takes gm/ID from the EKV interpolation at a fixed inversion level of each device until the device tables of Didas exist.
 
-`tclsh bin/didas tables` writes the gm/ID tables of both 5 V FETs at every corner and temperature into build/didas/tables, and `tclsh bin/didas pelgrom` writes the mismatch coefficients into build/didas/pelgrom; both take `-j WORKERS` and `-o FOLDER`, and `make` runs both. `make plots` draws the two figures of the datasheet from them into doc/figures/. `tclsh bin/didas-benchmark ?WORKERS?` reports the wall time and the ngspice runs of both steps, the time that one run a Monte Carlo sample would take, the wall time of `didas size` at the recorded knobs and of `didas prove` with its Monte Carlo at tt on the tables it built, and the ngspice runs that the recorded closure took.
+`tclsh bin/didas tables` writes the gm/ID tables of both 5 V FETs at every corner and temperature into build/didas/tables, and `tclsh bin/didas pelgrom` writes the mismatch coefficients into build/didas/pelgrom; both take `-j WORKERS` and `-o FOLDER`, and `make` runs both. `make plots` draws the two figures of the datasheet from them into doc/figures/. `tclsh bin/didas-benchmark ?WORKERS?` reports the wall time and the ngspice runs of both steps, the time that one run a Monte Carlo sample would take, the wall time of `didas size` at the recorded knobs and of `didas prove` with its Monte Carlo at tt on the tables it built, and the ngspice runs, seconds and workers that the closure record gives.
 
-`tclsh bin/didas size DATASHEET` sizes both stages, the divider and the bias from a datasheet, with `-o SIZING`, `-report FILE`, `-predictions FILE`, and either `-closure FOLDER -record FILE` (simulate and close the design on the schematic's benches at every corner) or `-knobs FILE` (size at recorded knobs). `make closure` runs the closure (about 16 minutes on 8 cores) and writes didas/sizing/closure.tcl, and `make test-slow` runs tests/slow/closure.test, the closure at 9 and 10 bits; CI runs neither. `tclsh bin/didas schematic SIZING DIRECTORY` types out the netlists, schematics and symbols. `make prove` runs `didas prove`, which compares the predictions of the sizing with ngspice at every corner, with a 300-sample Monte Carlo at tt, into build/didas/prove.txt (about 9 minutes on 2 cores, not in CI).
+`tclsh bin/didas size DATASHEET` sizes both stages, the divider and the bias from a datasheet, with `-tables FOLDER`, `-pelgrom FILE`, `-o SIZING`, `-report FILE`, `-predictions FILE`, `-j WORKERS`, and either `-closure FOLDER -record FILE` (simulate and close the design on the schematic's benches at every corner) or `-knobs FILE` (size at recorded knobs). `make closure` runs the closure and writes didas/sizing/closure.tcl, which records the knobs, the log, and the ngspice runs, seconds and workers of the run that made it (98 runs in 1005 s with 4 workers on a shared 8-core machine for this release), and `make test-slow` runs tests/slow/closure.test, the closure at 9 and 10 bits; CI runs neither. `tclsh bin/didas schematic SIZING DIRECTORY` types out the netlists, schematics and symbols. `make prove` runs `didas prove`, which compares the predictions of the sizing with ngspice at every corner, with a 300-sample Monte Carlo at tt, into build/didas/prove.txt (about 9 minutes on 2 cores, not in CI).
 
 Two more targets write the study figures of doc/. `make headroom` runs an .op of each extracted stage at ss_cold and fs_cold and writes doc/headroom.rst. `make review` runs the decks of the second design review in benches/review/, whose figures doc/design_review.rst quotes.
 
