@@ -143,43 +143,47 @@ proc ::didas::prove::read {path} {
 
 # The predictions against the sizing and the limits: known stages, roles
 # and corners, every stage with the least set of roles, both loops.
-proc ::didas::prove::check {predictions sizing limits} {
+proc ::didas::prove::check {predictions sizing limits {where "the predictions"}} {
     variable loops
     variable roles
+    set known [signoff $limits]
     foreach corner [dict get $predictions corners] {
+        if {$corner ni $known} {
+            error "prove: $where list corner '$corner', which the limits file does not have"
+        }
         ::didas::measure::corner $limits $corner
     }
     set stages [dict keys [dict get $sizing stages]]
     dict for {stage devices} [dict get $predictions devices] {
         if {$stage ni $stages} {
-            error "prove: the predictions name stage '$stage', which the sizing does not have"
+            error "prove: $where name stage '$stage', which the sizing does not have"
         }
         dict for {role values} $devices {
             if {![dict exists $sizing stages $stage devices $role]} {
-                error "prove: the predictions name role '$role' of $stage, which the sizing does not have"
+                error "prove: $where name role '$role' of $stage, which the sizing does not have"
             }
             set model [dict get $sizing stages $stage devices $role model]
             if {[dict get $::didas::sizing::models $model kind] ne "fet"} {
-                error "prove: role '$role' of $stage is a $model, not a transistor"
+                error "prove: role '$role' of $stage in $where is a $model, not a transistor"
             }
         }
     }
     foreach stage $stages {
         foreach role $roles {
             if {![dict exists $predictions devices $stage $role]} {
-                error "prove: the predictions have no role '$role' of $stage"
+                error "prove: $where have no role '$role' of $stage"
             }
         }
     }
     foreach key {loops offset} {
         foreach loop [dict keys [dict get $predictions $key]] {
             if {![dict exists $loops $loop]} {
-                error "prove: the predictions name $key '$loop', not one of [dict keys $loops]"
+                error "prove: $where name $key '$loop', not one of [dict keys $loops]"
             }
         }
         foreach loop [dict keys $loops] {
             if {![dict exists $predictions $key $loop]} {
-                error "prove: the predictions have no $key of '$loop'"
+                error "prove: $where have no $key of '$loop'"
             }
         }
     }
@@ -709,23 +713,121 @@ proc ::didas::prove::stage_of {instance} {
     error "prove: no core cell has the instance x$instance"
 }
 
+# ---------------------------------------------------------------- listed misses
+# One comparison a line: the quantity and the corner as the report names
+# them, then the reason.  Returns a dict of {quantity corner} to reason.
+
+proc ::didas::prove::listed {path predictions} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "prove: cannot read listed misses '$path'"
+    }
+    set channel [open $path r]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set known [comparable $predictions]
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S.*)$} $line -> quantity corner reason]} {
+            error "prove: listed misses '$path' line $number names no quantity, corner and reason: '$line'"
+        }
+        set key [list $quantity $corner]
+        if {![dict exists $known $key]} {
+            error "prove: listed misses '$path' line $number names '$quantity $corner', which the proof does not compare"
+        }
+        if {[dict exists $result $key]} {
+            error "prove: listed misses '$path' line $number lists '$quantity $corner' twice"
+        }
+        dict set result $key $reason
+    }
+    return $result
+}
+
+# Every {quantity corner} that has a prediction, as compare names them.  A
+# run compares the spreads only at its Monte Carlo corners.
+proc ::didas::prove::comparable {predictions} {
+    set corners [dict get $predictions corners]
+    set result {}
+    dict for {stage roles} [dict get $predictions devices] {
+        foreach role [dict keys $roles] {
+            foreach quantity {gm id} {
+                foreach corner $corners { dict set result [list $stage.$role.$quantity $corner] 1 }
+            }
+        }
+    }
+    foreach corner $corners { dict set result [list supply $corner] 1 }
+    dict for {loop values} [dict get $predictions loops] {
+        foreach quantity {fug pm} {
+            foreach corner $corners {
+                if {[dict exists $values $corner $quantity]} {
+                    dict set result [list $loop.$quantity $corner] 1
+                }
+            }
+        }
+    }
+    foreach loop [dict keys [dict get $predictions offset]] {
+        foreach corner $corners { dict set result [list $loop.sigma_mv $corner] 1 }
+    }
+    return $result
+}
+
+# The rows against the listed misses: the misses not listed, the listed
+# comparisons that pass and those that this run did not compare.
+proc ::didas::prove::sift {rows listed} {
+    set unlisted {}
+    set passing  {}
+    set compared {}
+    foreach row $rows {
+        set key [lrange $row 0 1]
+        set verdict [lindex $row 5]
+        if {$verdict eq "-"} { continue }
+        dict set compared $key 1
+        if {$verdict eq "miss" && ![dict exists $listed $key]} {
+            lappend unlisted $row
+        } elseif {$verdict eq "pass" && [dict exists $listed $key]} {
+            lappend passing $row
+        }
+    }
+    set absent [lmap key [dict keys $listed] {
+        if {[dict exists $compared $key]} continue
+        set key
+    }]
+    return [dict create unlisted $unlisted passing $passing absent $absent]
+}
+
 # ---------------------------------------------------------------- proving
+
+# The sizing file, with its path in every refusal.
+proc ::didas::prove::sized {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "prove: cannot read sizing '$path'"
+    }
+    if {[catch {::didas::sizing::read $path} sizing]} {
+        if {[string first $path $sizing] >= 0} { error $sizing }
+        error "prove: sizing '$path': [regsub {^sizing: } $sizing {}]"
+    }
+    return $sizing
+}
 
 proc ::didas::prove::run {sizing_path predictions_path netlists work workers {sampled all} {samples ""}} {
     variable limits
     if {$samples eq ""} { set samples $::didas::prove::samples }
     set start [clock milliseconds]
-    set sizing [::didas::sizing::read $sizing_path]
+    set sizing [sized $sizing_path]
     set predictions [read $predictions_path]
-    check $predictions $sizing $limits
+    check $predictions $sizing $limits "predictions '$predictions_path'"
     set corners [dict get $predictions corners]
     if {$sampled eq "all"} { set sampled $corners }
     if {[llength $sampled] == 0} {
-        error "prove: the Monte Carlo names no corner"
+        error "prove: -mc names no corner"
     }
     foreach corner $sampled {
         if {$corner ni $corners} {
-            error "prove: Monte Carlo corner '$corner' is not a corner of the predictions"
+            error "prove: -mc corner '$corner' is not a corner of predictions '$predictions_path'"
         }
     }
     if {![string is entier -strict $samples] || $samples < 2} {
@@ -755,13 +857,38 @@ proc ::didas::prove::report {result sizing_path predictions_path netlists} {
     return [join $lines \n]
 }
 
+# The lines that close the report: how many misses the list holds, each
+# miss not listed, and each listed comparison that passes or was not made.
+proc ::didas::prove::tally {result list listed sifted} {
+    set unlisted [dict get $sifted unlisted]
+    if {$list eq ""} {
+        set lines [list "no list of misses given"]
+    } else {
+        set held [expr {[dict get $result misses] - [llength $unlisted]}]
+        set lines [list "$held of the misses listed in $list"]
+    }
+    foreach row $unlisted {
+        lappend lines "miss not listed: [lindex $row 0] [lindex $row 1] at [lindex $row 4]"
+    }
+    foreach row [dict get $sifted passing] {
+        set key [lrange $row 0 1]
+        lappend lines "listed miss passes: [join $key] at [lindex $row 4] ([dict get $listed $key]), narrow the list"
+    }
+    foreach key [dict get $sifted absent] {
+        lappend lines "listed miss not compared: [join $key] ([dict get $listed $key])"
+    }
+    return $lines
+}
+
 # ---------------------------------------------------------------- command
+# Every refusal is one line on stderr with exit status 1, and the report
+# file is written only once the proof has no miss outside its list.
 
 proc ::didas::prove::main {arguments} {
     variable root
     variable limits
     variable work
-    set usage "usage: didas prove SIZING PREDICTIONS ?-j WORKERS? ?-o REPORT? ?-n NETLISTS? ?-mc CORNERS?"
+    set usage "usage: didas prove SIZING PREDICTIONS ?-j WORKERS? ?-o REPORT? ?-n NETLISTS? ?-mc CORNERS? ?-misses FILE?"
     if {[llength $arguments] < 2 || [llength $arguments] % 2 != 0} {
         puts stderr $usage
         return 1
@@ -771,35 +898,66 @@ proc ::didas::prove::main {arguments} {
     set output   ""
     set netlists [file join $root xschem]
     set sampled  all
-    foreach {option value} [lrange $arguments 2 end] {
-        switch -- $option {
-            -j      { set workers $value }
-            -o      { set output $value }
-            -n      { set netlists $value }
-            -mc     { set sampled $value }
-            default {
-                puts stderr $usage
-                return 1
+    set list     ""
+    if {[catch {
+        foreach {option value} [lrange $arguments 2 end] {
+            if {$option in {-o -n -misses} && $value eq ""} {
+                error "prove: $option is empty"
+            }
+            switch -- $option {
+                -j      { set workers $value }
+                -o      { set output $value }
+                -n      { set netlists $value }
+                -mc     { set sampled $value }
+                -misses { set list $value }
+                default { error "prove: unknown option '$option', $usage" }
             }
         }
-    }
-    if {[catch {
-        set listed [dict get [read $predictions] corners]
-        set missing [lmap corner [::didas::prove::signoff $limits] {
-            if {$corner in $listed} continue
+        if {$output ne ""} {
+            ::didas::output::writable prove -o $output
+        }
+        if {![string is entier -strict $workers] || $workers < 1} {
+            error "prove: -j '$workers' is not a whole number of 1 or more"
+        }
+        if {![file isdirectory $netlists]} {
+            error "prove: -n '$netlists' is not a folder"
+        }
+        set body [read $predictions]
+        set missing [lmap corner [signoff $limits] {
+            if {$corner in [dict get $body corners]} continue
             set corner
         }]
         if {[llength $missing] > 0} {
-            error "prove: the predictions have no sign-off corner [join $missing {, }]"
+            error "prove: predictions '$predictions' have no sign-off corner [join $missing {, }]"
         }
+        set listed {}
+        if {$list ne ""} { set listed [listed $list $body] }
+
         set result [run $sizing $predictions $netlists $work $workers $sampled]
-        set text [report $result $sizing $predictions $netlists]
-        if {$output ne ""} { spit $output $text\n }
+        set sifted [sift [dict get $result rows] $listed]
+        set text [join [list [report $result $sizing $predictions $netlists] \
+                             {*}[tally $result $list $listed $sifted]] \n]
     } message]} {
-        puts stderr $message
+        puts stderr [regsub -all {\s*\n\s*} [string trim $message] " "]
         return 1
     }
     puts $text
+
+    set unlisted [dict get $sifted unlisted]
+    if {[llength $unlisted] > 0} {
+        lassign [lindex $unlisted 0] quantity corner prediction simulation ratio
+        if {$list eq ""} {
+            set count "[llength $unlisted] misses and no -misses list"
+        } else {
+            set count "[llength $unlisted] of [dict get $result misses] misses not listed in '$list'"
+        }
+        puts stderr "prove: $count, the first $quantity $corner at a ratio of $ratio"
+        return 1
+    }
+    if {$output ne "" && [catch {::didas::output::commit prove [dict create $output $text\n]} message]} {
+        puts stderr $message
+        return 1
+    }
     return 0
 }
 

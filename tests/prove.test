@@ -101,6 +101,32 @@ proc rows_of {report pattern} {
     }
 }
 
+# A run refused before any work: its exit status, its printed text, its
+# count of error lines, the error and whether it left a report or a run
+# folder behind.
+proc refused {arguments} {
+    global work
+    set report [file join $work refused.txt]
+    set runs   [file join $work runs]
+    file delete -force $runs {*}[glob -nocomplain $report*]
+    lassign [standin [concat $arguments [list -o $report]]] status printed errors
+    list $status $printed [llength [split $errors \n]] $errors \
+        [llength [glob -nocomplain $report*]] [file exists $runs]
+}
+
+# A list of misses from the stand-in one with lines dropped by pattern and
+# lines added.
+proc listing {name {drop ""} {add {}}} {
+    global root work
+    set lines [lmap line [split [string trimright [slurp [file join $root tests cases prove_misses.txt]]] \n] {
+        if {$drop ne "" && [string match $drop $line]} continue
+        set line
+    }]
+    set path [file join $work $name.txt]
+    spit $path [join [concat $lines $add] \n]\n
+    return $path
+}
+
 # ---------------------------------------------------------------- verdict
 
 test prove-1.1 {26 % high and 26 % low miss, 24 % either way passes} -body {
@@ -232,7 +258,7 @@ test prove-4.10 {a corner the limits do not have fails} -body {
         dict set p supply [apply $typo [dict get $p supply]]
     }]]
     ::didas::prove::check $p [::didas::sizing::read $sizing] $limits
-} -returnCodes error -result {measure: corner 'ss_cld' is not in the limits file}
+} -returnCodes error -result {prove: the predictions list corner 'ss_cld', which the limits file does not have}
 
 test prove-4.11 {a stage without one of the least roles fails} -body {
     set p [::didas::prove::read [changed nosink {dict unset p devices refbuf_stage_vcm sink_in}]]
@@ -244,7 +270,7 @@ test prove-4.12 {a capacitor role fails} -body {
         dict set p devices refbuf_stage_vref comp [dict get $p devices refbuf_stage_vref n2]
     }]]
     ::didas::prove::check $p [::didas::sizing::read $sizing] $limits
-} -returnCodes error -result {prove: role 'comp' of refbuf_stage_vref is a cap_mim_m3_1, not a transistor}
+} -returnCodes error -result {prove: role 'comp' of refbuf_stage_vref in the predictions is a cap_mim_m3_1, not a transistor}
 
 test prove-4.13 {a role the sizing does not have fails} -body {
     set p [::didas::prove::read [changed n5 {
@@ -312,12 +338,12 @@ set standin [changed standin {
     dict set p offset {vref {sigma_mv 1.0} vcm {sigma_mv 1.0}}
 }]
 
-test prove-6.1 {a stand-in run compares everything and exits 0 with its misses} -body {
+test prove-6.1 {misses without a list print the report, exit 1 and write no report file} -body {
     set report [file join $work report.txt]
+    file delete -force {*}[glob -nocomplain $report*]
     lassign [standin [list $sizing $standin -n $xschem -j 2 -o $report -mc {tt ff_hot}]] status printed errors
-    set last [lindex [split $printed \n] end]
-    list $status $errors $last [string equal [string trim [slurp $report]] $printed]
-} -result {0 {} {3 misses in 356 comparisons} 1}
+    list $status $errors [lrange [split $printed \n] end-4 end] [glob -nocomplain $report*]
+} -result {1 {prove: 3 misses and no -misses list, the first refbuf_stage_vref.n2.gm ss_hot at a ratio of 1.260} {{3 misses in 356 comparisons} {no list of misses given} {miss not listed: refbuf_stage_vref.n2.gm ss_hot at 1.260} {miss not listed: refbuf_stage_vcm.n2.id ss_hot at 0.740} {miss not listed: vcm.pm ff_cold at 0.571}} {}}
 
 test prove-6.2 {the misses are the rows past 25 %, in both directions} -body {
     rows_of $printed "* miss"
@@ -352,18 +378,16 @@ test prove-6.7 {a garbled sample fails the run} -body {
 } -match glob -result {1 {} {prove: 'mid_mv_7' is not a number: '0.1x' in */tt/refbuf_divider_001/deck.sp}}
 
 test prove-6.8 {predictions without a sign-off corner fail before any run} -body {
-    lassign [standin [list $sizing [cornered ttonly tt] -n $xschem -j 2]] status printed errors
-    list $status $printed $errors
-} -result {1 {} {prove: the predictions have no sign-off corner ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot}}
+    refused [list $sizing [cornered ttonly tt] -n $xschem -j 2]
+} -match glob -result {1 {} 1 {prove: predictions '*ttonly.tcl' have no sign-off corner ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot} 0 0}
 
 test prove-6.9 {a Monte Carlo corner outside the predictions fails} -body {
-    lassign [standin [list $sizing $standin -n $xschem -j 2 -mc {tt ss_cld}]] status printed errors
-    list $status $printed $errors
-} -result {1 {} {prove: Monte Carlo corner 'ss_cld' is not a corner of the predictions}}
+    refused [list $sizing $standin -n $xschem -j 2 -mc {tt ss_cld}]
+} -match glob -result {1 {} 1 {prove: -mc corner 'ss_cld' is not a corner of predictions '*standin.tcl'} 0 0}
 
 test prove-6.10 {an unknown option fails} -body {
-    standin [list $sizing $standin -x 2]
-} -result {1 {} {usage: didas prove SIZING PREDICTIONS ?-j WORKERS? ?-o REPORT? ?-n NETLISTS? ?-mc CORNERS?}}
+    refused [list $sizing $standin -x 2]
+} -result {1 {} 1 {prove: unknown option '-x', usage: didas prove SIZING PREDICTIONS ?-j WORKERS? ?-o REPORT? ?-n NETLISTS? ?-mc CORNERS? ?-misses FILE?} 0 0}
 
 # ---------------------------------------------------------------- real run
 # One corner with ngspice and three samples: the first-cut schematic gives
@@ -377,5 +401,147 @@ test prove-7.1 {ngspice at tt matches the example predictions but for the change
     }]
     list [dict get $result runs] [llength [dict get $result rows]] $misses
 } -result {10 46 {{refbuf_stage_vref.n2.gm tt} {vcm.fug tt}}}
+
+# ---------------------------------------------------------------- listed misses
+# The stand-in list holds the three misses of the stand-in predictions.
+
+set cases_list [file join $root tests cases prove_misses.txt]
+
+test prove-8.1 {every miss listed: exit 0 and the report file written whole} -body {
+    set report [file join $work listed.txt]
+    file delete -force {*}[glob -nocomplain $report*]
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -o $report -mc {tt ff_hot} -misses $cases_list]] \
+        status printed errors
+    set full $printed
+    list $status $errors [lrange [split $printed \n] end-1 end] [string equal [slurp $report] $printed\n] \
+        [llength [glob -nocomplain $report*]]
+} -result [list 0 {} [list {3 misses in 356 comparisons} "3 of the misses listed in $cases_list"] 1 1]
+
+test prove-8.2 {the last miss not listed: exit 1, one line naming it and no report file} -body {
+    set list [listing nopm "vcm.pm *"]
+    set report [file join $work unlisted.txt]
+    file delete -force {*}[glob -nocomplain $report*]
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -o $report -mc tt -misses $list]] \
+        status printed errors
+    list $status $errors [lrange [split $printed \n] end-1 end] [glob -nocomplain $report*]
+} -match glob -result {1 {prove: 1 of 3 misses not listed in '*nopm.txt', the first vcm.pm ff_cold at a ratio of 0.571} {{2 of the misses listed in *nopm.txt} {miss not listed: vcm.pm ff_cold at 0.571}} {}}
+
+test prove-8.3 {the first miss not listed: exit 1, one line naming it} -body {
+    set list [listing non2gm "refbuf_stage_vref.n2.gm *"]
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -mc tt -misses $list]] status printed errors
+    list $status $errors [lrange [split $printed \n] end-1 end]
+} -match glob -result {1 {prove: 1 of 3 misses not listed in '*non2gm.txt', the first refbuf_stage_vref.n2.gm ss_hot at a ratio of 1.260} {{2 of the misses listed in *non2gm.txt} {miss not listed: refbuf_stage_vref.n2.gm ss_hot at 1.260}}}
+
+test prove-8.4 {a listed comparison that passes is reported and the run exits 0} -body {
+    set list [listing passing "" {"refbuf_stage_vref.n4.gm  ss_hot  predicted 24 % high on purpose"}]
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -mc tt -misses $list]] status printed errors
+    list $status $errors [lrange [split $printed \n] end-1 end]
+} -match glob -result {0 {} {{3 of the misses listed in *passing.txt} {listed miss passes: refbuf_stage_vref.n4.gm ss_hot at 1.240 (predicted 24 % high on purpose), narrow the list}}}
+
+test prove-8.5 {a listed spread outside the Monte Carlo corners is reported as not compared} -body {
+    set list [listing spread "" {"vref.sigma_mv  ss_cold  a spread at a corner that -mc leaves out"}]
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -mc tt -misses $list]] status printed errors
+    list $status $errors [lindex [split $printed \n] end]
+} -result {0 {} {listed miss not compared: vref.sigma_mv ss_cold (a spread at a corner that -mc leaves out)}}
+
+test prove-8.6 {a missing list fails with one line before any run} -body {
+    refused [list $sizing $standin -n $xschem -j 2 -mc tt -misses [file join $work no_such_misses.txt]]
+} -match glob -result {1 {} 1 {prove: cannot read listed misses '*no_such_misses.txt'} 0 0}
+
+test prove-8.7 {a line without a reason fails with one line before any run} -body {
+    refused [list $sizing $standin -n $xschem -j 2 -mc tt -misses [listing noreason "vcm.pm *" {"vcm.pm  ff_cold"}]]
+} -match glob -result {1 {} 1 {prove: listed misses '*noreason.txt' line 10 names no quantity, corner and reason: 'vcm.pm  ff_cold'} 0 0}
+
+test prove-8.8 {a line naming a corner the predictions do not have fails} -body {
+    refused [list $sizing $standin -n $xschem -j 2 -mc tt -misses [listing typo "" {"vcm.pm  ff_cld  a typing error"}]]
+} -match glob -result {1 {} 1 {prove: listed misses '*typo.txt' line 11 names 'vcm.pm ff_cld', which the proof does not compare} 0 0}
+
+test prove-8.9 {a line naming a figure without a prediction fails} -body {
+    refused [list $sizing $standin -n $xschem -j 2 -mc tt -misses [listing unpredicted "" {"vref.pm  tt  not predicted"}]]
+} -match glob -result {1 {} 1 {prove: listed misses '*unpredicted.txt' line 11 names 'vref.pm tt', which the proof does not compare} 0 0}
+
+test prove-8.10 {a comparison listed twice fails} -body {
+    refused [list $sizing $standin -n $xschem -j 2 -mc tt -misses [listing twice "" {"vcm.pm  ff_cold  again"}]]
+} -match glob -result {1 {} 1 {prove: listed misses '*twice.txt' line 11 lists 'vcm.pm ff_cold' twice} 0 0}
+
+test prove-8.11 {rows against the list: unlisted misses, listed passes and listed rows not compared} -body {
+    set rows {{a tt 1 1 1.000 pass} {b tt 2 1 2.000 miss} {c tt 2 1 2.000 miss} {d tt 1 1 1.000 pass} {e tt - 1 - -}}
+    set sifted [::didas::prove::sift $rows {{c tt} x {a tt} x {e tt} x {f ss_hot} x}]
+    list [dict get $sifted unlisted] [dict get $sifted passing] [dict get $sifted absent]
+} -result {{{b tt 2 1 2.000 miss}} {{a tt 1 1 1.000 pass}} {{e tt} {f ss_hot}}}
+
+test prove-8.12 {every comparison of a stand-in run can be listed, and the spreads at other corners} -body {
+    set known [::didas::prove::comparable [::didas::prove::read $standin]]
+    set made [lmap row [rows_of $full "*"] {
+        if {[llength $row] != 6 || [lindex $row 5] ni {pass miss}} continue
+        lrange $row 0 1
+    }]
+    set outside [lmap key $made { if {[dict exists $known $key]} continue; set key }]
+    set others [lmap key [dict keys $known] { if {$key in $made} continue; lindex $key 0 }]
+    list [llength $made] $outside [lsort -unique $others] [llength $others]
+} -result {356 {} {vcm.sigma_mv vref.sigma_mv} 14}
+
+# ---------------------------------------------------------------- refusals
+# Each bad input fails before any run with one line naming the file or the
+# option and the bad value, and leaves no report file.
+
+test prove-9.1 {no workers fails} -body {
+    refused [list $sizing $standin -n $xschem -j 0 -mc tt]
+} -result {1 {} 1 {prove: -j '0' is not a whole number of 1 or more} 0 0}
+
+test prove-9.2 {an empty Monte Carlo list fails} -body {
+    refused [list $sizing $standin -n $xschem -j 2 -mc {}]
+} -result {1 {} 1 {prove: -mc names no corner} 0 0}
+
+test prove-9.3 {a netlist folder that does not exist fails} -body {
+    refused [list $sizing $standin -n [file join $work no_such_folder] -j 2 -mc tt]
+} -match glob -result {1 {} 1 {prove: -n '*no_such_folder' is not a folder} 0 0}
+
+test prove-9.4 {a report under a plain file fails and writes nothing} -body {
+    set plain [file join $work plain.txt]
+    spit $plain ""
+    file delete -force [file join $work runs]
+    lassign [standin [list $sizing $standin -n $xschem -j 2 -mc tt -o [file join $plain report.txt]]] \
+        status printed errors
+    list $status $printed $errors [file exists [file join $work runs]] [file size $plain]
+} -match glob -result {1 {} {prove: -o '*plain.txt/report.txt' cannot be written, because '*plain.txt' is not a writable folder} 0 0}
+
+test prove-9.5 {missing predictions fail} -body {
+    refused [list $sizing [file join $work no_such_predictions.tcl] -n $xschem -j 2 -mc tt]
+} -match glob -result {1 {} 1 {prove: cannot read predictions '*no_such_predictions.tcl'} 0 0}
+
+test prove-9.6 {garbled predictions fail} -body {
+    set path [file join $work cut.tcl]
+    spit $path [string range [slurp $standin] 0 900]
+    refused [list $sizing $path -n $xschem -j 2 -mc tt]
+} -match glob -result {1 {} 1 {prove: predictions '*cut.tcl' is not a dict} 0 0}
+
+test prove-9.7 {a value across two lines fails with one line} -body {
+    refused [list $sizing [changed split {dict set p devices refbuf_stage_vref n2 tt gm "1e-5\n2e-5"}] -n $xschem -j 2 -mc tt]
+} -match glob -result {1 {} 1 {prove: gm of refbuf_stage_vref n2 at tt of predictions '*split.tcl' is not a number: '1e-5 2e-5'} 0 0}
+
+test prove-9.8 {a missing sizing fails} -body {
+    refused [list [file join $work no_such_sizing.tcl] $standin -n $xschem -j 2 -mc tt]
+} -match glob -result {1 {} 1 {prove: cannot read sizing '*no_such_sizing.tcl'} 0 0}
+
+test prove-9.9 {a garbled sizing fails} -body {
+    set path [file join $work cut_sizing.tcl]
+    spit $path [string range [slurp $sizing] 0 1500]
+    refused [list $path $standin -n $xschem -j 2 -mc tt]
+} -match glob -result {1 {} 1 {sizing: '*cut_sizing.tcl' is not a Tcl dict} 0 0}
+
+test prove-9.10 {a sizing with a bad value names the file, the device and the value} -body {
+    set path [file join $work zero.tcl]
+    spit $path [regsub {(n2\s+\{[^\}]*fingers\s+)\d+} [slurp $sizing] {\10}]
+    refused [list $path $standin -n $xschem -j 2 -mc tt]
+} -match glob -result {1 {} 1 {prove: sizing '*zero.tcl': device 'n2' of stage '*' has fingers '0', not a whole number of at least 1} 0 0}
+
+test prove-9.11 {too few arguments print the usage} -body {
+    refused [list $sizing]
+} -result {1 {} 1 {usage: didas prove SIZING PREDICTIONS ?-j WORKERS? ?-o REPORT? ?-n NETLISTS? ?-mc CORNERS? ?-misses FILE?} 0 0}
+
+test prove-9.12 {an empty list path fails rather than proving without a list} -body {
+    refused [list $sizing $standin -n $xschem -j 2 -mc tt -misses {}]
+} -result {1 {} 1 {prove: -misses is empty} 0 0}
 
 cleanupTests
