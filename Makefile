@@ -72,9 +72,10 @@ closure: tables pelgrom
 	    -o $(SIZING) -report build/didas/size.txt -predictions build/didas/predictions.tcl > /dev/null
 
 # The proof, with its 300-sample Monte Carlo at tt; about 9 minutes on 2
-# cores, so CI does not run it.
+# cores, so CI does not run it.  A miss that its list does not hold fails.
 prove: sizing schematics
-	tclsh bin/didas prove $(SIZING) build/didas/predictions.tcl -n $(XSCHEM) -mc tt -j $(JOBS) -o build/didas/prove.txt
+	tclsh bin/didas prove $(SIZING) build/didas/predictions.tcl -n $(XSCHEM) -mc tt -j $(JOBS) \
+	    -misses didas/sizing/prove_misses.txt -o build/didas/prove.txt
 
 # ---------------------------------------------------------------- schematics
 schematics: $(NETLISTS)

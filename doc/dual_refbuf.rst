@@ -427,7 +427,9 @@ VCM loop crossing                     ss_cold     212 kHz       131 kHz       1.
 
 The misses are the loop crossing of each stage at seven corners (all but
 ff_cold and ff_hot), because the capacitance model of G leaves out the OTA
-output and the mirror path. They stand in signoff/pending as listed misses.
+output and the mirror path. They are listed, one comparison a row, in
+didas/sizing/prove_misses.txt, so that ``make prove`` exits 0 with them and
+1 on any other miss, and they stand in signoff/pending.
 The simulated phase margin of the loops lies between 52.5 and 63.7 degrees.
 The 300-sample Monte Carlo at all nine corners takes about an hour on 2
 cores, so the proof runs it at tt, and neither the proof nor the closure

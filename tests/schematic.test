@@ -401,10 +401,15 @@ test schematic-3.13 {a failure while writing leaves none of the cells' files} -b
          [glob -nocomplain -directory $directory *.spice *.sch *.sym]
 } -result {1 1 1 {}}
 
-test schematic-3.5 {a wrong argument count exits with the usage} -body {
+test schematic-3.5 {a wrong argument count exits 1 with the usage in one line} -body {
     lassign [run_command [info nameofexecutable] bin/didas schematic $sizing_file] status output
-    list $status [string match "*didas schematic SIZING DIRECTORY*" $output]
-} -result {2 1}
+    list $status [llength [split [string trim $output] \n]] [string trim $output]
+} -result {1 1 {usage: didas schematic SIZING DIRECTORY}}
+
+test schematic-3.14 {an unknown step exits 1 with one line that names it} -body {
+    lassign [run_command [info nameofexecutable] bin/didas nokit $sizing_file] status output
+    list $status [string trim $output]
+} -result {1 {didas: unknown step 'nokit', not one of budget, tables, pelgrom, schematic, prove, size}}
 
 # ---------------------------------------------------------------- xschem round trip
 
