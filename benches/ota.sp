@@ -24,12 +24,17 @@ XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
 CVREF    VREF_OUT 0 100p
 CVCM     VCM      0 100p
 
-* Newton starts from the levels of the outputs, the divider mid-point and
-* both V1 nodes.  Without them it can drive the divider's voltage-dependent
-* resistors out of range, which ngspice reports as an error.  Even with them
-* an odd mismatch sample can end on a state with a stage off; the control
-* block then takes the state that a power-up from zero reaches.
+* The operating point starts from the levels of the outputs, the divider
+* mid-point and both V1 nodes.  Newton iteration from these alone does not
+* converge at the corners, so ngspice goes on to gmin stepping, which they
+* steer towards the intended state.  Steps of more than 10 V are damped
+* because an undamped step of gmin stepping can throw a divider segment
+* kilovolts out, where the body of the kit's res_xhigh_po falls through zero
+* resistance, and the next step overflows into an ngspice error.  Even so an
+* odd mismatch sample can end on a state with a stage off; the control block
+* then takes the state that a power-up from zero reaches.
 .nodeset v(vref_out)=1.0 v(vcm)=0.5 v(xcore.mid)=0.5 v(xcore.v1_vref)=1.0 v(xcore.v1_vcm)=0.5
+.options nodedamping=1
 
 .control
 set num_threads=1

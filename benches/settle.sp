@@ -89,13 +89,18 @@ CLOADHIGH  LOAD_HIGH    0  5.12p
 SCHHIGH    LOAD_HIGH    PRECHARGE CHARGE 0 sw
 SSHHIGH    OUT_HIGH     LOAD_HIGH SHARE  0 sw
 
-* Newton starts from the levels of the outputs, the divider mid-point and
-* both V1 nodes.  Without them it can drive the divider's voltage-dependent
-* resistors out of range, which ngspice reports as an error.  Even with them
-* an odd mismatch sample can end on a state with a stage off; the control
-* block then takes the state that a power-up from zero reaches.
+* The operating point starts from the levels of the outputs, the divider
+* mid-point and both V1 nodes.  Newton iteration from these alone does not
+* converge at the corners, so ngspice goes on to gmin stepping, which they
+* steer towards the intended state.  Steps of more than 10 V are damped
+* because an undamped step of gmin stepping can throw a divider segment
+* kilovolts out, where the body of the kit's res_xhigh_po falls through zero
+* resistance, and the next step overflows into an ngspice error.  Even so an
+* odd mismatch sample can end on a state with a stage off; the control block
+* then takes the state that a power-up from zero reaches.
 .nodeset v(out_full)=1.0 v(out_low)=0.5 v(xa.mid)=0.5 v(xa.v1_vref)=1.0 v(xa.v1_vcm)=0.5
 .nodeset v(out_step)=1.0 v(out_high)=0.5 v(xb.mid)=0.5 v(xb.v1_vref)=1.0 v(xb.v1_vcm)=0.5
+.options nodedamping=1
 
 .control
 set num_threads=1
