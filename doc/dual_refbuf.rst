@@ -318,6 +318,69 @@ low after 0.5 ms at ss_cold and ss_hot, where the resistance is highest, and
 within 0.15 mV of VREF_OUT/2 after 1 ms at every corner. No corner ended on a
 second state.
 
+Every bench must also find its operating point without an ngspice error at
+the crossings of the ranges, which the nine corners of sign-off leave out.
+signoff/crossings.toml includes the sign-off configuration and adds each
+crossing as a corner of its own, so that ``signoff sim`` can run it. At ff
+with high resistance and capacitance, 3.6 V and -40 C, one of the 40
+mismatch samples of the dc bench (sample 25 of the default seed) was voided
+by the ngspice error "7.16722e+203, 2 out of range for ^" in the body of a
+divider segment, raised during dynamic gmin stepping.
+
+Newton iteration from the .nodeset values of the benches converges at none
+of the nine corners and not at that crossing, so ngspice finds every
+operating point by gmin stepping. One step of that search can throw a
+divider segment kilovolts out. There the body resistance of res_xhigh_po in
+the kit's model falls through zero, and the next step overflows. Every bench
+therefore sets ngspice's node damping (``.options nodedamping=1``), which
+shortens a Newton step of an operating point where a node would move by
+more than 10 V. The damping changes the path of the search but not the test
+of its convergence. The five benches gave the same figures before and after
+the change, to every printed digit, at the nine corners and at the crossing.
+The dc bench did so on all 40 samples at the crossing and on 38 of the 40
+samples at tt, where two samples moved by 1e-8 mV. Sample 25 now converges
+in dynamic gmin stepping and prints 0.16804 mV for VREF_OUT - VREF_IN and
+-0.822041 mV for VCM - VREF_OUT/2, the figures that ngspice had reached
+after the error by true gmin stepping. tests/crossing.test runs the dc bench
+at this crossing on the first 25 samples, which hold sample 25, and fails if
+a run is voided or a row is missed. It also runs the deck of sample 25
+without node damping, which must still end in the error.
+
+The crossings are listed below with the dc figures without mismatch and the
+sigma of the 40 mismatch samples. They come from two runs at commit 598304c
+of the working branch. ``signoff sim signoff/crossings.toml dc ota psrr
+noise settle --corner NAMES --samples 0`` ran the five benches without
+mismatch, and ``signoff sim signoff/crossings.toml dc --corner NAMES`` ran
+the dc bench on its 40 samples, where NAMES lists the ten corners of the
+table. Neither run reported an ngspice error or a warning, and no operating
+point fell back to gmin stepping of another kind, to source stepping or to
+the power-up.
+
+==================  =======  =======  ======  =====  ==============  ================  ==============  ============
+Corner              Process  VDD (V)  T (C)   R, C   VREF_OUT -      VCM -             Sigma of        Sigma of
+                                                     VREF_IN (mV)    VREF_OUT/2 (mV)   VREF_OUT (mV)   VCM (mV)
+==================  =======  =======  ======  =====  ==============  ================  ==============  ============
+ff_rchigh_cold_3v6  ff       3.6      -40     high   -0.013          0.090             0.638           0.749
+ff_rchigh_hot_3v6   ff       3.6      125     high   0.100           0.106             0.628           0.766
+ff_rchigh_cold_3v0  ff       3.0      -40     high   -0.188          0.073             0.639           0.753
+ff_rchigh_hot_3v0   ff       3.0      125     high   -0.110          0.091             0.627           0.770
+ss_rclow_cold_3v0   ss       3.0      -40     low    -0.193          0.069             0.639           0.754
+ss_rclow_hot_3v0    ss       3.0      125     low    -0.135          0.084             0.625           0.768
+ss_rclow_cold_3v6   ss       3.6      -40     low    -0.037          0.084             0.637           0.748
+ss_rclow_hot_3v6    ss       3.6      125     low    0.054           0.099             0.625           0.762
+ff_hot_3v0          ff       3.0      125     low    -0.111          0.091             0.627           0.770
+ss_cold_3v6         ss       3.6      -40     high   -0.037          0.084             0.637           0.748
+==================  =======  =======  ======  =====  ==============  ================  ==============  ============
+
+Every binding row of the limits and of the project held at every crossing.
+The widest 3 sigma bounds were 2.13 mV for VREF_OUT and 2.41 mV for VCM,
+both at ff_rchigh_hot_3v6. The stretch row of VCM settling stayed unmet, as
+at the nine corners, with 3.46 mV at ss_rclow_hot_3v0. The power-up deck of
+tests/startup.test was also run at the ten crossings, with their conditions
+filled in by a script of the working checkout that is not committed. After
+1 ms VREF_OUT stood within 0.2 mV of VREF_IN and VCM within 0.1 mV of
+VREF_OUT/2 at every crossing, without an ngspice error.
+
 
 10 Sizing
 ---------
