@@ -20,7 +20,7 @@ NETLISTS := $(VIEWS:%=$(XSCHEM)/%)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
 DIDAS    := $(wildcard didas/*.tcl)
 
-.PHONY: all budget tables pelgrom plots sizing closure prove schematics views layouts cases cace headroom review test test-slow clean
+.PHONY: all budget tables pelgrom plots sizing closure prove schematics views layouts cases crossings cace headroom review test test-slow clean
 
 all: budget tables pelgrom sizing schematics layouts
 
@@ -128,6 +128,16 @@ $(CASE_GDS): $(CASE) $(DIDAS) bin/didas layout/refbuf_stage.tcl $(COMMON)
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/refbuf_stage.tcl \
 	    < /dev/null > magic.log 2>&1 || { tail -n 40 magic.log; exit 1; }
 	test -s $@
+
+# ---------------------------------------------------------------- crossings
+# The ten crossings of the ranges in signoff/crossings.toml, every bench
+# without mismatch and the dc bench with its 40 samples; not run in CI.
+CROSSINGS := ff_rchigh_cold_3v6,ff_rchigh_hot_3v6,ff_rchigh_cold_3v0,ff_rchigh_hot_3v0,ss_rclow_cold_3v0,ss_rclow_hot_3v0,ss_rclow_cold_3v6,ss_rclow_hot_3v6,ff_hot_3v0,ss_cold_3v6
+
+crossings: layouts
+	signoff sim signoff/crossings.toml dc ota psrr noise settle --corner $(CROSSINGS) --samples 0 \
+	    -j $(JOBS) --out build/crossings/plain
+	signoff sim signoff/crossings.toml dc --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/samples
 
 # ---------------------------------------------------------------- headroom
 headroom: layouts

@@ -65,7 +65,10 @@ mismatch at tt with fixed seeds.
 Until the top cell exists, the testbenches hold an ideal 100 pF on each
 output, and the settle bench switches its loads with ideal switches of
 100 ohm. Every bench starts Newton iteration from .nodeset values on the
-outputs, the divider mid-point and both V1 nodes (1.0 V and 0.5 V). If the
+outputs, the divider mid-point and both V1 nodes (1.0 V and 0.5 V). Newton
+iteration from these values alone does not converge, so ngspice reaches the
+operating point by gmin stepping, and ngspice's node damping keeps each step
+of that search within 10 V (section 9). If the
 operating point then leaves an output more than 50 mV from its level, the
 control block runs a pseudo-transient of 1 ms from zero (ngspice's optran),
 the state that a power-up reaches, and sign-off notes that fallback. One of

@@ -274,9 +274,10 @@ test divider-4.1 {the divider current at every corner, against N1's} -body {
 } -result 1
 
 # ---------------------------------------------------------------- operating point
-# The benches take their operating point from a pseudo-transient of 1 ms;
-# one of 3 ms must give the same offsets within 0.02 mV on the extracted
-# core, at tt and at ss_cold, where the divider is slowest.
+# The benches fall back to a pseudo-transient of 1 ms when their operating
+# point leaves an output off its level; one of 3 ms must give the same
+# offsets within 0.02 mV on the extracted core, at tt and at ss_cold, where
+# the divider is slowest.
 
 foreach corner {tt ss_cold} {
     test divider-5.1-$corner "the 1 ms operating point at $corner against one of 3 ms" -body {
