@@ -5,7 +5,8 @@ Design review table of the dual reference buffer
 -------
 
 This table follows every finding of the design review of the architecture,
-every case of its second review and every finding of its third review. Each entry gives the failing case, its
+every case of its second review, every finding of its third review and
+every item of the reliability probe of the landed release. Each entry gives the failing case, its
 severity, the fix and the test or run that covers it. Where the covering part
 is not built yet, the entry names that part, and the part stands in
 signoff/pending until it exists. A figure quoted below names the run that made
@@ -344,3 +345,172 @@ are listed below by number.
        prints 47.59 mV, 1.7 % lower, inside the 2 % of the test. N2
        also delivers charge while the load is shared, which the hand
        figure leaves out.
+
+5 Reliability probe of the landed release
+-----------------------------------------
+
+A reliability probe tried the landed release as a new user would, with bad
+input to every command, and read the tests for checks that cannot fail. One
+bench fault was found at a crossing of the specification's ranges. Each item
+is listed below with its failing case, the fix and the tests that cover it.
+Each covering test failed on the release before the fix, except where the
+entry says otherwise. Every command now refuses bad input with exit status 1
+and one line that names the file, the key and the bad value, and writes its
+outputs under partial names (didas/output.tcl) that are renamed only when the
+whole step has passed its own checks (tests/output.test).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - ``didas size`` with -knobs, -o, -report, -predictions and -record
+       exits 2 ("-record needs -closure") after it has written the first
+       three outputs.
+     - medium
+     - Every option and pair of options is checked before any work (an
+       option given twice, -record without -closure, -closure with
+       -knobs, an output that is another output, the datasheet or an
+       input, an output under a plain file, a closure folder that holds
+       other files), and the outputs are written as one set.
+     - tests/size.test size-8.1 to size-8.7 and size-8.12 to size-8.15.
+   * - 2
+     - ``didas tables`` with a failing .op check exits 1 but leaves 30
+       tables, and ``didas size`` sizes from them.
+     - high
+     - The tables keep their partial names until the .op check passes and
+       are removed when it fails. The table loader refuses a folder with a
+       partial or a missing table and names it. ``didas pelgrom`` writes
+       its two files the same way.
+     - tests/tables.test tables-10.1 to tables-10.5, tests/size.test
+       size-11.1, tests/pelgrom.test pelgrom-10.1 to pelgrom-10.3.
+   * - 3
+     - A sizing file without the VCM stage is accepted by ``didas
+       schematic``, whose core netlist then instantiates a cell that it
+       never writes.
+     - medium
+     - The sizing reader requires both stages and the core section and
+       refuses an unknown stage.
+     - tests/sizing.test sizing-2.8 to sizing-2.11, tests/schematic.test
+       schematic-3.10 and schematic-3.11.
+   * - 4
+     - A closure record with vref_sink 0 dies on a divide by zero, and 1
+       or 3 units pass below the rule's least of 4.
+     - medium
+     - Every knob of a record is a plain whole number within its range
+       (vref_sink from the rule's least of 4 to what the current budget
+       allows, vcm_sink from the VCM slew check to the current budget,
+       vref_comp and vcm_comp from 0 to the rule comp_most of 64 MIM
+       fingers), and the message names the record, the knob and the value.
+     - tests/size.test size-7.5 to size-7.11 and size-9.1 to size-9.18,
+       each bound just met and just passed on both sides.
+   * - 5
+     - Garbled datasheets (conditions as a list, parameters as a number,
+       a spec as a word, supply_current without a unit, with only a
+       minimum or with a maximum of -80 uA) fail with raw Tcl messages or
+       pass, an output that cannot be written prints a Tcl trace, and a
+       datasheet without a corner exits 0 with "Current budget: not made".
+     - medium
+     - The datasheet reader checks the type of every table, bound and
+       unit and names the file, the key and the value. The current budget
+       is always made, so a datasheet without a corner fails, and the
+       supply_current maximum must be above zero. ``didas budget -o`` and
+       ``didas schematic`` refuse an output that cannot be written before
+       any work.
+     - tests/budget.test budget-1.3 and budget-8.1 to budget-8.15,
+       tests/schematic.test schematic-3.12 and schematic-3.13.
+   * - 6
+     - ``didas size -j 0`` and ``-j abc`` are accepted with -knobs, and the
+       usage strings leave out -knobs, -record, -tables and -pelgrom.
+     - low
+     - -j is checked in every mode. One usage string of ``didas size``
+       serves both places and names every option. A wrong call of any
+       step prints that step's usage in one line and exits 1, and an
+       unknown step is named.
+     - tests/size.test size-8.8 to size-8.11, size-8.13 and size-8.14,
+       tests/schematic.test schematic-3.5 and schematic-3.14.
+   * - 7
+     - bin/didas-headroom leaves out a role that is missing from the
+       extraction, and the headroom reader skips devices of any other
+       model without a word.
+     - medium
+     - A role of the sizing without a device in the extraction fails and
+       is named with its cell, and a device of a model that the report
+       does not know fails. Only the MIM capacitor is skipped.
+     - tests/headroom.test headroom-1.6, headroom-2.4 to headroom-2.7,
+       headroom-4.4 and headroom-5.1. ``make headroom`` wrote
+       doc/headroom.rst unchanged in a run of the working checkout.
+   * - 8
+     - tests/layout.test counted the latch-up markers of Magic's full DRC
+       on the wide-finger case (sizing_didas.tcl), which made the project
+       write a DRC judge, and printed 0 for a GDS that did not exist.
+     - medium
+     - The count and its test (layout-1.7) are removed. ``make cases``
+       draws the case with its netlist, and signoff/layout_cases.toml
+       gives it the kit's DRC (latch-up rules included), LVS and
+       extraction with ``--only drc,lvs,pex``, because that configuration
+       has no bench.
+     - The CI run, which runs that configuration before the sign-off.
+   * - 9
+     - schematic-1.5 and size-7.4 compared the committed views with what
+       the commands write, but ``make`` rewrote those views before the
+       tests, so both passed on a stale commit.
+     - high
+     - The build writes the sizing file and the netlists, schematics and
+       symbols into build/, and the layouts, benches and tests read them
+       there. Four [[rebuilt]] entries of signoff/dual_refbuf.toml compare
+       every committed view with the one just built, and ``make`` changes
+       no committed file. The two tests are removed.
+     - The rebuilt check of the sign-off. A run with the committed views
+       of the earlier release (whose first lines name another sizing
+       path) failed it on all 15 files, and a run after ``make views``
+       passed 16 of 16.
+   * - 10
+     - ``didas prove`` exits 0 whatever it misses, and prove-6.1 asserted
+       that.
+     - medium
+     - The proof exits 1 on any miss that its list of known misses
+       (didas/sizing/prove_misses.txt, one comparison a row with its
+       reason) does not hold, and reports a listed comparison that passes.
+     - tests/prove.test prove-6.1, prove-8.1 to prove-8.12 and prove-9.1
+       to prove-9.12. ``make prove`` at 3 workers exited 0 with its 14
+       listed loop-crossing misses and 1 with one of them taken off the
+       list.
+   * - 11
+     - tests/misses.txt matched bare names, and fingers.test and
+       measure.test had names outside any group (extracted-netlist).
+     - low
+     - Every test is named GROUP-N.M after its file, and the runner fails
+       a test outside its file's group and a listed miss that is not a
+       grouped name. A listed miss matches the whole name.
+     - tests/runner.test runner-3.4, runner-3.5 and runner-4.1. runner-3.5
+       (a shorter listed name does not list a longer failing one) also
+       passed before the fix.
+   * - 12
+     - bin/didas-benchmark rebuilt the closure's run count from its log
+       (107 against 98), and the closure's time was given as 13 minutes,
+       about 16 minutes and about half an hour.
+     - low
+     - The closure counts the ngspice runs as it starts them and its
+       record gives the runs, seconds and workers of the run that made it
+       (98 runs in 1005 s with 4 workers on a shared 8-core machine). The
+       benchmark reads the record, and the documents quote it.
+     - tests/size.test size-10.1 (a stand-in ngspice counts one run a
+       corner) and size-10.2.
+   * - 13
+     - The dc bench at ff with high resistance and capacitance, 3.6 V and
+       -40 C voided sample 25 of its 40 with an ngspice error during
+       dynamic gmin stepping.
+     - high
+     - Every bench sets ngspice's node damping, so that no step of the
+       operating-point search throws a divider segment out of range. The
+       figures at the nine corners did not change. The crossings are
+       corners of signoff/crossings.toml and are listed in section 9 of
+       the datasheet.
+     - tests/crossing.test crossing-1.1 to crossing-1.3, which also runs
+       the deck of sample 25 without damping and expects the error.

@@ -25,6 +25,8 @@ The sizing file and the netlists, schematics and symbols are generated views. Ea
 
 `make cases` draws the stage generator's wide-finger case (tests/cases/sizing_didas.tcl, fingers up to 47 um wide) into build/cases/ with its netlist, and `signoff run signoff/layout_cases.toml --only drc,lvs,pex` gives it the kit's DRC (latch-up rules included), LVS and extraction; that configuration has no bench, so only those three checks are run on it.
 
+`make crossings` runs every bench without mismatch and the dc bench with its 40 samples at the ten crossings of the ranges that signoff/crossings.toml adds as corners (passives against transistors, slow and cold at 3.6 V, fast and hot at 3.0 V); CI runs only tests/crossing.test, the dc bench on the first 25 samples of one crossing. A wrong call of any step of `bin/didas` prints its usage in one line and exits 1.
+
 `bash .ci/run` is the continuous integration: it installs what is missing, builds every netlist and layout from source, runs `make test`, runs the DRC, LVS and extraction of the layout case, prints signoff/pending and runs `signoff run signoff/dual_refbuf.toml`.
 
 ## Tools
@@ -47,12 +49,12 @@ The folders are listed below.
 
 | Folder | Content |
 |---|---|
-| didas/ | the Tcl package: the datasheet and limits readers, the budget, the device tables and their lookup, the mismatch fits, the resistor temperature term, the parallel ngspice runner, the bench runner, the sizing and its closure, the proof, the sizing file and its reader, the netlist writer, the headroom report, the settling figures of the settle bench, and the two plot scripts; didas/sizing/ holds the generated sizing file and the closure record |
+| didas/ | the Tcl package: the datasheet and limits readers, the budget, the device tables and their lookup, the mismatch fits, the resistor temperature term, the parallel ngspice runner, the bench runner, the sizing and its closure, the proof, the sizing file and its reader, the netlist writer, the headroom report, the settling figures of the settle bench, the writer of whole-or-nothing outputs, and the two plot scripts; didas/sizing/ holds the committed copy of the generated sizing file, the closure record and the proof's listed misses |
 | bin/ | the commands of the package (didas, didas-headroom, didas-benchmark) |
 | cace/ | the CACE datasheet of the buffer, the input of Didas |
 | xschem/ | committed copies of the generated netlists, schematics and symbols of the five cells |
 | layout/ | the Magic Tcl generators of the stages, the divider, the bias branch and the core, and their common procedures |
 | benches/ | ngspice benches read by signoff (dc, ota, settle with its post script settle.tcl, psrr, noise), and the decks of the design review |
-| signoff/ | dual_refbuf.toml, layout_cases.toml, the locked limits copy and pending |
+| signoff/ | dual_refbuf.toml, crossings.toml, layout_cases.toml, the locked limits copy and pending |
 | doc/ | the datasheet (dual_refbuf.rst) with its figures in doc/figures/, the design review table (design_review.rst) and the headroom report (headroom.rst) |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches of deliberate test bugs for the [[fault]] entries) |
