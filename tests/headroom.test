@@ -11,7 +11,7 @@ package require didas
 
 set work   [file join $root build tests headroom]
 set limits [file join $root signoff dual_refbuf.limits.toml]
-set sizing [::didas::sizing::read [file join $root didas sizing dual_refbuf.tcl]]
+set sizing [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
 set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 file delete -force $work
 file mkdir $work
@@ -158,7 +158,7 @@ test headroom-5.1 {didas-headroom refuses a report under a plain file before any
     set report [file join $plain headroom.rst]
     set folder [file join $work command]
     set status [catch {exec [info nameofexecutable] [file join $root bin didas-headroom] \
-                           [file join $root didas sizing dual_refbuf.tcl] $folder $report} output]
+                           [file join $root build didas sizing dual_refbuf.tcl] $folder $report} output]
     list $status $output [file exists $folder] [file exists $report]
 } -result [list 1 "didas-headroom: REPORT '[file join $work plain.txt headroom.rst]' cannot be written,\
 because '[file join $work plain.txt]' is not a writable folder" 0 0]

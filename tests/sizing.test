@@ -10,7 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root didas]
 package require didas
 
-set sizing_file [file join $root didas sizing dual_refbuf.tcl]
+set sizing_file [file join $root build didas sizing dual_refbuf.tcl]
 set cases       [file join $root tests cases]
 set scratch     [file join $root build tests sizing-[pid]]
 file mkdir $scratch
