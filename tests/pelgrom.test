@@ -433,13 +433,13 @@ test pelgrom-8.4 {a worker count of zero fails} -body {
 
 test pelgrom-10.1 {a sigma table that cannot be written leaves no coefficients file either} -body {
     set target [file join $work unwritable]
-    file mkdir [file join $target sigmas.txt.partial]
-    file mkdir [file join $target sigmas.txt.partial keep]
+    set blocked [::didas::output::partial [file join $target sigmas.txt]]
+    file mkdir [file join $blocked keep]
     set status [catch {::didas::pelgrom::write_files $target \
                            [::didas::pelgrom::read [file join $good coefficients.tcl]]} message]
     list $status [string match "pelgrom: cannot write '*sigmas.txt'*" $message] \
-        [lsort [glob -nocomplain -tails -directory $target *]]
-} -result {1 1 sigmas.txt.partial}
+        [expr {[lsort [glob -nocomplain -tails -directory $target *]] eq [list [file tail $blocked]]}]
+} -result {1 1 1}
 
 test pelgrom-10.2 {a build writes both files whole, with no partial file left} -body {
     lsort [glob -nocomplain -tails -directory $good *]
