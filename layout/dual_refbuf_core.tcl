@@ -322,9 +322,6 @@ proc ::refbuf::main {} {
     set usage "REFBUF_SIZING=FILE REFBUF_LIBRARY=FOLDER REFBUF_GDS=FILE magic -dnull -noconsole -rcfile MAGICRC dual_refbuf_core.tcl"
     set library [setting REFBUF_LIBRARY $usage]
     set sizing [read_sizing $::refbuf::script $usage]
-    if {![dict exists $sizing core]} {
-        error "layout: the sizing $::env(REFBUF_SIZING) has no core"
-    }
     write $::didas::core::name [draw_core $sizing $library]
 }
 

@@ -45,9 +45,6 @@ proc ::refbuf::draw_bias {sizing} {
 proc ::refbuf::main {} {
     set usage "REFBUF_SIZING=FILE REFBUF_GDS=FILE magic -dnull -noconsole -rcfile MAGICRC refbuf_bias.tcl"
     set sizing [read_sizing $::refbuf::script $usage]
-    if {![dict exists $sizing core]} {
-        error "layout: the sizing $::env(REFBUF_SIZING) has no core"
-    }
     write refbuf_bias [draw_bias $sizing]
 }
 

@@ -394,9 +394,6 @@ proc ::refbuf::draw_bypass {sizing left bottom top ring mid} {
 proc ::refbuf::main {} {
     set usage "REFBUF_SIZING=FILE REFBUF_GDS=FILE magic -dnull -noconsole -rcfile MAGICRC refbuf_divider.tcl"
     set sizing [read_sizing $::refbuf::script $usage]
-    if {![dict exists $sizing core]} {
-        error "layout: the sizing $::env(REFBUF_SIZING) has no core"
-    }
     write refbuf_divider [draw_divider $sizing]
 }
 
