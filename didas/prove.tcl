@@ -807,8 +807,7 @@ proc ::didas::prove::sized {path} {
         error "prove: cannot read sizing '$path'"
     }
     if {[catch {::didas::sizing::read $path} sizing]} {
-        if {[string first $path $sizing] >= 0} { error $sizing }
-        error "prove: sizing '$path': [regsub {^sizing: } $sizing {}]"
+        error $sizing
     }
     return $sizing
 }

@@ -48,7 +48,15 @@ proc ::didas::sizing::read {path} {
     if {[catch {dict size $body}]} {
         error "sizing: '$path' is not a Tcl dict"
     }
-    return [check $body $path]
+
+    # Every refusal names the file, once.
+    if {[catch {check $body $path} message]} {
+        if {[string first $path $message] < 0} {
+            append message " in '$path'"
+        }
+        error $message
+    }
+    return $message
 }
 
 # ---------------------------------------------------------------- checks

@@ -395,8 +395,10 @@ whole step has passed its own checks (tests/output.test).
        never writes.
      - medium
      - The sizing reader requires both stages and the core section and
-       refuses an unknown stage.
-     - tests/sizing.test sizing-2.8 to sizing-2.11, tests/schematic.test
+       refuses an unknown stage. Every refusal of the reader names the
+       file.
+     - tests/sizing.test sizing-2.8 to sizing-2.11 (and the file named
+       in every refusal of sizing.test), tests/schematic.test
        schematic-3.10 and schematic-3.11.
    * - 4
      - A closure record with vref_sink 0 dies on a divide by zero, and 1

@@ -154,10 +154,10 @@ foreach {name edit message} $cases {
     incr number
     test core-layout-2.$number "a divider sizing '$name' stops the divider generator and writes no GDS" -body {
         generate divider_$name refbuf_divider.tcl refbuf_divider $source
-    } -result [list 1 0 $message]
+    } -result [list 1 0 "$message in '$source'"]
     test core-layout-3.$number "a divider sizing '$name' stops the core generator and writes no GDS" -body {
         generate core_$name dual_refbuf_core.tcl dual_refbuf_core $source
-    } -result [list 1 0 $message]
+    } -result [list 1 0 "$message in '$source'"]
 }
 
 test core-layout-4.1 {a missing child layout stops the core generator and writes no GDS} -body {

@@ -180,22 +180,22 @@ test layout-1.8 {the matched roles of even finger counts in the Didas sizing sha
 test layout-2.1 {a missing device fails and writes no GDS} -body {
     generate nodevice refbuf_stage_vref \
         [variant nodevice {dict unset sizing stages refbuf_stage_vref devices n4}]
-} -result {1 0 {sizing: stage 'refbuf_stage_vref' has no device 'n4'}}
+} -match glob -result {1 0 {sizing: stage 'refbuf_stage_vref' has no device 'n4' in '*'}}
 
 test layout-2.2 {a missing width fails and writes no GDS} -body {
     generate nowidth refbuf_stage_vref \
         [variant nowidth {dict unset sizing stages refbuf_stage_vref devices pair_in w}]
-} -result {1 0 {sizing: device 'pair_in' of stage 'refbuf_stage_vref' has no 'w'}}
+} -match glob -result {1 0 {sizing: device 'pair_in' of stage 'refbuf_stage_vref' has no 'w' in '*'}}
 
 test layout-2.3 {a non-numeric length fails and writes no GDS} -body {
     generate badlength refbuf_stage_vref \
         [variant badlength {dict set sizing stages refbuf_stage_vref devices n1 l 2u}]
-} -result {1 0 {sizing: device 'n1' of stage 'refbuf_stage_vref' has non-numeric l '2u'}}
+} -match glob -result {1 0 {sizing: device 'n1' of stage 'refbuf_stage_vref' has non-numeric l '2u' in '*'}}
 
 test layout-2.4 {a finger count that is not whole fails and writes no GDS} -body {
     generate halffinger refbuf_stage_vref \
         [variant halffinger {dict set sizing stages refbuf_stage_vref devices n2 fingers 17.5}]
-} -result {1 0 {sizing: device 'n2' of stage 'refbuf_stage_vref' has fingers '17.5', not a whole number of at least 1}}
+} -match glob -result {1 0 {sizing: device 'n2' of stage 'refbuf_stage_vref' has fingers '17.5', not a whole number of at least 1 in '*'}}
 
 test layout-2.5 {an unknown kit fails and writes no GDS} -body {
     generate nokit refbuf_stage_vref [variant nokit {dict set sizing kit nokit}]
@@ -204,12 +204,12 @@ test layout-2.5 {an unknown kit fails and writes no GDS} -body {
 test layout-2.6 {an unknown device model fails and writes no GDS} -body {
     generate nomodel refbuf_stage_vref \
         [variant nomodel {dict set sizing stages refbuf_stage_vref devices n3 model nokit_nfet}]
-} -result {1 0 {sizing: device 'n3' of stage 'refbuf_stage_vref' has unknown model 'nokit_nfet'}}
+} -match glob -result {1 0 {sizing: device 'n3' of stage 'refbuf_stage_vref' has unknown model 'nokit_nfet' in '*'}}
 
 test layout-2.9 {an unknown device name fails and writes no GDS} -body {
     generate nokitdevice refbuf_stage_vref [variant nokitdevice \
         {dict set sizing stages refbuf_stage_vref devices nokit_device {model nfet_g5v0d10v5 w 1 l 1 fingers 1}}]
-} -result {1 0 {sizing: stage 'refbuf_stage_vref' has unknown device 'nokit_device'}}
+} -match glob -result {1 0 {sizing: stage 'refbuf_stage_vref' has unknown device 'nokit_device' in '*'}}
 
 test layout-2.7 {a stage that the sizing lacks fails and writes no GDS} -body {
     generate nostage refbuf_stage_nokit $sizing

@@ -534,7 +534,7 @@ test prove-9.10 {a sizing with a bad value names the file, the device and the va
     set path [file join $work zero.tcl]
     spit $path [regsub {(n2\s+\{[^\}]*fingers\s+)\d+} [slurp $sizing] {\10}]
     refused [list $path $standin -n $xschem -j 2 -mc tt]
-} -match glob -result {1 {} 1 {prove: sizing '*zero.tcl': device 'n2' of stage '*' has fingers '0', not a whole number of at least 1} 0 0}
+} -match glob -result {1 {} 1 {sizing: device 'n2' of stage '*' has fingers '0', not a whole number of at least 1 in '*zero.tcl'} 0 0}
 
 test prove-9.11 {too few arguments print the usage} -body {
     refused [list $sizing]

@@ -68,18 +68,18 @@ test sizing-2.1 {kit nokit fails} -body {
 
 test sizing-2.2 {a stage without n2 fails} -body {
     read_variant {dict unset sizing stages refbuf_stage_vref devices n2}
-} -returnCodes error -result {sizing: stage 'refbuf_stage_vref' has no device 'n2'}
+} -returnCodes error -match glob -result {sizing: stage 'refbuf_stage_vref' has no device 'n2' in '*'}
 
 test sizing-2.3 {the second stage is checked as well} -body {
     read_variant {dict unset sizing stages refbuf_stage_vcm devices n4}
-} -returnCodes error -result {sizing: stage 'refbuf_stage_vcm' has no device 'n4'}
+} -returnCodes error -match glob -result {sizing: stage 'refbuf_stage_vcm' has no device 'n4' in '*'}
 
 test sizing-2.4 {an unknown device role fails} -body {
     read_variant {
         dict set sizing stages refbuf_stage_vref devices n5 \
             {model nfet_g5v0d10v5 w 4.0 l 4.0 fingers 1}
     }
-} -returnCodes error -result {sizing: stage 'refbuf_stage_vref' has unknown device 'n5'}
+} -returnCodes error -match glob -result {sizing: stage 'refbuf_stage_vref' has unknown device 'n5' in '*'}
 
 test sizing-2.5 {an empty stage list fails} -body {
     read_variant {dict set sizing stages {}}
@@ -122,35 +122,35 @@ test sizing-2.11 {a stage that the core does not instantiate fails} -body {
 
 test sizing-3.1 {a device without w fails} -body {
     read_variant {dict unset sizing stages refbuf_stage_vref devices n1 w}
-} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has no 'w'}
+} -returnCodes error -match glob -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has no 'w' in '*'}
 
 test sizing-3.2 {a non-numeric l fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices n1 l abc}
-} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has non-numeric l 'abc'}
+} -returnCodes error -match glob -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has non-numeric l 'abc' in '*'}
 
 test sizing-3.3 {fingers 2.5 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices n2 fingers 2.5}
-} -returnCodes error -result {sizing: device 'n2' of stage 'refbuf_stage_vref' has fingers '2.5', not a whole number of at least 1}
+} -returnCodes error -match glob -result {sizing: device 'n2' of stage 'refbuf_stage_vref' has fingers '2.5', not a whole number of at least 1 in '*'}
 
 test sizing-3.4 {fingers 0 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices n2 fingers 0}
-} -returnCodes error -result {sizing: device 'n2' of stage 'refbuf_stage_vref' has fingers '0', not a whole number of at least 1}
+} -returnCodes error -match glob -result {sizing: device 'n2' of stage 'refbuf_stage_vref' has fingers '0', not a whole number of at least 1 in '*'}
 
 test sizing-3.5 {an unknown model fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices n1 model nokit_nfet}
-} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has unknown model 'nokit_nfet'}
+} -returnCodes error -match glob -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has unknown model 'nokit_nfet' in '*'}
 
 test sizing-3.6 {an unknown key in a device fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices n2 mult 2}
-} -returnCodes error -result {sizing: device 'n2' of stage 'refbuf_stage_vref' has unknown key 'mult'}
+} -returnCodes error -match glob -result {sizing: device 'n2' of stage 'refbuf_stage_vref' has unknown key 'mult' in '*'}
 
 test sizing-3.7 {a device without fingers fails} -body {
     read_variant {dict unset sizing stages refbuf_stage_vref devices n3 fingers}
-} -returnCodes error -result {sizing: device 'n3' of stage 'refbuf_stage_vref' has no 'fingers'}
+} -returnCodes error -match glob -result {sizing: device 'n3' of stage 'refbuf_stage_vref' has no 'fingers' in '*'}
 
 test sizing-3.8 {a device that is not a dict fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices n3 {model}}
-} -returnCodes error -result {sizing: device 'n3' of stage 'refbuf_stage_vref' is not a dict}
+} -returnCodes error -match glob -result {sizing: device 'n3' of stage 'refbuf_stage_vref' is not a dict in '*'}
 
 # ---------------------------------------------------------------- limits
 
@@ -161,7 +161,7 @@ test sizing-4.1 {nfet w 0.42 passes} -body {
 
 test sizing-4.2 {nfet w 0.41 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices n1 w 0.41}
-} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has w 0.41 below the kit minimum 0.42}
+} -returnCodes error -match glob -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has w 0.41 below the kit minimum 0.42 in '*'}
 
 test sizing-4.3 {pfet w 0.42 passes} -body {
     device [read_variant {dict set sizing stages refbuf_stage_vref devices pair_in w 0.42}] \
@@ -170,7 +170,7 @@ test sizing-4.3 {pfet w 0.42 passes} -body {
 
 test sizing-4.4 {pfet w 0.41 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices pair_in w 0.41}
-} -returnCodes error -result {sizing: device 'pair_in' of stage 'refbuf_stage_vref' has w 0.41 below the kit minimum 0.42}
+} -returnCodes error -match glob -result {sizing: device 'pair_in' of stage 'refbuf_stage_vref' has w 0.41 below the kit minimum 0.42 in '*'}
 
 test sizing-4.5 {nfet l 0.5 passes} -body {
     device [read_variant {dict set sizing stages refbuf_stage_vref devices n1 l 0.5}] \
@@ -179,7 +179,7 @@ test sizing-4.5 {nfet l 0.5 passes} -body {
 
 test sizing-4.6 {nfet l 0.49 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices n1 l 0.49}
-} -returnCodes error -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has l 0.49 below the kit minimum 0.5}
+} -returnCodes error -match glob -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has l 0.49 below the kit minimum 0.5 in '*'}
 
 test sizing-4.7 {pfet l 0.5 passes} -body {
     device [read_variant {dict set sizing stages refbuf_stage_vcm devices tail l 0.5}] \
@@ -188,7 +188,7 @@ test sizing-4.7 {pfet l 0.5 passes} -body {
 
 test sizing-4.8 {pfet l 0.49 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vcm devices tail l 0.49}
-} -returnCodes error -result {sizing: device 'tail' of stage 'refbuf_stage_vcm' has l 0.49 below the kit minimum 0.5}
+} -returnCodes error -match glob -result {sizing: device 'tail' of stage 'refbuf_stage_vcm' has l 0.49 below the kit minimum 0.5 in '*'}
 
 test sizing-4.9 {MIM w 30 passes} -body {
     device [read_variant {dict set sizing stages refbuf_stage_vref devices comp w 30}] \
@@ -197,7 +197,7 @@ test sizing-4.9 {MIM w 30 passes} -body {
 
 test sizing-4.10 {MIM w 30.01 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices comp w 30.01}
-} -returnCodes error -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has w 30.01 above the kit maximum 30.0}
+} -returnCodes error -match glob -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has w 30.01 above the kit maximum 30.0 in '*'}
 
 test sizing-4.11 {MIM l 30 passes} -body {
     device [read_variant {dict set sizing stages refbuf_stage_vref devices comp l 30}] \
@@ -206,7 +206,7 @@ test sizing-4.11 {MIM l 30 passes} -body {
 
 test sizing-4.12 {MIM l 30.01 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices comp l 30.01}
-} -returnCodes error -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has l 30.01 above the kit maximum 30.0}
+} -returnCodes error -match glob -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has l 30.01 above the kit maximum 30.0 in '*'}
 
 test sizing-4.13 {MIM w 2 passes} -body {
     device [read_variant {dict set sizing stages refbuf_stage_vref devices comp w 2}] \
@@ -215,7 +215,7 @@ test sizing-4.13 {MIM w 2 passes} -body {
 
 test sizing-4.14 {MIM w 1.99 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices comp w 1.99}
-} -returnCodes error -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has w 1.99 below the kit minimum 2.0}
+} -returnCodes error -match glob -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has w 1.99 below the kit minimum 2.0 in '*'}
 
 # ---------------------------------------------------------------- end
 
