@@ -390,10 +390,13 @@ VREF_OUT/2 at every crossing, without an ngspice error.
 
 ``tclsh bin/didas size cace/dual_refbuf.yaml`` sizes both stages, the
 divider and the shared bias from the datasheet, the device tables and the
-matching coefficients, and writes didas/sizing/dual_refbuf.tcl, from which
-the netlists, schematics and layouts are generated. ``make`` runs it at the
-knobs that the closure recorded in didas/sizing/closure.tcl, and the report
-goes into build/didas/size.txt. The step works as follows.
+matching coefficients, and writes the sizing file, from which the
+netlists, schematics and layouts are generated. ``make`` runs it at the
+knobs that the closure recorded in didas/sizing/closure.tcl and writes the
+sizing file into build/didas/sizing/, the netlists, schematics and symbols
+into build/xschem/ and the report into build/didas/size.txt. Sign-off
+compares each of those views with its committed copy
+(didas/sizing/dual_refbuf.tcl and xschem/). The step works as follows.
 
 - Every current is a whole number of IBIAS units, because every branch
   mirrors IBIAS in repeated fingers: 4 units in N1 of each stage, a tail of
