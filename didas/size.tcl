@@ -859,10 +859,12 @@ proc ::didas::size::report {context design source closure} {
 }
 
 # ---------------------------------------------------------------- closure
-# The schematic's benches at the sign-off corners: the ota bench for the
+# The top cell's benches at the sign-off corners: the ota bench for the
 # peaking of each loop, the settle bench for the residual and the level of
-# VREF_OUT, and the psrr bench.  Each run writes its netlists and decks
-# under work.
+# VREF_OUT, and the psrr bench with the bias current from a PMOS mirror on
+# VDD.  The decoupling arrays and the DAC load are MIM, so both move with
+# the corner's capacitance.  Each run writes its netlists and decks under
+# work.
 
 proc ::didas::size::simulate {sizing work bench corners workers} {
     variable root
@@ -872,7 +874,7 @@ proc ::didas::size::simulate {sizing work bench corners workers} {
     file mkdir $netlists
     ::didas::schematic::write_all $sizing "didas size" $netlists
     set limits [file join $root signoff dual_refbuf.limits.toml]
-    set jobs [::didas::bench::jobs [file join $root benches $bench.sp] $netlists $limits $corners \
+    set jobs [::didas::bench::jobs [file join $root benches top $bench.sp] $netlists $limits $corners \
                   [file join $work $bench]]
     incr runs [llength $jobs]
     set outputs [::didas::pool::run $jobs $workers]
@@ -889,7 +891,8 @@ proc ::didas::size::simulate {sizing work bench corners workers} {
                 dict set result $corner [::didas::measure::parse $output {vref_peak_db vcm_peak_db}]
             }
             psrr {
-                dict set result $corner [::didas::measure::parse $output {vref_200k_db vcm_200k_db}]
+                dict set result $corner [::didas::measure::parse $output \
+                                             {vref_200k_db vcm_200k_db vref_200k_ideal_db vcm_200k_ideal_db}]
             }
         }
     }
@@ -1026,13 +1029,18 @@ and more sink current passes the supply_current budget"
     foreach name {vref vcm} {
         set worst_psrr [worst $psrr ${name}_200k_db]
         set limit [dict get $context psrr_$name]
-        lappend log [format "  %-5s PSRR at 200 kHz, worst %.2f dB at %s against %.1f dB with %.0f dB of margin" \
+        lappend log [format "  %-5s PSRR at 200 kHz with the bias current from a PMOS mirror, worst %.2f dB at %s against %.1f dB with %.0f dB of margin" \
                          [string toupper $name] [dict get $worst_psrr value] [dict get $worst_psrr corner] \
                          $limit [dict get $rules psrr_margin_db]]
         if {[dict get $worst_psrr value] > $limit - [dict get $rules psrr_margin_db]} {
             error "size: the binding constraint is ${name}_psrr_200k: the schematic gives\
 [format %.2f [dict get $worst_psrr value]] dB at [dict get $worst_psrr corner]"
         }
+    }
+    foreach name {vref vcm} {
+        set worst_ideal [worst $psrr ${name}_200k_ideal_db]
+        lappend log [format "  %-5s PSRR at 200 kHz with an ideal bias current, worst %.2f dB at %s (stretch)" \
+                         [string toupper $name] [dict get $worst_ideal value] [dict get $worst_ideal corner]]
     }
     lappend log [format "  closed at %d units: worst %s %.4f mV at %s (every corner)" \
                      $best [dict get $pick name] [dict get $pick value] [dict get $pick corner]]
