@@ -15,7 +15,8 @@ JOBS     ?= $(shell nproc)
 
 CELLS    := refbuf_divider refbuf_bias
 CORE     := dual_refbuf_core
-VIEWS    := $(foreach cell,$(STAGES) $(CELLS) $(CORE),$(foreach type,spice sch sym,$(cell).$(type)))
+TOP      := dual_refbuf
+VIEWS    := $(foreach cell,$(STAGES) $(CELLS) $(CORE) $(TOP),$(foreach type,spice sch sym,$(cell).$(type)))
 NETLISTS := $(VIEWS:%=$(XSCHEM)/%)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
 DIDAS    := $(wildcard didas/*.tcl)

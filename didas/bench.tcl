@@ -8,7 +8,7 @@ namespace eval ::didas::bench {
         high res_high__cap_high
         low  res_low__cap_low
     }
-    variable cells {refbuf_stage_vref refbuf_stage_vcm refbuf_divider refbuf_bias dual_refbuf_core}
+    variable cells {refbuf_stage_vref refbuf_stage_vcm refbuf_divider refbuf_bias dual_refbuf_core dual_refbuf}
 }
 
 # ---------------------------------------------------------------- corner

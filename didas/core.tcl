@@ -1,9 +1,10 @@
 # =============================================================================
-# core.tcl  Topology of the divider, the bias branch and the core cell
+# core.tcl  Topology of the divider, bias branch, core and top cell
 # =============================================================================
 
 namespace eval ::didas::core {
     variable name     dual_refbuf_core
+    variable top      dual_refbuf
     variable ports    {VDD VSS IBIAS VREF_IN VREF_OUT VCM}
     variable probes   {MID}
 
@@ -26,6 +27,12 @@ namespace eval ::didas::core {
         DIV    refbuf_divider     {V1_VREF MID VREF_OUT VSS}
         BIAS   refbuf_bias        {VDD VSS IBIAS IB_VREF IB_VCM}
     }
+
+    # array of the sizing  instance prefix  terminals (c0 c1)
+    variable arrays {
+        vref_out  CDEC_VREF  {VREF_OUT VSS}
+        vcm       CDEC_VCM   {VCM      VSS}
+    }
 }
 
 proc ::didas::core::bias_roles {} {
@@ -33,8 +40,15 @@ proc ::didas::core::bias_roles {} {
     return [dict keys $bias_topology]
 }
 
+# The outputs that carry a decoupling array, as the sizing names them.
+proc ::didas::core::decoupled_outputs {} {
+    variable arrays
+    return [lmap {output prefix terminals} $arrays { set output }]
+}
+
 proc ::didas::core::ports_of {cell} {
     variable name
+    variable top
     variable ports
     variable divider_ports
     variable bias_ports
@@ -42,7 +56,7 @@ proc ::didas::core::ports_of {cell} {
         refbuf_divider { return $divider_ports }
         refbuf_bias    { return $bias_ports }
         default {
-            if {$cell eq $name} { return $ports }
+            if {$cell in [list $name $top]} { return $ports }
             return $::didas::stage::ports
         }
     }
@@ -199,19 +213,53 @@ proc ::didas::core::core_instances {} {
     return $result
 }
 
-# The cells of the core, leaves first.
+# ---------------------------------------------------------------- top cell
+# The core and, from each output to VSS, its decoupling array as repeated
+# fingers.
+
+proc ::didas::core::top_instances {sizing} {
+    variable name
+    variable ports
+    variable arrays
+    set result [list [dict create name CORE role $name index 1 model $name w 0 l 0 terminals $ports]]
+    foreach {output prefix terminals} $arrays {
+        set array [dict get $sizing decoupling $output]
+        for {set i 1} {$i <= [dict get $array fingers]} {incr i} {
+            lappend result [dict create \
+                name      ${prefix}_$i \
+                role      "decoupling $output" \
+                index     $i \
+                model     [dict get $array model] \
+                w         [dict get $array w] \
+                l         [dict get $array l] \
+                terminals $terminals]
+        }
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- cells
+# The cells inside the core, leaves first.
+proc ::didas::core::children {sizing} {
+    concat [dict keys [dict get $sizing stages]] refbuf_divider refbuf_bias
+}
+
+# Every cell, leaves first and the top cell last.
 proc ::didas::core::cell_names {sizing} {
     variable name
-    concat [dict keys [dict get $sizing stages]] refbuf_divider refbuf_bias $name
+    variable top
+    concat [children $sizing] $name $top
 }
 
 proc ::didas::core::instances {sizing cell} {
     variable name
+    variable top
     switch -- $cell {
         refbuf_divider { return [divider_instances $sizing] }
         refbuf_bias    { return [bias_instances $sizing] }
         default {
             if {$cell eq $name} { return [core_instances] }
+            if {$cell eq $top} { return [top_instances $sizing] }
             return [::didas::stage::instances $sizing $cell]
         }
     }

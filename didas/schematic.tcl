@@ -131,7 +131,9 @@ proc ::didas::schematic::sch {sizing stage source} {
             lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=$l model=$model spiceprefix=X mult=1}"
             set order {M P B}
         } elseif {![string match *fet_* $model]} {
-            lappend lines "C {$model.sym} $x $y 0 0 {name=$name}"
+            # xschem writes the instance name as it stands, and an own cell
+            # is a subcircuit call only under a name that starts with X.
+            lappend lines "C {$model.sym} $x $y 0 0 {name=X$name}"
             foreach port [::didas::core::ports_of $model] net [dict get $instance terminals] {
                 lassign [dict get [own_pins $model] $port] dx dy
                 lappend lines [label [expr {$x + $dx}] [expr {$y + $dy}] $net [incr index]]

@@ -8,6 +8,9 @@ namespace eval ::didas::size {
     # comp_most bounds the MIM fingers at G that a knob or the closure may
     # ask for: 64 fingers of 1.8 pF give about 115 pF, more than the 100 pF
     # output array and more than twice the 26 fingers of the closed design.
+    # mim_density (F/um2) and mim_edge (um) are the kit's sw_cap_mim_ca and
+    # sw_cap_mim_dw at tt.  The decoupling arrays are counted as the kit's
+    # model reads a finger: mim_density x (W + mim_edge) x (L + mim_edge).
     variable rules {
         mirror_ratio     3
         tail_units       {vref 4 vcm 2}
@@ -27,6 +30,7 @@ namespace eval ::didas::size {
         sink_aspect      0.5
         mim_side         30.0
         mim_density      2.0e-15
+        mim_edge         0.15
         peaking_margin   1.0
         psrr_margin_db   6.0
         psrr_frequency   200e3
@@ -34,6 +38,13 @@ namespace eval ::didas::size {
         vref_sink_least  4
         current_share    0.85
         comp_most        64
+    }
+
+    # sw_cap_mim_ca (F/um2) and sw_cap_mim_dw (um) of the kit's high and
+    # low capacitor corners, for the report of the decoupling arrays
+    variable mim_corners {
+        cap-high {density 2.23e-15  edge 0.245}
+        cap-low  {density 1.78e-15  edge 0.055}
     }
 
     # Bias of each family at tt for the lookups: device, VDS, VSB.
@@ -396,6 +407,47 @@ proc ::didas::size::capacitance {context devices operating} {
                 kick [expr {[dict get $point(follower) cgg_w] * $width(n2) / $total}]]
 }
 
+# ---------------------------------------------------------------- decoupling
+# Each output's array is the least number of mim_side fingers whose
+# capacitance at tt reaches the datasheet's decoupling.
+
+proc ::didas::size::array_capacitance {array density edge} {
+    expr {[dict get $array fingers] * $density * ([dict get $array w] + $edge) * ([dict get $array l] + $edge)}
+}
+
+proc ::didas::size::decoupling {context} {
+    variable rules
+    set needed  [dict get $context budget decoupling]
+    set side    [dict get $rules mim_side]
+    set density [dict get $rules mim_density]
+    set edge    [dict get $rules mim_edge]
+    set array [dict create model cap_mim_m3_1 w $side l $side fingers 1]
+    set finger [array_capacitance $array $density $edge]
+    set fingers [expr {max(1, int(ceil($needed / $finger)))}]
+    while {$fingers > 1 && ($fingers - 1) * $finger >= $needed} { incr fingers -1 }
+    while {$fingers * $finger < $needed} { incr fingers }
+    dict set array fingers $fingers
+    set arrays {}
+    foreach output [::didas::core::decoupled_outputs] {
+        dict set arrays $output $array
+    }
+    return $arrays
+}
+
+# An array short of the datasheet's decoupling at tt is refused.
+proc ::didas::size::check_decoupling {context arrays} {
+    variable rules
+    set needed [dict get $context budget decoupling]
+    dict for {output array} $arrays {
+        set capacitance [array_capacitance $array [dict get $rules mim_density] [dict get $rules mim_edge]]
+        if {$capacitance < $needed} {
+            error "size: the decoupling array '$output' of [dict get $array fingers] fingers gives\
+[format %.2f [expr {$capacitance * 1e12}]] pF at tt, below the [format %.2f [expr {$needed * 1e12}]] pF\
+of condition 'decoupling'"
+        }
+    }
+}
+
 # ---------------------------------------------------------------- currents
 # Every branch in IBIAS units: the stage's own bias (IBIAS mirror, VBP,
 # VBPC, VBNC and VCAS), the tail, the two output branches of the OTA, N1
@@ -625,8 +677,10 @@ proc ::didas::size::design {context knobs} {
     set sizing [dict create kit sky130 origin "didas size" stages [dict create \
         refbuf_stage_vref [dict create input $reference devices [dict get $result vref devices]] \
         refbuf_stage_vcm  [dict create input $vcm_level devices [dict get $result vcm devices]]] \
-        core [dict create divider $divider bypass $bypass bias $bias]]
+        core [dict create divider $divider bypass $bypass bias $bias] \
+        decoupling [decoupling $context]]
     ::didas::sizing::check $sizing "the sizing of didas size"
+    check_decoupling $context [dict get $sizing decoupling]
 
     set sigma_vref [expr {sqrt([total [dict get $result vref variance]])}]
     set sigma_vcm  [expr {sqrt([total [dict get $result vcm variance]] + $follower_half)}]
@@ -682,7 +736,12 @@ proc ::didas::size::sizing_text {sizing source} {
     foreach role [::didas::core::bias_roles] {
         lappend lines [string range [device_text $role [dict get $sizing core bias $role]] 4 end]
     }
-    lappend lines "    \}" "\}"
+    lappend lines "    \}" "\}" "decoupling \{"
+    dict for {output array} [dict get $sizing decoupling] {
+        lappend lines [format "    %-8s {model %s w %s l %s fingers %s}" $output [dict get $array model] \
+                           [dict get $array w] [dict get $array l] [dict get $array fingers]]
+    }
+    lappend lines "\}"
     return [join $lines \n]\n
 }
 
@@ -783,6 +842,7 @@ proc ::didas::size::predictions_text {predictions source} {
 
 proc ::didas::size::report {context design source closure} {
     variable rules
+    variable mim_corners
     dict with context {}
     set lines [list "Sizing from $source" ""]
     set labels {
@@ -843,6 +903,21 @@ proc ::didas::size::report {context design source closure} {
         lappend lines [format "  %-36s %8.1f" $label [expr {$value * 1e6}]]
     }
     lappend lines [format "  %-36s %8.1f  against %.1f" total [expr {[dict get $design current total] * 1e6}] [expr {$supply * 1e6}]]
+    lappend lines ""
+
+    lappend lines [format "Decoupling arrays of cap_mim_m3_1 against the %.1f pF of condition 'decoupling' (pF)" \
+                       [expr {[dict get $budget decoupling] * 1e12}]]
+    set corners [dict create tt [dict create density [dict get $rules mim_density] edge [dict get $rules mim_edge]]]
+    set corners [dict merge $corners $mim_corners]
+    lappend lines [format "  %-9s %-24s %9s %9s %9s" array fingers {*}[dict keys $corners]]
+    dict for {output array} [dict get $design sizing decoupling] {
+        set values {}
+        dict for {corner model} $corners {
+            lappend values [expr {1e12 * [array_capacitance $array [dict get $model density] [dict get $model edge]]}]
+        }
+        lappend lines [format "  %-9s %-24s %9.2f %9.2f %9.2f" [string toupper $output] \
+                           "[dict get $array fingers] x [dict get $array w] x [dict get $array l] um" {*}$values]
+    }
     lappend lines ""
 
     set area 0.0

@@ -68,9 +68,8 @@ proc ::didas::sizing::require {table key where} {
     return [dict get $table $key]
 }
 
-proc ::didas::sizing::check_device {stage role device} {
+proc ::didas::sizing::check_device {where device} {
     variable models
-    set where "device '$role' of stage '$stage'"
     if {[catch {dict size $device}]} {
         error "sizing: $where is not a dict"
     }
@@ -177,7 +176,7 @@ proc ::didas::sizing::check_core {sizing} {
     }
 
     set bypass [require $core bypass core]
-    check_device core bypass $bypass
+    check_device "device 'bypass' of stage 'core'" $bypass
     if {[dict get $bypass model] ne "cap_mim_m3_1"} {
         error "sizing: the bypass is [dict get $bypass model], not cap_mim_m3_1"
     }
@@ -191,17 +190,36 @@ proc ::didas::sizing::check_core {sizing} {
         if {![dict exists $bias $role]} {
             error "sizing: the bias branch has no device '$role'"
         }
-        check_device core $role [dict get $bias $role]
+        check_device "device '$role' of stage 'core'" [dict get $bias $role]
     }
 }
 
-# The core instantiates both stages, so a sizing must hold both and the
-# core itself.
+# ---------------------------------------------------------------- decoupling
+# One cap_mim_m3_1 array from each output to VSS, in repeated fingers.
+
+proc ::didas::sizing::check_decoupling {sizing} {
+    set decoupling [dict get $sizing decoupling]
+    if {[catch {dict size $decoupling}]} {
+        error "sizing: the decoupling is not a dict"
+    }
+    set outputs [::didas::core::decoupled_outputs]
+    check_keys $decoupling $outputs decoupling
+    foreach output $outputs {
+        set array [require $decoupling $output decoupling]
+        check_device "decoupling array '$output'" $array
+        if {[dict get $array model] ne "cap_mim_m3_1"} {
+            error "sizing: the decoupling array '$output' is [dict get $array model], not cap_mim_m3_1"
+        }
+    }
+}
+
+# The top cell instantiates the core and both stages, so a sizing must hold
+# both stages, the core and the decoupling.
 
 proc ::didas::sizing::check {sizing {path sizing}} {
     variable kits
     variable stages
-    check_keys $sizing {kit origin stages core} $path
+    check_keys $sizing {kit origin stages core decoupling} $path
     set kit [require $sizing kit $path]
     if {$kit ni $kits} {
         error "sizing: unknown kit '$kit' in $path"
@@ -217,6 +235,7 @@ proc ::didas::sizing::check {sizing {path sizing}} {
         }
     }
     require $sizing core $path
+    require $sizing decoupling $path
     dict for {stage body} $given {
         if {[catch {dict size $body}]} {
             error "sizing: stage '$stage' is not a dict"
@@ -240,9 +259,10 @@ proc ::didas::sizing::check {sizing {path sizing}} {
             if {$role ni [::didas::stage::roles]} {
                 error "sizing: stage '$stage' has unknown device '$role'"
             }
-            check_device $stage $role $device
+            check_device "device '$role' of stage '$stage'" $device
         }
     }
     check_core $sizing
+    check_decoupling $sizing
     return $sizing
 }

@@ -137,7 +137,7 @@ proc ::refbuf::draw_core {sizing library} {
     foreach {instance child nets} $::didas::core::cells {
         dict set cells $instance [list $child $nets]
     }
-    read_children $library [lrange [::didas::core::cell_names $sizing] 0 end-1]
+    read_children $library [::didas::core::children $sizing]
     start $cell
 
     # pins and probes of every child in its own coordinates

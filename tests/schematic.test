@@ -16,7 +16,6 @@ set built       build/xschem
 set sizing      [::didas::sizing::read $sizing_file]
 set stages      [dict keys [dict get $sizing stages]]
 set cells       [::didas::core::cell_names $sizing]
-set leaves      [concat $stages refbuf_divider refbuf_bias]
 set ports       {VDD VSS IBIAS IN OUT V1}
 set writer      didas/schematic.tcl
 set scratch     [file join build tests schematic-[pid]]
@@ -110,6 +109,23 @@ proc subckt_ports {text stage} {
     error "no .subckt $stage"
 }
 
+# The lines of one .subckt, since xschem writes the cells below a schematic
+# into its netlist too.
+proc subckt_text {text cell} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [string tolower [string trim $line]]
+        if {!$inside && [lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+            set inside 1
+        }
+        if {$inside} { lappend lines $line }
+        if {$inside && [lindex $words 0] eq ".ends"} { break }
+    }
+    if {!$inside} { error "no .subckt $cell" }
+    return [join $lines \n]
+}
+
 proc parameter {instance key} {
     set params [dict get $instance params]
     if {![dict exists $params $key]} { return "" }
@@ -157,7 +173,8 @@ proc multiplied_own_instances {own files} {
 
 # ---------------------------------------------------------------- xschem
 
-# Netlists a schematic with xschem as a .subckt, with its own HOME under build/.
+# Netlists a schematic with xschem as a .subckt, with its own HOME under build/
+# and the schematic's folder on the symbol path for the own cells.
 proc xschem_netlist {schematic} {
     global scratch env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -172,8 +189,9 @@ proc xschem_netlist {schematic} {
     file mkdir [file join $home .xschem] $output
     set netlist [file join $output [file rootname [file tail $schematic]].spice]
     file delete $netlist
+    set symbols [file normalize [file dirname $schematic]]
     lassign [run_command env HOME=$home xschem -n -s -q -x --rcfile $rcfile \
-                 --tcl {set undo_type memory; set top_is_subckt 1} \
+                 --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$symbols" \
                  -o $output [file normalize $schematic]] status message
     if {$status != 0 || ![file exists $netlist]} {
         error "xschem did not netlist $schematic (exit status $status): $message"
@@ -304,14 +322,55 @@ test schematic-2.5 {the multiplier search finds m= and mult= on own stages only}
 test schematic-2.6 {the netlist ports of each cell in order} -body {
     lmap cell $cells { subckt_ports [read_text [file join $fresh $cell.spice]] $cell }
 } -result [list $ports $ports {TOP MID LOAD VSS} {VDD VSS IBIAS IB_VREF IB_VCM} \
-               {VDD VSS IBIAS VREF_IN VREF_OUT VCM}]
+               {VDD VSS IBIAS VREF_IN VREF_OUT VCM} {VDD VSS IBIAS VREF_IN VREF_OUT VCM}]
 
 test schematic-2.7 {the symbol pins of each cell in order} -body {
     lmap cell $cells {
         lmap {- pin} [regexp -all -inline -line {^B 5 .*\{name=(\S+) } [read_text [file join $fresh $cell.sym]]] { set pin }
     }
 } -result [list $ports $ports {TOP MID LOAD VSS} {VDD VSS IBIAS IB_VREF IB_VCM} \
-               {VDD VSS IBIAS VREF_IN VREF_OUT VCM}]
+               {VDD VSS IBIAS VREF_IN VREF_OUT VCM} {VDD VSS IBIAS VREF_IN VREF_OUT VCM}]
+
+# The top cell is the core and, from each output to VSS, its decoupling
+# array as repeated single MIM fingers.
+test schematic-2.8 {the top netlist holds the core and 2 x 56 MIM fingers of 30 x 30 um} -body {
+    set found {}
+    foreach instance [spice_instances [read_text [file join $fresh dual_refbuf.spice]]] {
+        set name [dict get $instance name]
+        if {$name eq "XCORE"} {
+            dict lappend found core [list [dict get $instance model] [dict get $instance nets] [dict get $instance params]]
+            continue
+        }
+        if {![regexp {^XCDEC_(VREF|VCM)_(\d+)$} $name -> output index]} {
+            dict lappend found other $name
+            continue
+        }
+        if {[dict get $instance model] ne "sky130_fd_pr__cap_mim_m3_1"
+                || ![same_number [parameter $instance w] 30] || ![same_number [parameter $instance l] 30]
+                || ![same_number [parameter $instance mf] 1] || [dict size [dict get $instance params]] != 3} {
+            dict lappend found odd $name
+        }
+        dict lappend found $output [list $index [dict get $instance nets]]
+    }
+    set result [list [dict get $found core]]
+    foreach output {VREF VCM} net {VREF_OUT VCM} {
+        set fingers [lsort -integer -index 0 [dict get $found $output]]
+        lappend result [llength $fingers] [lindex $fingers 0 0] [lindex $fingers end 0] \
+            [lsort -unique [lmap finger $fingers { lindex $finger 1 }]]
+    }
+    lappend result [dict exists $found odd] [dict exists $found other]
+} -result {{{dual_refbuf_core {VDD VSS IBIAS VREF_IN VREF_OUT VCM} {}}} 56 1 56 {{VREF_OUT VSS}} 56 1 56 {{VCM VSS}} 0 0}
+
+test schematic-2.9 {the top netlist follows the finger count of the sizing} -body {
+    set small $sizing
+    dict set small decoupling vref_out fingers 3
+    dict set small decoupling vcm fingers 2
+    set directory [file join $scratch small]
+    lassign [schematic_command [write_sizing small.tcl $small] $directory] status output
+    set names [lmap instance [spice_instances [read_text [file join $directory dual_refbuf.spice]]] {
+        dict get $instance name }]
+    list $status $names
+} -result {0 {XCORE XCDEC_VREF_1 XCDEC_VREF_2 XCDEC_VREF_3 XCDEC_VCM_1 XCDEC_VCM_2}}
 
 # ---------------------------------------------------------------- bad sizing
 
@@ -381,6 +440,24 @@ test schematic-3.11 {a sizing without the core exits 1 and writes nothing} -body
     list $status $output [file exists $directory]
 } -result [list 1 "sizing: [file join $scratch no_core.tcl] has no 'core'" 0]
 
+test schematic-3.15 {a sizing without the decoupling exits 1 and writes nothing} -body {
+    set directory [file join $scratch no_decoupling]
+    set bad $sizing
+    dict unset bad decoupling
+    set path [write_sizing no_decoupling.tcl $bad]
+    lassign [schematic_command $path $directory] status output
+    list $status $output [file exists $directory]
+} -result [list 1 "sizing: [file join $scratch no_decoupling.tcl] has no 'decoupling'" 0]
+
+test schematic-3.16 {a garbled decoupling array exits 1, names the array and writes nothing} -body {
+    set directory [file join $scratch garbled_decoupling]
+    set bad $sizing
+    dict set bad decoupling vcm {model cap_mim_m3_1 w 30.0 l}
+    set path [write_sizing garbled_decoupling.tcl $bad]
+    lassign [schematic_command $path $directory] status output
+    list $status $output [file exists $directory]
+} -result [list 1 "sizing: decoupling array 'vcm' is not a dict in '[file join $scratch garbled_decoupling.tcl]'" 0]
+
 test schematic-3.12 {a folder under a plain file is refused before any work} -body {
     set plain [file join $scratch plain.txt]
     set channel [open $plain w]
@@ -413,16 +490,17 @@ test schematic-3.14 {an unknown step exits 1 with one line that names it} -body 
 
 # ---------------------------------------------------------------- xschem round trip
 
-test schematic-4.1 {xschem netlists each leaf schematic with its ports} -body {
-    lmap cell $leaves { subckt_ports [xschem_netlist [file join $fresh $cell.sch]] $cell }
-} -result [list $ports $ports {TOP MID LOAD VSS} {VDD VSS IBIAS IB_VREF IB_VCM}]
+test schematic-4.1 {xschem netlists each schematic with its ports} -body {
+    lmap cell $cells { subckt_ports [xschem_netlist [file join $fresh $cell.sch]] $cell }
+} -result [list $ports $ports {TOP MID LOAD VSS} {VDD VSS IBIAS IB_VREF IB_VCM} \
+               {VDD VSS IBIAS VREF_IN VREF_OUT VCM} {VDD VSS IBIAS VREF_IN VREF_OUT VCM}]
 
 test schematic-4.2 {xschem gives the instance names of the typed netlist} -body {
     set misses {}
-    foreach stage $leaves {
+    foreach stage $cells {
         set typed [lsort [lmap instance [spice_instances [read_text [file join $fresh $stage.spice]]] {
             string toupper [dict get $instance name] }]]
-        set drawn [lsort [lmap instance [spice_instances [xschem_netlist [file join $fresh $stage.sch]]] {
+        set drawn [lsort [lmap instance [spice_instances [subckt_text [xschem_netlist [file join $fresh $stage.sch]] $stage]] {
             string toupper [dict get $instance name] }]]
         if {$typed ne $drawn} {
             lappend misses "$stage: typed [lindex $typed 0] ([llength $typed]),\
@@ -434,10 +512,10 @@ test schematic-4.2 {xschem gives the instance names of the typed netlist} -body 
 
 test schematic-4.3 {xschem gives the models, nets, W, L and nf of the typed netlist} -body {
     set misses {}
-    foreach stage $leaves {
+    foreach stage $cells {
         set typed [lsort [lmap instance [spice_instances [read_text [file join $fresh $stage.spice]]] {
             device_key $instance }]]
-        set drawn [lsort [lmap instance [spice_instances [xschem_netlist [file join $fresh $stage.sch]]] {
+        set drawn [lsort [lmap instance [spice_instances [subckt_text [xschem_netlist [file join $fresh $stage.sch]] $stage]] {
             device_key $instance }]]
         foreach key $typed {
             set at [lsearch -exact $drawn $key]

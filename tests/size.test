@@ -517,4 +517,60 @@ test size-11.1 {a table folder with only partial tables fails in one line that n
     list $status [lines $errors] $errors [outputs partial.tcl]
 } -match glob -result {1 1 {tables: folder '*partial_tables' holds no table, only 2 partial tables of a didas tables step that did not pass its checks} 0}
 
+# ---------------------------------------------------------------- decoupling
+# One 30 um finger reads 2 fF/um2 x 30.15 um x 30.15 um = 1.818045 pF at
+# tt, so 55 fingers give 99.99 pF and 56 the least past 100 pF.
+
+set finger 1.818045e-12
+
+proc decoupling_at {capacitance} {
+    set context [context]
+    dict set context budget decoupling $capacitance
+    ::didas::size::decoupling $context
+}
+
+test size-12.1 {100 pF takes 56 fingers of 30 x 30 um on each output} -body {
+    set arrays [decoupling_at 100e-12]
+    list [dict keys $arrays] [dict get $arrays vref_out] [dict get $arrays vcm]
+} -result {{vref_out vcm} {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56} {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}}
+
+test size-12.2 {exactly 55 fingers' capacitance takes 55, and just past it 56} -body {
+    list [dict get [decoupling_at [expr {55 * $finger}]] vref_out fingers] \
+         [dict get [decoupling_at [expr {55 * $finger * (1 + 1e-6)}]] vref_out fingers] \
+         [dict get [decoupling_at [expr {54 * $finger * (1 + 1e-6)}]] vref_out fingers]
+} -result {55 56 55}
+
+test size-12.3 {a 55-finger array of 99.99 pF is refused against 100 pF} -body {
+    set array {model cap_mim_m3_1 w 30.0 l 30.0 fingers 55}
+    ::didas::size::check_decoupling [context] [dict create vref_out {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56} vcm $array]
+} -returnCodes error -result {size: the decoupling array 'vcm' of 55 fingers gives 99.99 pF at tt, below the 100.00 pF of condition 'decoupling'}
+
+test size-12.4 {the short array is refused in either order, and 56 fingers pass} -body {
+    set short {model cap_mim_m3_1 w 30.0 l 30.0 fingers 55}
+    set full  {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}
+    list [catch {::didas::size::check_decoupling [context] [dict create vref_out $short vcm $full]} message] $message \
+         [catch {::didas::size::check_decoupling [context] [dict create vref_out $full vcm $full]}]
+} -result {1 {size: the decoupling array 'vref_out' of 55 fingers gives 99.99 pF at tt, below the 100.00 pF of condition 'decoupling'} 0}
+
+test size-12.5 {a finger reads the kit's area rule at tt, cap-high and cap-low} -body {
+    set array {model cap_mim_m3_1 w 30.0 l 30.0 fingers 1}
+    lmap {density edge} {2.0e-15 0.15 2.23e-15 0.245 1.78e-15 0.055} {
+        format %.3f [expr {1e12 * [::didas::size::array_capacitance $array $density $edge]}]
+    }
+} -result {1.818 2.040 1.608}
+
+test size-12.6 {the sizing file of didas size holds both arrays, which read back} -body {
+    set path [file join $work decoupling.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [::didas::size::sizing_text [dict get $design sizing] datasheet]
+    close $channel
+    set decoupling [dict get [::didas::sizing::read $path] decoupling]
+    list [dict keys $decoupling] [dict get $decoupling vref_out] [dict get $decoupling vcm]
+} -result {{vref_out vcm} {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56} {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}}
+
+test size-12.7 {the report gives each array at tt, cap-high and cap-low} -body {
+    lassign [didas_size $datasheet [list -knobs $record -report [file join $work report.txt]]] status printed
+    list $status [regexp -all -line {^  (VREF_OUT|VCM) +56 x 30.0 x 30.0 um +101.81 +114.24 +90.04$} $printed]
+} -result {0 2}
+
 cleanupTests

@@ -217,6 +217,58 @@ test sizing-4.14 {MIM w 1.99 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices comp w 1.99}
 } -returnCodes error -match glob -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has w 1.99 below the kit minimum 2.0 in '*'}
 
+# ---------------------------------------------------------------- decoupling
+
+test sizing-5.1 {the real sizing holds a cap_mim_m3_1 array on each output} -body {
+    set decoupling [dict get [::didas::sizing::read $sizing_file] decoupling]
+    list [dict keys $decoupling] [dict get $decoupling vref_out model] [dict get $decoupling vcm model]
+} -result {{vref_out vcm} cap_mim_m3_1 cap_mim_m3_1}
+
+test sizing-5.2 {a sizing without the decoupling fails and names the file} -body {
+    read_variant {dict unset sizing decoupling}
+} -returnCodes error -result "sizing: [file join $scratch variant.tcl] has no 'decoupling'"
+
+test sizing-5.3 {a decoupling section of one word fails} -body {
+    read_variant {dict set sizing decoupling vref_out}
+} -returnCodes error -result "sizing: the decoupling is not a dict in '[file join $scratch variant.tcl]'"
+
+test sizing-5.4 {a decoupling section without the VCM array fails} -body {
+    read_variant {dict unset sizing decoupling vcm}
+} -returnCodes error -result "sizing: decoupling has no 'vcm' in '[file join $scratch variant.tcl]'"
+
+test sizing-5.5 {an array on an output that the top cell does not have fails} -body {
+    read_variant {dict set sizing decoupling vdd [dict get $sizing decoupling vcm]}
+} -returnCodes error -result "sizing: decoupling has unknown key 'vdd' in '[file join $scratch variant.tcl]'"
+
+test sizing-5.6 {an array that is not a dict fails} -body {
+    read_variant {dict set sizing decoupling vcm {model cap_mim_m3_1 w}}
+} -returnCodes error -result "sizing: decoupling array 'vcm' is not a dict in '[file join $scratch variant.tcl]'"
+
+test sizing-5.7 {an array without fingers fails} -body {
+    read_variant {dict unset sizing decoupling vref_out fingers}
+} -returnCodes error -result "sizing: decoupling array 'vref_out' has no 'fingers' in '[file join $scratch variant.tcl]'"
+
+test sizing-5.8 {an array of fingers 0 fails} -body {
+    read_variant {dict set sizing decoupling vref_out fingers 0}
+} -returnCodes error -result "sizing: decoupling array 'vref_out' has fingers '0', not a whole number of at least 1 in '[file join $scratch variant.tcl]'"
+
+test sizing-5.9 {an array of fingers 56.5 fails} -body {
+    read_variant {dict set sizing decoupling vcm fingers 56.5}
+} -returnCodes error -result "sizing: decoupling array 'vcm' has fingers '56.5', not a whole number of at least 1 in '[file join $scratch variant.tcl]'"
+
+test sizing-5.10 {an array of another model fails} -body {
+    read_variant {dict set sizing decoupling vcm model nfet_g5v0d10v5}
+} -returnCodes error -result "sizing: the decoupling array 'vcm' is nfet_g5v0d10v5, not cap_mim_m3_1 in '[file join $scratch variant.tcl]'"
+
+test sizing-5.11 {an array finger of w 30 passes and of w 30.01 fails} -body {
+    list [dict get [read_variant {dict set sizing decoupling vref_out w 30}] decoupling vref_out w] \
+         [catch {read_variant {dict set sizing decoupling vref_out w 30.01}} message] $message
+} -result [list 30 1 "sizing: decoupling array 'vref_out' has w 30.01 above the kit maximum 30.0 in '[file join $scratch variant.tcl]'"]
+
+test sizing-5.12 {a non-numeric array length fails} -body {
+    read_variant {dict set sizing decoupling vcm l 30u}
+} -returnCodes error -result "sizing: decoupling array 'vcm' has non-numeric l '30u' in '[file join $scratch variant.tcl]'"
+
 # ---------------------------------------------------------------- end
 
 file delete -force $scratch

@@ -99,3 +99,7 @@ core {
         share_vcm    {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
     }
 }
+decoupling {
+    vref_out {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}
+    vcm      {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}
+}

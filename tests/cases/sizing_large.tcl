@@ -8,7 +8,8 @@
 # divider has 36 segments a half of about 347 kohm, 25 Mohm in all, and its
 # matching load 72 / 9 = 8 segments, k being 18 / 2.  The VCM input pair
 # couples VDD into the divider mid-point; six 30 x 30 um MIM fingers (about
-# 11 pF) hold that to about -50 dB at 200 kHz.
+# 11 pF) hold that to about -50 dB at 200 kHz.  Each output's decoupling
+# array is 56 of the same fingers, the least that read 100 pF at tt.
 
 kit    sky130
 origin {first cut from the hand figures of the budget and the review fixes}
@@ -102,4 +103,8 @@ core {
         share_vref   {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
         share_vcm    {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
     }
+}
+decoupling {
+    vref_out {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}
+    vcm      {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}
 }
