@@ -2,8 +2,10 @@
 * =============================================================================
 * psrr.sp  Supply rejection of VREF_OUT and VCM at DC and 200 kHz
 * =============================================================================
-* The ripple is on VDD alone.  The bias current is an ideal source from VDD,
-* so it and the reference input hold still.
+* The ripple is on VDD alone.  The bias current of the core comes from a
+* pfet_g5v0d10v5 mirror on the same VDD, as a bias block would deliver it,
+* because the ripple on that current reaches both outputs.  A second core
+* on an ideal 1 uA source gives the same figures without that path.
 
 .include xschem/refbuf_stage_vref.spice
 .include xschem/refbuf_stage_vcm.spice
@@ -15,12 +17,20 @@
 * supplies and inputs
 VDD      VDD      0  DC {vdd} AC 1
 VREFIN   VREF_IN  0  1.0
-IBIAS    VDD      IBIAS  1u
+ISINK    PGATE    0  1u
+IIDEAL   VDD      IBIAS_IDEAL  1u
 
-* core and decoupling
+* bias mirror on VDD, its length inside one bin of the kit's models
+XMDIODE  PGATE PGATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0
+XMOUT    IBIAS PGATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0
+
+* cores and decoupling
 XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
 CVREF    VREF_OUT 0 100p
 CVCM     VCM      0 100p
+XIDEAL   VDD 0 IBIAS_IDEAL VREF_IN VREF_IDEAL VCM_IDEAL dual_refbuf_core
+CVREFI   VREF_IDEAL 0 100p
+CVCMI    VCM_IDEAL  0 100p
 
 * The operating point starts from the levels of the outputs, the divider
 * mid-point and both V1 nodes.  Newton iteration from these alone does not
@@ -32,12 +42,13 @@ CVCM     VCM      0 100p
 * odd mismatch sample can end on a state with a stage off; the control block
 * then takes the state that a power-up from zero reaches.
 .nodeset v(vref_out)=1.0 v(vcm)=0.5 v(xcore.mid)=0.5 v(xcore.v1_vref)=1.0 v(xcore.v1_vcm)=0.5
+.nodeset v(vref_ideal)=1.0 v(vcm_ideal)=0.5 v(xideal.mid)=0.5 v(xideal.v1_vref)=1.0 v(xideal.v1_vcm)=0.5
 .options nodedamping=1
 
 .control
 set num_threads=1
 op
-if abs(v(vref_out) - 1.0) > 0.05 | abs(v(vcm) - 0.5) > 0.05
+if abs(v(vref_out) - 1.0) > 0.05 | abs(v(vcm) - 0.5) > 0.05 | abs(v(vref_ideal) - 1.0) > 0.05 | abs(v(vcm_ideal) - 0.5) > 0.05
   optran 0 0 0 1u 1m 0
   op
 end
@@ -54,5 +65,11 @@ let vref_200k_db = db(mag(v(vref_out) / v(vdd)))
 let vcm_200k_db  = db(mag(v(vcm) / v(vdd)))
 echo "vref_200k_db = $&vref_200k_db"
 echo "vcm_200k_db = $&vcm_200k_db"
+
+* the same on the ideal bias current
+let vref_200k_ideal_db = db(mag(v(vref_ideal) / v(vdd)))
+let vcm_200k_ideal_db  = db(mag(v(vcm_ideal) / v(vdd)))
+echo "vref_200k_ideal_db = $&vref_200k_ideal_db"
+echo "vcm_200k_ideal_db = $&vcm_200k_ideal_db"
 .endc
 .end

@@ -5,9 +5,9 @@
 * Eight events, one every 5 us from 2 us, on two cores.  Core A takes the
 * full load at 0 V on VREF_OUT and a load at 0 V on VCM, core B a load that
 * changes in size on VREF_OUT and a load at 1.0 V on VCM.  Ideal switches and
-* the ideal 100 pF on each output stand in for the DAC and the top cell's
-* decoupling until it is built.  benches/settle.tcl reads settle.dat and
-* prints the figures.
+* an ideal decoupling capacitor of cdec on each output stand in for the DAC
+* and the top cell's arrays until its layout is built.  benches/settle.tcl
+* reads settle.dat and prints the figures.
 
 .include xschem/refbuf_stage_vref.spice
 .include xschem/refbuf_stage_vcm.spice
@@ -15,6 +15,7 @@
 .include xschem/refbuf_bias.spice
 .include xschem/dual_refbuf_core.spice
 .param vdd=3.3
+.param cdec=100p
 
 .options method=gear reltol=1e-5
 
@@ -32,8 +33,8 @@ VCHARGE    CHARGE       0  PULSE(1 0 1.95u 1n 1n 4.8u 5u)
 
 * core A
 XA         VDD 0 IBIAS_A VREF_IN OUT_FULL OUT_LOW dual_refbuf_core
-CDECFULL   OUT_FULL     0  100p
-CDECLOW    OUT_LOW      0  100p
+CDECFULL   OUT_FULL     0  {cdec}
+CDECLOW    OUT_LOW      0  {cdec}
 
 * VREF_OUT with 512 x 10 fF at 0 V at every event
 CLOADFULL  LOAD_FULL    0  5.12p
@@ -47,8 +48,8 @@ SSHLOW     OUT_LOW      LOAD_LOW SHARE  0 sw
 
 * core B
 XB         VDD 0 IBIAS_B VREF_IN OUT_STEP OUT_HIGH dual_refbuf_core
-CDECSTEP   OUT_STEP     0  100p
-CDECHIGH   OUT_HIGH     0  100p
+CDECSTEP   OUT_STEP     0  {cdec}
+CDECHIGH   OUT_HIGH     0  {cdec}
 
 * VREF_OUT with a load that changes in size from event to event
 VSTEP0     STEP0        0  PULSE(0 1 2u  1n 1n 4.7u 1)

@@ -29,8 +29,10 @@ This release holds the core cell dual_refbuf_core, which contains the stages
 refbuf_stage_vref and refbuf_stage_vcm, the divider refbuf_divider and the
 bias branch refbuf_bias. Every device is sized by ``didas size`` from the
 CACE datasheet, the device tables and the matching coefficients (section
-10). The top cell with its two 100 pF MIM arrays is not built yet and stands
-in signoff/pending.
+10). The schematic views of the top cell dual_refbuf, the core with a
+cap_mim_m3_1 array of 56 fingers of 30 um by 30 um (101.8 pF at tt) from
+each output to VSS, are written by ``didas schematic``. Its layout is not
+built yet and stands in signoff/pending.
 
 2 Pins
 ------
@@ -154,9 +156,17 @@ settle    eight DAC events every 5 us on two cores: core A takes the full load a
           0 V on VREF_OUT and a load at 0 V on VCM, core B a load that changes in
           size on VREF_OUT and a load at 1.0 V on VCM; benches/settle.tcl prints
           the residuals, the level against idle, the loaded offset and the droop
-psrr      VDD ripple at DC (1 Hz) and 200 kHz, the bias current and VREF_IN still
+psrr      VDD ripple at DC (1 Hz) and 200 kHz with VREF_IN still; the bias current
+          comes from a pfet_g5v0d10v5 mirror on VDD (W = 16 um, L = 1.5 um), and
+          a second core on an ideal 1 uA source gives the 200 kHz figures
+          without that path
 noise     output noise from 1 Hz to 200 kHz
 ========  ==========================================================================
+
+The folder benches/top/ holds the settle, ota and psrr benches on the
+schematic of the top cell for the sizing closure. Each output is decoupled
+by its MIM array alone, and each DAC load is one kit MIM that reads its
+value at tt, so that both move with the capacitor corner.
 
 The residual of an output is the largest distance from its final value, from
 2 us after an event up to the next event, where the final value is the last

@@ -43,7 +43,7 @@ proc run_bench {bench tag includes names} {
     puts -nonewline $channel $text
     close $channel
     set output [::didas::measure::ngspice $deck $folder]
-    if {$bench eq "settle"} {
+    if {[file tail $bench] eq "settle"} {
         set output [exec [info nameofexecutable] [file join $root benches settle.tcl] \
                         [file join $folder settle.dat]]
     }
@@ -208,13 +208,19 @@ test benches-2.2 {ota: peaking of the stand-ins within 0.1 dB of the hand figure
 
 # ---------------------------------------------------------------- psrr
 
-test benches-3.1 {psrr: supply share of the stand-ins at DC and 200 kHz} -body {
-    set figures [run_bench psrr standin $includes {vref_dc_db vcm_dc_db vref_200k_db vcm_200k_db}]
-    list [near [dict get $figures vref_dc_db]   [hand_psrr vref 1.0]   0.05] \
-         [near [dict get $figures vcm_dc_db]    [hand_psrr vcm 1.0]    0.05] \
-         [near [dict get $figures vref_200k_db] [hand_psrr vref 200e3] 0.05] \
-         [near [dict get $figures vcm_200k_db]  [hand_psrr vcm 200e3]  0.05]
-} -result {1 1 1 1}
+# The bench feeds one core from a pfet mirror of the kit, so the kit's
+# models come in beside the stand-ins, whose outputs do not depend on the
+# bias current.
+test benches-3.1 {psrr: supply share of the stand-ins at DC and 200 kHz, on either bias source} -body {
+    set figures [run_bench psrr standin [join [list ".lib $models tt" $includes] \n] \
+                     {vref_dc_db vcm_dc_db vref_200k_db vcm_200k_db vref_200k_ideal_db vcm_200k_ideal_db}]
+    list [near [dict get $figures vref_dc_db]         [hand_psrr vref 1.0]   0.05] \
+         [near [dict get $figures vcm_dc_db]          [hand_psrr vcm 1.0]    0.05] \
+         [near [dict get $figures vref_200k_db]       [hand_psrr vref 200e3] 0.05] \
+         [near [dict get $figures vcm_200k_db]        [hand_psrr vcm 200e3]  0.05] \
+         [near [dict get $figures vref_200k_ideal_db] [hand_psrr vref 200e3] 0.05] \
+         [near [dict get $figures vcm_200k_ideal_db]  [hand_psrr vcm 200e3]  0.05]
+} -result {1 1 1 1 1 1}
 
 # ---------------------------------------------------------------- noise
 
@@ -283,5 +289,78 @@ test benches-6.2 {settle: the extracted droop at tt agrees with charge sharing w
     puts "pin [format %.3f $cpin_pf] pF, droop [format %.3f $droop] mV, charge sharing [format %.3f $hand] mV"
     list [expr {$cpin_pf > 0.1 && $cpin_pf < 20.0}] [near $droop $hand [expr {0.02 * $hand}]]
 } -result {1 1}
+
+# ---------------------------------------------------------------- top cell
+# The benches of benches/top/ on the stand-in core inside the top cell's
+# netlist: each output sees its MIM array alone, and each DAC load is a kit
+# MIM that reads its value at tt, so the hand figures take the array's
+# capacitance at tt in place of the ideal 100 pF.
+
+set top_sizing   [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
+set top_array    [dict get $top_sizing decoupling vref_out]
+set top_cdec     [::didas::size::array_capacitance $top_array [dict get $::didas::size::rules mim_density] \
+                      [dict get $::didas::size::rules mim_edge]]
+set top_includes [join [list ".lib $models tt" ".include $standin" \
+                            ".include [file join $root build xschem dual_refbuf.spice]"] \n]
+
+# Evaluates a script with the hand figures at another decoupling.
+proc at_decoupling {capacitance script} {
+    set saved $::cdec
+    set ::cdec $capacitance
+    set status [catch {uplevel 1 $script} result]
+    set ::cdec $saved
+    return -code $status $result
+}
+
+test benches-7.1 {top cell: both outputs carry the same array of 101.81 pF at tt} -body {
+    list [expr {[dict get $top_sizing decoupling vcm] eq $top_array}] [format %.2f [expr {$top_cdec * 1e12}]]
+} -result {1 101.81}
+
+test benches-7.2 {top psrr: supply share of the stand-ins on the MIM arrays, on either bias source} -body {
+    set figures [run_bench top/psrr standin $top_includes \
+                     {vref_dc_db vcm_dc_db vref_200k_db vcm_200k_db vref_200k_ideal_db vcm_200k_ideal_db}]
+    at_decoupling $top_cdec {
+        list [near [dict get $figures vref_dc_db]         [hand_psrr vref 1.0]   0.05] \
+             [near [dict get $figures vcm_dc_db]          [hand_psrr vcm 1.0]    0.05] \
+             [near [dict get $figures vref_200k_db]       [hand_psrr vref 200e3] 0.05] \
+             [near [dict get $figures vcm_200k_db]        [hand_psrr vcm 200e3]  0.05] \
+             [near [dict get $figures vref_200k_ideal_db] [hand_psrr vref 200e3] 0.05] \
+             [near [dict get $figures vcm_200k_ideal_db]  [hand_psrr vcm 200e3]  0.05]
+    }
+} -result {1 1 1 1 1 1}
+
+# At 200 kHz the array alone and the array with another 100 pF differ by
+# about 6 dB, and 100 pF against 101.81 pF by 0.16 dB, past the 0.05 dB
+# that the bench is held to.
+test benches-7.3 {top psrr: the hand figures tell the array from the ideal 100 pF} -body {
+    set array [at_decoupling $top_cdec { hand_psrr vref 200e3 }]
+    set ideal [hand_psrr vref 200e3]
+    set both  [at_decoupling [expr {$top_cdec + 100e-12}] { hand_psrr vref 200e3 }]
+    list [expr {abs($array - $ideal) > 0.05}] [expr {abs($array - $both) > 5.0}]
+} -result {1 1}
+
+test benches-7.4 {top ota: loop gain and peaking of the stand-ins in the top cell} -body {
+    set figures [run_bench top/ota standin $top_includes {vref_gain_db vcm_gain_db vref_peak_db vcm_peak_db}]
+    list [near [dict get $figures vref_gain_db] [db [value vref gain]] 0.01] \
+         [near [dict get $figures vcm_gain_db] [db [value vcm gain]] 0.01] \
+         [near [dict get $figures vref_peak_db] [hand_peak vref] 0.1] \
+         [near [dict get $figures vcm_peak_db] [hand_peak vcm] 0.1]
+} -result {1 1 1 1}
+
+test benches-7.5 {top settle: every figure of the stand-ins on the MIM arrays within 1 % of the hand figure} -body {
+    set names {vref_residual_mv vref_level_mv vref_offset_mv vref_droop_mv
+               vcm_residual_low_mv vcm_residual_high_mv vcm_residual_mv}
+    set figures [run_bench top/settle standin $top_includes $names]
+    set hand [at_decoupling $top_cdec { hand_settle }]
+    set misses {}
+    foreach name $names {
+        set expected [dict get $hand $name]
+        set measured [dict get $figures $name]
+        if {![near $measured $expected [expr {0.01 * abs($expected) + 1e-4}]]} {
+            lappend misses "$name [format %.4f $measured] against [format %.4f $expected]"
+        }
+    }
+    set misses
+} -result {}
 
 cleanupTests
