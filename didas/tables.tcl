@@ -6,7 +6,14 @@ namespace eval ::didas::tables {
     variable kit             sky130A
     variable devices         {nfet_g5v0d10v5 pfet_g5v0d10v5}
     variable temperatures    {-40 27 125}
-    variable lengths         {0.5 1 2 4 8 16}
+
+    # Length bin edges in um, the lmin and lmax of the kit's
+    # nfet_g5v0d10v5 and pfet_g5v0d10v5 model cards.  Both devices share
+    # them, and a length on an edge takes whichever bin its rounding picks.
+    variable edges           {0.5 0.6 0.8 1 2 4 8 20 100}
+
+    # sampled lengths in um, at least two inside each bin that the sizing uses
+    variable lengths         {1.1 1.5 1.9 2.1 3 3.9 4.1 6 7.9 8.1 12 16}
     variable vds             {0.1 0.2 0.4 0.7 1.2 2.0 3.3}
     variable vsb             {0 0.5 1.0 1.5 2.0}
     variable vgs_step        0.025
@@ -19,8 +26,8 @@ namespace eval ::didas::tables {
 
     # bias of the .op check
     variable probes {
-        nfet_g5v0d10v5 {length 2 vds 1.2 vsb 1.0 gm_id 12}
-        pfet_g5v0d10v5 {length 2 vds 0.7 vsb 0.5 gm_id 15}
+        nfet_g5v0d10v5 {length 3 vds 1.2 vsb 1.0 gm_id 12}
+        pfet_g5v0d10v5 {length 3 vds 0.7 vsb 0.5 gm_id 15}
     }
     variable probe_supply    3.3
     variable probe_frequency 1e5
@@ -427,6 +434,12 @@ proc ::didas::tables::read {path} {
             set previous $value
         }
     }
+    foreach length [dict get $table length] {
+        set problem [off_bins $length]
+        if {$problem ne ""} {
+            error "tables: '$path' lists length $length um, which $problem"
+        }
+    }
     if {[llength [dict get $table temperature]] != 1 || [llength [dict get $table width]] != 1} {
         error "tables: '$path' lists more than one temperature or width"
     }
@@ -561,6 +574,90 @@ proc ::didas::tables::table {folder device corner temperature {suffix ""}} {
     return [cached $path]
 }
 
+# ---------------------------------------------------------------- model bins
+# A length within 1e-9 um of an edge or outside the outer edges lies in no
+# bin.  off_bins says why, or gives an empty string for a length inside.
+
+proc ::didas::tables::off_bins {length} {
+    variable edges
+    set touching {}
+    for {set i 0} {$i < [llength $edges]} {incr i} {
+        if {abs($length - [lindex $edges $i]) <= 1e-9} {
+            if {$i > 0} {
+                lappend touching "[lindex $edges $i-1] to [lindex $edges $i] um"
+            }
+            if {$i < [llength $edges] - 1} {
+                lappend touching "[lindex $edges $i] to [lindex $edges $i+1] um"
+            }
+        }
+    }
+    if {[llength $touching] == 1} {
+        return "is on an edge of the model bin [lindex $touching 0]"
+    }
+    if {[llength $touching] == 2} {
+        return "is on the edge between the model bins [join $touching { and }]"
+    }
+    if {$length < [lindex $edges 0] || $length > [lindex $edges end]} {
+        return "is outside the model bins, [lindex $edges 0] to [lindex $edges end] um"
+    }
+    return ""
+}
+
+# The lower and upper edge of the bin that holds a length.
+proc ::didas::tables::bin {length} {
+    variable edges
+    if {![::didas::datasheet::is_number $length]} {
+        error "tables: length '$length' is not a number"
+    }
+    set problem [off_bins $length]
+    if {$problem ne ""} {
+        error "tables: length $length um $problem"
+    }
+    for {set i 1} {$length > [lindex $edges $i]} {incr i} {}
+    return [list [lindex $edges $i-1] [lindex $edges $i]]
+}
+
+# The first and last sampled length of each bin that the samples reach,
+# in rising order.
+proc ::didas::tables::spans {samples} {
+    set bins {}
+    foreach length $samples {
+        dict lappend bins [bin $length] $length
+    }
+    set result {}
+    dict for {range inside} $bins {
+        lappend result [list [lindex $inside 0] [lindex $inside end]]
+    }
+    return $result
+}
+
+# bracket for a length, between the samples of its own bin only.  The
+# index counts in the whole list of samples.
+proc ::didas::tables::bracket_length {samples length} {
+    lassign [bin $length] low high
+    set first ""
+    set inside {}
+    for {set i 0} {$i < [llength $samples]} {incr i} {
+        set sample [lindex $samples $i]
+        if {$sample > $low && $sample < $high} {
+            if {$first eq ""} { set first $i }
+            lappend inside $sample
+        }
+    }
+    if {[llength $inside] == 0} {
+        error "tables: length $length um is in the model bin $low to $high um, where the table has no length"
+    }
+    if {$length < [lindex $inside 0] || $length > [lindex $inside end]} {
+        error "tables: length $length um is outside the table's [lindex $inside 0] to [lindex $inside end] um\
+in the model bin $low to $high um"
+    }
+    if {[llength $inside] == 1} {
+        return [list $first 0.0]
+    }
+    lassign [bracket $inside $length length um] index fraction
+    return [list [expr {$first + $index}] $fraction]
+}
+
 # ---------------------------------------------------------------- lookup
 # The neighbours of a value on a rising grid and the weight of the upper
 # one.  A value past either end is an error naming the quantity.
@@ -629,16 +726,17 @@ proc ::didas::tables::along {curve gates gm_id} {
 }
 
 # Figures per um of width at a gm/ID, interpolated linearly in L, VDS and
-# VSB between the eight curves around the bias.  Keys: vgs, id_w, gm_w,
-# gmb_w, gds_w, cgg_w, cgs_w, cgd_w, vth, gm_id and gm_gds.
+# VSB between the eight curves around the bias, in L between samples of
+# the length's own model bin only.  Keys: vgs, id_w, gm_w, gmb_w, gds_w,
+# cgg_w, cgs_w, cgd_w, vth, gm_id and gm_gds.
 
 proc ::didas::tables::lookup {folder device corner temperature length vds vsb gm_id {suffix ""}} {
     set table [table $folder $device $corner $temperature $suffix]
     if {![::didas::datasheet::is_number $gm_id] || $gm_id <= 0} {
         error "tables: gm/ID '$gm_id' is not a number above zero"
     }
-    set axes {}
-    foreach {key value quantity unit} [list length $length length um vds $vds VDS V vsb $vsb VSB V] {
+    set axes [list [bracket_length [dict get $table length] $length]]
+    foreach {key value quantity unit} [list vds $vds VDS V vsb $vsb VSB V] {
         lappend axes [bracket [dict get $table $key] $value $quantity $unit]
     }
     set gates [dict get $table vgs]

@@ -20,7 +20,7 @@ file mkdir $synthetic
 # L, VDS and VSB and do not depend on VGS, so the lookup must give them
 # exactly; scale multiplies cgg_w.
 
-set grid_lengths {1 2}
+set grid_lengths {1.2 1.8}
 set grid_vds     {0.5 1.0}
 set grid_vsb     {0 0.5}
 set grid_vgs     {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
@@ -34,13 +34,14 @@ proc vth_of {length vds vsb} {
     expr {0.5 + 0.1 * $length - 0.02 * $vds + 0.2 * $vsb}
 }
 
-proc synthetic_text {device corner temperature {scale 1.0}} {
+proc synthetic_text {device corner temperature {scale 1.0} {lengths ""}} {
     global grid_lengths grid_vds grid_vsb grid_vgs columns
+    if {$lengths eq ""} { set lengths $grid_lengths }
     set text "# synthetic table\n"
     append text "device      $device\ncorner      $corner\ntemperature $temperature\nwidth       10\n"
-    append text "length      $grid_lengths\nvds         $grid_vds\nvsb         $grid_vsb\n"
+    append text "length      $lengths\nvds         $grid_vds\nvsb         $grid_vsb\n"
     append text "vgs         $grid_vgs\ncolumns     $columns\n"
-    foreach length $grid_lengths {
+    foreach length $lengths {
         foreach vds $grid_vds {
             foreach vsb $grid_vsb {
                 foreach vgs $grid_vgs {
@@ -91,7 +92,7 @@ test tables-1.1 {a good table reads with its grid} -body {
     set table [::didas::tables::read $good]
     list [dict get $table length] [dict get $table vds] [dict get $table vsb] [llength [dict get $table vgs]] \
         [dict size [dict get $table curves]]
-} -result {{1 2} {0.5 1.0} {0 0.5} 11 8}
+} -result {{1.2 1.8} {0.5 1.0} {0 0.5} 11 8}
 
 test tables-1.2 {a table without the column gds_w fails} -body {
     set lines {}
@@ -132,7 +133,7 @@ test tables-1.7 {a row off its grid point fails} -body {
     set lines [split [read_file $good] \n]
     lset lines 12 [lreplace [lindex $lines 12] 3 3 0.15]
     ::didas::tables::read [write_file [file join $work point.table] [join $lines \n]]
-} -returnCodes error -match glob -result {*line 13 is at L, VDS, VSB, VGS '1 0.5 0 0.15', not '1 0.5 0 0.2'}
+} -returnCodes error -match glob -result {*line 13 is at L, VDS, VSB, VGS '1.2 0.5 0 0.15', not '1.2 0.5 0 0.2'}
 
 test tables-1.8 {a header line out of order fails} -body {
     set text [string map {"corner      tt\n" ""} [read_file $good]]
@@ -157,10 +158,10 @@ test tables-1.11 {a table with a negative ID fails} -body {
 # ---------------------------------------------------------------- lookup inside the grid
 
 test tables-2.1 {a grid point gives the table's figures} -body {
-    set point [look 1 0.5 0 11.0]
+    set point [look 1.2 0.5 0 11.0]
     list [format %.6f [dict get $point vgs]] [format %.6f [expr {[dict get $point gm_w] / [dict get $point id_w]}]] \
         [format %.4e [dict get $point cgg_w]] [format %.6f [dict get $point vth]]
-} -result {0.600000 11.000000 1.2150e-15 0.590000}
+} -result {0.600000 11.000000 1.2550e-15 0.610000}
 
 test tables-2.2 {L, VDS and VSB interpolate linearly} -body {
     set point [look 1.5 0.75 0.25 9.5]
@@ -170,7 +171,7 @@ test tables-2.2 {L, VDS and VSB interpolate linearly} -body {
 } -result {1 1 0.700000}
 
 test tables-2.3 {gm/ID between VGS points interpolates between them} -body {
-    set point [look 2 1.0 0.5 12.5]
+    set point [look 1.8 1.0 0.5 12.5]
     format %.4f [dict get $point vgs]
 } -result 0.5000
 
@@ -179,17 +180,17 @@ test tables-2.4 {every key of the lookup is there} -body {
 } -result {cgd_w cgg_w cgs_w gds_w gm_gds gm_id gm_w gmb_w id_w vgs vth}
 
 test tables-2.5 {gm/gds is gm over gds} -body {
-    set point [look 1 0.5 0 11.0]
+    set point [look 1.2 0.5 0 11.0]
     format %.4f [expr {[dict get $point gm_gds] / ([dict get $point gm_w] / [dict get $point gds_w])}]
 } -result 1.0000
 
 # ---------------------------------------------------------------- table edges
 
 foreach {number length vds vsb gm_id result} {
-    1  1.001 0.7   0.2   10  inside
-    2  0.999 0.7   0.2   10  {length 0.999 um is outside the table's 1 to 2 um}
-    3  1.999 0.7   0.2   10  inside
-    4  2.001 0.7   0.2   10  {length 2.001 um is outside the table's 1 to 2 um}
+    1  1.201 0.7   0.2   10  inside
+    2  1.199 0.7   0.2   10  {length 1.199 um is outside the table's 1.2 to 1.8 um in the model bin 1 to 2 um}
+    3  1.799 0.7   0.2   10  inside
+    4  1.801 0.7   0.2   10  {length 1.801 um is outside the table's 1.2 to 1.8 um in the model bin 1 to 2 um}
     5  1.5   0.501 0.2   10  inside
     6  1.5   0.499 0.2   10  {VDS 0.499 V is outside the table's 0.5 to 1.0 V}
     7  1.5   0.999 0.2   10  inside
@@ -202,8 +203,8 @@ foreach {number length vds vsb gm_id result} {
     14 1.5   0.7   0.2   20.01 {gm/ID 20.01 S/A is outside the table's 5 to 20 S/A*}
     15 1.5   0.7   0.2   5.01  inside
     16 1.5   0.7   0.2   4.99  {gm/ID 4.99 S/A is outside the table's 5 to 20 S/A*}
-    17 1     0.5   0     10    inside
-    18 2     1.0   0.5   10    inside
+    17 1.2   0.5   0     10    inside
+    18 1.8   1.0   0.5   10    inside
 } {
     test tables-3.$number "L $length, VDS $vds, VSB $vsb and gm/ID $gm_id against the edges" -body {
         if {[catch {look $length $vds $vsb $gm_id} message]} {
@@ -212,6 +213,94 @@ foreach {number length vds vsb gm_id result} {
         return inside
     } -match glob -result [expr {$result eq "inside" ? "inside" : "tables: $result"}]
 }
+
+# ---------------------------------------------------------------- model bins
+# A second synthetic table samples the bins 1 to 2 um and 2 to 4 um.  Its
+# altered copy has ten times the cgg at the 1.8 um sample, which a lookup
+# in the upper bin must not see.
+
+set bin_lengths {1.2 1.8 2.5 3.5}
+set binned  [file join $work binned]
+set altered [file join $work altered]
+file mkdir $binned $altered
+write_file [file join $binned nfet_g5v0d10v5_tt_27.table] [synthetic_text nfet_g5v0d10v5 tt 27 1.0 $bin_lengths]
+set lines {}
+foreach line [split [synthetic_text nfet_g5v0d10v5 tt 27 1.0 $bin_lengths] \n] {
+    if {[lindex $line 0] eq "1.8"} {
+        set line [join [lreplace $line 8 8 [format %.9e [expr {10 * [lindex $line 8]}]]] " "]
+    }
+    lappend lines $line
+}
+write_file [file join $altered nfet_g5v0d10v5_tt_27.table] [join $lines \n]
+
+proc binned_look {folder length} {
+    ::didas::tables::lookup $folder nfet_g5v0d10v5 tt 27 $length 0.7 0.2 10
+}
+
+test tables-11.1 {a lookup inside the upper bin gives the figures that are linear in L} -body {
+    set point [binned_look $binned 3.0]
+    list [expr {abs([dict get $point cgg_w] / [cgg_of 3.0 0.7 0.2 1.0] - 1.0) < 1e-6}] \
+         [expr {abs([dict get $point vth] - [vth_of 3.0 0.7 0.2]) < 1e-8}]
+} -result {1 1}
+
+test tables-11.2 {the upper bin does not see the altered sample of the lower bin, the lower bin does} -body {
+    set same {}
+    foreach length {2.5 3.0 3.5 1.5} {
+        set plain   [dict get [binned_look $binned $length] cgg_w]
+        set changed [dict get [binned_look $altered $length] cgg_w]
+        lappend same [expr {abs($changed / $plain - 1.0) < 1e-9}]
+    }
+    set same
+} -result {1 1 1 0}
+
+foreach {number length result} {
+    3  2      {length 2 um is on the edge between the model bins 1 to 2 um and 2 to 4 um}
+    4  2.0    {length 2.0 um is on the edge between the model bins 1 to 2 um and 2 to 4 um}
+    5  1      {length 1 um is on the edge between the model bins 0.8 to 1 um and 1 to 2 um}
+    6  1.95   {length 1.95 um is outside the table's 1.2 to 1.8 um in the model bin 1 to 2 um}
+    7  2.05   {length 2.05 um is outside the table's 2.5 to 3.5 um in the model bin 2 to 4 um}
+    8  2.2    {length 2.2 um is outside the table's 2.5 to 3.5 um in the model bin 2 to 4 um}
+    9  3.9    {length 3.9 um is outside the table's 2.5 to 3.5 um in the model bin 2 to 4 um}
+    10 6      {length 6 um is in the model bin 4 to 8 um, where the table has no length}
+    11 0.4    {length 0.4 um is outside the model bins, 0.5 to 100 um}
+    12 100    {length 100 um is on an edge of the model bin 20 to 100 um}
+    13 long   {length 'long' is not a number}
+    14 2.5    inside
+    15 3.5    inside
+} {
+    test tables-11.$number "a lookup at L $length against the model bins" -body {
+        if {[catch {binned_look $binned $length} message]} {
+            return $message
+        }
+        return inside
+    } -result [expr {$result eq "inside" ? "inside" : "tables: $result"}]
+}
+
+test tables-11.16 {a table that samples a length on an edge fails} -body {
+    ::didas::tables::read [write_file [file join $work edge.table] \
+                               [synthetic_text nfet_g5v0d10v5 tt 27 1.0 {1.2 2}]]
+} -returnCodes error -match glob \
+  -result {tables: '*edge.table' lists length 2 um, which is on the edge between the model bins 1 to 2 um and 2 to 4 um}
+
+test tables-11.17 {a length just either side of an edge takes the bin on its side} -body {
+    list [::didas::tables::bin 1.999] [::didas::tables::bin 2.001] [::didas::tables::bin 7.99] [::didas::tables::bin 8.01]
+} -result {{1 2} {2 4} {4 8} {8 20}}
+
+test tables-11.18 {the spans of the build's samples, one a bin} -body {
+    ::didas::tables::spans $::didas::tables::lengths
+} -result {{1.1 1.9} {2.1 3.9} {4.1 7.9} {8.1 16}}
+
+test tables-11.19 {every bin that the build samples holds at least two samples} -body {
+    set counts {}
+    foreach length $::didas::tables::lengths {
+        dict incr counts [::didas::tables::bin $length]
+    }
+    dict filter $counts value 1
+} -result {}
+
+test tables-11.20 {spans of samples with one on an edge fail} -body {
+    ::didas::tables::spans {1.5 4 6}
+} -returnCodes error -result {tables: length 4 um is on the edge between the model bins 2 to 4 um and 4 to 8 um}
 
 # ---------------------------------------------------------------- names
 
@@ -315,7 +404,7 @@ test tables-6.3 {a table 3 % off in gds fails the check} -body {
 
 test tables-6.4 {a check whose bias is outside the table fails} -body {
     ::didas::tables::check $synthetic 1 tt 27
-} -returnCodes error -match glob -result {*VDS 1.2 V is outside*}
+} -returnCodes error -result {tables: length 3 um is in the model bin 2 to 4 um, where the table has no length}
 
 test tables-6.5 {the real tables look up inside and fail just past the VDS edge} -body {
     set inside [::didas::tables::lookup $real pfet_g5v0d10v5 tt 27 3 3.299 1.2 10]
@@ -324,10 +413,32 @@ test tables-6.5 {the real tables look up inside and fail just past the VDS edge}
 } -result {1 {tables: VDS 3.301 V is outside the table's 0.1 to 3.3 V}}
 
 test tables-6.6 {a nfet sees less VGS at 125 C than at 27 C at the same gm/ID} -body {
-    set cold [::didas::tables::lookup $real nfet_g5v0d10v5 tt 27  4 1.2 1.0 12]
-    set hot  [::didas::tables::lookup $real nfet_g5v0d10v5 tt 125 4 1.2 1.0 12]
+    set cold [::didas::tables::lookup $real nfet_g5v0d10v5 tt 27  6 1.2 1.0 12]
+    set hot  [::didas::tables::lookup $real nfet_g5v0d10v5 tt 125 6 1.2 1.0 12]
     expr {[dict get $hot vgs] < [dict get $cold vgs]}
 } -result 1
+
+# L interpolates between the 2.1 um and 3 um samples alone: 2.5 um is
+# 4/9 of the way from one to the other.
+test tables-6.7 {a real lookup at 2.5 um is the mix of the 2.1 um and 3 um samples} -body {
+    set mixed [::didas::tables::lookup $real nfet_g5v0d10v5 tt 27 2.5 1.2 1.0 12]
+    set lower [::didas::tables::lookup $real nfet_g5v0d10v5 tt 27 2.1 1.2 1.0 12]
+    set upper [::didas::tables::lookup $real nfet_g5v0d10v5 tt 27 3   1.2 1.0 12]
+    set fraction [expr {0.4 / 0.9}]
+    lmap key {vgs gm_w cgg_w} {
+        set expected [expr {(1 - $fraction) * [dict get $lower $key] + $fraction * [dict get $upper $key]}]
+        expr {abs([dict get $mixed $key] / $expected - 1.0) < 1e-9}
+    }
+} -result {1 1 1}
+
+test tables-6.8 {a real lookup on the 2 um edge and between the last sample and the edge fails} -body {
+    set messages {}
+    foreach length {2 1.95} {
+        catch {::didas::tables::lookup $real pfet_g5v0d10v5 tt 27 $length 0.7 0.0 10} message
+        lappend messages $message
+    }
+    set messages
+} -result {{tables: length 2 um is on the edge between the model bins 1 to 2 um and 2 to 4 um} {tables: length 1.95 um is outside the table's 1.1 to 1.9 um in the model bin 1 to 2 um}}
 
 # ---------------------------------------------------------------- failed runs
 # Stand-ins for ngspice come first in PATH.  Each build goes into a folder
@@ -359,12 +470,12 @@ set sweep [file join $work garbled runs tt pfet_g5v0d10v5_27.dat]
 
 test tables-7.3 {the intact sweep file of that run reads} -body {
     dict size [::didas::tables::sweeps $sweep pfet_g5v0d10v5]
-} -result 210
+} -result 420
 
 test tables-7.4 {a sweep file with a truncated row fails} -body {
     set path [write_file [file join $work truncated.dat] [string range [read_file $sweep] 0 end-100]]
     ::didas::tables::sweeps $path pfet_g5v0d10v5
-} -returnCodes error -match glob -result {*line 4690 holds * fields, not 69}
+} -returnCodes error -match glob -result {*line 4690 holds * fields, not 135}
 
 test tables-7.5 {a sweep file missing a row fails} -body {
     set lines [lrange [split [string trimright [read_file $sweep] \n] \n] 0 end-1]
