@@ -8,6 +8,9 @@ namespace eval ::didas::size {
     # comp_most bounds the MIM fingers at G that a knob or the closure may
     # ask for: 64 fingers of 1.8 pF give about 115 pF, more than the 100 pF
     # output array and more than twice the 26 fingers of the closed design.
+    # Lengths are in um.  Every drawn length of a 5 V FET keeps edge_margin
+    # from the model bin edges of the tables, and a length chosen on the
+    # length_step grid steps up off an edge.
     variable rules {
         mirror_ratio     3
         tail_units       {vref 4 vcm 2}
@@ -19,9 +22,11 @@ namespace eval ::didas::size {
         divider_least    8
         divider_most     98
         finger_most      25.0
-        pair_length      8.0
-        follower_length  8.0
-        cascode_length   1.0
+        pair_length      9.0
+        follower_length  9.0
+        cascode_length   1.2
+        length_step      0.5
+        edge_margin      0.1
         cascode_most     50.0
         mirror_gm_id     6.0
         sink_aspect      0.5
@@ -46,19 +51,21 @@ namespace eval ::didas::size {
     }
 
     # Devices that no matching term sizes.  The shared bias mirror runs at
-    # L = 8: at L = 2 its output conductance let VDD ripple into both IBIAS
-    # currents, which the slow loops passed to the outputs at 200 kHz.
+    # L = 9: at L = 2 its output conductance let VDD ripple into both IBIAS
+    # currents, which the slow loops passed to the outputs at 200 kHz.  The
+    # lengths sit above the bin edges at 2, 4 and 8 um, in the upper bin,
+    # which a literal L = 2 took under the sign-off's HSPICE compatibility.
     variable fixed {
-        bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
-        bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.0   fingers 1}
-        bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
-        bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 8.0   fingers 1}
-        bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
-        bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.0   fingers 1}
-        bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 8.0   fingers 1}
-        share_pdiode {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
-        share_vref   {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
-        share_vcm    {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
+        bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
+        bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.5   fingers 1}
+        bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
+        bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
+        bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
+        bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.5   fingers 1}
+        bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
+        share_pdiode {model pfet_g5v0d10v5  w 16.0  l 9.0   fingers 1}
+        share_vref   {model pfet_g5v0d10v5  w 16.0  l 9.0   fingers 1}
+        share_vcm    {model pfet_g5v0d10v5  w 16.0  l 9.0   fingers 1}
     }
     variable stages {refbuf_stage_vref refbuf_stage_vcm}
     variable tt_temperature 27
@@ -77,12 +84,70 @@ proc ::didas::size::grid {value step} {
     expr {max($step, ceil($value / $step - 1e-9) * $step)}
 }
 
+# ---------------------------------------------------------------- bin edges
+# The model bin edge within the rule edge_margin of a length, or an empty
+# string.  A length exactly the margin away is clear of the edge.
+
+proc ::didas::size::near_edge {length} {
+    variable rules
+    set margin [dict get $rules edge_margin]
+    foreach edge $::didas::tables::edges {
+        if {abs($length - $edge) < $margin - 1e-9} { return $edge }
+    }
+    return ""
+}
+
+# A length near an edge steps to the next grid point above it, until it is
+# clear of every edge.
+proc ::didas::size::off_edge {length} {
+    variable rules
+    set step [dict get $rules length_step]
+    while {[near_edge $length] ne ""} {
+        set length [expr {(floor($length / $step + 1e-9) + 1) * $step}]
+    }
+    return $length
+}
+
+# A chosen length on the grid, no longer than the longest sample of the
+# tables and off the edges.
+proc ::didas::size::drawn_length {length} {
+    variable rules
+    set step [dict get $rules length_step]
+    set longest [expr {floor([lindex $::didas::tables::lengths end] / $step + 1e-9) * $step}]
+    off_edge [expr {min($longest, [grid $length $step])}]
+}
+
+# Every 5 V FET of a sizing clear of the edges, or an error naming the
+# first device that is not.
+proc ::didas::size::check_edges {sizing} {
+    variable rules
+    set groups {}
+    dict for {stage body} [dict get $sizing stages] {
+        lappend groups $stage [dict get $body devices]
+    }
+    lappend groups core [dict get $sizing core bias]
+    foreach {place devices} $groups {
+        dict for {role device} $devices {
+            if {[dict get $device model] ni $::didas::tables::devices} { continue }
+            set length [dict get $device l]
+            set edge [near_edge $length]
+            if {$edge ne ""} {
+                error "size: $role of $place has L $length um, within [dict get $rules edge_margin] um\
+of the model bin edge at $edge um"
+            }
+        }
+    }
+}
+
 # ---------------------------------------------------------------- lookups
 # The operating point at a current density: gm/ID is searched so that ID/W
-# of the table meets the density, since ID/W falls as gm/ID rises.
+# of the table meets the density, since ID/W falls as gm/ID rises.  The
+# length is checked first, so that its own error is not lost among the
+# probes.
 
 proc ::didas::size::at_density {tables device corner temperature length vds vsb density} {
-    ::didas::tables::table $tables $device $corner $temperature
+    set table [::didas::tables::table $tables $device $corner $temperature]
+    ::didas::tables::bracket_length [dict get $table length] $length
     set low 0.5
     set high 60.0
     set found {}
@@ -111,25 +176,27 @@ proc ::didas::size::at_density {tables device corner temperature length vds vsb 
 }
 
 # The length at which a device of a given gm/ID and current has the area.
+# The search runs bin by bin over the sampled span of each, and a length
+# between two spans is the start of the upper one.
 proc ::didas::size::length_for {tables device vds vsb current gm_id area} {
     variable tt_temperature
-    set lengths $::didas::tables::lengths
-    set shortest [lindex $lengths 0]
-    set longest  [lindex $lengths end]
     set area_at [lambda {length} {
         upvar tables tables device device vds vds vsb vsb current current gm_id gm_id
         set point [::didas::tables::lookup $tables $device tt $::didas::size::tt_temperature $length $vds $vsb $gm_id]
         expr {$current / [dict get $point id_w] * $length}
     }]
-    if {[apply $area_at $longest] < $area} { return $longest }
-    if {[apply $area_at $shortest] > $area} { return $shortest }
-    set low $shortest
-    set high $longest
-    for {set i 0} {$i < 40} {incr i} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[apply $area_at $middle] < $area} { set low $middle } else { set high $middle }
+    set spans [::didas::tables::spans $::didas::tables::lengths]
+    foreach span $spans {
+        lassign $span low high
+        if {[apply $area_at $high] < $area} { continue }
+        if {[apply $area_at $low] >= $area} { return $low }
+        for {set i 0} {$i < 40} {incr i} {
+            set middle [expr {0.5 * ($low + $high)}]
+            if {[apply $area_at $middle] < $area} { set low $middle } else { set high $middle }
+        }
+        return $high
     }
-    return $high
+    return [lindex $spans end 1]
 }
 
 proc ::didas::size::lambda {arguments body} {
@@ -212,8 +279,8 @@ proc ::didas::size::stage {context name level sink_units {extra {}}} {
 
         foreach family {load mirror} device {nfet_g5v0d10v5 pfet_g5v0d10v5} current [list $half [expr {$ratio * $half}]] {
             lassign [dict get $bias $family] device vds vsb
-            set length [length_for $tables $device $vds $vsb $current [dict get $rules mirror_gm_id] [dict get $areas $family]]
-            set length [expr {min([lindex $::didas::tables::lengths end], [grid $length 0.5])}]
+            set length [drawn_length [length_for $tables $device $vds $vsb $current [dict get $rules mirror_gm_id] \
+                                          [dict get $areas $family]]]
             set width  [expr {[dict get $areas $family] / $length}]
             set fingers [expr {int(ceil($width / $widest))}]
             dict set shapes $family [list [grid [expr {$width / $fingers}] 0.5] $length $fingers]
@@ -225,8 +292,7 @@ proc ::didas::size::stage {context name level sink_units {extra {}}} {
         dict set shapes follower [list [grid [expr {$width / ($per_unit * $replica)}] 0.5] $length $per_unit]
 
         set aspect [dict get $rules sink_aspect]
-        set longest [lindex $::didas::tables::lengths end]
-        set sl [expr {min($longest, [grid [expr {sqrt([dict get $areas sink] / $replica / $aspect)}] 0.5])}]
+        set sl [drawn_length [expr {sqrt([dict get $areas sink] / $replica / $aspect)}]]
         dict set shapes sink [list [grid [expr {$aspect * $sl}] 0.5] $sl 1]
 
         # gm/ID of each family at its density
@@ -627,6 +693,7 @@ proc ::didas::size::design {context knobs} {
         refbuf_stage_vcm  [dict create input $vcm_level devices [dict get $result vcm devices]]] \
         core [dict create divider $divider bypass $bypass bias $bias]]
     ::didas::sizing::check $sizing "the sizing of didas size"
+    check_edges $sizing
 
     set sigma_vref [expr {sqrt([total [dict get $result vref variance]])}]
     set sigma_vcm  [expr {sqrt([total [dict get $result vcm variance]] + $follower_half)}]

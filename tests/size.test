@@ -116,24 +116,147 @@ test size-1.5 {a term with no area cost fails} -body {
 # The gm/ID found at a density gives that density back from the table.
 
 test size-2.1 {the density search lands on the table's ID/W} -body {
-    set point [::didas::tables::lookup $tables nfet_g5v0d10v5 tt 27 4 1.2 0.0 12]
+    set point [::didas::tables::lookup $tables nfet_g5v0d10v5 tt 27 4.5 1.2 0.0 12]
     set density [dict get $point id_w]
-    set found [::didas::size::at_density $tables nfet_g5v0d10v5 tt 27 4 1.2 0.0 $density]
+    set found [::didas::size::at_density $tables nfet_g5v0d10v5 tt 27 4.5 1.2 0.0 $density]
     list [expr {abs([dict get $found gm_id] - 12) < 0.01}] \
          [expr {abs([dict get $found id_w] / $density - 1) < 0.001}]
 } -result {1 1}
 
 test size-2.2 {a density past the strong-inversion end of the table fails} -body {
-    ::didas::size::at_density $tables nfet_g5v0d10v5 tt 27 4 1.2 0.0 1.0
+    ::didas::size::at_density $tables nfet_g5v0d10v5 tt 27 4.5 1.2 0.0 1.0
 } -returnCodes error -match glob -result {*cannot carry*}
 
-test size-2.3 {a length outside the table fails} -body {
+test size-2.3 {a length outside the table fails and names its bin} -body {
     ::didas::size::at_density $tables nfet_g5v0d10v5 tt 27 17 1.2 0.0 1e-7
-} -returnCodes error -match glob -result {*inside the table*}
+} -returnCodes error -result {tables: length 17 um is outside the table's 8.1 to 16 um in the model bin 8 to 20 um}
 
 test size-2.4 {a corner that is not in the kit fails} -body {
-    ::didas::size::at_density $tables nfet_g5v0d10v5 nokit 27 4 1.2 0.0 1e-7
+    ::didas::size::at_density $tables nfet_g5v0d10v5 nokit 27 4.5 1.2 0.0 1e-7
 } -returnCodes error -match glob -result {*nokit*}
+
+test size-2.5 {a length on an edge fails and names both bins} -body {
+    ::didas::size::at_density $tables nfet_g5v0d10v5 tt 27 4 1.2 0.0 1e-7
+} -returnCodes error -result {tables: length 4 um is on the edge between the model bins 2 to 4 um and 4 to 8 um}
+
+# ---------------------------------------------------------------- bin edges
+# Lengths keep the rule edge_margin of 0.1 um from every model bin edge.  A
+# length inside the margin steps up the 0.5 um grid until it is clear.
+
+foreach {number length result} {
+    1  2.0   2.5
+    2  2.5   2.5
+    3  1.95  2.5
+    4  2.05  2.5
+    5  1.9   1.9
+    6  2.1   2.1
+    7  1.0   1.5
+    8  4.0   4.5
+    9  8.0   8.5
+    10 3.5   3.5
+} {
+    test size-12.$number "off_edge takes L $length to $result" -body {
+        ::didas::size::off_edge $length
+    } -result $result
+}
+
+foreach {number length result} {
+    11 3.95  4
+    12 4.05  4
+    13 3.9   {}
+    14 4.1   {}
+    15 19.95 20
+} {
+    test size-12.$number "the edge near L $length" -body {
+        ::didas::size::near_edge $length
+    } -result $result
+}
+
+test size-12.16 {a chosen length goes to the grid, stops at the longest sample and steps off an edge} -body {
+    lmap length {1.96 3.7 12.2 16.3 40} { ::didas::size::drawn_length $length }
+} -result {2.5 4.5 12.5 16.0 16.0}
+
+# One FET at the length given beside a MIM of 20 um, which the check leaves
+# alone, since only the 5 V FETs have length bins.
+proc one_device {length} {
+    dict create stages [dict create refbuf_stage_vref [dict create devices \
+        [dict create comp {model cap_mim_m3_1 w 20.0 l 20.0 fingers 1} \
+                     n3 [list model nfet_g5v0d10v5 w 7.0 l $length fingers 4]]]] \
+        core [dict create bias [dict create share_n {model nfet_g5v0d10v5 w 7.0 l 14.0 fingers 1}]]
+}
+
+foreach {number length result} {
+    17 4.05 {size: n3 of refbuf_stage_vref has L 4.05 um, within 0.1 um of the model bin edge at 4 um}
+    18 3.95 {size: n3 of refbuf_stage_vref has L 3.95 um, within 0.1 um of the model bin edge at 4 um}
+    19 4.1  clear
+    20 3.9  clear
+} {
+    test size-12.$number "the edge check of a device at L $length" -body {
+        if {[catch {::didas::size::check_edges [one_device $length]} message]} {
+            return $message
+        }
+        return clear
+    } -result $result
+}
+
+test size-12.21 {the edge check names a bias device of the core} -body {
+    set sizing [one_device 4.5]
+    dict set sizing core bias share_vcm {model pfet_g5v0d10v5 w 16.0 l 8.0 fingers 1}
+    catch {::didas::size::check_edges $sizing} message
+    set message
+} -result {size: share_vcm of core has L 8.0 um, within 0.1 um of the model bin edge at 8 um}
+
+test size-12.22 {design refuses a fixed device put on an edge} -body {
+    set saved $::didas::size::fixed
+    dict set ::didas::size::fixed bias_castop l 4.0
+    set status [catch {::didas::size::design [context] {vref_sink 13 vcm_sink 6 vref_comp 0 vcm_comp 0}} message]
+    set ::didas::size::fixed $saved
+    list $status $message
+} -result {1 {size: bias_castop of refbuf_stage_vref has L 4.0 um, within 0.1 um of the model bin edge at 4 um}}
+
+# The area of a load at its gm/ID rises with L.  An area between those at
+# the 3.9 um and 4.1 um samples lies in the gap between two spans, and the
+# search gives the start of the upper span.
+proc load_area {length} {
+    global tables
+    set point [::didas::tables::lookup $tables nfet_g5v0d10v5 tt 27 $length 1.2 0.0 6.0]
+    expr {1e-6 / [dict get $point id_w] * $length}
+}
+
+test size-12.23 {the length search gives the start of the upper span for an area in the gap} -body {
+    set area [expr {0.5 * ([load_area 3.9] + [load_area 4.1])}]
+    ::didas::size::length_for $tables nfet_g5v0d10v5 1.2 0.0 1e-6 6.0 $area
+} -result 4.1
+
+test size-12.24 {the length search lands inside a span on the area, and stops at both ends} -body {
+    set area [load_area 5.0]
+    set found [::didas::size::length_for $tables nfet_g5v0d10v5 1.2 0.0 1e-6 6.0 $area]
+    list [expr {abs($found - 5.0) < 1e-6}] \
+         [::didas::size::length_for $tables nfet_g5v0d10v5 1.2 0.0 1e-6 6.0 [expr {0.5 * [load_area 1.1]}]] \
+         [::didas::size::length_for $tables nfet_g5v0d10v5 1.2 0.0 1e-6 6.0 [expr {2.0 * [load_area 16]}]]
+} -result {1 1.1 16}
+
+# 29 FETs in each stage and the five of the core's bias.
+test size-12.25 {the sizing of make sizing has no length within 0.1 um of an edge} -body {
+    set sizing [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
+    set groups {}
+    dict for {stage body} [dict get $sizing stages] {
+        lappend groups $stage [dict get $body devices]
+    }
+    lappend groups core [dict get $sizing core bias]
+    set near {}
+    set count 0
+    foreach {place devices} $groups {
+        dict for {role device} $devices {
+            if {[dict get $device model] ni $::didas::tables::devices} { continue }
+            incr count
+            if {[::didas::size::near_edge [dict get $device l]] ne ""} {
+                lappend near "$place $role [dict get $device l]"
+            }
+        }
+    }
+    list $count $near
+} -result {63 {}}
 
 # ---------------------------------------------------------------- worst picks
 
