@@ -203,23 +203,29 @@ which tests/budget.test holds.
 ``tclsh bin/didas tables`` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 of W =
 10 um in ngspice at tt, ss, ff, sf and fs and at -40 C, 27 C and 125 C, and
 writes one table per device, corner and temperature into build/didas/tables.
-The grid holds L = 0.5, 1, 2, 4, 8 and 16 um, VGS from 0 to 3.3 V in 25 mV
-steps, VDS of 0.1, 0.2, 0.4, 0.7, 1.2, 2.0 and 3.3 V and VSB of 0 to 2.0 V in
-0.5 V steps. Each point holds ID, gm, gmb, gds, cgg, cgs, cgd and vth per um
-of width. One ngspice run covers both devices, every length and the three
-temperatures of one corner. The lookup interpolates in L, VDS and VSB, and
-in gm/ID along VGS, and refuses a point outside the grid. The step compares
-the table with a single-device .op at tt and 125 C, and in the run of
-``make all`` in the working checkout of this release gm, gds and cgg agreed
-within 0.28 %.
+The models of both devices are binned in length with edges at 0.6, 0.8, 1,
+2, 4, 8 and 20 um, and a device drawn exactly on an edge simulates with
+whichever bin the rounding of its length picks. The grid therefore holds
+lengths inside the bins that the sizing uses, L = 1.1, 1.5 and 1.9 um, 2.1,
+3 and 3.9 um, 4.1, 6 and 7.9 um, and 8.1, 12 and 16 um. It also holds VGS
+from 0 to 3.3 V in 25 mV steps, VDS of 0.1, 0.2, 0.4, 0.7, 1.2, 2.0 and
+3.3 V and VSB of 0 to 2.0 V in 0.5 V steps. Each point holds ID, gm, gmb,
+gds, cgg, cgs, cgd and vth per um of width. One ngspice run covers both
+devices, every length and the three temperatures of one corner. The lookup
+interpolates in L between the lengths of one bin only, in VDS and VSB, and
+in gm/ID along VGS. It refuses a point outside the grid, a length on a bin
+edge and a length between the last length of its bin and the edge. The
+step compares the table with a single-device .op at L = 3 um, tt and
+125 C, and in the run of ``make all`` in the working checkout of this
+release gm, gds and cgg agreed within 0.25 %.
 
-The figure below shows gm/ID against ID/W at L = 2 um, \|VDS\| = 1.2 V and
+The figure below shows gm/ID against ID/W at L = 3 um, \|VDS\| = 1.2 V and
 VSB = 0 V. It was drawn by ``make plots`` (didas/plot_tables.py) from the
 tables of that run. The five corners lie on one curve, because a corner
 shifts the threshold and gm/ID against ID/W does not depend on it. In weak
-inversion the nfet reaches about 19 /V at 27 C and 14 /V at 125 C, which is
-less than the EKV estimate of the budget (section 6) takes. The sizing takes
-its gm/ID from these tables.
+inversion the nfet reaches about 18.5 /V at 27 C and 14 /V at 125 C, which
+is less than the EKV estimate of the budget (section 6) takes. The sizing
+takes its gm/ID from these tables.
 
 .. image:: figures/gm_id.png
 
@@ -410,6 +416,12 @@ compares each of those views with its committed copy
   split also holds the divider halves and half of the VREF follower terms.
   The loads and mirrors take the longest length of the tables, and the
   gm/ID of every device is read back from the tables at its drawn density.
+- No drawn length of a 5 V FET lies within 0.1 um of a model bin edge
+  (section 7). The cascodes are drawn at 1.2 um, the input pairs, N1 and
+  N2 at 9 um, and the fixed bias devices at 2.5, 4.5 and 9 um, above the
+  edges at 2, 4 and 8 um. A length chosen on the 0.5 um grid within 0.1 um
+  of an edge steps to the next grid point above, and a sizing with a
+  device within 0.1 um of an edge is refused.
 - The capacitor at G is set so that the loop crosses at no more than the
   inverse of the sum of the non-dominant time constants (the load node,
   the mirror node and V1), and it is made of 30 um x 30 um MIM fingers.
@@ -432,14 +444,14 @@ checkout).
 ================================  ===========  ===========
 Term                              VREF_OUT     VCM
 ================================  ===========  ===========
-input pair                        0.409        0.321
-NMOS load mirror                  0.412        0.386
+input pair                        0.405        0.321
+NMOS load mirror                  0.418        0.386
 PMOS output mirror                0.240        0.256
-followers N1 and N2               0.369        0.269
-sinks N3 and N4                   0.272        0.234
-divider halves                    -            0.336
-half of the VREF follower terms   -            0.229
-sigma                             0.778        0.782
+followers N1 and N2               0.366        0.268
+sinks N3 and N4                   0.270        0.234
+divider halves                    -            0.337
+half of the VREF follower terms   -            0.227
+sigma                             0.777        0.780
 \|mean\| + 3.8 x sigma            2.97 mV      2.98 mV
 ================================  ===========  ===========
 
@@ -462,7 +474,7 @@ triode at ss_cold and fs_cold, and the VREF OTA gain of the extracted core
 fell to 60.1 dB at sf_hot, against 66.8 dB with six fingers.
 
 The shared bias mirror (share_pdiode, share_vref and share_vcm) runs at
-L = 8 um. At L = 2 um its output conductance let VDD ripple into both IBIAS
+L = 9 um. At L = 2 um its output conductance let VDD ripple into both IBIAS
 currents, which the slow loops pass to the outputs at 200 kHz: the VCM
 schematic read -39.0 dB at ff_hot, and quieting the core bias alone brought
 it to -52.8 dB.
