@@ -1,0 +1,63 @@
+# =============================================================================
+# decoupling.test  Settling of the extracted core at the cap-high corner
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set config  signoff/dual_refbuf.toml
+set corner  ss_hot
+set cdec    112.2e-12
+set load    5.12e-12
+set limit   0.49
+set work    [file join $root build tests decoupling]
+set run     [file join $work spec settle ${corner}_cdec_112.2p]
+file delete -force $work
+
+# ---------------------------------------------------------------- the case
+# An array drawn to 100 pF at tt reads about 112.2 pF at the cap-high corner
+# of ss_hot.  The sizing closed on ideal 100 pF read 0.507 mV there.  The
+# settle bench takes its decoupling from .param cdec, so --at puts the
+# corner's value on both outputs of both cores.
+
+set status [catch {
+    exec sh -c {cd "$1" && exec signoff sim "$2" settle --corner "$3" --at cdec=112.2p -j 2 --out "$4"} \
+        sh $root $config $corner $work 2>@1
+} output]
+puts $output
+
+proc figure {name} {
+    set path [file join $::run post.log]
+    if {![file readable $path]} {
+        error "the settle run left no '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name = (-?\[0-9.\]+(e\[-+\]\[0-9\]+)?)\$" $text -> value]} {
+        error "no figure '$name' in '$path'"
+    }
+    return $value
+}
+
+test decoupling-1.1 {the settle run at 112.2 pF ends without a failed run} -body {
+    list $status [regexp {runs? failed|gave no value|not measured} $output]
+} -result {0 0}
+
+test decoupling-1.2 {residual and level against idle at most 0.49 mV at ss_hot with 112.2 pF} -body {
+    list [expr {[figure vref_residual_mv] <= $limit}] [expr {[figure vref_level_mv] <= $limit}]
+} -result {1 1}
+
+# ---------------------------------------------------------------- the case is live
+# The droop follows charge sharing, 1.0 V x 5.12 pF / (112.2 pF + 5.12 pF)
+# = 43.6 mV, less the pin's own capacitance.  Within 4 % it excludes the
+# 48.7 mV of 100 pF, so the run took the corner's decoupling.
+
+test decoupling-1.3 {the droop is that of 112.2 pF within 4 %} -body {
+    set hand [expr {1e3 * $load / ($cdec + $load)}]
+    set droop [figure vref_droop_mv]
+    expr {abs($droop - $hand) <= 0.04 * $hand}
+} -result 1
+
+cleanupTests
