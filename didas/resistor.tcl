@@ -1,5 +1,5 @@
 # =============================================================================
-# resistor.tcl  Temperature coefficient of res_xhigh_po from its model card
+# resistor.tcl  Resistance and temperature coefficient of res_xhigh_po
 # =============================================================================
 # The body of res_xhigh_po is a resistor whose value is an expression of its
 # own voltage, and ngspice leaves the temperature coefficients of its model
@@ -30,7 +30,8 @@ proc ::didas::resistor::folder {} {
     file join $::env(PDK_ROOT) sky130A libs.tech combined continuous
 }
 
-# Sheet resistance, tc1, tc2 and tnom of the body at a resistor corner.
+# Sheet resistance, tc1, tc2 and tnom of the body, and the length, width
+# and head terms of a segment's resistance, at a resistor corner.
 proc ::didas::resistor::card {corner {folder ""}} {
     variable corners
     if {$corner ni $corners} {
@@ -38,8 +39,8 @@ proc ::didas::resistor::card {corner {folder ""}} {
     }
     if {$folder eq ""} { set folder [folder] }
 
-    set text [slurp [file join $folder parameters_res_$corner.spice]]
-    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([^\}]*)\}} $text -> rs]} {
+    set parameters [slurp [file join $folder parameters_res_$corner.spice]]
+    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([^\}]*)\}} $parameters -> rs]} {
         error "resistor: no sheet resistance of res_xhigh_po in parameters_res_$corner.spice"
     }
     set rs [evaluate [string map {corner_factor 1.0} $rs] "sheet resistance"]
@@ -61,7 +62,32 @@ proc ::didas::resistor::card {corner {folder ""}} {
             error "resistor: $name of the body of res_xhigh_po is '$value', not a number"
         }
     }
-    return [dict create rs $rs tc1 $tc1 tc2 $tc2 tnom $tnom]
+
+    # effective length and width, and the heads
+    if {![regexp {sw_poly_head_res\s*=\s*\{([^\}]*)\}} $parameters -> head_factor]} {
+        error "resistor: no head factor of the poly resistors in parameters_res_$corner.spice"
+    }
+    set head_factor [evaluate [string map {corner_factor 1.0} $head_factor] "head factor"]
+    set patterns {
+        shortening {leff = \{l-([0-9.]+)\}}
+        narrowing  {weff = \{w-([0-9.]+)\+2\*sw_polycd\}}
+        head       {rhead0 = \{([0-9.]+)/\(weff-[0-9.]+\*max\([0-9.]+-w,0\)\+([0-9.]+)\)\}}
+        crowding   {rbody0 = \{sw_sky130_fd_pr__res_xhigh_po_rs\*leff/\(weff-([0-9.]+)\*max\(([0-9.]+)-w,0\)\)\}}
+    }
+    set geometry {}
+    dict for {name pattern} $patterns {
+        set values [lrange [regexp -inline $pattern $body] 1 end]
+        if {[llength $values] == 0} {
+            error "resistor: no $name term of res_xhigh_po in models_resistors.spice"
+        }
+        dict set geometry $name $values
+    }
+    lassign [dict get $geometry head] head head_width
+    lassign [dict get $geometry crowding] crowding crowding_width
+    return [dict create rs $rs tc1 $tc1 tc2 $tc2 tnom $tnom \
+                shortening [dict get $geometry shortening] narrowing [dict get $geometry narrowing] \
+                head [expr {$head * $head_factor}] head_width $head_width \
+                crowding $crowding crowding_width $crowding_width]
 }
 
 proc ::didas::resistor::evaluate {text what} {
@@ -69,6 +95,38 @@ proc ::didas::resistor::evaluate {text what} {
         error "resistor: the $what of the card, '$text', is not a number"
     }
     return $value
+}
+
+# ---------------------------------------------------------------- resistance
+# One segment at the card's corner: the body of l less the shortening over
+# the width less the narrowing, and a head at each end.  Below the crowding
+# width the card narrows the body further.  The process term sw_polycd is
+# left out, because the card adds it, a few times 1e-9, to widths in um.
+
+proc ::didas::resistor::width {card w} {
+    set crowded [expr {[dict get $card crowding] * max([dict get $card crowding_width] - $w, 0.0)}]
+    set width [expr {$w - [dict get $card narrowing] - $crowded}]
+    if {$width <= 0} {
+        error "resistor: a width of $w um leaves no effective width"
+    }
+    return $width
+}
+
+proc ::didas::resistor::heads {card w} {
+    expr {2.0 * [dict get $card head] / ([width $card $w] + [dict get $card head_width])}
+}
+
+proc ::didas::resistor::segment {card w l} {
+    expr {[dict get $card rs] * ($l - [dict get $card shortening]) / [width $card $w] + [heads $card $w]}
+}
+
+# The length of one segment of the given resistance
+proc ::didas::resistor::length {card w resistance} {
+    set body [expr {$resistance - [heads $card $w]}]
+    if {$body <= 0} {
+        error "resistor: [format %.0f $resistance] ohm is less than the heads of a segment $w um wide"
+    }
+    expr {$body * [width $card $w] / [dict get $card rs] + [dict get $card shortening]}
 }
 
 # ---------------------------------------------------------------- temperature

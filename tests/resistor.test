@@ -112,4 +112,41 @@ test resistor-2.1 {ngspice is flat over temperature, the card is not} -body {
          [near [::didas::resistor::at $room nom 125] [expr {$room * 0.7800}] 1e-3]
 } -result {1 1 1 1}
 
+# ---------------------------------------------------------------- resistance
+# By hand, 0.35 x 50 um: the body is narrowed to 0.35 - 0.056 - 0.0672 x
+# (0.69 - 0.35) = 0.2712 um, 2000 x (50 - 0.0592) / 0.2712 = 368,360 ohm,
+# and two heads of 188.2 / (0.2712 + 1.41) = 112 ohm give 368.58 kohm.
+
+test resistor-3.1 {one segment from the card agrees with ngspice within 0.1 % and with the hand figure} -body {
+    set card [::didas::resistor::card nom]
+    set resistance [::didas::resistor::segment $card 0.35 50]
+    list [near $resistance [expr {1e3 * [flat 27]}] 1e-3] [near $resistance 368.58e3 1e-3]
+} -result {1 1}
+
+test resistor-3.2 {the length of a resistance gives that resistance back} -body {
+    set card [::didas::resistor::card nom]
+    set result {}
+    foreach width {0.35 0.69 1.41} {
+        set length [::didas::resistor::length $card $width 142857.0]
+        lappend result [near [::didas::resistor::segment $card $width $length] 142857.0 1e-9]
+    }
+    set result
+} -result {1 1 1}
+
+test resistor-3.3 {a resistance below the heads has no length} -body {
+    ::didas::resistor::length [::didas::resistor::card nom] 0.35 200.0
+} -returnCodes error -result {resistor: 200 ohm is less than the heads of a segment 0.35 um wide}
+
+test resistor-3.4 {a card without the head term fails} -body {
+    ::didas::resistor::card nom [card_folder nohead \
+        ".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0}\n.param sw_poly_head_res = {1.0}" \
+        ".param leff = {l-0.0592}\n+ weff = {w-0.056+2*sw_polycd}\n.model resbody r tc1 = {-1e-3} tc2 = 1e-6 tnom = 25"]
+} -returnCodes error -result {resistor: no head term of res_xhigh_po in models_resistors.spice}
+
+test resistor-3.5 {a card without the head factor fails} -body {
+    ::didas::resistor::card nom [card_folder nofactor \
+        ".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0}" \
+        ".model resbody r tc1 = {-1e-3} tc2 = 1e-6 tnom = 25"]
+} -returnCodes error -result {resistor: no head factor of the poly resistors in parameters_res_nom.spice}
+
 cleanupTests
