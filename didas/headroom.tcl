@@ -12,8 +12,9 @@ namespace eval ::didas::headroom {
 
 # ---------------------------------------------------------------- netlist
 # Reads the transistors of one subcircuit: name, drain, gate, source, body
-# and model.  Continuation lines are joined first.  A capacitor has no
-# saturation margin and is skipped, and any other model is an error.
+# and model.  Continuation lines are joined first.  A capacitor or a
+# resistor segment has no saturation margin and is skipped, and any other
+# model is an error.
 
 proc ::didas::headroom::transistors {text cell} {
     variable models
@@ -53,7 +54,7 @@ proc ::didas::headroom::transistors {text cell} {
         if {$model eq ""} {
             error "headroom: device '[lindex $words 0]' has no kit model"
         }
-        if {$model in $skipped} { continue }
+        if {$model in $skipped || [dict exists $::didas::sizing::resistors $model]} { continue }
         if {$model ni $models} {
             error "headroom: device '[lindex $words 0]' of '$cell' has the model '$model', which the headroom report does not know"
         }
@@ -75,10 +76,11 @@ proc ::didas::headroom::transistors {text cell} {
 
 # ---------------------------------------------------------------- roles
 # Extraction may swap drain and source, so a device is matched on its gate,
-# body and the pair of its other two nets.  A device with every terminal on
-# one net is a dummy.
+# body and the pair of its other two nets, in the topology that the stage's
+# devices in the sizing (sized) give.  A device with every terminal on one
+# net is a dummy.
 
-proc ::didas::headroom::role_of {device} {
+proc ::didas::headroom::role_of {device {sized {}}} {
     set d [string toupper [dict get $device d]]
     set g [string toupper [dict get $device g]]
     set s [string toupper [dict get $device s]]
@@ -88,8 +90,7 @@ proc ::didas::headroom::role_of {device} {
     }
     set channel [lsort [list $d $s]]
     set matches {}
-    foreach role [::didas::stage::roles] {
-        set terminals [::didas::stage::terminals $role]
+    dict for {role terminals} [::didas::stage::topology_of $sized] {
         if {[llength $terminals] != 4} { continue }
         lassign $terminals rd rg rs rb
         if {$rg eq $g && $rb eq $b && [lsort [list $rd $rs]] eq $channel} {
@@ -113,9 +114,9 @@ proc ::didas::headroom::roles {sizing stage} {
 }
 
 # Every role must have a device in the extraction.
-proc ::didas::headroom::covered {devices roles cell} {
+proc ::didas::headroom::covered {devices roles cell {sized {}}} {
     set found {}
-    foreach device $devices { lappend found [role_of $device] }
+    foreach device $devices { lappend found [role_of $device $sized] }
     set missing {}
     foreach role $roles {
         if {$role ni $found} { lappend missing $role }
@@ -161,10 +162,10 @@ proc ::didas::headroom::probe_lines {devices} {
 # ---------------------------------------------------------------- judging
 # The least margin of each role over its fingers.
 
-proc ::didas::headroom::least {devices figures} {
+proc ::didas::headroom::least {devices figures {sized {}}} {
     set result {}
     foreach device $devices {
-        set role [role_of $device]
+        set role [role_of $device $sized]
         if {$role eq "dummy"} { continue }
         set value [dict get $figures margin_[string tolower [dict get $device name]]]
         if {![dict exists $result $role] || $value < [lindex [dict get $result $role] 0]} {
@@ -183,12 +184,12 @@ proc ::didas::headroom::below {margins} {
     return $result
 }
 
-proc ::didas::headroom::measure {netlist cell input corner models folder roles} {
+proc ::didas::headroom::measure {netlist cell input corner models folder roles {sized {}}} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
     set devices [transistors $text $cell]
-    covered $devices $roles $cell
+    covered $devices $roles $cell $sized
 
     set lines [concat [deck $netlist $cell $input $corner $models] \
                       [probe_lines $devices] [list ".endc" ".end"]]
@@ -203,5 +204,5 @@ proc ::didas::headroom::measure {netlist cell input corner models folder roles} 
         lappend names margin_[string tolower [dict get $device name]]
     }
     set figures [::didas::measure::parse [::didas::measure::ngspice $path $folder] $names]
-    return [dict create nodes [dict filter $figures key node_*] margins [least $devices $figures]]
+    return [dict create nodes [dict filter $figures key node_*] margins [least $devices $figures $sized]]
 }

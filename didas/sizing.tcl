@@ -101,6 +101,38 @@ proc ::didas::sizing::check_device {stage role device} {
     }
 }
 
+# The filter is a string of equal segments of one res_xhigh_po model, each
+# drawn at that model's own width; fingers counts the segments in series.
+proc ::didas::sizing::check_filter {stage role device} {
+    variable resistors
+    set where "device '$role' of stage '$stage'"
+    if {[catch {dict size $device}]} {
+        error "sizing: $where is not a dict"
+    }
+    check_keys $device {model w l fingers} $where
+    foreach key {model w l fingers} { require $device $key $where }
+
+    set model [dict get $device model]
+    if {![dict exists $resistors $model]} {
+        error "sizing: $where has model '$model', not one of [join [dict keys $resistors] {, }]"
+    }
+    set w [dict get $device w]
+    if {![is_number $w] || abs($w - [dict get $resistors $model]) > 1e-9} {
+        error "sizing: $where has w '$w', not the width [dict get $resistors $model] of $model"
+    }
+    set l [dict get $device l]
+    if {![is_number $l]} {
+        error "sizing: $where has non-numeric l '$l'"
+    }
+    if {$l < 0.5} {
+        error "sizing: $where has l $l below the kit minimum 0.5"
+    }
+    set fingers [dict get $device fingers]
+    if {![is_count $fingers]} {
+        error "sizing: $where has fingers '$fingers', not a whole number of segments of at least 1"
+    }
+}
+
 # A Tcl dict keeps the last of two equal keys, so a repeated key is found
 # by counting the words of the list.
 proc ::didas::sizing::check_keys {table allowed where} {
@@ -237,6 +269,10 @@ proc ::didas::sizing::check {sizing {path sizing}} {
             }
         }
         dict for {role device} $devices {
+            if {$role in $::didas::stage::optional} {
+                check_filter $stage $role $device
+                continue
+            }
             if {$role ni [::didas::stage::roles]} {
                 error "sizing: stage '$stage' has unknown device '$role'"
             }

@@ -39,39 +39,80 @@ namespace eval ::didas::stage {
         cas2         {VDD   VCAS  D2    VSS}
         comp         {G     VSS}
     }
+
+    # The optional filter is a string of equal res_xhigh_po segments from
+    # IBIAS to NB.  Where a stage has one, the gates of N3 and N4 move from
+    # IBIAS onto NB, so that the segments and the gate capacitance of N3
+    # and N4 make a low-pass filter.
+    variable optional {filter}
+    variable filter_gates {n3 n4}
+    variable filter_net NB
 }
 
+# The roles that every stage has
 proc ::didas::stage::roles {} {
     variable topology
     return [dict keys $topology]
 }
 
-proc ::didas::stage::terminals {role} {
-    variable topology
-    return [dict get $topology $role]
+# The roles of a stage's devices, the optional ones last
+proc ::didas::stage::roles_of {devices} {
+    variable optional
+    set result [roles]
+    foreach role $optional {
+        if {[dict exists $devices $role]} { lappend result $role }
+    }
+    return $result
 }
 
-proc ::didas::stage::nets {} {
+proc ::didas::stage::filtered {devices} {
+    return [dict exists $devices filter]
+}
+
+# Terminals of every transistor and capacitor role of a stage's devices
+proc ::didas::stage::topology_of {devices} {
     variable topology
-    set result {}
-    dict for {role terminals} $topology {
-        foreach net $terminals {
-            if {$net ni $result} { lappend result $net }
+    variable filter_gates
+    variable filter_net
+    set result $topology
+    if {[filtered $devices]} {
+        foreach role $filter_gates {
+            dict set result $role [lreplace [dict get $result $role] 1 1 $filter_net]
         }
     }
     return $result
 }
 
+proc ::didas::stage::terminals {role {devices {}}} {
+    return [dict get [topology_of $devices] $role]
+}
+
+# Terminals {P M B} of filter segment index of count: segment 1 starts at
+# IBIAS, segment count ends at NB, and the body is on VSS.
+proc ::didas::stage::segment_terminals {count index} {
+    variable filter_net
+    set high [expr {$index == 1 ? "IBIAS" : "${filter_net}_[expr {$index - 1}]"}]
+    set low  [expr {$index == $count ? $filter_net : "${filter_net}_$index"}]
+    return [list $high $low VSS]
+}
+
 # ---------------------------------------------------------------- instances
-# One entry per repeated finger: name role index model w l terminals.
+# One entry per repeated finger or filter segment: name role index model w
+# l terminals.
 
 proc ::didas::stage::instances {sizing stage} {
     set devices [dict get $sizing stages $stage devices]
+    set topology [topology_of $devices]
     set result {}
-    foreach role [roles] {
+    foreach role [roles_of $devices] {
         set device [dict get $devices $role]
         set fingers [dict get $device fingers]
         for {set i 1} {$i <= $fingers} {incr i} {
+            if {$role eq "filter"} {
+                set nets [segment_terminals $fingers $i]
+            } else {
+                set nets [dict get $topology $role]
+            }
             lappend result [dict create \
                 name      [string toupper $role]_$i \
                 role      $role \
@@ -79,7 +120,7 @@ proc ::didas::stage::instances {sizing stage} {
                 model     [dict get $device model] \
                 w         [dict get $device w] \
                 l         [dict get $device l] \
-                terminals [terminals $role]]
+                terminals $nets]
         }
     }
     return $result

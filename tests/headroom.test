@@ -163,4 +163,27 @@ test headroom-5.1 {didas-headroom refuses a report under a plain file before any
 } -result [list 1 "didas-headroom: REPORT '[file join $work plain.txt headroom.rst]' cannot be written,\
 because '[file join $work plain.txt]' is not a writable folder" 0 0]
 
+# ---------------------------------------------------------------- gate line filter
+# The VCM stage has a filter, so its N3 and N4 have their gates on NB.
+
+set vcm_devices [dict get $sizing stages refbuf_stage_vcm devices]
+
+test headroom-6.1 {a resistor segment is skipped like a capacitor} -body {
+    set text ".subckt cell VDD VSS\nX1 a g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\nX2 IBIAS NB_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=19.4\n.ends cell\n"
+    lmap device [::didas::headroom::transistors $text cell] { dict get $device name }
+} -result X1
+
+test headroom-6.2 {the sinks of the filtered stage match with their gates on NB} -body {
+    list [::didas::headroom::role_of [device X1 v1 nb vss vss] $vcm_devices] \
+         [::didas::headroom::role_of [device X2 vss nb out vss] $vcm_devices]
+} -result {n3 n4}
+
+test headroom-6.3 {a sink with its gate on IBIAS matches no role of the filtered stage} -body {
+    ::didas::headroom::role_of [device X3 v1 ibias vss vss] $vcm_devices
+} -returnCodes error -result {headroom: device 'X3' (V1 IBIAS VSS VSS) matches 0 roles}
+
+test headroom-6.4 {a sink with its gate on NB matches no role of a stage without a filter} -body {
+    ::didas::headroom::role_of [device X4 v1 nb vss vss] [dict get $sizing stages refbuf_stage_vref devices]
+} -returnCodes error -result {headroom: device 'X4' (V1 NB VSS VSS) matches 0 roles}
+
 cleanupTests

@@ -217,6 +217,70 @@ test sizing-4.14 {MIM w 1.99 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices comp w 1.99}
 } -returnCodes error -match glob -result {sizing: device 'comp' of stage 'refbuf_stage_vref' has w 1.99 below the kit minimum 2.0 in '*'}
 
+# ---------------------------------------------------------------- filter
+# The gate line filter is an optional role: a string of equal res_xhigh_po
+# segments, fingers being their count in series.
+
+test sizing-5.1 {the built sizing filters the VCM stage and not the VREF stage} -body {
+    set read [::didas::sizing::read $sizing_file]
+    list [dict get $read stages refbuf_stage_vcm devices filter model] \
+         [dict exists $read stages refbuf_stage_vref devices filter]
+} -result {res_xhigh_po_0p35 0}
+
+test sizing-5.2 {a filter of the 0.69 um resistor on the VREF stage passes} -body {
+    device [read_variant {
+        dict set sizing stages refbuf_stage_vref devices filter \
+            {model res_xhigh_po_0p69 w 0.69 l 40.0 fingers 4}
+    }] refbuf_stage_vref filter fingers
+} -result 4
+
+test sizing-5.3 {a filter of a transistor model fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vcm devices filter model nfet_g5v0d10v5}
+} -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' has model 'nfet_g5v0d10v5', not one of res_xhigh_po_0p35, *, res_xhigh_po_5p73 in '*'}
+
+test sizing-5.4 {a filter of an unknown resistor fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vcm devices filter model res_xhigh_po_nokit}
+} -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' has model 'res_xhigh_po_nokit', not one of *}
+
+test sizing-5.5 {a filter of zero segments fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vcm devices filter fingers 0}
+} -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' has fingers '0', not a whole number of segments of at least 1 in '*'}
+
+test sizing-5.6 {a filter of one segment passes} -body {
+    device [read_variant {dict set sizing stages refbuf_stage_vcm devices filter fingers 1}] \
+        refbuf_stage_vcm filter fingers
+} -result 1
+
+test sizing-5.7 {a filter without its length fails} -body {
+    read_variant {dict unset sizing stages refbuf_stage_vcm devices filter l}
+} -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' has no 'l' in '*'}
+
+test sizing-5.8 {a filter without its model fails} -body {
+    read_variant {dict unset sizing stages refbuf_stage_vcm devices filter model}
+} -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' has no 'model' in '*'}
+
+test sizing-5.9 {a filter wider than its model fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vcm devices filter w 0.69}
+} -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' has w '0.69', not the width 0.35 of res_xhigh_po_0p35 in '*'}
+
+test sizing-5.10 {filter segments of 0.5 um pass and of 0.49 um fail} -body {
+    set short [device [read_variant {dict set sizing stages refbuf_stage_vcm devices filter l 0.5}] \
+                   refbuf_stage_vcm filter l]
+    list $short [catch {read_variant {dict set sizing stages refbuf_stage_vcm devices filter l 0.49}} message] $message
+} -match glob -result {0.5 1 {sizing: device 'filter' of stage 'refbuf_stage_vcm' has l 0.49 below the kit minimum 0.5 in '*'}}
+
+test sizing-5.11 {a non-numeric filter length fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vcm devices filter l 19.4u}
+} -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' has non-numeric l '19.4u' in '*'}
+
+test sizing-5.12 {a filter with an unknown key fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vcm devices filter mult 2}
+} -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' has unknown key 'mult' in '*'}
+
+test sizing-5.13 {a filter that is not a dict fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vcm devices filter {res_xhigh_po_0p35}}
+} -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' is not a dict in '*'}
+
 # ---------------------------------------------------------------- end
 
 file delete -force $scratch
