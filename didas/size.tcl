@@ -8,6 +8,11 @@ namespace eval ::didas::size {
     # comp_most bounds the MIM fingers at G that a knob or the closure may
     # ask for: 64 fingers of 1.8 pF give about 115 pF, more than the 100 pF
     # output array and more than twice the 26 fingers of the closed design.
+    # A bias mirror of short channel passes VDD ripple into IBIAS, which the
+    # VCM stage's N3 and N4 copy onto VCM.  The filter of filter_ohm in their
+    # gate line makes a pole near 55 kHz with their gate capacitance of a
+    # few pF, below the 200 kHz row.  segment_most (um) keeps each filter
+    # segment with its heads and jumpers beside one MIM finger of the array.
     variable rules {
         mirror_ratio     3
         tail_units       {vref 4 vcm 2}
@@ -34,6 +39,9 @@ namespace eval ::didas::size {
         vref_sink_least  4
         current_share    0.85
         comp_most        64
+        filter_model     res_xhigh_po_0p35
+        filter_ohm       1.0e6
+        segment_most     20.0
     }
 
     # Bias of each family at tt for the lookups: device, VDS, VSB.
@@ -352,6 +360,45 @@ gives a whole matching load for k = $sink_units / $replica"
                 segments $segments dummies 1 load $load]
 }
 
+# ---------------------------------------------------------------- filter
+# The fewest equal segments that make up the filter resistance with no
+# segment longer than the rule, each as long as the resistor card gives.
+
+proc ::didas::size::filter {context} {
+    variable rules
+    dict with context {}
+    set model   [dict get $rules filter_model]
+    set width   [dict get $::didas::sizing::resistors $model]
+    set total   [dict get $rules filter_ohm]
+    set longest [::didas::resistor::segment $resistor $width [dict get $rules segment_most]]
+    if {$longest <= [::didas::resistor::heads $resistor $width]} {
+        error "size: a filter segment of [dict get $rules segment_most] um (rule segment_most) has no body"
+    }
+    set count  [expr {int(ceil($total / $longest - 1e-9))}]
+    set length [::didas::resistor::length $resistor $width [expr {$total / $count}]]
+    return [dict create model $model w $width l [format %.2f [grid $length 0.01]] fingers $count]
+}
+
+# Resistance of the filter from the card and the pole that it makes with
+# the gate capacitance of N3 and N4 at their operating point (tt).
+proc ::didas::size::filter_pole {context part} {
+    dict with context {}
+    set devices [dict get $part devices]
+    set filter  [dict get $devices filter]
+    set resistance [expr {[dict get $filter fingers] \
+                              * [::didas::resistor::segment $resistor [dict get $filter w] [dict get $filter l]]}]
+    set width 0.0
+    foreach role $::didas::stage::filter_gates {
+        set width [expr {$width + [dict get $devices $role w] * [dict get $devices $role fingers]}]
+    }
+    array set point [dict get $part operating]
+    set capacitance [expr {[dict get $point(sink) cgg_w] * $width}]
+    set pole [expr {1.0 / (2 * acos(-1) * $resistance * $capacitance)}]
+    set frequency [dict get $::didas::size::rules psrr_frequency]
+    return [dict create resistance $resistance capacitance $capacitance pole $pole \
+                attenuation [expr {-10 * log10(1 + pow($frequency / $pole, 2))}]]
+}
+
 # ---------------------------------------------------------------- capacitor at G
 # The loop crosses at gm_ota / C_G.  Holding 60 degrees of phase margin
 # against the sum of the non-dominant time constants (load and mirror of
@@ -612,6 +659,9 @@ proc ::didas::size::design {context knobs} {
         dict set result $name $part
     }
 
+    # gate line filter of the VCM stage's N3 and N4
+    dict set result vcm devices filter [filter $context]
+
     # core: divider, bypass and the shared bias
     set unit [dict get $result vref devices n3]
     dict set unit fingers 1
@@ -664,7 +714,7 @@ proc ::didas::size::sizing_text {sizing source} {
         "stages \{"]
     dict for {stage body} [dict get $sizing stages] {
         lappend lines "    $stage \{" "        input [dict get $body input]" "        devices \{"
-        foreach role [::didas::stage::roles] {
+        foreach role [::didas::stage::roles_of [dict get $body devices]] {
             lappend lines [device_text $role [dict get $body devices $role]]
         }
         lappend lines "        \}" "    \}"
@@ -837,6 +887,24 @@ proc ::didas::size::report {context design source closure} {
     }
     lappend lines ""
 
+    lappend lines "Gate line filter of N3 and N4 (resistance from the card at nom, gate capacitance from cgg at tt)"
+    foreach name {vref vcm} {
+        set part [dict get $design parts $name]
+        if {![::didas::stage::filtered [dict get $part devices]]} {
+            lappend lines [format "  %-5s none, the gates of N3 and N4 are on IBIAS" [string toupper $name]]
+            continue
+        }
+        set filter [dict get $part devices filter]
+        set figures [filter_pole $context $part]
+        lappend lines [format "  %-5s %d segments of %s, %.2f um long: %.3f Mohm" [string toupper $name] \
+                           [dict get $filter fingers] [dict get $filter model] [dict get $filter l] \
+                           [expr {[dict get $figures resistance] / 1e6}]]
+        lappend lines [format "  %-5s N3 and N4 gates %.2f pF, pole %.1f kHz, %.1f dB at %.0f kHz" [string toupper $name] \
+                           [expr {[dict get $figures capacitance] * 1e12}] [expr {[dict get $figures pole] / 1e3}] \
+                           [dict get $figures attenuation] [expr {[dict get $rules psrr_frequency] / 1e3}]]
+    }
+    lappend lines ""
+
     lappend lines "Current budget (uA, mirrored from IBIAS at every corner)"
     foreach line [dict get $design current lines] {
         lassign $line label value
@@ -851,7 +919,7 @@ proc ::didas::size::report {context design source closure} {
             set area [expr {$area + [dict get $device w] * [dict get $device l] * [dict get $device fingers]}]
         }
     }
-    lappend lines [format "Drawn device area of both stages, gates and MIM: %.0f um2" $area]
+    lappend lines [format "Drawn device area of both stages, gates, MIM and filter: %.0f um2" $area]
     if {$closure ne ""} {
         lappend lines "" {*}$closure
     }

@@ -22,8 +22,13 @@ mid-point carries a MIM bypass capacitor. Because the divider current flows
 in N1 and not in N2, VREF_OUT carries a matching load of R_div/k from the same
 segments, and N2 then carries k times the divider current at every resistor
 corner and temperature. A bias branch shares the one IBIAS input between both
-stages. Every device is a kit device (nfet_g5v0d10v5, pfet_g5v0d10v5,
-res_xhigh_po_0p69 and cap_mim_m3_1).
+stages. In the VCM stage the gates of N3 and N4 (net NB) are fed from the
+IBIAS diode through about 1 Mohm of res_xhigh_po_0p35, which forms a pole
+with their gate capacitance near 55 kHz. It keeps the VDD ripple that a bias
+mirror of short channel passes into IBIAS off VCM at 200 kHz. The VREF stage
+keeps the gates of its N3 and N4 on IBIAS. Every device is a kit device
+(nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69, res_xhigh_po_0p35 and
+cap_mim_m3_1).
 
 This release holds the core cell dual_refbuf_core, which contains the stages
 refbuf_stage_vref and refbuf_stage_vcm, the divider refbuf_divider and the
@@ -413,6 +418,13 @@ compares each of those views with its committed copy
 - The capacitor at G is set so that the loop crosses at no more than the
   inverse of the sum of the non-dominant time constants (the load node,
   the mirror node and V1), and it is made of 30 um x 30 um MIM fingers.
+- The gate line filter of the VCM stage is made of the fewest equal
+  res_xhigh_po_0p35 segments, none longer than 20 um, that give 1 Mohm. The
+  length of each comes from the model card with its effective width and
+  heads, because below 0.69 um the card narrows the body (7 segments of
+  19.40 um). The report gives the pole with the gate capacitance of N3 and
+  N4 from the tables. The segments stand in the top row of the capacitor
+  array, right of its last finger.
 - The current budget holds the branches at 85 % of the supply_current row,
   because the extracted core draws about 7 % to 10 % more than the design
   currents at ff_hot. A datasheet with 20 uA of supply ends with a message

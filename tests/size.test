@@ -517,4 +517,61 @@ test size-11.1 {a table folder with only partial tables fails in one line that n
     list $status [lines $errors] $errors [outputs partial.tcl]
 } -match glob -result {1 1 {tables: folder '*partial_tables' holds no table, only 2 partial tables of a didas tables step that did not pass its checks} 0}
 
+# ---------------------------------------------------------------- gate line filter
+# Hand resistance of the 0.35 um segment from the card: the body is
+# narrowed to 0.35 - 0.056 - 0.0672 x (0.69 - 0.35) = 0.2712 um, so 19.40 um
+# give 2000 x (19.40 - 0.0592) / 0.2712 = 142,656 ohm and the two heads
+# 2 x 188.2 / (0.2712 + 1.41) = 224 ohm, 142,880 ohm a segment and
+# 7 x 142,880 = 1.0002 Mohm.  Sheet resistance times L / W alone would give
+# 7 x 2000 x 19.40 / 0.35 = 0.776 Mohm.
+
+test size-12.1 {the VCM stage alone has a filter, of 7 segments of 0.35 x 19.40 um} -body {
+    set stages [dict get $design sizing stages]
+    list [dict exists $stages refbuf_stage_vref devices filter] \
+         [dict get $stages refbuf_stage_vcm devices filter]
+} -result {0 {model res_xhigh_po_0p35 w 0.35 l 19.40 fingers 7}}
+
+test size-12.2 {the filter resistance from the card lies within 2 % of 1 Mohm and of the hand figure} -body {
+    set context [context]
+    set filter [dict get $design sizing stages refbuf_stage_vcm devices filter]
+    set total [expr {[dict get $filter fingers] \
+                         * [::didas::resistor::segment [dict get $context resistor] 0.35 [dict get $filter l]]}]
+    list [expr {abs($total / 1e6 - 1) < 0.02}] [expr {abs($total / 1.0002e6 - 1) < 1e-3}]
+} -result {1 1}
+
+# 7 segments of 142,857 ohm need 19.397 um, which rounds up to 19.40 um.
+test size-12.3 {a segment limit of 19.40 um gives 7 segments and one of 19.39 um gives 8} -body {
+    set context [context]
+    set rules $::didas::size::rules
+    set result {}
+    foreach most {19.40 19.39} {
+        dict set ::didas::size::rules segment_most $most
+        lappend result [dict get [::didas::size::filter $context] fingers]
+    }
+    set ::didas::size::rules $rules
+    set result
+} -result {7 8}
+
+test size-12.4 {a segment limit that leaves no body fails} -body {
+    set rules $::didas::size::rules
+    dict set ::didas::size::rules segment_most 0.05
+    set status [catch {::didas::size::filter [context]} message]
+    set ::didas::size::rules $rules
+    list $status $message
+} -result {1 {size: a filter segment of 0.05 um (rule segment_most) has no body}}
+
+# The pole by hand: 1 / (2 pi R C) with C the cgg of the sink operating
+# point times the width of every N3 and N4 finger.
+test size-12.5 {the filter pole is the hand figure and lies below half of 200 kHz} -body {
+    set context [context]
+    set part [dict get $design parts vcm]
+    set devices [dict get $part devices]
+    set figures [::didas::size::filter_pole $context $part]
+    set width [expr {[dict get $devices n3 w] * ([dict get $devices n3 fingers] + [dict get $devices n4 fingers])}]
+    set capacitance [expr {[dict get [dict get $part operating] sink cgg_w] * $width}]
+    set pole [expr {1.0 / (2 * acos(-1) * [dict get $figures resistance] * $capacitance)}]
+    list [expr {abs([dict get $figures pole] / $pole - 1) < 1e-9}] [expr {[dict get $figures pole] < 100e3}] \
+         [expr {[dict get $figures capacitance] > 1e-12 && [dict get $figures capacitance] < 10e-12}]
+} -result {1 1 1}
+
 cleanupTests
