@@ -36,6 +36,9 @@ namespace eval ::refbuf {
         cap_gap        2.00
         cap_bus_gap    1.20
         cap_bus_width  2.00
+        segment_gap    0.48
+        jumper_width   0.40
+        jumper_gap     0.30
         edge           1.00
     }
 }
@@ -159,6 +162,33 @@ proc ::refbuf::capacitor {w l} {
     lassign [cell_box] x0 y0 x1 y1
     set plate [extent mimcap $x0 $y0 $x1 $y1]
     set result [dict create name $name box [list $x0 $y0 $x1 $y1] plate $plate]
+    dict set fingers $name $result
+    load $::refbuf::top
+    return $result
+}
+
+# One resistor segment, drawn by the kit generator without a guard ring and
+# centred on the origin, with its metal 1 pads at both ends.
+proc ::refbuf::segment {model w l} {
+    variable fingers
+    set name [string map {. p} [format "refbuf_%s_w%.2f_l%.2f" [lindex [split $model _] 1] $w $l]]
+    if {[dict exists $fingers $name]} {
+        return [dict get $fingers $name]
+    }
+    set device sky130_fd_pr__$model
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::${device}_defaults] \
+        [dict create w $w l $l nx 1 m 1 guard 0]]
+    sky130::${device}_draw $parameters
+
+    lassign [cell_box] x0 y0 x1 y1
+    set result [dict create \
+        name   $name \
+        box    [list $x0 $y0 $x1 $y1] \
+        top    [extent m1 $x0 0 $x1 $y1] \
+        bottom [extent m1 $x0 $y0 $x1 0]]
     dict set fingers $name $result
     load $::refbuf::top
     return $result
@@ -461,6 +491,7 @@ proc ::refbuf::grid_width {devices grid} {
 
 # Side of the square of the area that the fingers and capacitors take with
 # their taps, channels and gaps, or the widest device if that is wider.
+# Resistor segments stand beside the capacitors and are left out.
 proc ::refbuf::square_width {devices} {
     set channel [expr {[rule tap_height] + [rule tap_to_poly] + [rule channel_gap] \
                        + 3 * [rule track_pitch] + [rule row_gap]}]
@@ -468,6 +499,7 @@ proc ::refbuf::square_width {devices} {
     set area  0.0
     set least 0.0
     dict for {role device} $devices {
+        if {[string match res_* [dict get $device model]]} { continue }
         if {[string match cap_* [dict get $device model]]} {
             lassign [dict get [capacitor [dict get $device w] [dict get $device l]] box] x0 y0 x1 y1
             set width  [expr {$x1 - $x0 + [rule cap_gap]}]

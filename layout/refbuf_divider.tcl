@@ -7,9 +7,6 @@ source [file join [file dirname [info script]] refbuf_common.tcl]
 # design values of the divider in um
 namespace eval ::refbuf {
     set rules [dict merge $rules {
-        segment_gap     0.48
-        jumper_width    0.40
-        jumper_gap      0.30
         ring_clearance  0.70
         ring_side_gap   1.00
         bus_gap         1.00
@@ -18,35 +15,6 @@ namespace eval ::refbuf {
         stub_inset      0.25
         pin_gap         1.00
     }]
-}
-
-# ---------------------------------------------------------------- segment
-# One resistor segment, drawn by the kit generator without a guard ring and
-# centred on the origin, with its metal 1 pads at both ends.
-
-proc ::refbuf::segment {model w l} {
-    variable fingers
-    set name [string map {. p} [format "refbuf_%s_w%.2f_l%.2f" [lindex [split $model _] 1] $w $l]]
-    if {[dict exists $fingers $name]} {
-        return [dict get $fingers $name]
-    }
-    set device sky130_fd_pr__$model
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    set parameters [dict merge [sky130::${device}_defaults] \
-        [dict create w $w l $l nx 1 m 1 guard 0]]
-    sky130::${device}_draw $parameters
-
-    lassign [cell_box] x0 y0 x1 y1
-    set result [dict create \
-        name   $name \
-        box    [list $x0 $y0 $x1 $y1] \
-        top    [extent m1 $x0 0 $x1 $y1] \
-        bottom [extent m1 $x0 $y0 $x1 0]]
-    dict set fingers $name $result
-    load $::refbuf::top
-    return $result
 }
 
 # ---------------------------------------------------------------- chains

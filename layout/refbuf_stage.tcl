@@ -16,12 +16,12 @@ proc ::refbuf::count {sizing stage role} {
 # other PMOS devices.
 proc ::refbuf::floorplan {sizing stage width} {
     set devices  [dict get $sizing stages $stage devices]
-    set topology $::didas::stage::topology
+    set topology [::didas::stage::topology_of $devices]
     foreach role [::didas::stage::roles] {
         set c($role) [count $sizing $stage $role]
     }
-    set pair_well [lindex [::didas::stage::terminals pair_fb] 3]
-    if {[lindex [::didas::stage::terminals pair_in] 3] ne $pair_well} {
+    set pair_well [lindex [dict get $topology pair_fb] 3]
+    if {[lindex [dict get $topology pair_in] 3] ne $pair_well} {
         error "layout: the input pair has its bulk on two nets"
     }
 
@@ -49,7 +49,9 @@ proc ::refbuf::floorplan {sizing stage width} {
 # ---------------------------------------------------------------- capacitors
 # An array of as many columns as the rows are wide.  In every row the
 # bottom plates join in metal 3 and run to the VSS spine, and the top plates
-# rise in metal 4 to a bus above the row that drops onto the G spine.
+# rise in metal 4 to a bus above the row that drops onto the G spine.  The
+# top row may be short, and the place right of its last finger is returned
+# for the filter.
 
 # Columns and rows of the array in the width given, and its size
 proc ::refbuf::capacitor_array {device width} {
@@ -114,9 +116,85 @@ proc ::refbuf::draw_capacitors {sizing stage y0 xstart width spines} {
         spine_reach $top_net $drop
 
         set top [expr {$bus + $half}]
+        set row $y
         set y [expr {$top + [rule cap_gap]}]
     }
-    return [dict create top $top right $right]
+    return [dict create top $top right $right free [list [expr {$edge + [rule cap_gap]}] $row]]
+}
+
+# ---------------------------------------------------------------- filter
+# The segments stand side by side in the top row of the capacitor array,
+# right of its last finger, as a zigzag chain jumped in metal 1: segment k
+# has its high end at the top for odd k, so the jumper from k to k + 1 lies
+# at the bottom for odd k and at the top for even k.  IBIAS leaves the
+# first segment's top pad at the level of the top jumpers, and NB leaves the
+# last segment's free pad on an outer line beyond the jumpers of its end.
+# Both run left in metal 1 under the capacitors, where no via2 is needed,
+# and rise onto their spines by a via1.  Returns the right edge and the top.
+
+proc ::refbuf::draw_filter {devices left bottom spines} {
+    variable places
+    set filter [dict get $devices filter]
+    set count  [dict get $filter fingers]
+    set cell   [segment [dict get $filter model] [dict get $filter w] [dict get $filter l]]
+    lassign [dict get $cell box] sx0 sy0 sx1 sy1
+    lassign [dict get $cell top] tx0 ty0 tx1 ty1
+    lassign [dict get $cell bottom] bx0 by0 bx1 by1
+    set pitch [expr {[dict get $filter w] + [rule segment_gap]}]
+    set half  [expr {[rule jumper_width] / 2.0}]
+    set step  [expr {[rule jumper_width] + [rule jumper_gap]}]
+
+    # heights from the bottom up: outer line, jumpers, pads, jumpers, outer line
+    set level(bottom_outer) [expr {$bottom + $half}]
+    set level(bottom)       [expr {$level(bottom_outer) + $step}]
+    set origin              [expr {$level(bottom) + $half + [rule jumper_gap] - $by0}]
+    set pad(bottom)         [expr {$origin + $by0}]
+    set pad(top)            [expr {$origin + $ty1}]
+    set level(top)          [expr {$pad(top) + [rule jumper_gap] + $half}]
+    set level(top_outer)    [expr {$level(top) + $step}]
+
+    # segments
+    set xs {}
+    for {set i 1} {$i <= $count} {incr i} {
+        set x [expr {$left + ($sx1 - $sx0) / 2.0 + ($i - 1) * $pitch}]
+        lappend xs $x
+        place [dict get $cell name] FILTER_$i $x $origin 0 0
+        dict set places FILTER_$i [list filter $i]
+    }
+
+    # a jumper overlaps the pad by 0.1
+    set reach(top)    [expr {$pad(top) - 0.1}]
+    set reach(bottom) [expr {$pad(bottom) + 0.1}]
+
+    # jumpers
+    for {set k 1} {$k < $count} {incr k} {
+        set end [expr {$k % 2 ? "bottom" : "top"}]
+        set x0 [lindex $xs [expr {$k - 1}]]
+        set x1 [lindex $xs $k]
+        rise $x0 $reach($end) $level($end)
+        rise $x1 $reach($end) $level($end)
+        paint_rect m1 [expr {$x0 - $half}] [expr {$level($end) - $half}] \
+            [expr {$x1 + $half}] [expr {$level($end) + $half}]
+    }
+
+    # both ends to their spines
+    set last [expr {$count % 2 ? "bottom" : "top"}]
+    set ends [list IBIAS [lindex $xs 0] top $level(top) \
+                   $::didas::stage::filter_net [lindex $xs end] $last $level(${last}_outer)]
+    foreach {net x end line} $ends {
+        rise $x $reach($end) $line
+        set spine [dict get $spines $net]
+        paint_rect m1 [expr {$spine - 0.2}] [expr {$line - $half}] [expr {$x + $half}] [expr {$line + $half}]
+        via1 $spine $line
+        spine_reach $net $line
+    }
+    return [list [expr {[lindex $xs end] + max($half, ($sx1 - $sx0) / 2.0)}] [expr {$level(top_outer) + $half}]]
+}
+
+# Vertical metal 1 of the jumper width at x between two heights
+proc ::refbuf::rise {x from to} {
+    set half [expr {[rule jumper_width] / 2.0}]
+    paint_rect m1 [expr {$x - $half}] [expr {min($from, $to)}] [expr {$x + $half}] [expr {max($from, $to)}]
 }
 
 # ---------------------------------------------------------------- stage
@@ -127,11 +205,11 @@ proc ::refbuf::draw_capacitors {sizing stage y0 xstart width spines} {
 
 proc ::refbuf::stage_plan {sizing stage xstart} {
     set devices  [dict get $sizing stages $stage devices]
-    set topology $::didas::stage::topology
+    set topology [::didas::stage::topology_of $devices]
     set square   [square_width $devices]
     set least    0.0
     dict for {role device} $devices {
-        if {$role ne "comp"} {
+        if {$role ni {comp filter}} {
             set cell [finger [dict get $device model] [dict get $device w] [dict get $device l]]
             set least [expr {max($least, 3 * ([dict get $cell right] - [dict get $cell left] + [rule finger_gap]))}]
         }
@@ -162,8 +240,8 @@ proc ::refbuf::stage_plan {sizing stage xstart} {
 
 proc ::refbuf::draw_stage {sizing stage} {
     start $stage
-    set topology $::didas::stage::topology
     set devices [dict get $sizing stages $stage devices]
+    set topology [::didas::stage::topology_of $devices]
     set order [spine_order $topology]
     lassign [spines $order] spines xstart
     lassign [stage_plan $sizing $stage $xstart] width plan
@@ -174,9 +252,19 @@ proc ::refbuf::draw_stage {sizing stage} {
     set drawn [draw_capacitors $sizing $stage [expr {$y + [rule cap_gap]}] $xstart \
                    [expr {max($width, $right - $xstart)}] $spines]
     set right [expr {max($right, [dict get $drawn right])}]
-    set top [expr {[dict get $drawn top] + [rule edge]}]
+    set top [dict get $drawn top]
 
-    draw_spines $order $spines $top $::didas::stage::ports $::didas::stage::probes
+    # gate line filter, its output labelled for the benches
+    set probes $::didas::stage::probes
+    if {[::didas::stage::filtered $devices]} {
+        lassign [draw_filter $devices {*}[dict get $drawn free] $spines] filter_right filter_top
+        set right [expr {max($right, $filter_right)}]
+        set top [expr {max($top, $filter_top)}]
+        lappend probes $::didas::stage::filter_net
+    }
+    set top [expr {$top + [rule edge]}]
+
+    draw_spines $order $spines $top $::didas::stage::ports $probes
     check_placed [::didas::stage::instances $sizing $stage]
     return [list 0 0 [expr {$right + [rule edge]}] $top]
 }

@@ -120,6 +120,15 @@ set status [catch {
 } message]
 set netlist [file join $extracted dual_refbuf_core.spice]
 
+# The netlist is flat, so the divider's segments are told from those of the
+# VCM stage's gate line filter by their model.
+set divider_model sky130_fd_pr__[dict get $sizing core divider model]
+dict for {stage body} [dict get $sizing stages] {
+    if {[dict exists $body devices filter] && "sky130_fd_pr__[dict get $body devices filter model]" eq $divider_model} {
+        error "the filter of $stage has the divider's model $divider_model, so the segments cannot be told apart"
+    }
+}
+
 test divider-3.1 {signoff extract writes the core, with every divider segment} -body {
     set channel [open $netlist r]
     set text [read $channel]
@@ -127,15 +136,15 @@ test divider-3.1 {signoff extract writes the core, with every divider segment} -
     list $status [regexp -all -line {sky130_fd_pr__res_xhigh_po_0p69} $text]
 } -result [list 0 [expr {2 * $segments + $load + 2}]]
 
-# A copy of the netlist with each resistor line passed through a command.
+# A copy of the netlist with each divider segment passed through a command.
 proc variant {name command} {
-    global netlist work
+    global netlist work divider_model
     set channel [open $netlist r]
     set lines [split [read $channel] \n]
     close $channel
     set result {}
     foreach line $lines {
-        if {[string match -nocase *res_xhigh_po* $line]} {
+        if {[string match -nocase "* $divider_model *" $line]} {
             set line [{*}$command $line]
             if {$line eq ""} { continue }
         }
@@ -203,7 +212,7 @@ foreach corner {ff_hot ss_cold} {
         set channel [open $scaled r]
         set lengths {}
         foreach line [split [read $channel] \n] {
-            if {[string match -nocase *res_xhigh_po* $line]} {
+            if {[string match -nocase "* $divider_model *" $line]} {
                 lappend lengths [regexp -inline -nocase {l=[0-9.]+} $line]
             }
         }

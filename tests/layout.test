@@ -119,6 +119,14 @@ proc shared_centroids {path pairs {axes {x y}}} {
     return [lsort -unique $result]
 }
 
+# Names of the labels of a .mag file
+proc labels {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    lmap {- name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)$} $text] { set name }
+}
+
 set large [file join $root tests cases sizing_large.tcl]
 set didas [file join $root tests cases sizing_didas.tcl]
 
@@ -218,5 +226,44 @@ test layout-2.7 {a stage that the sizing lacks fails and writes no GDS} -body {
 test layout-2.8 {a missing sizing file fails and writes no GDS} -body {
     generate nofile refbuf_stage_vref [file join $work no_such_sizing.tcl]
 } -match glob -result {1 0 {sizing: cannot read file *}}
+
+# ---------------------------------------------------------------- gate line filter
+# The filter's segments stand in the top row of the capacitor array, right
+# of its last finger (30 um MIM fingers, so 15 um from centre to edge), and
+# its output NB is labelled where the stage has a filter only.
+
+test layout-3.1 {the VCM filter segments stand in one row at one pitch right of the top row's last capacitor} -body {
+    set centres [instance_centres [file join $work good refbuf_stage_vcm.mag]]
+    set fingers [dict get [::didas::sizing::read $sizing] stages refbuf_stage_vcm devices filter fingers]
+    set capacitors [dict values [dict filter $centres key COMP_*]]
+    set row [tcl::mathfunc::max {*}[lmap place $capacitors {lindex $place 1}]]
+    set last [tcl::mathfunc::max {*}[lmap place $capacitors {
+        expr {abs([lindex $place 1] - $row) < 0.01 ? [lindex $place 0] : [continue]}
+    }]]
+    set places {}
+    for {set i 1} {$i <= $fingers} {incr i} { lappend places [dict get $centres FILTER_$i] }
+    set heights [lsort -unique [lmap place $places {format %.3f [lindex $place 1]}]]
+    set pitches [lsort -unique [lmap a [lrange $places 0 end-1] b [lrange $places 1 end] {
+        format %.3f [expr {[lindex $b 0] - [lindex $a 0]}]
+    }]]
+    list [dict size [dict filter $centres key FILTER_*]] [llength $heights] [llength $pitches] \
+         [expr {[lindex $places 0 0] > $last + 15.0}] [expr {abs([lindex $heights 0] - $row) < 15.0}]
+} -result [list [dict get [::didas::sizing::read $sizing] stages refbuf_stage_vcm devices filter fingers] 1 1 1 1]
+
+test layout-3.2 {NB is labelled in the filtered VCM stage and not in the VREF stage} -body {
+    lassign [generate plain refbuf_stage_vref $sizing] status written
+    list $status $written [expr {"NB" in [labels [file join $work good refbuf_stage_vcm.mag]]}] \
+         [expr {"NB" in [labels [file join $work plain refbuf_stage_vref.mag]]}] \
+         [dict size [dict filter [instance_centres [file join $work plain refbuf_stage_vref.mag]] key FILTER_*]]
+} -result {0 1 1 0 0}
+
+test layout-3.3 {the one generator draws a filter of two segments given to the VREF stage} -body {
+    lassign [generate filtered refbuf_stage_vref [variant filtered {
+        dict set sizing stages refbuf_stage_vref devices filter {model res_xhigh_po_0p35 w 0.35 l 67.82 fingers 2}
+    }]] status written
+    set path [file join $work filtered refbuf_stage_vref.mag]
+    list $status $written [lsort [dict keys [dict filter [instance_centres $path] key FILTER_*]]] \
+         [expr {"NB" in [labels $path]}]
+} -result {0 1 {FILTER_1 FILTER_2} 1}
 
 cleanupTests

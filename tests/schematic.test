@@ -131,6 +131,23 @@ proc device_key {instance} {
     return $key
 }
 
+# Instances of a stage netlist that carry a multiplier: m= or mult= on a
+# transistor or capacitor, or either other than 1 on a resistor segment.
+proc multiplied_stage_instances {text} {
+    set result {}
+    foreach instance [spice_instances $text] {
+        set segment [string match sky130_fd_pr__res_* [dict get $instance model]]
+        foreach key {m mult} {
+            set value [parameter $instance $key]
+            if {$value ne "" && !($segment && [same_number $value 1])} {
+                lappend result [dict get $instance name]
+                break
+            }
+        }
+    }
+    return $result
+}
+
 # Instances of own subcircuits that carry m= or mult=.
 proc multiplied_own_instances {own files} {
     set result {}
@@ -254,7 +271,8 @@ test schematic-2.1 {instance count per role equals its fingers in both stages} -
     set misses
 } -result {}
 
-test schematic-2.2 {every instance is one nf=1 finger with the W and L of the sizing} -body {
+# A filter segment's width is that of its model, so it carries L alone.
+test schematic-2.2 {every instance is one nf=1 finger or one segment with the W and L of the sizing} -body {
     set misses {}
     foreach stage $stages {
         foreach instance [spice_instances [read_text [file join $fresh $stage.spice]]] {
@@ -262,12 +280,15 @@ test schematic-2.2 {every instance is one nf=1 finger with the W and L of the si
             set device [dict get $sizing stages $stage devices [string tolower $role]]
             set model [dict get $device model]
             set ok [expr {[dict get $instance model] eq "sky130_fd_pr__$model"
-                          && [same_number [parameter $instance w] [dict get $device w]]
                           && [same_number [parameter $instance l] [dict get $device l]]}]
             if {$model eq "cap_mim_m3_1"} {
-                set ok [expr {$ok && [same_number [parameter $instance mf] 1]}]
+                set ok [expr {$ok && [same_number [parameter $instance w] [dict get $device w]]
+                              && [same_number [parameter $instance mf] 1]}]
+            } elseif {[string match res_* $model]} {
+                set ok [expr {$ok && [parameter $instance w] eq "" && [parameter $instance nf] eq ""}]
             } else {
-                set ok [expr {$ok && [parameter $instance nf] eq "1"}]
+                set ok [expr {$ok && [same_number [parameter $instance w] [dict get $device w]]
+                              && [parameter $instance nf] eq "1"}]
             }
             if {!$ok} { lappend misses "$stage [dict get $instance name]" }
         }
@@ -275,13 +296,11 @@ test schematic-2.2 {every instance is one nf=1 finger with the W and L of the si
     set misses
 } -result {}
 
-test schematic-2.3 {the stage netlists carry no m= or mult= at all} -body {
-    lmap stage $stages {
-        set text [read_text [file join $fresh $stage.spice]]
-        if {![regexp -nocase {(^|\s)(m|mult)=} $text]} continue
-        set stage
-    }
-} -result {}
+# The kit's resistor symbol writes mult=1 m=1 on every segment, as the
+# divider's netlist does; any other multiplier in a stage is refused.
+test schematic-2.3 {no transistor or capacitor of the stages carries m= or mult=, no segment more than 1} -body {
+    lmap stage $stages { multiplied_stage_instances [read_text [file join $fresh $stage.spice]] }
+} -result {{} {}}
 
 set own_subcircuits [lmap path [glob -directory $built *.sym] { file rootname [file tail $path] }]
 foreach path [glob -directory $built *.spice] {
@@ -312,6 +331,16 @@ test schematic-2.7 {the symbol pins of each cell in order} -body {
     }
 } -result [list $ports $ports {TOP MID LOAD VSS} {VDD VSS IBIAS IB_VREF IB_VCM} \
                {VDD VSS IBIAS VREF_IN VREF_OUT VCM}]
+
+test schematic-2.8 {the stage multiplier search finds m=1 on a finger and m=2 on a segment} -body {
+    multiplied_stage_instances [join {
+        "XN2_1 D2 G OUT VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=20 nf=1 m=1"
+        "XN2_2 D2 G OUT VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=20 nf=1"
+        "XCOMP_1 G VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 mult=1"
+        "XFILTER_1 IBIAS NB_1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=19.4 mult=1 m=2"
+        "XFILTER_2 NB_1 NB VSS sky130_fd_pr__res_xhigh_po_0p35 L=19.4 mult=1 m=1"
+    } \n]
+} -result {XN2_1 XCOMP_1 XFILTER_1}
 
 # ---------------------------------------------------------------- bad sizing
 
@@ -451,6 +480,95 @@ test schematic-4.3 {xschem gives the models, nets, W, L and nf of the typed netl
     }
     set misses
 } -result {}
+
+# ---------------------------------------------------------------- gate line filter
+# The VCM stage's filter runs from IBIAS through its segments in series to
+# NB, which carries the gates of N3 and N4 alone; the VREF stage has none.
+
+# Instances of a stage netlist whose names start with a prefix
+proc named {text prefix} {
+    lmap instance [spice_instances $text] {
+        expr {[string match ${prefix}_* [dict get $instance name]] ? $instance : [continue]}
+    }
+}
+
+# The nets from IBIAS along the segments, each segment taken once
+proc chain {segments} {
+    set net IBIAS
+    set path [list $net]
+    set left $segments
+    while {[llength $left] > 0} {
+        set next ""
+        foreach segment $left {
+            lassign [dict get $segment nets] a b
+            if {$a eq $net} { set next $b } elseif {$b eq $net} { set next $a } else { continue }
+            set left [lsearch -all -inline -not -exact $left $segment]
+            break
+        }
+        if {$next eq ""} { break }
+        set net $next
+        lappend path $net
+    }
+    return $path
+}
+
+test schematic-5.1 {the VCM filter is a chain of its segments from IBIAS to NB with the body on VSS} -body {
+    set text [read_text [file join $fresh refbuf_stage_vcm.spice]]
+    set segments [named $text XFILTER]
+    set filter [dict get $sizing stages refbuf_stage_vcm devices filter]
+    set path [chain $segments]
+    set bodies [lsort -unique [lmap segment $segments {lindex [dict get $segment nets] 2}]]
+    set lengths [lsort -unique [lmap segment $segments {parameter $segment l}]]
+    list [expr {[llength $segments] == [dict get $filter fingers]}] [expr {[llength $path] - 1}] \
+         [lindex $path 0] [lindex $path end] $bodies [same_number $lengths [dict get $filter l]]
+} -result [list 1 [dict get $sizing stages refbuf_stage_vcm devices filter fingers] IBIAS NB VSS 1]
+
+test schematic-5.2 {NB carries the gates of every N3 and N4 finger of the VCM stage and no other terminal} -body {
+    set devices [dict get $sizing stages refbuf_stage_vcm devices]
+    set gates 0
+    set others {}
+    foreach instance [spice_instances [read_text [file join $fresh refbuf_stage_vcm.spice]]] {
+        set name [dict get $instance name]
+        set nets [dict get $instance nets]
+        if {[string match XFILTER_* $name] || "NB" ni $nets} { continue }
+        if {[regexp {^XN[34]_\d+$} $name] && [lsearch -all $nets NB] eq 1} {
+            incr gates
+        } else {
+            lappend others $name
+        }
+    }
+    list [expr {$gates == [dict get $devices n3 fingers] + [dict get $devices n4 fingers]}] $others
+} -result {1 {}}
+
+test schematic-5.3 {the VREF stage has no filter and no NB, and its N3 and N4 gates are on IBIAS} -body {
+    set text [read_text [file join $fresh refbuf_stage_vref.spice]]
+    set gates [lsort -unique [lmap instance [concat [named $text XN3] [named $text XN4]] {
+        lindex [dict get $instance nets] 1
+    }]]
+    set nets [lsort -unique [concat {*}[lmap instance [spice_instances $text] {dict get $instance nets}]]]
+    list [llength [named $text XFILTER]] [expr {"NB" in $nets}] $gates
+} -result {0 0 IBIAS}
+
+test schematic-5.4 {one generator: a filter given to the VREF stage moves its N3 and N4 gates onto NB} -body {
+    set variant $sizing
+    dict set variant stages refbuf_stage_vref devices filter {model res_xhigh_po_0p35 w 0.35 l 10.0 fingers 2}
+    set instances [::didas::stage::instances $variant refbuf_stage_vref]
+    set result {}
+    foreach instance $instances {
+        if {[dict get $instance role] in {n3 filter} && [dict get $instance index] <= 2} {
+            lappend result [dict get $instance name] [dict get $instance terminals]
+        }
+    }
+    set result
+} -result {N3_1 {V1 NB VSS VSS} N3_2 {V1 NB VSS VSS} FILTER_1 {IBIAS NB_1 VSS} FILTER_2 {NB_1 NB VSS}}
+
+test schematic-5.5 {a filter of one segment runs from IBIAS straight to NB} -body {
+    set variant $sizing
+    dict set variant stages refbuf_stage_vcm devices filter fingers 1
+    lmap instance [::didas::stage::instances $variant refbuf_stage_vcm] {
+        expr {[dict get $instance role] eq "filter" ? [dict get $instance terminals] : [continue]}
+    }
+} -result {{IBIAS NB VSS}}
 
 # ---------------------------------------------------------------- end
 
