@@ -652,37 +652,37 @@ proc decoupling_at {capacitance} {
     ::didas::size::decoupling $context
 }
 
-test size-12.1 {100 pF takes 56 fingers of 30 x 30 um on each output} -body {
+test size-13.1 {100 pF takes 56 fingers of 30 x 30 um on each output} -body {
     set arrays [decoupling_at 100e-12]
     list [dict keys $arrays] [dict get $arrays vref_out] [dict get $arrays vcm]
 } -result {{vref_out vcm} {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56} {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}}
 
-test size-12.2 {exactly 55 fingers' capacitance takes 55, and just past it 56} -body {
+test size-13.2 {exactly 55 fingers' capacitance takes 55, and just past it 56} -body {
     list [dict get [decoupling_at [expr {55 * $finger}]] vref_out fingers] \
          [dict get [decoupling_at [expr {55 * $finger * (1 + 1e-6)}]] vref_out fingers] \
          [dict get [decoupling_at [expr {54 * $finger * (1 + 1e-6)}]] vref_out fingers]
 } -result {55 56 55}
 
-test size-12.3 {a 55-finger array of 99.99 pF is refused against 100 pF} -body {
+test size-13.3 {a 55-finger array of 99.99 pF is refused against 100 pF} -body {
     set array {model cap_mim_m3_1 w 30.0 l 30.0 fingers 55}
     ::didas::size::check_decoupling [context] [dict create vref_out {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56} vcm $array]
 } -returnCodes error -result {size: the decoupling array 'vcm' of 55 fingers gives 99.99 pF at tt, below the 100.00 pF of condition 'decoupling'}
 
-test size-12.4 {the short array is refused in either order, and 56 fingers pass} -body {
+test size-13.4 {the short array is refused in either order, and 56 fingers pass} -body {
     set short {model cap_mim_m3_1 w 30.0 l 30.0 fingers 55}
     set full  {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}
     list [catch {::didas::size::check_decoupling [context] [dict create vref_out $short vcm $full]} message] $message \
          [catch {::didas::size::check_decoupling [context] [dict create vref_out $full vcm $full]}]
 } -result {1 {size: the decoupling array 'vref_out' of 55 fingers gives 99.99 pF at tt, below the 100.00 pF of condition 'decoupling'} 0}
 
-test size-12.5 {a finger reads the kit's area rule at tt, cap-high and cap-low} -body {
+test size-13.5 {a finger reads the kit's area rule at tt, cap-high and cap-low} -body {
     set array {model cap_mim_m3_1 w 30.0 l 30.0 fingers 1}
     lmap {density edge} {2.0e-15 0.15 2.23e-15 0.245 1.78e-15 0.055} {
         format %.3f [expr {1e12 * [::didas::size::array_capacitance $array $density $edge]}]
     }
 } -result {1.818 2.040 1.608}
 
-test size-12.6 {the sizing file of didas size holds both arrays, which read back} -body {
+test size-13.6 {the sizing file of didas size holds both arrays, which read back} -body {
     set path [file join $work decoupling.tcl]
     set channel [open $path w]
     puts -nonewline $channel [::didas::size::sizing_text [dict get $design sizing] datasheet]
@@ -691,9 +691,65 @@ test size-12.6 {the sizing file of didas size holds both arrays, which read back
     list [dict keys $decoupling] [dict get $decoupling vref_out] [dict get $decoupling vcm]
 } -result {{vref_out vcm} {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56} {model cap_mim_m3_1 w 30.0 l 30.0 fingers 56}}
 
-test size-12.7 {the report gives each array at tt, cap-high and cap-low} -body {
+test size-13.7 {the report gives each array at tt, cap-high and cap-low} -body {
     lassign [didas_size $datasheet [list -knobs $record -report [file join $work report.txt]]] status printed
     list $status [regexp -all -line {^  (VREF_OUT|VCM) +56 x 30.0 x 30.0 um +101.81 +114.24 +90.04$} $printed]
 } -result {0 2}
+# ---------------------------------------------------------------- gate line filter
+# Hand resistance of the 0.35 um segment from the card: the body is
+# narrowed to 0.35 - 0.056 - 0.0672 x (0.69 - 0.35) = 0.2712 um, so 19.40 um
+# give 2000 x (19.40 - 0.0592) / 0.2712 = 142,656 ohm and the two heads
+# 2 x 188.2 / (0.2712 + 1.41) = 224 ohm, 142,880 ohm a segment and
+# 7 x 142,880 = 1.0002 Mohm.  Sheet resistance times L / W alone would give
+# 7 x 2000 x 19.40 / 0.35 = 0.776 Mohm.
+
+test size-14.1 {the VCM stage alone has a filter, of 7 segments of 0.35 x 19.40 um} -body {
+    set stages [dict get $design sizing stages]
+    list [dict exists $stages refbuf_stage_vref devices filter] \
+         [dict get $stages refbuf_stage_vcm devices filter]
+} -result {0 {model res_xhigh_po_0p35 w 0.35 l 19.40 fingers 7}}
+
+test size-14.2 {the filter resistance from the card lies within 2 % of 1 Mohm and of the hand figure} -body {
+    set context [context]
+    set filter [dict get $design sizing stages refbuf_stage_vcm devices filter]
+    set total [expr {[dict get $filter fingers] \
+                         * [::didas::resistor::segment [dict get $context resistor] 0.35 [dict get $filter l]]}]
+    list [expr {abs($total / 1e6 - 1) < 0.02}] [expr {abs($total / 1.0002e6 - 1) < 1e-3}]
+} -result {1 1}
+
+# 7 segments of 142,857 ohm need 19.397 um, which rounds up to 19.40 um.
+test size-14.3 {a segment limit of 19.40 um gives 7 segments and one of 19.39 um gives 8} -body {
+    set context [context]
+    set rules $::didas::size::rules
+    set result {}
+    foreach most {19.40 19.39} {
+        dict set ::didas::size::rules segment_most $most
+        lappend result [dict get [::didas::size::filter $context] fingers]
+    }
+    set ::didas::size::rules $rules
+    set result
+} -result {7 8}
+
+test size-14.4 {a segment limit that leaves no body fails} -body {
+    set rules $::didas::size::rules
+    dict set ::didas::size::rules segment_most 0.05
+    set status [catch {::didas::size::filter [context]} message]
+    set ::didas::size::rules $rules
+    list $status $message
+} -result {1 {size: a filter segment of 0.05 um (rule segment_most) has no body}}
+
+# The pole by hand: 1 / (2 pi R C) with C the cgg of the sink operating
+# point times the width of every N3 and N4 finger.
+test size-14.5 {the filter pole is the hand figure and lies below half of 200 kHz} -body {
+    set context [context]
+    set part [dict get $design parts vcm]
+    set devices [dict get $part devices]
+    set figures [::didas::size::filter_pole $context $part]
+    set width [expr {[dict get $devices n3 w] * ([dict get $devices n3 fingers] + [dict get $devices n4 fingers])}]
+    set capacitance [expr {[dict get [dict get $part operating] sink cgg_w] * $width}]
+    set pole [expr {1.0 / (2 * acos(-1) * [dict get $figures resistance] * $capacitance)}]
+    list [expr {abs([dict get $figures pole] / $pole - 1) < 1e-9}] [expr {[dict get $figures pole] < 100e3}] \
+         [expr {[dict get $figures capacitance] > 1e-12 && [dict get $figures capacitance] < 10e-12}]
+} -result {1 1 1}
 
 cleanupTests
