@@ -14,11 +14,13 @@ namespace eval ::didas::size {
     # Lengths are in um.  Every drawn length of a 5 V FET keeps edge_margin
     # from the model bin edges of the tables, and a length chosen on the
     # length_step grid steps up off an edge.
-    # A bias mirror of short channel passes VDD ripple into IBIAS, which the
-    # VCM stage's N3 and N4 copy onto VCM.  The filter of filter_ohm in their
-    # gate line makes a pole near 55 kHz with their gate capacitance of a
-    # few pF, below the 200 kHz row.  segment_most (um) keeps each filter
-    # segment with its heads and jumpers beside one MIM finger of the array.
+    # A bias mirror of short channel passes VDD ripple into IBIAS, which N3
+    # and N4 copy onto the outputs, so that both stages missed the 6 dB of
+    # PSRR margin with such a source before the filter.  The filter of
+    # filter_ohm in the gate line of the stages named in filtered makes a
+    # pole of tens of kHz with their gate capacitance of a few pF, below the
+    # 200 kHz row.  segment_most (um) keeps each filter segment with its
+    # heads and jumpers beside one MIM finger of the array.
     variable rules {
         mirror_ratio     3
         tail_units       {vref 4 vcm 2}
@@ -48,7 +50,7 @@ namespace eval ::didas::size {
         vref_sink_least  4
         current_share    0.85
         comp_most        64
-        filtered         {vcm}
+        filtered         {vref vcm}
         filter_model     res_xhigh_po_0p35
         filter_ohm       1.0e6
         segment_most     20.0
