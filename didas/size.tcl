@@ -1128,10 +1128,45 @@ proc ::didas::size::worst {figures names} {
     return $pick
 }
 
+# The next step of the sink search from the worst residuals tried so far,
+# a dict of units to mV: {close UNITS} at the least passing count whose
+# count one below fails or is the least allowed, else {next UNITS}, up by
+# 15 % from the most tried while nothing passes, down by 25 % while nothing fails below the
+# least passing count, and halfway between them after.  A failing count
+# above the least passing one does not stop the search.
+
+proc ::didas::size::search {tried target least_allowed} {
+    dict for {units residual} $tried {
+        if {![string is entier -strict $units] || ![::didas::sizing::is_number $residual]} {
+            error "size: the sink search holds '$residual' mV at '$units' units, not a whole count and a number"
+        }
+    }
+    set passing [lsort -integer [dict keys [dict filter $tried script {units residual} {expr {$residual <= $target}}]]]
+    set least [lindex $passing 0]
+    set below [lsort -integer [dict keys [dict filter $tried script {units residual} {
+        expr {$residual > $target && ($least eq "" || $units < $least)}
+    }]]]
+    if {$least ne "" && (([llength $below] && $least == [lindex $below end] + 1) || $least <= $least_allowed)} {
+        return [list close $least]
+    }
+    if {$least eq ""} {
+        set most [lindex [lsort -integer [dict keys $tried]] end]
+        return [list next [expr {$most + max(1, int(ceil($most * 0.15)))}]]
+    }
+    if {[llength $below] == 0} {
+        return [list next [expr {max($least_allowed, $least - max(1, int($least * 0.25)))}]]
+    }
+    return [list next [expr {($least + [lindex $below end]) / 2}]]
+}
+
 # Closes the VREF sink current on the worst-corner residual: the least
 # whole number of IBIAS units whose largest residual and level stay under
-# the target, searched both ways from the starting point.  Peaking above
-# its row adds MIM fingers at G before the residual is judged.
+# the target at every corner, while one unit fewer does not, searched both
+# ways from the starting point.  Peaking above its row adds MIM fingers at
+# G before the residual is judged.  The residual is not monotonic in the
+# sink current, and its worst corner moves with it (sf_hot and fs_hot ring
+# at many units, ss_hot recovers too slowly at few), so every design is
+# judged at every corner.
 proc ::didas::size::closure_run {context knobs work corners workers target limits} {
     variable rules
     variable runs
@@ -1140,10 +1175,9 @@ proc ::didas::size::closure_run {context knobs work corners workers target limit
     set peak_limit 1.25
     set tried {}
     set designs 0
-    set most_designs 8
+    set most_designs 12
     set growths 0
     set most_growths 4
-    set settle_corners $corners
     while {1} {
         set design [design $context $knobs]
         set sizing [dict get $design sizing]
@@ -1178,59 +1212,23 @@ growths of the capacitor at G"
             error "size: the closure did not settle within $most_designs designs"
         }
 
-        set settle [simulate $sizing $work settle $settle_corners $workers]
+        set settle [simulate $sizing $work settle $corners $workers]
         set pick [worst $settle {vref_residual_mv vref_level_mv}]
         set residual [dict get $pick value]
         set sink [dict get $knobs vref_sink]
-        dict set tried $sink [list $residual $design $knobs]
+        dict set tried $sink [list $residual $design $knobs $settle $pick]
         lappend log [format "  VREF sink %2d units, C_G %d and %d MIM fingers: worst %s %.4f mV at %s against %.4f mV" \
                          $sink [dict get $sizing stages refbuf_stage_vref devices comp fingers] \
                          [dict get $sizing stages refbuf_stage_vcm devices comp fingers] \
                          [dict get $pick name] $residual [dict get $pick corner] [expr {1e3 * $target}]]
         puts stderr [lindex $log end]
-        if {[llength $settle_corners] > 2} {
-            set ranked {}
-            dict for {corner values} $settle {
-                lappend ranked [list $corner [expr {max([dict get $values vref_residual_mv], [dict get $values vref_level_mv])}]]
-            }
-            set settle_corners [lmap entry [lrange [lsort -real -decreasing -index 1 $ranked] 0 1] {lindex $entry 0}]
-        }
 
-        set passing [lsort -integer [lmap {units entry} $tried {expr {[lindex $entry 0] <= 1e3 * $target ? $units : [continue]}}]]
-        set failing [lsort -integer [lmap {units entry} $tried {expr {[lindex $entry 0] > 1e3 * $target ? $units : [continue]}}]]
-        if {[llength $passing] && (([llength $failing] && [lindex $passing 0] == [lindex $failing end] + 1) \
-                                       || [lindex $passing 0] <= [dict get $rules vref_sink_least])} {
-            # the candidate must hold at every corner, not only the two worst
-            set best [lindex $passing 0]
-            lassign [dict get $tried $best] residual design knobs
-            set full [simulate [dict get $design sizing] $work settle $corners $workers]
-            set pick [worst $full {vref_residual_mv vref_level_mv}]
-            lappend log [format "  VREF sink %2d units at every corner: worst %s %.4f mV at %s" \
-                             $best [dict get $pick name] [dict get $pick value] [dict get $pick corner]]
-            puts stderr [lindex $log end]
-            if {[dict get $pick value] <= 1e3 * $target} {
-                break
-            }
-            dict set tried $best [list [dict get $pick value] $design $knobs]
-            set ranked {}
-            dict for {corner values} $full {
-                lappend ranked [list $corner [expr {max([dict get $values vref_residual_mv], [dict get $values vref_level_mv])}]]
-            }
-            set settle_corners [lmap entry [lrange [lsort -real -decreasing -index 1 $ranked] 0 1] {lindex $entry 0}]
-            set passing [lrange $passing 1 end]
-            set failing [lsort -integer [concat $failing $best]]
-            set sink $best
-            if {[incr designs] > $most_designs} {
-                error "size: the closure did not settle within $most_designs designs"
-            }
-        }
-        if {[llength $passing] == 0} {
-            set next [expr {$sink + max(1, int(ceil($sink * 0.15)))}]
-            if {[llength $failing] && $next <= [lindex $failing end]} { set next [expr {[lindex $failing end] + 1}] }
-        } elseif {[llength $failing] == 0} {
-            set next [expr {max([dict get $rules vref_sink_least], $sink - max(1, int($sink * 0.25)))}]
-        } else {
-            set next [expr {([lindex $passing 0] + [lindex $failing end]) / 2}]
+        lassign [search [dict map {units entry} $tried {lindex $entry 0}] [expr {1e3 * $target}] \
+                     [dict get $rules vref_sink_least]] step next
+        if {$step eq "close"} {
+            set best $next
+            lassign [dict get $tried $best] residual design knobs full pick
+            break
         }
         set total [dict get [currents $context [dict create vref $next vcm [dict get $knobs vcm_sink]]] total]
         if {$total > [dict get $rules current_share] * [dict get $context supply] * (1 + 1e-9)} {

@@ -250,8 +250,10 @@ test layout-3.1 {the VCM filter segments stand in one row at one pitch right of 
          [expr {[lindex $places 0 0] > $last + 15.0}] [expr {abs([lindex $heights 0] - $row) < 15.0}]
 } -result [list [dict get [::didas::sizing::read $sizing] stages refbuf_stage_vcm devices filter fingers] 1 1 1 1]
 
-test layout-3.2 {NB is labelled in the filtered VCM stage and not in the VREF stage} -body {
-    lassign [generate plain refbuf_stage_vref $sizing] status written
+test layout-3.2 {NB is labelled in the filtered VCM stage and not in a VREF stage without a filter} -body {
+    lassign [generate plain refbuf_stage_vref [variant plain {
+        dict unset sizing stages refbuf_stage_vref devices filter
+    }]] status written
     list $status $written [expr {"NB" in [labels [file join $work good refbuf_stage_vcm.mag]]}] \
          [expr {"NB" in [labels [file join $work plain refbuf_stage_vref.mag]]}] \
          [dict size [dict filter [instance_centres [file join $work plain refbuf_stage_vref.mag]] key FILTER_*]]

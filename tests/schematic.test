@@ -560,8 +560,9 @@ test schematic-4.3 {xschem gives the models, nets, W, L and nf of the typed netl
 } -result {}
 
 # ---------------------------------------------------------------- gate line filter
-# The VCM stage's filter runs from IBIAS through its segments in series to
-# NB, which carries the gates of N3 and N4 alone; the VREF stage has none.
+# The filter of each stage runs from IBIAS through its segments in series
+# to NB, which carries the gates of N3 and N4 alone; a stage without a
+# filter has no NB.
 
 # Instances of a stage netlist whose names start with a prefix
 proc named {text prefix} {
@@ -618,8 +619,10 @@ test schematic-5.2 {NB carries the gates of every N3 and N4 finger of the VCM st
     list [expr {$gates == [dict get $devices n3 fingers] + [dict get $devices n4 fingers]}] $others
 } -result {1 {}}
 
-test schematic-5.3 {the VREF stage has no filter and no NB, and its N3 and N4 gates are on IBIAS} -body {
-    set text [read_text [file join $fresh refbuf_stage_vref.spice]]
+test schematic-5.3 {a VREF stage without a filter has no NB, and its N3 and N4 gates are on IBIAS} -body {
+    set variant $sizing
+    dict unset variant stages refbuf_stage_vref devices filter
+    set text [::didas::schematic::spice $variant refbuf_stage_vref variant.tcl]
     set gates [lsort -unique [lmap instance [concat [named $text XN3] [named $text XN4]] {
         lindex [dict get $instance nets] 1
     }]]

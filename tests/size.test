@@ -703,11 +703,11 @@ test size-13.7 {the report gives each array at tt, cap-high and cap-low} -body {
 # 7 x 142,880 = 1.0002 Mohm.  Sheet resistance times L / W alone would give
 # 7 x 2000 x 19.40 / 0.35 = 0.776 Mohm.
 
-test size-14.1 {the VCM stage alone has a filter, of 7 segments of 0.35 x 19.40 um} -body {
+test size-14.1 {both stages have a filter of 7 segments of 0.35 x 19.40 um} -body {
     set stages [dict get $design sizing stages]
-    list [dict exists $stages refbuf_stage_vref devices filter] \
+    list [dict get $stages refbuf_stage_vref devices filter] \
          [dict get $stages refbuf_stage_vcm devices filter]
-} -result {0 {model res_xhigh_po_0p35 w 0.35 l 19.40 fingers 7}}
+} -result {{model res_xhigh_po_0p35 w 0.35 l 19.40 fingers 7} {model res_xhigh_po_0p35 w 0.35 l 19.40 fingers 7}}
 
 test size-14.2 {the filter resistance from the card lies within 2 % of 1 Mohm and of the hand figure} -body {
     set context [context]
@@ -751,5 +751,44 @@ test size-14.5 {the filter pole is the hand figure and lies below half of 200 kH
     list [expr {abs([dict get $figures pole] / $pole - 1) < 1e-9}] [expr {[dict get $figures pole] < 100e3}] \
          [expr {[dict get $figures capacitance] > 1e-12 && [dict get $figures capacitance] < 10e-12}]
 } -result {1 1 1}
+
+# ---------------------------------------------------------------- sink search
+# Worst residuals in mV against a target of 0.3488 mV.  The residual is not
+# monotonic in the sink current: many units ring at sf_hot and fs_hot.
+
+set target 0.3488
+
+test size-15.1 {a first count that passes steps down by a quarter} -body {
+    ::didas::size::search {18 0.2535} $target 4
+} -result {next 14}
+
+test size-15.2 {while nothing passes the count rises by 15 % from the most tried} -body {
+    list [::didas::size::search {18 0.5} $target 4] [::didas::size::search {21 0.4 18 0.5} $target 4] \
+         [::didas::size::search {18 0.5 21 0.4} $target 4]
+} -result {{next 21} {next 25} {next 25}}
+
+test size-15.3 {the least passing count closes once one unit fewer fails, in either order} -body {
+    list [::didas::size::search {18 0.2535 14 0.4908 16 0.15 15 0.3596} $target 4] \
+         [::didas::size::search {15 0.3596 16 0.15 14 0.4908 18 0.2535} $target 4]
+} -result {{close 16} {close 16}}
+
+test size-15.4 {a failing count above the least passing one does not stop the search} -body {
+    list [::didas::size::search {18 0.5 14 0.2 11 0.9} $target 4] \
+         [::didas::size::search {11 0.9 14 0.2 18 0.5 12 0.4 13 0.3} $target 4]
+} -result {{next 12} {close 13}}
+
+test size-15.5 {a residual at the target passes and one just past it fails} -body {
+    list [::didas::size::search {13 0.3488 12 0.34881} $target 4] \
+         [::didas::size::search {13 0.34881 14 0.3488} $target 4]
+} -result {{close 13} {close 14}}
+
+test size-15.6 {the least allowed count closes when it passes} -body {
+    list [::didas::size::search {4 0.3 6 0.2} $target 4] [::didas::size::search {5 0.3} $target 4]
+} -result {{close 4} {next 4}}
+
+test size-15.7 {a garbled residual or count fails} -body {
+    list [catch {::didas::size::search {18 abc} $target 4} one] $one \
+         [catch {::didas::size::search {1.5 0.2} $target 4} two] $two
+} -result {1 {size: the sink search holds 'abc' mV at '18' units, not a whole count and a number} 1 {size: the sink search holds '0.2' mV at '1.5' units, not a whole count and a number}}
 
 cleanupTests

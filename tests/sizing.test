@@ -272,11 +272,11 @@ test sizing-5.12 {a non-numeric array length fails} -body {
 # The gate line filter is an optional role: a string of equal res_xhigh_po
 # segments, fingers being their count in series.
 
-test sizing-6.1 {the built sizing filters the VCM stage and not the VREF stage} -body {
+test sizing-6.1 {the built sizing filters both stages} -body {
     set read [::didas::sizing::read $sizing_file]
     list [dict get $read stages refbuf_stage_vcm devices filter model] \
-         [dict exists $read stages refbuf_stage_vref devices filter]
-} -result {res_xhigh_po_0p35 0}
+         [dict get $read stages refbuf_stage_vref devices filter model]
+} -result {res_xhigh_po_0p35 res_xhigh_po_0p35}
 
 test sizing-6.2 {a filter of the 0.69 um resistor on the VREF stage passes} -body {
     device [read_variant {
