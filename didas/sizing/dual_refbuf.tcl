@@ -13,71 +13,73 @@ stages {
     refbuf_stage_vref {
         input 1.0
         devices {
-            bias_in      {model nfet_g5v0d10v5  w 7.0   l 14.0  fingers 1}
-            bias_p       {model nfet_g5v0d10v5  w 7.0   l 14.0  fingers 1}
-            bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
-            bias_pc      {model nfet_g5v0d10v5  w 7.0   l 14.0  fingers 1}
-            bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.0   fingers 1}
-            bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
-            bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 8.0   fingers 1}
-            bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
-            bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.0   fingers 1}
-            bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 8.0   fingers 1}
-            tail         {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 4}
-            pair_fb      {model pfet_g5v0d10v5  w 24.0  l 8.0   fingers 9}
-            pair_in      {model pfet_g5v0d10v5  w 24.0  l 8.0   fingers 9}
-            load_fb      {model nfet_g5v0d10v5  w 14.0  l 16    fingers 2}
-            load_in      {model nfet_g5v0d10v5  w 14.0  l 16    fingers 2}
-            sink_fb      {model nfet_g5v0d10v5  w 14.0  l 16    fingers 6}
-            sink_in      {model nfet_g5v0d10v5  w 14.0  l 16    fingers 6}
-            ncas_fb      {model nfet_g5v0d10v5  w 4.0   l 1.0   fingers 6}
-            ncas_in      {model nfet_g5v0d10v5  w 4.0   l 1.0   fingers 6}
-            mirror_ref   {model pfet_g5v0d10v5  w 21.5  l 14.0  fingers 2}
-            mirror_out   {model pfet_g5v0d10v5  w 21.5  l 14.0  fingers 2}
-            pcas_ref     {model pfet_g5v0d10v5  w 4.0   l 1.0   fingers 6}
-            pcas_out     {model pfet_g5v0d10v5  w 4.0   l 1.0   fingers 6}
-            n1           {model nfet_g5v0d10v5  w 20.5  l 8.0   fingers 4}
-            n2           {model nfet_g5v0d10v5  w 20.5  l 8.0   fingers 13}
-            n3           {model nfet_g5v0d10v5  w 7.0   l 14.0  fingers 4}
-            n4           {model nfet_g5v0d10v5  w 7.0   l 14.0  fingers 13}
-            cas1         {model nfet_g5v0d10v5  w 20.5  l 1.0   fingers 4}
-            cas2         {model nfet_g5v0d10v5  w 44.5  l 1.0   fingers 6}
-            comp         {model cap_mim_m3_1    w 30.0  l 30.0  fingers 21}
+            bias_in      {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 1}
+            bias_p       {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 1}
+            bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
+            bias_pc      {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 1}
+            bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.5   fingers 1}
+            bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
+            bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
+            bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
+            bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.5   fingers 1}
+            bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
+            tail         {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 4}
+            pair_fb      {model pfet_g5v0d10v5  w 25.0  l 9.0   fingers 8}
+            pair_in      {model pfet_g5v0d10v5  w 25.0  l 9.0   fingers 8}
+            load_fb      {model nfet_g5v0d10v5  w 15.5  l 16.0  fingers 2}
+            load_in      {model nfet_g5v0d10v5  w 15.5  l 16.0  fingers 2}
+            sink_fb      {model nfet_g5v0d10v5  w 15.5  l 16.0  fingers 6}
+            sink_in      {model nfet_g5v0d10v5  w 15.5  l 16.0  fingers 6}
+            ncas_fb      {model nfet_g5v0d10v5  w 4.0   l 1.2   fingers 6}
+            ncas_in      {model nfet_g5v0d10v5  w 4.0   l 1.2   fingers 6}
+            mirror_ref   {model pfet_g5v0d10v5  w 22.5  l 14.0  fingers 2}
+            mirror_out   {model pfet_g5v0d10v5  w 22.5  l 14.0  fingers 2}
+            pcas_ref     {model pfet_g5v0d10v5  w 4.0   l 1.2   fingers 6}
+            pcas_out     {model pfet_g5v0d10v5  w 4.0   l 1.2   fingers 6}
+            n1           {model nfet_g5v0d10v5  w 17.5  l 9.0   fingers 4}
+            n2           {model nfet_g5v0d10v5  w 17.5  l 9.0   fingers 15}
+            n3           {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 4}
+            n4           {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 15}
+            cas1         {model nfet_g5v0d10v5  w 17.5  l 1.2   fingers 4}
+            cas2         {model nfet_g5v0d10v5  w 44.0  l 1.2   fingers 6}
+            comp         {model cap_mim_m3_1    w 30.0  l 30.0  fingers 18}
+            filter       {model res_xhigh_po_0p35 w 0.35  l 19.40 fingers 7}
         }
     }
     refbuf_stage_vcm {
         input 0.5
         devices {
-            bias_in      {model nfet_g5v0d10v5  w 8.0   l 16    fingers 1}
-            bias_p       {model nfet_g5v0d10v5  w 8.0   l 16    fingers 1}
-            bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
-            bias_pc      {model nfet_g5v0d10v5  w 8.0   l 16    fingers 1}
-            bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.0   fingers 1}
-            bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
-            bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 8.0   fingers 1}
-            bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 1}
-            bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.0   fingers 1}
-            bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 8.0   fingers 1}
-            tail         {model pfet_g5v0d10v5  w 4.0   l 2.0   fingers 2}
-            pair_fb      {model pfet_g5v0d10v5  w 25.0  l 8.0   fingers 14}
-            pair_in      {model pfet_g5v0d10v5  w 25.0  l 8.0   fingers 14}
-            load_fb      {model nfet_g5v0d10v5  w 21.5  l 16    fingers 3}
-            load_in      {model nfet_g5v0d10v5  w 21.5  l 16    fingers 3}
-            sink_fb      {model nfet_g5v0d10v5  w 21.5  l 16    fingers 9}
-            sink_in      {model nfet_g5v0d10v5  w 21.5  l 16    fingers 9}
-            ncas_fb      {model nfet_g5v0d10v5  w 4.0   l 1.0   fingers 3}
-            ncas_in      {model nfet_g5v0d10v5  w 4.0   l 1.0   fingers 3}
-            mirror_ref   {model pfet_g5v0d10v5  w 22.0  l 16    fingers 5}
-            mirror_out   {model pfet_g5v0d10v5  w 22.0  l 16    fingers 5}
-            pcas_ref     {model pfet_g5v0d10v5  w 4.0   l 1.0   fingers 3}
-            pcas_out     {model pfet_g5v0d10v5  w 4.0   l 1.0   fingers 3}
-            n1           {model nfet_g5v0d10v5  w 24.5  l 8.0   fingers 8}
-            n2           {model nfet_g5v0d10v5  w 24.5  l 8.0   fingers 12}
-            n3           {model nfet_g5v0d10v5  w 8.0   l 16    fingers 4}
-            n4           {model nfet_g5v0d10v5  w 8.0   l 16    fingers 6}
-            cas1         {model nfet_g5v0d10v5  w 24.5  l 1.0   fingers 8}
-            cas2         {model nfet_g5v0d10v5  w 49.0  l 1.0   fingers 6}
+            bias_in      {model nfet_g5v0d10v5  w 8.0   l 16.0  fingers 1}
+            bias_p       {model nfet_g5v0d10v5  w 8.0   l 16.0  fingers 1}
+            bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
+            bias_pc      {model nfet_g5v0d10v5  w 8.0   l 16.0  fingers 1}
+            bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.5   fingers 1}
+            bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
+            bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
+            bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
+            bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.5   fingers 1}
+            bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
+            tail         {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 2}
+            pair_fb      {model pfet_g5v0d10v5  w 24.0  l 9.0   fingers 13}
+            pair_in      {model pfet_g5v0d10v5  w 24.0  l 9.0   fingers 13}
+            load_fb      {model nfet_g5v0d10v5  w 21.5  l 16.0  fingers 3}
+            load_in      {model nfet_g5v0d10v5  w 21.5  l 16.0  fingers 3}
+            sink_fb      {model nfet_g5v0d10v5  w 21.5  l 16.0  fingers 9}
+            sink_in      {model nfet_g5v0d10v5  w 21.5  l 16.0  fingers 9}
+            ncas_fb      {model nfet_g5v0d10v5  w 4.0   l 1.2   fingers 3}
+            ncas_in      {model nfet_g5v0d10v5  w 4.0   l 1.2   fingers 3}
+            mirror_ref   {model pfet_g5v0d10v5  w 22.0  l 16.0  fingers 5}
+            mirror_out   {model pfet_g5v0d10v5  w 22.0  l 16.0  fingers 5}
+            pcas_ref     {model pfet_g5v0d10v5  w 4.0   l 1.2   fingers 3}
+            pcas_out     {model pfet_g5v0d10v5  w 4.0   l 1.2   fingers 3}
+            n1           {model nfet_g5v0d10v5  w 22.0  l 9.0   fingers 8}
+            n2           {model nfet_g5v0d10v5  w 22.0  l 9.0   fingers 12}
+            n3           {model nfet_g5v0d10v5  w 8.0   l 16.0  fingers 4}
+            n4           {model nfet_g5v0d10v5  w 8.0   l 16.0  fingers 6}
+            cas1         {model nfet_g5v0d10v5  w 22.0  l 1.2   fingers 8}
+            cas2         {model nfet_g5v0d10v5  w 44.0  l 1.2   fingers 6}
             comp         {model cap_mim_m3_1    w 30.0  l 30.0  fingers 26}
+            filter       {model res_xhigh_po_0p35 w 0.35  l 19.40 fingers 7}
         }
     }
 }
@@ -85,18 +87,18 @@ core {
     divider {
         model     res_xhigh_po_0p69
         w         0.69
-        l         165.87
-        segments  26
+        l         143.75
+        segments  30
         dummies   1
         load      16
     }
     bypass {model cap_mim_m3_1 w 30.0 l 30.0 fingers 6}
     bias {
-        share_in     {model nfet_g5v0d10v5  w 7.0   l 14.0  fingers 1}
-        share_n      {model nfet_g5v0d10v5  w 7.0   l 14.0  fingers 1}
-        share_pdiode {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
-        share_vref   {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
-        share_vcm    {model pfet_g5v0d10v5  w 16.0  l 8.0   fingers 1}
+        share_in     {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 1}
+        share_n      {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 1}
+        share_pdiode {model pfet_g5v0d10v5  w 16.0  l 9.0   fingers 1}
+        share_vref   {model pfet_g5v0d10v5  w 16.0  l 9.0   fingers 1}
+        share_vcm    {model pfet_g5v0d10v5  w 16.0  l 9.0   fingers 1}
     }
 }
 decoupling {
