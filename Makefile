@@ -160,7 +160,8 @@ $(VENV)/bin/cace:
 test: all cace
 	tclsh tests/all.tcl
 
-# The closure at 9 and 10 bits, about an hour on 8 cores; not run in CI.
+# The closure at 9 and 10 bits on the top cell (90 and 108 ngspice runs in
+# the working checkout); not run in CI.
 test-slow: tables pelgrom
 	tclsh tests/all.tcl -directory tests/slow
 

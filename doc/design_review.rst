@@ -5,15 +5,19 @@ Design review table of the dual reference buffer
 -------
 
 This table follows every finding of the design review of the architecture,
-every case of its second review, every finding of its third review and
-every item of the reliability probe of the landed release. Each entry gives the failing case, its
+every case of its second review, every finding of its third review, every
+item of the reliability probe of the landed release, and the findings of
+the fourth review and of the review of the signed-off core that this
+release repairs (section 6). Each entry gives the failing case, its
 severity, the fix and the test or run that covers it. Where the covering part
 is not built yet, the entry names that part, and the part stands in
 signoff/pending until it exists. A figure quoted below names the run that made
 it. The CI run is ``bash .ci/run`` on a clean clone of this release, whose
 sign-off step is ``signoff run signoff/dual_refbuf.toml`` on the extracted
 core netlist at the nine corners, with 40 mismatch samples at tt for the
-offset rows.
+offset rows. The figures of sections 2 to 5 come from the CI runs of the
+releases that built those fixes, before the sizing was closed again on the
+top cell; section 6 gives the figures of this release.
 
 The severities are used as follows.
 
@@ -116,11 +120,14 @@ The findings of the first review are listed below by number.
        2^-(N+1) x VREF_IN / m and a fixed margin m.
      - tests/slow/closure.test runs the closure at 9 and 10 bits (``make
        test-slow``), which CI does not run; the closure of the sizing of
-       this release is the 10-bit case (0.217 mV at ss_hot against
-       0.349 mV). The 9-bit case is a listed miss: in its run in the
-       working checkout the closure stopped at 12 units with 0.432 mV,
-       because 11 units read 0.699 mV against the 0.698 mV target, so
-       whole IBIAS units are too coarse a step to save the fault.
+       this release is the 10-bit case on the top cell's schematic
+       (0.280 mV at ss_hot against 0.349 mV). The 9-bit case is a listed
+       miss: in its run in the working checkout (``didas size`` with
+       -closure on a 9-bit copy of the datasheet, 108 ngspice runs in
+       711 s with 3 workers) the closure stopped at 14 units with
+       0.491 mV at ss_hot, because 13 units read 0.759 mV against the
+       0.698 mV target, so whole IBIAS units are too coarse a step to
+       save the fault.
        The fault entry (didas:fault:settle_9bit) is not written and stands
        in signoff/pending.
    * - 6

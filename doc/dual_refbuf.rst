@@ -22,11 +22,11 @@ mid-point carries a MIM bypass capacitor. Because the divider current flows
 in N1 and not in N2, VREF_OUT carries a matching load of R_div/k from the same
 segments, and N2 then carries k times the divider current at every resistor
 corner and temperature. A bias branch shares the one IBIAS input between both
-stages. In the VCM stage the gates of N3 and N4 (net NB) are fed from the
+stages. In each stage the gates of N3 and N4 (net NB) are fed from the
 IBIAS diode through about 1 Mohm of res_xhigh_po_0p35, which forms a pole
-with their gate capacitance near 55 kHz. It keeps the VDD ripple that a bias
-mirror of short channel passes into IBIAS off VCM at 200 kHz. The VREF stage
-keeps the gates of its N3 and N4 on IBIAS. Every device is a kit device
+with their gate capacitance of 40 kHz to 55 kHz. It keeps the VDD ripple
+that a bias mirror of short channel passes into IBIAS off both outputs at
+200 kHz. Every device is a kit device
 (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69, res_xhigh_po_0p35 and
 cap_mim_m3_1).
 
@@ -98,16 +98,16 @@ the mean plus and minus 3 sigma at tt.
 ==================  ======================================  ==============  ==============  ==========  =========
 Row                 Figure                                  Limit           Worst           Where       Status
 ==================  ======================================  ==============  ==============  ==========  =========
-vref_offset         VREF_OUT - VREF_IN, 40 samples          -3 to 3 mV      1.95 mV         tt          met
-vref_offset_pvt     VREF_OUT - VREF_IN                      -3 to 3 mV      -0.193 mV       ss_cold     met
+vref_offset         VREF_OUT - VREF_IN, 40 samples          -3 to 3 mV      -2.31 mV        tt          met
+vref_offset_pvt     VREF_OUT - VREF_IN                      -3 to 3 mV      -0.140 mV       ss_cold     met
 vcm_error           VCM - VREF_OUT/2, 40 samples            -3 to 3 mV      2.35 mV         tt          met
-vcm_error_pvt       VCM - VREF_OUT/2                        -3 to 3 mV      0.106 mV        ff_hot      met
-vref_ota_gain       VREF OTA gain at 1 Hz in the loop       >= 60 dB        66.84 dB        sf_hot      met
-vcm_ota_gain        VCM OTA gain at 1 Hz in the loop        >= 60 dB        90.09 dB        sf_hot      met
-vref_settle         VREF_OUT residual from 2 us             <= 0.49 mV      0.239 mV        ss_hot      met
-vref_psrr_200k      VREF_OUT over VDD at 200 kHz            <= -40 dB       -49.16 dB       ss_hot      met
-vcm_psrr_200k       VCM over VDD at 200 kHz                 <= -40 dB       -44.60 dB       ff_cold     met
-supply_current      current from VDD, bias included         <= 80 uA        67.46 uA        ff_hot      met
+vcm_error_pvt       VCM - VREF_OUT/2                        -3 to 3 mV      0.095 mV        ff_hot      met
+vref_ota_gain       VREF OTA gain at 1 Hz in the loop       >= 60 dB        71.44 dB        sf_hot      met
+vcm_ota_gain        VCM OTA gain at 1 Hz in the loop        >= 60 dB        92.31 dB        fs_cold     met
+vref_settle         VREF_OUT residual from 2 us             <= 0.49 mV      0.113 mV        ff_cold     met
+vref_psrr_200k      VREF_OUT over VDD at 200 kHz            <= -40 dB       -49.39 dB       fs_hot      met
+vcm_psrr_200k       VCM over VDD at 200 kHz                 <= -40 dB       -45.31 dB       ff_cold     met
+supply_current      current from VDD, bias included         <= 80 uA        69.08 uA        ff_hot      met
 ==================  ======================================  ==============  ==============  ==========  =========
 
 The stretch rows are printed and gate nothing. They are listed below.
@@ -115,13 +115,13 @@ The stretch rows are printed and gate nothing. They are listed below.
 ==================  ======================================  ==============  ==============  ==========  ============
 Row                 Figure                                  Limit           Worst           Where       Status
 ==================  ======================================  ==============  ==============  ==========  ============
-vref_psrr_dc        VREF_OUT over VDD at DC                 <= -60 dB       -66.95 dB       sf_hot      met
-vcm_psrr_dc         VCM over VDD at DC                      <= -60 dB       -71.98 dB       sf_hot      met
-vref_noise          VREF_OUT noise, 1 Hz to 200 kHz         <= 100 uV       28.89 uV        ss_hot      met
-vcm_noise           VCM noise, 1 Hz to 200 kHz              <= 100 uV       41.58 uV        ff_hot      met
-vcm_settle          VCM residual from 2 us, worse load      <= 0.49 mV      3.42 mV         sf_hot      unmet
-vref_offset_loaded  final VREF_OUT - VREF_IN under load     -3 to 3 mV      -0.192 mV       ss_cold     met
-core_area           core cell without decoupling            <= 100000 um2   264928 um2      core        unmet
+vref_psrr_dc        VREF_OUT over VDD at DC                 <= -60 dB       -71.83 dB       sf_hot      met
+vcm_psrr_dc         VCM over VDD at DC                      <= -60 dB       -76.71 dB       sf_hot      met
+vref_noise          VREF_OUT noise, 1 Hz to 200 kHz         <= 100 uV       27.89 uV        sf_hot      met
+vcm_noise           VCM noise, 1 Hz to 200 kHz              <= 100 uV       35.86 uV        ff_hot      met
+vcm_settle          VCM residual from 2 us, worse load      <= 0.49 mV      3.47 mV         sf_hot      unmet
+vref_offset_loaded  final VREF_OUT - VREF_IN under load     -3 to 3 mV      -0.139 mV       ss_cold     met
+core_area           core cell without decoupling            <= 100000 um2   277131 um2      core        unmet
 ==================  ======================================  ==============  ==============  ==========  ============
 
 The project adds the binding rows below in signoff/dual_refbuf.toml. The first
@@ -131,18 +131,26 @@ peaking to about 60 degrees of phase margin.
 ==================  ======================================  ==============  ==============  ==========  =========
 Row                 Figure                                  Limit           Worst           Where       Status
 ==================  ======================================  ==============  ==============  ==========  =========
-vref_level          VREF_OUT - idle from 2 us, varied load  <= 0.49 mV      0.240 mV        ss_hot      met
-vref_peak           peaking of V1 over VREF_IN              <= 1.25 dB      0.509 dB        ff_cold     met
-vcm_peak            peaking of V1 over MID                  <= 1.25 dB      0.933 dB        ff_cold     met
+vref_level          VREF_OUT - idle from 2 us, varied load  <= 0.49 mV      0.111 mV        ff_cold     met
+vref_peak           peaking of V1 over VREF_IN              <= 1.25 dB      1.023 dB        ff_cold     met
+vcm_peak            peaking of V1 over MID                  <= 1.25 dB      0.762 dB        ff_cold     met
 ==================  ======================================  ==============  ==============  ==========  =========
 
-Every binding row is met. The 40 samples at tt give a mean of 0.08 mV and a
-sigma of 0.63 mV for VREF_OUT, and a mean of 0.10 mV and a sigma of 0.75 mV
+Every binding row is met. The 40 samples at tt give a mean of -0.02 mV and a
+sigma of 0.77 mV for VREF_OUT, and a mean of 0.11 mV and a sigma of 0.75 mV
 for VCM, read off the least and greatest figures of the run. Two stretch
 rows are unmet. The VCM stage, sized
 for its offset and PSRR rows with 6 uA in N4 and a loop that crosses at about
 90 to 150 kHz, recovers a load at 1.0 V too slowly, and the matched devices
-and the 47 MIM fingers at G make the core 2.6 times the area row.
+and the 44 MIM fingers at G make the core 2.8 times the area row.
+
+The psrr bench feeds IBIAS from a pfet_g5v0d10v5 mirror on VDD for the
+binding rows. The project's configuration adds two stretch rows with an
+ideal IBIAS source in its place, vref_psrr_200k_ideal and
+vcm_psrr_200k_ideal, which gave -50.07 dB (ss_hot) and -45.94 dB (ff_cold)
+against -40 dB. Every bench of the sign-off still holds the ideal 100 pF on
+each output. With 112.2 pF, the value of the arrays at the cap-high corner
+of ss_hot, tests/decoupling.test gives @SSHOT@ on the extracted core.
 
 5 Benches
 ---------
@@ -440,24 +448,35 @@ compares each of those views with its committed copy
 - The capacitor at G is set so that the loop crosses at no more than the
   inverse of the sum of the non-dominant time constants (the load node,
   the mirror node and V1), and it is made of 30 um x 30 um MIM fingers.
-- The gate line filter of the VCM stage is made of the fewest equal
-  res_xhigh_po_0p35 segments, none longer than 20 um, that give 1 Mohm. The
-  length of each comes from the model card with its effective width and
-  heads, because below 0.69 um the card narrows the body (7 segments of
-  19.40 um). The report gives the pole with the gate capacitance of N3 and
-  N4 from the tables. The segments stand in the top row of the capacitor
-  array, right of its last finger.
+- The gate line filter of N3 and N4 in each stage is made of the fewest
+  equal res_xhigh_po_0p35 segments, none longer than 20 um, that give
+  1 Mohm. The length of each comes from the model card with its effective
+  width and heads, because below 0.69 um the card narrows the body (7
+  segments of 19.40 um). The report gives the pole with the gate
+  capacitance of N3 and N4 from the tables (40.5 kHz in the VREF stage and
+  54.6 kHz in the VCM stage at tt). The segments stand in the top row of
+  the capacitor array, right of its last finger.
+- The decoupling on each output is the fewest 30 um x 30 um MIM fingers
+  whose capacitance at tt, as the kit's model reads it (2 fF/um2 x
+  (W + 0.15 um) x (L + 0.15 um)), is at least the datasheet's decoupling
+  condition of 100 pF. 55 fingers read 99.99 pF, so each array has 56
+  (101.8 pF at tt, 114.2 pF at cap-high and 90.0 pF at cap-low).
 - The current budget holds the branches at 85 % of the supply_current row,
   because the extracted core draws about 7 % to 10 % more than the design
   currents at ff_hot. A datasheet with 20 uA of supply ends with a message
   naming supply_current and writes no sizing file.
-- The closure (``make closure``) simulates the schematic at the nine
-  corners. The ota bench's peaking above 1.25 dB grows the capacitor at G,
-  and the VREF sink current moves from the f_ug-rule point (43 units,
-  clipped to the 18 that the current budget allows) to the least whole
-  number of units whose worst residual and level against idle stay under
-  2^-(N+1) x VREF_IN / m, with m = 1.4 (0.349 mV). The psrr bench then
-  must show 6 dB of margin on both rows.
+- The closure (``make closure``) simulates the schematic of the top cell
+  with the benches of benches/top/ at the nine corners, so that the
+  decoupling arrays and the DAC load move with the capacitor corner and
+  IBIAS comes from a pfet_g5v0d10v5 mirror on VDD. The ota bench's peaking
+  above 1.25 dB grows the capacitor at G. The VREF sink current then moves
+  from the f_ug-rule point (44 units, clipped to the 18 that the current
+  budget allows) to the least whole number of units whose worst residual
+  and level against idle stay under 2^-(N+1) x VREF_IN / m at every
+  corner, with m = 1.4 (0.349 mV), while one unit fewer does not. Every
+  design is judged at every corner, because the worst corner moves with
+  the sink current. The psrr bench then must show 6 dB of margin on both
+  rows with the mirror.
 
 The offset split of the sizing of this release is listed below (sigma in mV
 at tt, from build/didas/size.txt of the run of ``make`` in the working
@@ -466,28 +485,49 @@ checkout).
 ================================  ===========  ===========
 Term                              VREF_OUT     VCM
 ================================  ===========  ===========
-input pair                        0.405        0.321
-NMOS load mirror                  0.418        0.386
-PMOS output mirror                0.240        0.256
-followers N1 and N2               0.366        0.268
-sinks N3 and N4                   0.270        0.234
-divider halves                    -            0.337
-half of the VREF follower terms   -            0.227
-sigma                             0.777        0.780
-\|mean\| + 3.8 x sigma            2.97 mV      2.98 mV
+input pair                        0.401        0.321
+NMOS load mirror                  0.415        0.386
+PMOS output mirror                0.239        0.256
+followers N1 and N2               0.371        0.268
+sinks N3 and N4                   0.275        0.234
+divider halves                    -            0.334
+half of the VREF follower terms   -            0.231
+sigma                             0.776        0.780
+\|mean\| + 3.8 x sigma            2.96 mV      2.98 mV
 ================================  ===========  ===========
 
-The closure of this release (``make closure JOBS=4`` in the working
-checkout, 98 ngspice runs in 1005 s with 4 workers on a shared 8-core
-machine, recorded with its run count in didas/sizing/closure.tcl) grew the
-capacitor at G to 21 MIM fingers in the VREF stage and 26 in the VCM stage
-(peaking of 2.71 dB and 1.93 dB at ff_cold before), then tried 18, 14, 11,
-12 and 13 VREF sink units. 13 units gave a worst level against idle of
-0.217 mV at ss_hot over all nine corners, and 12 units 0.432 mV. The
-residual does not fall monotonically with the sink current (0.275 mV at 18
-units against 0.073 mV at 14), so the closure checks its result at every
-corner. The psrr bench then gave -53.3 dB (VREF_OUT, ff_hot) and -47.4 dB
-(VCM, ff_cold) on the schematic. The branches sum to 63 uA.
+The closure is compared below before and after it moved onto the top
+cell. Before, it ran the core with an ideal 100 pF on each output, an
+ideal 5.12 pF DAC load and an ideal IBIAS source (``make closure JOBS=4``
+of the previous release, 98 ngspice runs in 1005 s with 4 workers on a
+shared 8-core machine). After, it runs the top cell's schematic with the
+two MIM arrays, MIM DAC loads and the mirror source (``make closure
+JOBS=5`` in the working checkout of this release, 90 ngspice runs in 387 s
+with 5 workers on a shared 8-core machine, recorded with its run count in
+didas/sizing/closure.tcl). The sizing itself also changed in between (no
+length on a model bin edge, and the gate line filters).
+
+==================================  ========================  ========================
+Figure                              Before                    After
+==================================  ========================  ========================
+MIM fingers at G, VREF and VCM      21 and 26                 18 and 26
+VREF sink units tried               18, 14, 11, 12, 13        18, 14, 16, 15
+closed at                           13 units                  15 units
+worst residual or level             0.217 mV (ss_hot)         0.280 mV (ss_hot)
+one unit fewer                      0.432 mV (ss_hot)         0.491 mV (ss_hot)
+VREF PSRR at 200 kHz                -53.3 dB (ff_hot, ideal)  -52.0 dB (ff_hot, mirror)
+VCM PSRR at 200 kHz                 -47.4 dB (ff_cold, ideal) -46.7 dB (ff_hot, mirror)
+same with an ideal IBIAS source     -                         -65.6 dB and -58.0 dB
+branches of the current budget      63 uA                     65 uA
+==================================  ========================  ========================
+
+The residual is not monotonic in the sink current. At 18 units the worst
+corner is sf_hot (0.254 mV, ringing), and from 15 units down it is ss_hot,
+where N2 recovers too slowly. The closure judges settling and the level
+against idle with the margin m, the peaking at its row and the PSRR with
+6 dB of margin. The offsets are held by the sizing's rule of
+\|mean\| + 3.8 x sigma, and the OTA gain and the supply current are judged
+by sign-off on the extracted core.
 
 The cascodes of each OTA (ncas and pcas) carry 1 uA a finger at any tail
 current, so that the wide-swing mirrors keep their VDS. With three fingers

@@ -51,13 +51,14 @@ test decoupling-1.2 {residual and level against idle at most 0.49 mV at ss_hot w
 
 # ---------------------------------------------------------------- the case is live
 # The droop follows charge sharing, 1.0 V x 5.12 pF / (112.2 pF + 5.12 pF)
-# = 43.6 mV, less the pin's own capacitance.  Within 4 % it excludes the
-# 48.7 mV of 100 pF, so the run took the corner's decoupling.
+# = 43.6 mV, less about 4 % for the pin's own capacitance.  Within 5 % it
+# excludes the 46.8 mV that the extracted core reads with 100 pF, so the run
+# took the corner's decoupling.
 
-test decoupling-1.3 {the droop is that of 112.2 pF within 4 %} -body {
+test decoupling-1.3 {the droop is that of 112.2 pF within 5 %} -body {
     set hand [expr {1e3 * $load / ($cdec + $load)}]
     set droop [figure vref_droop_mv]
-    expr {abs($droop - $hand) <= 0.04 * $hand}
+    expr {abs($droop - $hand) <= 0.05 * $hand}
 } -result 1
 
 cleanupTests

@@ -108,13 +108,18 @@ set status [catch {
         sh $root [file join $work extracted]
 } message]
 
+set vref_devices [dict get $sizing stages refbuf_stage_vref devices]
+set transistor_roles [dict keys [dict filter [::didas::stage::topology_of $vref_devices] script {role terminals} {
+    expr {[llength $terminals] == 4}
+}]]
+
 test headroom-4.1 {the extracted VREF stage gives every margin at ss_cold} -body {
     set netlist [file join $work extracted refbuf_stage_vref.spice]
     set corner [::didas::measure::corner $limits ss_cold]
     set result [::didas::headroom::measure $netlist refbuf_stage_vref 1.0 $corner $models \
-                    [file join $work ss_cold] [::didas::headroom::roles $sizing refbuf_stage_vref]]
+                    [file join $work ss_cold] [::didas::headroom::roles $sizing refbuf_stage_vref] $vref_devices]
     list $status [llength [dict keys [dict get $result margins]]]
-} -result [list 0 [expr {[llength [::didas::stage::roles]] - 1}]]
+} -result [list 0 [llength $transistor_roles]]
 
 test headroom-4.2 {the tail margin agrees with VDD minus V(TAIL)} -body {
     set vds [expr {$::didas::headroom::supply - [dict get $result nodes node_tail]}]
@@ -132,7 +137,7 @@ test headroom-4.4 {the extracted VREF stage without its N2 fingers fails before 
     close $channel
     set names {}
     foreach device [::didas::headroom::transistors $text refbuf_stage_vref] {
-        if {[::didas::headroom::role_of $device] eq "n2"} { lappend names [dict get $device name] }
+        if {[::didas::headroom::role_of $device $vref_devices] eq "n2"} { lappend names [dict get $device name] }
     }
     set kept [lmap line [split $text \n] {
         if {[lindex $line 0] in $names} continue
@@ -145,7 +150,7 @@ test headroom-4.4 {the extracted VREF stage without its N2 fingers fails before 
     set folder [file join $work no_n2]
     set status [catch {::didas::headroom::measure $netlist refbuf_stage_vref 1.0 \
                            [::didas::measure::corner $limits ss_cold] $models $folder \
-                           [::didas::headroom::roles $sizing refbuf_stage_vref]} message]
+                           [::didas::headroom::roles $sizing refbuf_stage_vref] $vref_devices} message]
     list [expr {[llength $names] > 0}] $status $message [file exists $folder]
 } -result {1 1 {headroom: the extraction of 'refbuf_stage_vref' has no device of role n2 of the sizing} 0}
 
@@ -164,7 +169,7 @@ test headroom-5.1 {didas-headroom refuses a report under a plain file before any
 because '[file join $work plain.txt]' is not a writable folder" 0 0]
 
 # ---------------------------------------------------------------- gate line filter
-# The VCM stage has a filter, so its N3 and N4 have their gates on NB.
+# Both stages have a filter, so their N3 and N4 have their gates on NB.
 
 set vcm_devices [dict get $sizing stages refbuf_stage_vcm devices]
 
@@ -183,7 +188,7 @@ test headroom-6.3 {a sink with its gate on IBIAS matches no role of the filtered
 } -returnCodes error -result {headroom: device 'X3' (V1 IBIAS VSS VSS) matches 0 roles}
 
 test headroom-6.4 {a sink with its gate on NB matches no role of a stage without a filter} -body {
-    ::didas::headroom::role_of [device X4 v1 nb vss vss] [dict get $sizing stages refbuf_stage_vref devices]
+    ::didas::headroom::role_of [device X4 v1 nb vss vss] [dict remove $vref_devices filter]
 } -returnCodes error -result {headroom: device 'X4' (V1 NB VSS VSS) matches 0 roles}
 
 cleanupTests

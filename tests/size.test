@@ -618,14 +618,14 @@ test size-10.1 {simulate counts one ngspice run a corner as it starts them} -bod
     list $status [expr {$::didas::size::runs - $before}] [dict keys $message]
 } -result {0 3 {tt ss_hot ff_cold}}
 
-# The committed closure ran the ota bench once a design (seven designs, two
-# peaks lines of one sweep count once), the settle bench at nine corners
-# for the first design and at two after (four), nine for the check at every
-# corner and the psrr bench at nine: 63 + 9 + 8 + 9 + 9 = 98.
+# The committed closure ran the ota bench at nine corners for each of its
+# five passes (one growth of C_G, whose two peaks lines come from one sweep,
+# and four designs), the settle bench at nine corners for each of the four
+# designs and the psrr bench at nine: 45 + 36 + 9 = 90.
 test size-10.2 {the committed record gives the closure's own run count} -body {
     lassign [::didas::size::read_record $record] knobs log figures
     dict get $figures runs
-} -result 98
+} -result 90
 
 # ---------------------------------------------------------------- unfinished tables
 

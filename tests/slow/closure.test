@@ -1,9 +1,9 @@
 # =============================================================================
 # closure.test  Sizing closure of didas size at 9 and 10 bits
 # =============================================================================
-# Each case runs the whole closure on the schematic at every corner, which
-# takes about half an hour on 8 cores, so `make test-slow` runs this file
-# and CI does not.
+# Each case runs the whole closure on the top cell's schematic at every
+# corner (the 10-bit record took 90 ngspice runs), so `make test-slow` runs
+# this file and CI does not.
 
 package require tcltest
 namespace import ::tcltest::*
