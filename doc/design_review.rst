@@ -523,3 +523,105 @@ whole step has passed its own checks (tests/output.test).
        the datasheet.
      - tests/crossing.test crossing-1.1 to crossing-1.3, which also runs
        the deck of sample 25 without damping and expects the error.
+
+
+6 Fourth review and review of the signed-off core
+--------------------------------------------------
+
+After the core was signed off, one review read the plan for the top cell
+(fourth review) and another worked cases on the extracted core of the CI
+run at 20 to 22 points of the ranges (review of the signed-off core). The
+findings that this release repairs are listed below. Both reviews name the
+same settling case, so it is one entry. Entries are numbered 4.N for the
+fourth review, C.N for the review of the signed-off core and B.1 for the
+model bin edges, which were found while checking C.2. The sizing was closed
+again on the schematic of the top cell, and every figure of the core in
+this section comes from that sizing. Findings 2 to 5 of the fourth review
+and finding 3 of the review of the signed-off core belong to the top cell's
+layout, the start-up bench and the hand-over views, which are not built
+yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 4.1, C.1
+     - The decoupling moves with its corner. An array drawn to 100 pF at
+       tt reads about 112 pF at the cap-high corner of ss_hot, and one
+       30 um finger reads 1.818 pF at tt, 2.040 pF at cap-high and
+       1.608 pF at cap-low. With the sizing closed on ideal 100 pF, the
+       settle bench on the extracted core read 0.507 mV (residual) and
+       0.509 mV (level against idle) at ss_hot with an ideal 112.2 pF,
+       against 0.49 mV. The residual at 2 us lies on the steep part of the
+       recovery, and the closure had chosen its sink count where the
+       residual is not monotonic in it.
+     - high
+     - ``didas size`` writes the two decoupling arrays into the sizing
+       file from the datasheet's decoupling condition, as the fewest
+       30 um fingers that read at least 100 pF at tt with the model's
+       area rule (56 fingers, 101.8 pF at tt, 114.2 pF at cap-high and 90.0 pF at cap-low), and ``didas schematic`` writes the
+       top cell dual_refbuf. The closure runs the benches of
+       benches/top/ on that schematic, where the arrays and each DAC load
+       are kit MIM and move with the capacitor corner. It judges every
+       design at every corner, because the worst corner moves with the
+       sink current (sf_hot and fs_hot ring at many units, ss_hot recovers
+       too slowly at few), and closes at the least passing count whose
+       count one below fails. On the top cell the closure tried 18, 14, 16 and 15 VREF sink units and closed at 15, with a worst level against idle of 0.280 mV at ss_hot against the 0.349 mV target, where 14 units read 0.491 mV. The sizing closed on ideal 100 pF had 13 units.
+     - The closure record didas/sizing/closure.tcl (90 ngspice runs in 387 s with 5 workers on a shared 8-core machine, and its log of every design tried).
+       tests/decoupling.test decoupling-1.1 to decoupling-1.3 runs the
+       settle bench of the sign-off on the extracted core at ss_hot with
+       112.2 pF on each output: 0.269 mV residual and 0.268 mV level against idle, and a droop of 42.1 mV against 43.6 mV by charge sharing (run of ``make test`` in the working checkout). With 100 pF the CI run gives 0.113 mV at ff_cold as the worst residual and 0.111 mV as the worst level. tests/size.test size-13.1 to
+       size-13.7 (the array count, 55 fingers refused) and size-15.1 to
+       size-15.7 (the search, with a failing count above the least
+       passing one).
+   * - C.2
+     - The psrr bench fed IBIAS from an ideal source. With IBIAS from a
+       pfet_g5v0d10v5 mirror of L = 2 um on the same VDD, a short-channel
+       source that a constant-gm bias could give, vcm_psrr_200k read
+       -38.6 dB at ff_hot against -40 dB.
+     - medium
+     - Both psrr benches (benches/psrr.sp of the sign-off and
+       benches/top/psrr.sp of the closure) feed IBIAS from a
+       pfet_g5v0d10v5 mirror of W = 16 um and L = 1.5 um on VDD, off the
+       model's bin edge at 2 um. A second cell on an ideal 1 uA source
+       gives the stretch rows vref_psrr_200k_ideal and
+       vcm_psrr_200k_ideal. The closure holds 6 dB of margin with the
+       mirror. Without the filters the mirror took the closure past that margin: the psrr bench on the top cell gave -42.06 dB for VREF_OUT at fs_hot (a closure run of the working checkout before the filters), and on the previous sizing -37.7 dB for VCM at ff_hot on the schematic core. The gate line of N3 and N4 in both stages
+       now runs through 7 segments of res_xhigh_po_0p35 (1.0 Mohm), which
+       with their gate capacitance of a few pF forms a pole of tens of kHz.
+     - The closure's psrr log in didas/sizing/closure.tcl: -52.03 dB (VREF_OUT, ff_hot) and -46.71 dB (VCM, ff_hot) with the mirror, and -65.61 dB and -57.99 dB with the ideal source.
+       The rows vref_psrr_200k and vcm_psrr_200k of the sign-off run:
+       -49.39 dB (fs_hot) and -45.31 dB (ff_cold) on the extracted core in the CI run, with -50.07 dB and -45.94 dB on the stretch rows of the ideal source. tests/size.test size-14.1 to size-14.5 and
+       tests/schematic.test schematic-5.1 to schematic-5.5 (the filter),
+       tests/benches.test benches-3.1 (the mirror source on stand-ins).
+   * - B.1
+     - Lengths on the model bin edges. The 5 V FET models are binned in
+       length at 0.6, 0.8, 1, 2, 4, 8 and 20 um. The core drew its tails
+       and four bias PMOS at 2 um, the cascodes at 1 um and the input
+       pairs, N1 and N2 at 8 um, and the device tables sampled 1, 2, 4 and
+       8 um, all on edges. With IBIAS from a mirror at L = 2 um the
+       sign-off's compatibility mode gave -43.7 dB or -38.6 dB of VCM
+       PSRR with the way the length was written.
+     - medium
+     - The tables sample 1.1, 1.5, 1.9, 2.1, 3, 3.9, 4.1, 6, 7.9, 8.1, 12
+       and 16 um and interpolate only between samples of one bin. Every
+       drawn length keeps 0.1 um from an edge (cascodes 1.2 um, tails and
+       bias PMOS 2.5 um, pairs, N1 and N2 9 um), a length chosen on the
+       0.5 um grid steps up off an edge, and ``didas size`` refuses a
+       sizing with a length within 0.1 um of an edge.
+     - tests/tables.test tables-6.7, tables-6.8 and tables-11.1 to
+       tables-11.20, tests/size.test size-2.5 and size-12.1 to
+       size-12.25 (size-12.16 shows the length choice stepping off an
+       edge, and size-12.25 reads the built sizing). ``make prove JOBS=4`` on the re-sized schematic (657 ngspice runs) gave 17 misses in 353 comparisons, all of them loop crossings on the list of the proof, and the offset sigma within 1 % (VREF_OUT) and 16 % (VCM) of 300 mismatch samples at tt.
+
+The re-sizing changed the extracted core's devices and nodes, and with them
+the case of item 13 of section 5. Sample 25 at ff_rchigh_cold_3v6 now
+converges without node damping, so crossing-1.3 no longer shows the ngspice
+error that damping prevents. It is a listed miss in tests/misses.txt and
+stands in signoff/pending until a sample that still ends in the error is
+found. crossing-1.1 and crossing-1.2 still pass.

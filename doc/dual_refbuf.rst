@@ -150,7 +150,9 @@ ideal IBIAS source in its place, vref_psrr_200k_ideal and
 vcm_psrr_200k_ideal, which gave -50.07 dB (ss_hot) and -45.94 dB (ff_cold)
 against -40 dB. Every bench of the sign-off still holds the ideal 100 pF on
 each output. With 112.2 pF, the value of the arrays at the cap-high corner
-of ss_hot, tests/decoupling.test gives @SSHOT@ on the extracted core.
+of ss_hot, tests/decoupling.test gives a residual of 0.269 mV and a level
+against idle of 0.268 mV on the extracted core (run of ``make test`` in the
+working checkout).
 
 5 Benches
 ---------
@@ -507,19 +509,19 @@ with 5 workers on a shared 8-core machine, recorded with its run count in
 didas/sizing/closure.tcl). The sizing itself also changed in between (no
 length on a model bin edge, and the gate line filters).
 
-==================================  ========================  ========================
-Figure                              Before                    After
-==================================  ========================  ========================
-MIM fingers at G, VREF and VCM      21 and 26                 18 and 26
-VREF sink units tried               18, 14, 11, 12, 13        18, 14, 16, 15
-closed at                           13 units                  15 units
-worst residual or level             0.217 mV (ss_hot)         0.280 mV (ss_hot)
-one unit fewer                      0.432 mV (ss_hot)         0.491 mV (ss_hot)
-VREF PSRR at 200 kHz                -53.3 dB (ff_hot, ideal)  -52.0 dB (ff_hot, mirror)
-VCM PSRR at 200 kHz                 -47.4 dB (ff_cold, ideal) -46.7 dB (ff_hot, mirror)
-same with an ideal IBIAS source     -                         -65.6 dB and -58.0 dB
-branches of the current budget      63 uA                     65 uA
-==================================  ========================  ========================
+===============================  =========================  =========================
+Figure                           Before                     After
+===============================  =========================  =========================
+MIM fingers at G, VREF and VCM   21 and 26                  18 and 26
+VREF sink units tried            18, 14, 11, 12, 13         18, 14, 16, 15
+closed at                        13 units                   15 units
+worst residual or level          0.217 mV (ss_hot)          0.280 mV (ss_hot)
+one unit fewer                   0.432 mV (ss_hot)          0.491 mV (ss_hot)
+VREF PSRR at 200 kHz             -53.3 dB (ff_hot, ideal)   -52.0 dB (ff_hot, mirror)
+VCM PSRR at 200 kHz              -47.4 dB (ff_cold, ideal)  -46.7 dB (ff_hot, mirror)
+same with an ideal IBIAS source  -                          -65.6 dB and -58.0 dB
+branches of the current budget   63 uA                      65 uA
+===============================  =========================  =========================
 
 The residual is not monotonic in the sink current. At 18 units the worst
 corner is sf_hot (0.254 mV, ringing), and from 15 units down it is ss_hot,
@@ -550,30 +552,31 @@ schematic at the nine corners: gm and current of the matched roles from an
 .op of the core, the crossing of each loop from a loop gain by double
 injection on the stage, the supply current, and the offset sigma of each
 output from 300 mismatch samples of each stage and of the divider at tt. A
-prediction passes within 25 % of the simulation. The run of ``make prove``
-in the working checkout (657 ngspice runs in 589 s on 2 cores) gave 14
-misses in 353 comparisons. The main figures are listed below.
+prediction passes within 25 % of the simulation. The run of ``make prove
+JOBS=4`` in the working checkout (657 ngspice runs in 165 s with 4 workers
+on a shared 8-core machine) gave 17 misses in 353 comparisons. The main
+figures are listed below.
 
 ====================================  ==========  ============  ============  =======
 Quantity                              Corner      Prediction    Simulation    Ratio
 ====================================  ==========  ============  ============  =======
-sigma of VREF_OUT - VREF_IN           tt          0.778 mV      0.781 mV      1.00
-sigma of VCM - VREF_OUT/2             tt          0.782 mV      0.708 mV      1.10
-gm of N2, VREF stage                  tt          218 uS        226 uS        0.96
-gm of the input pair, VREF stage      tt          34.4 uS       35.7 uS       0.96
-gm of the PMOS output mirror, VREF    tt          36.1 uS       30.9 uS       1.17
-supply current                        ff_hot      63.0 uA       69.1 uA       0.91
-VREF loop crossing                    tt          388 kHz       284 kHz       1.37
-VREF loop crossing                    ss_cold     462 kHz       294 kHz       1.57
-VCM loop crossing                     ss_cold     212 kHz       131 kHz       1.62
+sigma of VREF_OUT - VREF_IN           tt          0.776 mV      0.783 mV      0.99
+sigma of VCM - VREF_OUT/2             tt          0.780 mV      0.673 mV      1.16
+gm of N2, VREF stage                  tt          237 uS        243 uS        0.98
+gm of the input pair, VREF stage      tt          33.6 uS       34.6 uS       0.97
+gm of the PMOS output mirror, VREF    tt          35.7 uS       32.9 uS       1.08
+supply current                        ff_hot      65.0 uA       69.1 uA       0.94
+VREF loop crossing                    tt          430 kHz       311 kHz       1.38
+VREF loop crossing                    ss_cold     508 kHz       326 kHz       1.56
+VCM loop crossing                     ss_cold     209 kHz       129 kHz       1.62
 ====================================  ==========  ============  ============  =======
 
-The misses are the loop crossing of each stage at seven corners (all but
-ff_cold and ff_hot), because the capacitance model of G leaves out the OTA
-output and the mirror path. They are listed, one comparison a row, in
-didas/sizing/prove_misses.txt, so that ``make prove`` exits 0 with them and
-1 on any other miss, and they stand in signoff/pending.
-The simulated phase margin of the loops lies between 52.5 and 63.7 degrees.
-The 300-sample Monte Carlo at all nine corners takes about an hour on 2
-cores, so the proof runs it at tt, and neither the proof nor the closure
-runs in CI.
+The misses are the loop crossing of the VREF stage at eight corners (all
+but ff_hot) and of the VCM stage at all nine, because the capacitance model
+of G leaves out the OTA output and the mirror path. They are listed, one
+comparison a row, in didas/sizing/prove_misses.txt, so that ``make prove``
+exits 0 with them and 1 on any other miss, and they stand in
+signoff/pending. The simulated phase margin of the loops lies between 51.1
+and 62.4 degrees. The 300-sample Monte Carlo at all nine corners takes
+about an hour on 2 cores, so the proof runs it at tt, and neither the proof
+nor the closure runs in CI.

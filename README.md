@@ -10,14 +10,14 @@ The two commands below are run from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, builds the device tables and mismatch coefficients under build/didas/, sizes the stages with `didas size` at the knobs of the recorded closure into build/didas/sizing/dual_refbuf.tcl (report in build/didas/size.txt), types out the netlists, xschem schematics and symbols of the five cells into build/xschem/, and draws their layouts into build/gds/ with Magic. It changes no committed file. |
+| `make` | Writes the Didas budget of cace/dual_refbuf.yaml into build/didas/budget.txt, builds the device tables and mismatch coefficients under build/didas/, sizes the stages with `didas size` at the knobs of the recorded closure into build/didas/sizing/dual_refbuf.tcl (report in build/didas/size.txt), types out the netlists, xschem schematics and symbols of the five cells of the core and of the top cell dual_refbuf into build/xschem/, and draws their layouts into build/gds/ with Magic. It changes no committed file. |
 | `make test` | Builds as `make` does, installs CACE 2.13.0 from PyPI into build/cace-venv, then runs the tcltest suite (`tclsh tests/all.tcl`), which closes on a line `N passed, N failed`. |
 
 `tclsh bin/didas budget DATASHEET` prints the budget of a CACE datasheet: the load charge, droop, slew current, unity-gain frequency, output transconductance and half-LSB decoupling of both outputs, and the current budget at ss and the hottest temperature against the supply_current limit. The current budget takes gm/ID from the EKV interpolation at a fixed inversion level of each device until the device tables of Didas exist.
 
 `tclsh bin/didas tables` writes the gm/ID tables of both 5 V FETs at every corner and temperature into build/didas/tables, and `tclsh bin/didas pelgrom` writes the mismatch coefficients into build/didas/pelgrom; both take `-j WORKERS` and `-o FOLDER`, and `make` runs both. `make plots` draws the two figures of the datasheet from them into doc/figures/. `tclsh bin/didas-benchmark ?WORKERS?` reports the wall time and the ngspice runs of both steps, the time that one run a Monte Carlo sample would take, the wall time of `didas size` at the recorded knobs and of `didas prove` with its Monte Carlo at tt on the tables it built, and the ngspice runs, seconds and workers that the closure record gives.
 
-`tclsh bin/didas size DATASHEET` sizes both stages, the divider and the bias from a datasheet, with `-tables FOLDER`, `-pelgrom FILE`, `-o SIZING`, `-report FILE`, `-predictions FILE`, `-j WORKERS`, and either `-closure FOLDER -record FILE` (simulate and close the design on the schematic's benches at every corner) or `-knobs FILE` (size at recorded knobs). `make closure` runs the closure and writes didas/sizing/closure.tcl, which records the knobs, the log, and the ngspice runs, seconds and workers of the run that made it (98 runs in 1005 s with 4 workers on a shared 8-core machine for this release), and `make test-slow` runs tests/slow/closure.test, the closure at 9 and 10 bits; CI runs neither. `tclsh bin/didas schematic SIZING DIRECTORY` types out the netlists, schematics and symbols. `make prove` runs `didas prove`, which compares the predictions of the sizing with ngspice at every corner, with a 300-sample Monte Carlo at tt, into build/didas/prove.txt (about 9 minutes on 2 cores, not in CI). It exits 1 on any miss that didas/sizing/prove_misses.txt does not list, one comparison a row with its reason, and it reports a listed comparison that passes so that the list can be narrowed.
+`tclsh bin/didas size DATASHEET` sizes both stages, the divider and the bias from a datasheet, with `-tables FOLDER`, `-pelgrom FILE`, `-o SIZING`, `-report FILE`, `-predictions FILE`, `-j WORKERS`, and either `-closure FOLDER -record FILE` (simulate and close the design on the benches of the top cell's schematic in benches/top/ at every corner) or `-knobs FILE` (size at recorded knobs). `make closure` runs the closure and writes didas/sizing/closure.tcl, which records the knobs, the log, and the ngspice runs, seconds and workers of the run that made it (90 runs in 387 s with 5 workers on a shared 8-core machine for this release), and `make test-slow` runs tests/slow/closure.test, the closure at 9 and 10 bits; CI runs neither. `tclsh bin/didas schematic SIZING DIRECTORY` types out the netlists, schematics and symbols. `make prove` runs `didas prove`, which compares the predictions of the sizing with ngspice at every corner, with a 300-sample Monte Carlo at tt, into build/didas/prove.txt (657 ngspice runs, 165 s with 4 workers on a shared 8-core machine, not in CI). It exits 1 on any miss that didas/sizing/prove_misses.txt does not list, one comparison a row with its reason, and it reports a listed comparison that passes so that the list can be narrowed.
 
 Two more targets write the study figures of doc/. `make headroom` runs an .op of each extracted stage at ss_cold and fs_cold and writes doc/headroom.rst. `make review` runs the decks of the second design review in benches/review/, whose figures doc/design_review.rst quotes.
 
@@ -54,7 +54,7 @@ The folders are listed below.
 | cace/ | the CACE datasheet of the buffer, the input of Didas |
 | xschem/ | committed copies of the generated netlists, schematics and symbols of the five cells |
 | layout/ | the Magic Tcl generators of the stages, the divider, the bias branch and the core, and their common procedures |
-| benches/ | ngspice benches read by signoff (dc, ota, settle with its post script settle.tcl, psrr, noise), and the decks of the design review |
+| benches/ | ngspice benches read by signoff (dc, ota, settle with its post script settle.tcl, psrr, noise), the benches of the top cell that the closure runs (benches/top/), and the decks of the design review |
 | signoff/ | dual_refbuf.toml, crossings.toml, layout_cases.toml, the locked limits copy and pending |
 | doc/ | the datasheet (dual_refbuf.rst) with its figures in doc/figures/, the design review table (design_review.rst) and the headroom report (headroom.rst) |
 | tests/ | tcltest files, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (patches of deliberate test bugs for the [[fault]] entries) |
