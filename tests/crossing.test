@@ -17,7 +17,9 @@ file delete -force $work
 # ---------------------------------------------------------------- the crossing
 # signoff gives sample N of the default seed the ngspice seed N, so the first
 # 25 samples are the fewest that hold sample 25.  Without node damping, gmin
-# stepping threw that sample's divider into an ngspice error.
+# stepping threw that sample's divider into an ngspice error on the sizing
+# before the closure on the top cell; on the re-sized core it converges
+# without damping, and crossing-1.3 is a listed miss.
 
 set status [catch {
     exec sh -c {cd "$1" && exec signoff sim "$2" dc --corner "$3" --samples "$4" -j 2 --out "$5"} \

@@ -682,6 +682,38 @@ test size-13.5 {a finger reads the kit's area rule at tt, cap-high and cap-low} 
     }
 } -result {1.818 2.040 1.608}
 
+# The report's cap-high and cap-low densities and edges are typed from the
+# kit's parameter files.  A second simulation reads one finger in ngspice at
+# tt, at ss_hot (cap-high) and at ff_hot (cap-low) from its current at
+# 1 MHz, i = 2 pi f C v, and must agree within 0.1 %.
+
+proc finger_in_ngspice {corner} {
+    global root work
+    set folder [file join $work mim $corner]
+    file mkdir $folder
+    set header [::didas::bench::header [file join $root signoff dual_refbuf.limits.toml] $corner]
+    set deck [file join $folder deck.sp]
+    set channel [open $deck w]
+    puts $channel "* one MIM finger\n[dict get $header text]\nVAC TOP 0 DC 0 AC 1\n"
+    puts $channel "XC TOP 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30\n.control\nset num_threads=1\nac lin 1 1meg 1meg"
+    puts $channel "let c = mag(i(vac)) / (2 * pi * 1e6)\necho \"c = \$&c\"\n.endc\n.end"
+    close $channel
+    dict get [::didas::measure::parse [::didas::measure::ngspice $deck $folder] {c}] c
+}
+
+test size-13.8 {the report's finger agrees with ngspice at tt, cap-high and cap-low within 0.1 %} -body {
+    set array {model cap_mim_m3_1 w 30.0 l 30.0 fingers 1}
+    set rules $::didas::size::rules
+    set expected [list [::didas::size::array_capacitance $array [dict get $rules mim_density] [dict get $rules mim_edge]]]
+    foreach name {cap-high cap-low} {
+        set corner [dict get $::didas::size::mim_corners $name]
+        lappend expected [::didas::size::array_capacitance $array [dict get $corner density] [dict get $corner edge]]
+    }
+    lmap corner {tt ss_hot ff_hot} value $expected {
+        expr {abs([finger_in_ngspice $corner] / $value - 1) < 1e-3}
+    }
+} -result {1 1 1}
+
 test size-13.6 {the sizing file of didas size holds both arrays, which read back} -body {
     set path [file join $work decoupling.tcl]
     set channel [open $path w]
