@@ -617,11 +617,17 @@ yet and stand in signoff/pending.
      - tests/tables.test tables-6.7, tables-6.8 and tables-11.1 to
        tables-11.20, tests/size.test size-2.5 and size-12.1 to
        size-12.25 (size-12.16 shows the length choice stepping off an
-       edge, and size-12.25 reads the built sizing). ``make prove JOBS=4`` on the re-sized schematic (657 ngspice runs) gave 17 misses in 353 comparisons, all of them loop crossings on the list of the proof, and the offset sigma within 1 % (VREF_OUT) and 16 % (VCM) of 300 mismatch samples at tt.
+       edge, and size-12.25 reads the built sizing). ``make prove
+       JOBS=4`` on the re-sized schematic (657 ngspice runs) gave 17
+       misses in 353 comparisons, all of them loop crossings on the list
+       of the proof, and the offset sigma within 1 % (VREF_OUT) and 16 %
+       (VCM) of 300 mismatch samples at tt.
 
 The re-sizing changed the extracted core's devices and nodes, and with them
 the case of item 13 of section 5. Sample 25 at ff_rchigh_cold_3v6 now
-converges without node damping, so crossing-1.3 no longer shows the ngspice
-error that damping prevents. It is a listed miss in tests/misses.txt and
-stands in signoff/pending until a sample that still ends in the error is
-found. crossing-1.1 and crossing-1.2 still pass.
+converges without node damping. Of the first 40 samples at that crossing,
+samples 3, 4 and 23 still end in the ngspice error without damping (a run of
+``signoff sim signoff/crossings.toml dc`` with 40 samples in the working
+checkout, each deck then run again without damping), and all 40 pass with
+it. tests/crossing.test now runs the first 3 samples and takes sample 3 as
+its case.

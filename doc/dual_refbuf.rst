@@ -375,10 +375,13 @@ The dc bench did so on all 40 samples at the crossing and on 38 of the 40
 samples at tt, where two samples moved by 1e-8 mV. Sample 25 now converges
 in dynamic gmin stepping and prints 0.16804 mV for VREF_OUT - VREF_IN and
 -0.822041 mV for VCM - VREF_OUT/2, the figures that ngspice had reached
-after the error by true gmin stepping. tests/crossing.test runs the dc bench
-at this crossing on the first 25 samples, which hold sample 25, and fails if
-a run is voided or a row is missed. It also runs the deck of sample 25
-without node damping, which must still end in the error.
+after the error by true gmin stepping. On the core of this release, closed
+again on the top cell, sample 25 converges without damping, and samples 3,
+4 and 23 of the first 40 end in the same error without it.
+tests/crossing.test runs the dc bench at this crossing on the first 3
+samples, which hold sample 3, and fails if a run is voided or a row is
+missed. It also runs the deck of sample 3 without node damping, which must
+still end in the error.
 
 The crossings are listed below with the dc figures without mismatch and the
 sigma of the 40 mismatch samples. They come from two runs at commit 598304c
