@@ -384,39 +384,44 @@ missed. It also runs the deck of sample 3 without node damping, which must
 still end in the error.
 
 The crossings are listed below with the dc figures without mismatch and the
-sigma of the 40 mismatch samples. They come from two runs at commit 598304c
-of the working branch. ``signoff sim signoff/crossings.toml dc ota psrr
-noise settle --corner NAMES --samples 0`` ran the five benches without
-mismatch, and ``signoff sim signoff/crossings.toml dc --corner NAMES`` ran
-the dc bench on its 40 samples, where NAMES lists the ten corners of the
-table. Neither run reported an ngspice error or a warning, and no operating
-point fell back to gmin stepping of another kind, to source stepping or to
-the power-up.
+sample standard deviation of the 40 mismatch samples. They come from ``make
+crossings JOBS=4`` in the working checkout of this release, which runs
+``signoff sim signoff/crossings.toml dc ota psrr noise settle --corner NAMES
+--samples 0`` (the five benches without mismatch) and ``signoff sim
+signoff/crossings.toml dc --corner NAMES`` (the dc bench on its 40 samples),
+where NAMES lists the ten corners of the table. Neither run reported an
+ngspice error or a warning, and every operating point was found by dynamic
+gmin stepping, without a fall-back to another kind of stepping or to the
+power-up.
 
 ==================  =======  =======  ======  =====  ==============  ================  ==============  ============
 Corner              Process  VDD (V)  T (C)   R, C   VREF_OUT -      VCM -             Sigma of        Sigma of
                                                      VREF_IN (mV)    VREF_OUT/2 (mV)   VREF_OUT (mV)   VCM (mV)
 ==================  =======  =======  ======  =====  ==============  ================  ==============  ============
-ff_rchigh_cold_3v6  ff       3.6      -40     high   -0.013          0.090             0.638           0.749
-ff_rchigh_hot_3v6   ff       3.6      125     high   0.100           0.106             0.628           0.766
-ff_rchigh_cold_3v0  ff       3.0      -40     high   -0.188          0.073             0.639           0.753
-ff_rchigh_hot_3v0   ff       3.0      125     high   -0.110          0.091             0.627           0.770
-ss_rclow_cold_3v0   ss       3.0      -40     low    -0.193          0.069             0.639           0.754
-ss_rclow_hot_3v0    ss       3.0      125     low    -0.135          0.084             0.625           0.768
-ss_rclow_cold_3v6   ss       3.6      -40     low    -0.037          0.084             0.637           0.748
-ss_rclow_hot_3v6    ss       3.6      125     low    0.054           0.099             0.625           0.762
-ff_hot_3v0          ff       3.0      125     low    -0.111          0.091             0.627           0.770
-ss_cold_3v6         ss       3.6      -40     high   -0.037          0.084             0.637           0.748
+ff_rchigh_cold_3v6  ff       3.6      -40     high   -0.010          0.084             0.772           0.747
+ff_rchigh_hot_3v6   ff       3.6      125     high   0.059           0.095             0.772           0.761
+ff_rchigh_cold_3v0  ff       3.0      -40     high   -0.132          0.071             0.777           0.750
+ff_rchigh_hot_3v0   ff       3.0      125     high   -0.067          0.083             0.777           0.764
+ss_rclow_cold_3v0   ss       3.0      -40     low    -0.140          0.068             0.778           0.750
+ss_rclow_hot_3v0    ss       3.0      125     low    -0.079          0.078             0.776           0.763
+ss_rclow_cold_3v6   ss       3.6      -40     low    -0.027          0.080             0.772           0.747
+ss_rclow_hot_3v6    ss       3.6      125     low    0.030           0.089             0.771           0.760
+ff_hot_3v0          ff       3.0      125     low    -0.067          0.083             0.777           0.764
+ss_cold_3v6         ss       3.6      -40     high   -0.027          0.080             0.772           0.747
 ==================  =======  =======  ======  =====  ==============  ================  ==============  ============
 
 Every binding row of the limits and of the project held at every crossing.
-The widest 3 sigma bounds were 2.13 mV for VREF_OUT and 2.41 mV for VCM,
-both at ff_rchigh_hot_3v6. The stretch row of VCM settling stayed unmet, as
-at the nine corners, with 3.46 mV at ss_rclow_hot_3v0. The power-up deck of
-tests/startup.test was also run at the ten crossings, with their conditions
-filled in by a script of the working checkout that is not committed. After
-1 ms VREF_OUT stood within 0.2 mV of VREF_IN and VCM within 0.1 mV of
-VREF_OUT/2 at every crossing, without an ngspice error.
+The widest 3 sigma bounds were 2.44 mV for VREF_OUT (ss_rclow_cold_3v0) and
+2.41 mV for VCM (ff_rchigh_hot_3v6). The worst residual of VREF_OUT was
+0.107 mV and its level against idle 0.105 mV, both at ss_rclow_cold_3v6, and
+the PSRR at 200 kHz was at most -49.04 dB (VREF_OUT) and -45.28 dB (VCM). The
+stretch row of VCM settling stayed unmet, as at the nine corners, with
+3.52 mV at ss_rclow_hot_3v0. The power-up deck of tests/startup.test was run
+at the ten crossings on the sizing before the closure on the top cell, with
+their conditions filled in by a script of that working checkout that is not
+committed. After 1 ms VREF_OUT stood within 0.2 mV of VREF_IN and VCM within
+0.1 mV of VREF_OUT/2 at every crossing, without an ngspice error. It was not
+run again on the re-sized core.
 
 
 10 Sizing
