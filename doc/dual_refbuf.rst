@@ -178,8 +178,11 @@ psrr      VDD ripple at DC (1 Hz) and 200 kHz with VREF_IN still; the bias curre
 noise     output noise from 1 Hz to 200 kHz
 ========  ==========================================================================
 
-The folder benches/top/ holds the settle, ota and psrr benches on the
-schematic of the top cell for the sizing closure. Each output is decoupled
+The settle bench takes its decoupling from ``.param cdec`` (100 pF), so that
+``signoff sim ... --at cdec=112.2p`` runs it at the capacitance of the arrays
+at the cap-high corner (tests/decoupling.test). The folder benches/top/
+holds the settle, ota and psrr benches on the schematic of the top cell for
+the sizing closure. Each output is decoupled
 by its MIM array alone, and each DAC load is one kit MIM that reads its
 value at tt, so that both move with the capacitor corner.
 
