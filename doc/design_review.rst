@@ -56,7 +56,8 @@ The findings of the first review are listed below by number.
        put in place of the 2 % rule (section 4, finding 1). In the CI run
        the dc bench on the extracted core gave vref_offset_pvt between
        -0.193 mV (ss_cold) and +0.100 mV and vcm_error_pvt between
-       +0.069 mV and +0.106 mV (ff_hot) over the nine corners. The temperature term of the model card is in
+       +0.069 mV and +0.106 mV (ff_hot) over the nine corners. The
+       temperature term of the model card is in
        didas/resistor.tcl, and tests/resistor.test shows the flat ngspice
        resistance beside the card's value at -40 C, 27 C and 125 C.
    * - 2
@@ -103,7 +104,8 @@ The findings of the first review are listed below by number.
        of 1 uA in the VCM stage against 13 in the VREF stage.
      - supply_current from benches/dc.sp, both IBIAS inputs fed from VDD,
        at all nine corners in the CI run. The worst figure was 67.5 uA
-       (ff_hot) against 80 uA, with the bias branch of the core. ``didas budget cace/dual_refbuf.yaml``
+       (ff_hot) against 80 uA, with the bias branch of the core. ``didas
+       budget cace/dual_refbuf.yaml``
        prints the current budget at ss and 125 C. With both followers at
        the f_ug rule it sums to 81.4 uA, over the row, and with each
        follower sized from its own droop to 59.6 uA. tests/budget.test
@@ -564,18 +566,29 @@ yet and stand in signoff/pending.
      - ``didas size`` writes the two decoupling arrays into the sizing
        file from the datasheet's decoupling condition, as the fewest
        30 um fingers that read at least 100 pF at tt with the model's
-       area rule (56 fingers, 101.8 pF at tt, 114.2 pF at cap-high and 90.0 pF at cap-low), and ``didas schematic`` writes the
+       area rule (56 fingers, 101.8 pF at tt, 114.2 pF at cap-high and
+       90.0 pF at cap-low), and ``didas schematic`` writes the
        top cell dual_refbuf. The closure runs the benches of
        benches/top/ on that schematic, where the arrays and each DAC load
        are kit MIM and move with the capacitor corner. It judges every
        design at every corner, because the worst corner moves with the
        sink current (sf_hot and fs_hot ring at many units, ss_hot recovers
        too slowly at few), and closes at the least passing count whose
-       count one below fails. On the top cell the closure tried 18, 14, 16 and 15 VREF sink units and closed at 15, with a worst level against idle of 0.280 mV at ss_hot against the 0.349 mV target, where 14 units read 0.491 mV. The sizing closed on ideal 100 pF had 13 units.
-     - The closure record didas/sizing/closure.tcl (90 ngspice runs in 387 s with 5 workers on a shared 8-core machine, and its log of every design tried).
+       count one below fails. On the top cell the closure tried 18, 14,
+       16 and 15 VREF sink units and closed at 15, with a worst level
+       against idle of 0.280 mV at ss_hot against the 0.349 mV target,
+       where 14 units read 0.491 mV. The sizing closed on ideal 100 pF
+       had 13 units.
+     - The closure record didas/sizing/closure.tcl (90 ngspice runs in
+       387 s with 5 workers on a shared 8-core machine, and its log of
+       every design tried).
        tests/decoupling.test decoupling-1.1 to decoupling-1.3 runs the
        settle bench of the sign-off on the extracted core at ss_hot with
-       112.2 pF on each output: 0.269 mV residual and 0.268 mV level against idle, and a droop of 42.1 mV against 43.6 mV by charge sharing (run of ``make test`` in the working checkout). With 100 pF the CI run gives 0.113 mV at ff_cold as the worst residual and 0.111 mV as the worst level. tests/size.test size-13.1 to
+       112.2 pF on each output: 0.269 mV residual and 0.268 mV level
+       against idle, and a droop of 42.1 mV against 43.6 mV by charge
+       sharing (run of ``make test`` in the working checkout). With 100
+       pF the CI run gives 0.113 mV at ff_cold as the worst residual and
+       0.111 mV as the worst level. tests/size.test size-13.1 to
        size-13.7 (the array count, 55 fingers refused) and size-15.1 to
        size-15.7 (the search, with a failing count above the least
        passing one).
@@ -591,12 +604,21 @@ yet and stand in signoff/pending.
        model's bin edge at 2 um. A second cell on an ideal 1 uA source
        gives the stretch rows vref_psrr_200k_ideal and
        vcm_psrr_200k_ideal. The closure holds 6 dB of margin with the
-       mirror. Without the filters the mirror took the closure past that margin: the psrr bench on the top cell gave -42.06 dB for VREF_OUT at fs_hot (a closure run of the working checkout before the filters), and on the previous sizing -37.7 dB for VCM at ff_hot on the schematic core. The gate line of N3 and N4 in both stages
+       mirror. Without the filters the mirror took the closure past that
+       margin: the psrr bench on the top cell gave -42.06 dB for
+       VREF_OUT at fs_hot (a closure run of the working checkout before
+       the filters), and on the previous sizing -37.7 dB for VCM at
+       ff_hot on the schematic core. The gate line of N3 and N4 in both
+       stages
        now runs through 7 segments of res_xhigh_po_0p35 (1.0 Mohm), which
        with their gate capacitance of a few pF forms a pole of tens of kHz.
-     - The closure's psrr log in didas/sizing/closure.tcl: -52.03 dB (VREF_OUT, ff_hot) and -46.71 dB (VCM, ff_hot) with the mirror, and -65.61 dB and -57.99 dB with the ideal source.
+     - The closure's psrr log in didas/sizing/closure.tcl: -52.03 dB
+       (VREF_OUT, ff_hot) and -46.71 dB (VCM, ff_hot) with the mirror,
+       and -65.61 dB and -57.99 dB with the ideal source.
        The rows vref_psrr_200k and vcm_psrr_200k of the sign-off run:
-       -49.39 dB (fs_hot) and -45.31 dB (ff_cold) on the extracted core in the CI run, with -50.07 dB and -45.94 dB on the stretch rows of the ideal source. tests/size.test size-14.1 to size-14.5 and
+       -49.39 dB (fs_hot) and -45.31 dB (ff_cold) on the extracted core
+       in the CI run, with -50.07 dB and -45.94 dB on the stretch rows
+       of the ideal source. tests/size.test size-14.1 to size-14.5 and
        tests/schematic.test schematic-5.1 to schematic-5.5 (the filter),
        tests/benches.test benches-3.1 (the mirror source on stand-ins).
    * - B.1
