@@ -2,7 +2,7 @@
 
 The dual reference buffer drives the capacitor DAC of a SAR ADC on SKY130. It takes a 1.0 V reference (VREF_IN) and delivers two low-impedance outputs, VREF_OUT at VREF_IN and VCM at VREF_OUT/2, each recharged within half an LSB of a 10-bit conversion after every bit cycle. Each output is a replica buffer stage: a cascoded symmetrical OTA with a PMOS input pair drives the common gate G of a replica follower N1, which closes the loop at V1, and of an output follower N2 scaled from N1 in whole fingers, which drives the pin.
 
-Didas is the sizing tool of the project, written in Tcl. This release holds the core cell dual_refbuf_core: the two replica buffer stages (refbuf_stage_vref and refbuf_stage_vcm), the res_xhigh_po divider that feeds the VCM stage from V1 of the VREF stage with its matching load and bypass (refbuf_divider), and the bias branch that shares the one IBIAS input (refbuf_bias). They are sized by `didas size` from the CACE datasheet and go through generated netlists, schematics and Magic layouts to sign-off, with the benches of every specification row (dc with its 40-sample Monte Carlo, ota, settle, psrr and noise), which sign-off runs on the extracted core at every corner. The datasheet doc/dual_refbuf.rst gives the figures of the CI run. The top cell with its decoupling and the later Didas steps are listed in signoff/pending until they are built; until then the benches hold ideal 100 pF capacitors and switches in place of the top cell's decoupling and the DAC.
+Didas is the sizing tool of the project, written in Tcl. This release holds the core cell dual_refbuf_core: the two replica buffer stages (refbuf_stage_vref and refbuf_stage_vcm), the res_xhigh_po divider that feeds the VCM stage from V1 of the VREF stage with its matching load and bypass (refbuf_divider), and the bias branch that shares the one IBIAS input (refbuf_bias). They are sized by `didas size` from the CACE datasheet and go through generated netlists, schematics and Magic layouts to sign-off, with the benches of every specification row (dc with its 40-sample Monte Carlo, ota, settle, psrr and noise), which sign-off runs on the extracted core at every corner. The datasheet doc/dual_refbuf.rst gives the figures of the CI run. The top cell dual_refbuf, the core with a MIM decoupling array on each output, exists as a generated schematic, and the sizing closure of `didas size` runs its benches (benches/top/) on it, with kit MIM capacitors for the decoupling and the DAC that move with the capacitor corner. Its layout and the later Didas steps are listed in signoff/pending until they are built; until then the sign-off benches hold ideal 100 pF capacitors and switches in place of the top cell's decoupling and the DAC.
 
 ## Commands
 
@@ -25,7 +25,7 @@ The sizing file and the netlists, schematics and symbols are generated views. Ea
 
 `make cases` draws the stage generator's wide-finger case (tests/cases/sizing_didas.tcl, fingers up to 47 um wide) into build/cases/ with its netlist, and `signoff run signoff/layout_cases.toml --only drc,lvs,pex` gives it the kit's DRC (latch-up rules included), LVS and extraction; that configuration has no bench, so only those three checks are run on it.
 
-`make crossings` runs every bench without mismatch and the dc bench with its 40 samples at the ten crossings of the ranges that signoff/crossings.toml adds as corners (passives against transistors, slow and cold at 3.6 V, fast and hot at 3.0 V); CI runs only tests/crossing.test, the dc bench on the first 25 samples of one crossing. A wrong call of any step of `bin/didas` prints its usage in one line and exits 1.
+`make crossings` runs every bench without mismatch and the dc bench with its 40 samples at the ten crossings of the ranges that signoff/crossings.toml adds as corners (passives against transistors, slow and cold at 3.6 V, fast and hot at 3.0 V); CI runs only tests/crossing.test, the dc bench on the first 3 samples of one crossing, whose sample 3 ends in an ngspice error without node damping. A wrong call of any step of `bin/didas` prints its usage in one line and exits 1.
 
 `bash .ci/run` is the continuous integration: it installs what is missing, builds every netlist and layout from source, runs `make test`, runs the DRC, LVS and extraction of the layout case, prints signoff/pending and runs `signoff run signoff/dual_refbuf.toml`.
 
@@ -52,7 +52,7 @@ The folders are listed below.
 | didas/ | the Tcl package: the datasheet and limits readers, the budget, the device tables and their lookup, the mismatch fits, the resistor temperature term, the parallel ngspice runner, the bench runner, the sizing and its closure, the proof, the sizing file and its reader, the netlist writer, the headroom report, the settling figures of the settle bench, the writer of whole-or-nothing outputs, and the two plot scripts; didas/sizing/ holds the committed copy of the generated sizing file, the closure record and the proof's listed misses |
 | bin/ | the commands of the package (didas, didas-headroom, didas-benchmark) |
 | cace/ | the CACE datasheet of the buffer, the input of Didas |
-| xschem/ | committed copies of the generated netlists, schematics and symbols of the five cells |
+| xschem/ | committed copies of the generated netlists, schematics and symbols of the five cells of the core and of the top cell dual_refbuf |
 | layout/ | the Magic Tcl generators of the stages, the divider, the bias branch and the core, and their common procedures |
 | benches/ | ngspice benches read by signoff (dc, ota, settle with its post script settle.tcl, psrr, noise), the benches of the top cell that the closure runs (benches/top/), and the decks of the design review |
 | signoff/ | dual_refbuf.toml, crossings.toml, layout_cases.toml, the locked limits copy and pending |
