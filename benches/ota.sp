@@ -12,11 +12,12 @@
 .include xschem/refbuf_bias.spice
 .include xschem/dual_refbuf_core.spice
 .param vdd=3.3
+.param ibias=1u
 
 * supplies and inputs
 VDD      VDD      0  {vdd}
 VREFIN   VREF_IN  0  DC 1.0 AC 1
-IBIAS    VDD      IBIAS  1u
+IBIAS    VDD      IBIAS  {ibias}
 IMID     0        XCORE.MID  DC 0 AC 0
 
 * core and decoupling

@@ -5,7 +5,8 @@
 * The ripple is on VDD alone.  The bias current of the core comes from a
 * pfet_g5v0d10v5 mirror on the same VDD, as a bias block would deliver it,
 * because the ripple on that current reaches both outputs.  A second core
-* on an ideal 1 uA source gives the same figures without that path.
+* on an ideal source of the same IBIAS gives the same figures without that
+* path.
 
 .include xschem/refbuf_stage_vref.spice
 .include xschem/refbuf_stage_vcm.spice
@@ -13,16 +14,19 @@
 .include xschem/refbuf_bias.spice
 .include xschem/dual_refbuf_core.spice
 .param vdd=3.3
+.param ibias=1u
 
 * supplies and inputs
 VDD      VDD      0  DC {vdd} AC 1
 VREFIN   VREF_IN  0  1.0
-ISINK    PGATE    0  1u
-IIDEAL   VDD      IBIAS_IDEAL  1u
+ISINK    PGATE    0  {ibias}
+IIDEAL   VDD      IBIAS_IDEAL  {ibias}
 
-* bias mirror on VDD, its length inside one bin of the kit's models
-XMDIODE  PGATE PGATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0
-XMOUT    IBIAS PGATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0
+* bias mirror on VDD, its length inside one bin of the kit's models and
+* long enough that it delivers within the IBIAS range at every corner
+XMDIODE  PGATE PGATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0
+XMOUT    MIRROR PGATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0
+VBIAS    MIRROR   IBIAS  0
 
 * cores and decoupling
 XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
@@ -52,6 +56,9 @@ if abs(v(vref_out) - 1.0) > 0.05 | abs(v(vcm) - 0.5) > 0.05 | abs(v(vref_ideal) 
   optran 0 0 0 1u 1m 0
   op
 end
+
+let bias_ua = i(vbias) * 1e6
+echo "bias_ua = $&bias_ua"
 
 * output over ripple at 1 Hz, taken as DC
 ac lin 1 1 1

@@ -34,7 +34,7 @@ pins:
     direction: inout
   IBIAS:
     display: IBIAS
-    description: Bias current into the block, 1 uA nominal
+    description: Bias current into the block, 1 uA nominal, 0.9 uA to 1.1 uA
     type: signal
     direction: input
   VREF_IN:
@@ -81,7 +81,9 @@ default_conditions:
     display: IBIAS
     description: Bias input current
     unit: uA
+    minimum: 0.9
     typical: 1.0
+    maximum: 1.1
   dac_unit_cap:
     display: DAC unit
     description: Unit capacitor of the DAC

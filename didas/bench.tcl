@@ -62,9 +62,10 @@ proc ::didas::bench::header {limits corner {mismatch 0}} {
 
 # ---------------------------------------------------------------- deck
 # The bench with its netlists taken from a folder and the corner's header
-# and supply put in after the title line.
+# and supply put in after the title line.  Each entry of values replaces
+# the default of the bench's own .param line of that name.
 
-proc ::didas::bench::deck {bench netlists header} {
+proc ::didas::bench::deck {bench netlists header {values {}}} {
     variable cells
     if {![file readable $bench]} {
         error "bench: cannot read bench '$bench'"
@@ -74,6 +75,7 @@ proc ::didas::bench::deck {bench netlists header} {
     close $channel
 
     set found 0
+    set replaced {}
     set lines {}
     foreach line [split $text \n] {
         if {[regexp {^\.include\s+xschem/(\S+)\.spice\s*$} $line -> cell]} {
@@ -88,11 +90,19 @@ proc ::didas::bench::deck {bench netlists header} {
             incr found
         } elseif {[regexp {^\.param\s+vdd\s*=} $line]} {
             set line ".param vdd=[dict get $header vdd]"
+        } elseif {[regexp {^\.param\s+(\w+)\s*=} $line -> name] && [dict exists $values $name]} {
+            set line ".param $name=[dict get $values $name]"
+            dict set replaced $name 1
         }
         lappend lines $line
     }
     if {$found == 0} {
         error "bench: '$bench' includes no netlist"
+    }
+    dict for {name value} $values {
+        if {![dict exists $replaced $name]} {
+            error "bench: '$bench' has no .param $name to set to '$value'"
+        }
     }
     return [join [linsert $lines 1 [dict get $header text]] \n]
 }
@@ -100,7 +110,7 @@ proc ::didas::bench::deck {bench netlists header} {
 # ---------------------------------------------------------------- jobs
 # One job a corner: its folder under work and its deck written there.
 
-proc ::didas::bench::jobs {bench netlists limits corners work {mismatch 0}} {
+proc ::didas::bench::jobs {bench netlists limits corners work {mismatch 0} {values {}}} {
     set result {}
     foreach corner $corners {
         set folder [file join $work $corner]
@@ -108,7 +118,7 @@ proc ::didas::bench::jobs {bench netlists limits corners work {mismatch 0}} {
         file mkdir $folder
         set path [file join $folder deck.sp]
         set channel [open $path w]
-        puts $channel [deck $bench $netlists [header $limits $corner $mismatch]]
+        puts $channel [deck $bench $netlists [header $limits $corner $mismatch] $values]
         close $channel
         lappend result [dict create deck $path folder $folder corner $corner]
     }

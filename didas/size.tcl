@@ -21,6 +21,11 @@ namespace eval ::didas::size {
     # pole of tens of kHz with their gate capacitance of a few pF, below the
     # 200 kHz row.  segment_most (um) keeps each filter segment with its
     # heads and jumpers beside one MIM finger of the array.
+    # The current budget is taken at the greatest IBIAS of the datasheet.
+    # It reads about 6 % under the simulated supply current (65.0 uA
+    # against 69.1 uA at ff_hot and 1 uA on the sizing before the IBIAS
+    # range), so current_share keeps that much of the limit back, and the
+    # closure simulates the current at the greatest IBIAS as well.
     variable rules {
         mirror_ratio     3
         tail_units       {vref 4 vcm 2}
@@ -48,7 +53,7 @@ namespace eval ::didas::size {
         psrr_frequency   200e3
         bypass_fingers   6
         vref_sink_least  4
-        current_share    0.85
+        current_share    0.94
         comp_most        64
         filtered         {vref vcm}
         filter_model     res_xhigh_po_0p35
@@ -567,11 +572,13 @@ of condition 'decoupling'"
 # ---------------------------------------------------------------- currents
 # Every branch in IBIAS units: the stage's own bias (IBIAS mirror, VBP,
 # VBPC, VBNC and VCAS), the tail, the two output branches of the OTA, N1
-# and N2; and the core's input and shared branch.
+# and N2; and the core's input and shared branch.  Each is taken at the
+# greatest IBIAS of the datasheet's range.
 
 proc ::didas::size::currents {context sink_units} {
     variable rules
     dict with context {}
+    set ibias $ibias_max
     set ratio [dict get $rules mirror_ratio]
     set lines {}
     foreach name {vref vcm} {
@@ -633,6 +640,7 @@ proc ::didas::size::context {sheet tables pelgrom} {
     set matching [dict get [::didas::pelgrom::read $pelgrom] devices]
     ::didas::tables::load $tables
     set ibias [::didas::datasheet::positive $sheet ibias]
+    set range [::didas::datasheet::span $sheet ibias]
     return [dict create \
         sheet     $sheet \
         budget    $budget \
@@ -640,6 +648,8 @@ proc ::didas::size::context {sheet tables pelgrom} {
         matching  $matching \
         resistor  [::didas::resistor::card nom] \
         ibias     $ibias \
+        ibias_min [dict get $range minimum] \
+        ibias_max [dict get $range maximum] \
         reference [dict get $budget reference] \
         offset    [expr {min([limit $sheet vref_offset maximum], -[limit $sheet vref_offset minimum])}] \
         error     [expr {min([limit $sheet vcm_error maximum], -[limit $sheet vcm_error minimum])}] \
@@ -694,7 +704,7 @@ proc ::didas::size::design {context knobs} {
 [format %.0f [expr {100 * [dict get $rules current_share]}]] % of the [format %.1f [expr {$supply * 1e6}]] uA limit"
     }
     set slew [expr {[dict get $budget vcm charge] / [dict get $budget window]}]
-    if {[dict get $units vcm] * $ibias < $slew} {
+    if {[dict get $units vcm] * $ibias_min < $slew} {
         error "size: the VCM sink of [dict get $units vcm] units cannot remove the charge of a 1.0 V load\
 ([format %.1f [expr {$slew * 1e6}]] uA of slew current)"
     }
@@ -1037,7 +1047,8 @@ proc ::didas::size::report {context design source closure} {
     }
     lappend lines ""
 
-    lappend lines "Current budget (uA, mirrored from IBIAS at every corner)"
+    lappend lines [format "Current budget (uA, mirrored from IBIAS at every corner, at the greatest IBIAS of %.2f uA)" \
+                       [expr {[dict get $context ibias_max] * 1e6}]]
     foreach line [dict get $design current lines] {
         lassign $line label value
         lappend lines [format "  %-36s %8.1f" $label [expr {$value * 1e6}]]
@@ -1081,7 +1092,7 @@ proc ::didas::size::report {context design source closure} {
 # the corner's capacitance.  Each run writes its netlists and decks under
 # work.
 
-proc ::didas::size::simulate {sizing work bench corners workers} {
+proc ::didas::size::simulate {sizing work bench corners workers {values {}}} {
     variable root
     variable runs
     set netlists [file join $work xschem]
@@ -1090,7 +1101,7 @@ proc ::didas::size::simulate {sizing work bench corners workers} {
     ::didas::schematic::write_all $sizing "didas size" $netlists
     set limits [file join $root signoff dual_refbuf.limits.toml]
     set jobs [::didas::bench::jobs [file join $root benches top $bench.sp] $netlists $limits $corners \
-                  [file join $work $bench]]
+                  [file join $work $bench] 0 $values]
     incr runs [llength $jobs]
     set outputs [::didas::pool::run $jobs $workers]
     set result {}
@@ -1109,6 +1120,22 @@ proc ::didas::size::simulate {sizing work bench corners workers} {
                 dict set result $corner [::didas::measure::parse $output \
                                              {vref_200k_db vcm_200k_db vref_200k_ideal_db vcm_200k_ideal_db}]
             }
+            dc {
+                dict set result $corner [::didas::measure::parse $output {vref_offset_mv vcm_error_mv idd_ua}]
+            }
+        }
+    }
+    return $result
+}
+
+# One bench at each IBIAS of a list, its figures keyed by corner and
+# current, as "ss_hot at 0.90 uA".
+proc ::didas::size::at_currents {sizing work bench corners workers currents} {
+    set result {}
+    foreach current $currents {
+        set figures [simulate $sizing $work $bench $corners $workers [dict create ibias $current]]
+        dict for {corner values} $figures {
+            dict set result [format "%s at %.2f uA" $corner [expr {$current * 1e6}]] $values
         }
     }
     return $result
@@ -1166,10 +1193,14 @@ proc ::didas::size::search {tried target least_allowed} {
 # G before the residual is judged.  The residual is not monotonic in the
 # sink current, and its worst corner moves with it (sf_hot and fs_hot ring
 # at many units, ss_hot recovers too slowly at few), so every design is
-# judged at every corner.
+# judged at every corner.  Every branch scales with IBIAS, so the settling
+# closes at the least IBIAS of the datasheet, the peaking and the PSRR are
+# judged at both ends of its range, and the supply current at the greatest.
 proc ::didas::size::closure_run {context knobs work corners workers target limits} {
     variable rules
     variable runs
+    set ibias_min [dict get $context ibias_min]
+    set ibias_max [dict get $context ibias_max]
     set first_run $runs
     set log {}
     set peak_limit 1.25
@@ -1182,7 +1213,7 @@ proc ::didas::size::closure_run {context knobs work corners workers target limit
         set design [design $context $knobs]
         set sizing [dict get $design sizing]
 
-        set peaks [simulate $sizing $work ota $corners $workers]
+        set peaks [at_currents $sizing $work ota $corners $workers [list $ibias_min $ibias_max]]
         set grown 0
         foreach name {vref vcm} {
             set worst_peak [worst $peaks ${name}_peak_db]
@@ -1212,7 +1243,7 @@ growths of the capacitor at G"
             error "size: the closure did not settle within $most_designs designs"
         }
 
-        set settle [simulate $sizing $work settle $corners $workers]
+        set settle [at_currents $sizing $work settle $corners $workers [list $ibias_min]]
         set pick [worst $settle {vref_residual_mv vref_level_mv}]
         set residual [dict get $pick value]
         set sink [dict get $knobs vref_sink]
@@ -1238,7 +1269,7 @@ and more sink current passes the supply_current budget"
         dict set knobs vref_sink $next
     }
 
-    set psrr [simulate [dict get $design sizing] $work psrr $corners $workers]
+    set psrr [at_currents [dict get $design sizing] $work psrr $corners $workers [list $ibias_min $ibias_max]]
     foreach name {vref vcm} {
         set worst_psrr [worst $psrr ${name}_200k_db]
         set limit [dict get $context psrr_$name]
@@ -1255,9 +1286,18 @@ and more sink current passes the supply_current budget"
         lappend log [format "  %-5s PSRR at 200 kHz with an ideal bias current, worst %.2f dB at %s (stretch)" \
                          [string toupper $name] [dict get $worst_ideal value] [dict get $worst_ideal corner]]
     }
+    set dc [at_currents [dict get $design sizing] $work dc $corners $workers [list $ibias_max]]
+    set worst_current [worst $dc idd_ua]
+    set supply_ua [expr {1e6 * [dict get $context supply]}]
+    lappend log [format "  supply current, worst %.2f uA at %s against %.1f uA" \
+                     [dict get $worst_current value] [dict get $worst_current corner] $supply_ua]
+    if {[dict get $worst_current value] > $supply_ua} {
+        error "size: the binding constraint is supply_current: the schematic draws\
+[format %.2f [dict get $worst_current value]] uA at [dict get $worst_current corner] against [format %.1f $supply_ua] uA"
+    }
     lappend log [format "  closed at %d units: worst %s %.4f mV at %s (every corner)" \
                      $best [dict get $pick name] [dict get $pick value] [dict get $pick corner]]
-    return [dict create design $design log $log worst $pick settle $full psrr $psrr \
+    return [dict create design $design log $log worst $pick settle $full psrr $psrr dc $dc \
                 runs [expr {$runs - $first_run}]]
 }
 
@@ -1270,7 +1310,7 @@ proc ::didas::size::most_units {context name units} {
     set allowed [expr {[dict get $rules current_share] * [dict get $context supply] * (1 + 1e-9)}]
     dict set units $name 0
     set base [dict get [currents $context $units] total]
-    set most [expr {int(floor(($allowed - $base) / [dict get $context ibias])) + 1}]
+    set most [expr {int(floor(($allowed - $base) / [dict get $context ibias_max])) + 1}]
     dict set units $name $most
     while {$most >= 0 && [dict get [currents $context $units] total] > $allowed} {
         incr most -1
@@ -1283,7 +1323,7 @@ proc ::didas::size::most_units {context name units} {
 # load within the window, by the test that design makes.
 proc ::didas::size::least_vcm_units {context} {
     set slew [expr {[dict get $context budget vcm charge] / [dict get $context budget window]}]
-    set ibias [dict get $context ibias]
+    set ibias [dict get $context ibias_min]
     set least [expr {max(1, int(ceil($slew / $ibias)) - 1)}]
     while {$least * $ibias < $slew} { incr least }
     return $least
@@ -1432,7 +1472,7 @@ proc ::didas::size::main {arguments} {
         set budget [dict get $context budget]
         set target [expr {2.0 ** -([dict get $budget resolution] + 1) * [dict get $budget reference] \
                               / [dict get $rules margin]}]
-        set unit [dict get $context ibias]
+        set unit [dict get $context ibias_min]
         set vcm_sink [expr {int(ceil([dict get $budget vcm charge] / ([dict get $rules vcm_slew_share] \
                                 * [dict get $budget window]) / $unit - 1e-9))}]
 

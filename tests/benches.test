@@ -363,4 +363,72 @@ test benches-7.5 {top settle: every figure of the stand-ins on the MIM arrays wi
     set misses
 } -result {}
 
+# ---------------------------------------------------------------- IBIAS range
+# ::didas::bench::deck sets a bench's own .param lines.  The stand-in core
+# draws IBIAS through to VSS, so the supply current of the dc bench moves by
+# exactly the change of IBIAS, and the psrr bench's mirror scales with its
+# reference.
+
+set standin_netlists [file join $work standin_netlists]
+file mkdir $standin_netlists
+foreach cell $::didas::bench::cells {
+    set channel [open [file join $standin_netlists $cell.spice] w]
+    if {$cell eq "dual_refbuf_core"} {
+        puts $channel ".include $standin"
+    } else {
+        puts $channel "* $cell: the stand-in core holds every cell"
+    }
+    close $channel
+}
+
+proc run_at {bench tag values names} {
+    global root work models standin_netlists
+    set folder [file join $work ibias $bench $tag]
+    file mkdir $folder
+    set header [dict create text ".lib $models tt" vdd 3.3]
+    set deck [file join $folder deck.sp]
+    set channel [open $deck w]
+    puts $channel [::didas::bench::deck [file join $root benches $bench.sp] $standin_netlists $header $values]
+    close $channel
+    ::didas::measure::parse [::didas::measure::ngspice $deck $folder] $names
+}
+
+test benches-8.1 {a value replaces the bench's own .param line and no other} -body {
+    set header [dict create text "* header" vdd 3.3]
+    set text [::didas::bench::deck [file join $root benches dc.sp] $standin_netlists $header {ibias 1.1u}]
+    list [regexp -all -line {^\.param ibias=1\.1u$} $text] [regexp -all -line {^\.param ibias=1u$} $text] \
+         [regexp -all -line {^\.param vdd=3\.3$} $text]
+} -result {1 0 1}
+
+test benches-8.2 {a value for a .param that the bench lacks is refused} -body {
+    set header [dict create text "* header" vdd 3.3]
+    ::didas::bench::deck [file join $root benches dc.sp] $standin_netlists $header {cdec 10p}
+} -returnCodes error -match glob -result {bench: '*dc.sp' has no .param cdec to set to '10p'}
+
+test benches-8.3 {dc: the supply current follows IBIAS at both ends of its range} -body {
+    set low  [dict get [run_at dc low  {ibias 0.9u} idd_ua] idd_ua]
+    set high [dict get [run_at dc high {ibias 1.1u} idd_ua] idd_ua]
+    set hand_low  [expr {1e6 * (2 * $vdd / 330e3 + 0.9e-6)}]
+    set hand_high [expr {1e6 * (2 * $vdd / 330e3 + 1.1e-6)}]
+    list [near $low $hand_low 1e-3] [near $high $hand_high 1e-3] [near [expr {$high - $low}] 0.2 1e-3]
+} -result {1 1 1}
+
+test benches-8.4 {psrr: the mirror delivers its reference into IBIAS and follows it} -body {
+    set low  [dict get [run_at psrr low  {ibias 0.9u} bias_ua] bias_ua]
+    set high [dict get [run_at psrr high {ibias 1.1u} bias_ua] bias_ua]
+    list [expr {$low > 0.9 && $low < 1.2 * 0.9}] [near [expr {$high / $low}] [expr {1.1 / 0.9}] 0.02]
+} -result {1 1}
+
+test benches-8.5 {every sign-off and top bench takes IBIAS from .param ibias and types no current} -body {
+    set misses {}
+    foreach bench {dc ota settle psrr top/dc top/ota top/settle top/psrr} {
+        set channel [open [file join $root benches $bench.sp] r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -all -line {^\.param ibias=1u$} $text] != 1} { lappend misses "$bench: no .param ibias=1u" }
+        if {[regexp -line {^I\S*\s+\S+\s+\S+\s+[0-9.]+u\s*$} $text line]} { lappend misses "$bench: $line" }
+    }
+    set misses
+} -result {}
+
 cleanupTests

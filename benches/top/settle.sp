@@ -15,6 +15,7 @@
 .include xschem/dual_refbuf_core.spice
 .include xschem/dual_refbuf.spice
 .param vdd=3.3
+.param ibias=1u
 
 .options method=gear reltol=1e-5
 
@@ -22,8 +23,8 @@
 VDD        VDD          0  {vdd}
 VREFIN     VREF_IN      0  1.0
 VHIGH      PRECHARGE    0  1.0
-IBIASA     VDD          IBIAS_A  1u
-IBIASB     VDD          IBIAS_B  1u
+IBIASA     VDD          IBIAS_A  {ibias}
+IBIASB     VDD          IBIAS_B  {ibias}
 
 * switch phases, precharge between events
 VSHARE     SHARE        0  PULSE(0 1 2u    1n 1n 4.7u 5u)
