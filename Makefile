@@ -21,9 +21,9 @@ NETLISTS := $(VIEWS:%=$(XSCHEM)/%)
 LAYOUTS  := $(STAGES:%=build/gds/%.gds)
 DIDAS    := $(wildcard didas/*.tcl)
 
-.PHONY: all budget tables pelgrom plots sizing closure prove schematics views layouts cases crossings cace headroom review test test-slow clean
+.PHONY: all budget tables pelgrom plots sizing closure prove schematics views layouts doctables datasheet-results cases crossings cace headroom review test test-slow clean
 
-all: budget tables pelgrom sizing schematics layouts
+all: budget tables pelgrom sizing schematics layouts doctables
 
 # ---------------------------------------------------------------- budget
 budget: build/didas/budget.txt
@@ -84,9 +84,30 @@ schematics: $(NETLISTS)
 $(NETLISTS) &: $(SIZING) $(DIDAS) bin/didas
 	tclsh bin/didas schematic $(SIZING) $(XSCHEM)
 
-views: sizing schematics
+views: sizing schematics doctables
 	cp $(SIZING) didas/sizing/dual_refbuf.tcl
 	cp $(NETLISTS) xschem/
+	mkdir -p doc/tables
+	cp build/doc/tables/*.rst doc/tables/
+
+# ---------------------------------------------------------------- datasheet tables
+# The sizing tables of the datasheet are written from the sizing file and
+# its results tables from doc/results/dual_refbuf.csv, a snapshot of a
+# sign-off run, because CI runs sign-off after the build.  After a whole
+# sign-off run, `make datasheet-results SIGNOFF_COMMAND="signoff run
+# signoff/dual_refbuf.toml -j 4 -v"`, with the command as it was run,
+# renews the snapshot, and `make views` the committed tables.
+RESULTS  := doc/results/dual_refbuf.csv
+
+doctables: build/doc/tables/done
+
+build/doc/tables/done: $(SIZING) $(RESULTS) $(DIDAS) bin/didas-datasheet signoff/dual_refbuf.limits.toml
+	rm -f $@
+	tclsh bin/didas-datasheet tables $(SIZING) $(RESULTS) build/doc/tables
+	touch $@
+
+datasheet-results:
+	tclsh bin/didas-datasheet results build/signoff/dual_refbuf $(RESULTS) "$(SIGNOFF_COMMAND)"
 
 # ---------------------------------------------------------------- layouts
 COMMON   := layout/refbuf_common.tcl

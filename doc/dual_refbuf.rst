@@ -35,8 +35,8 @@ refbuf_stage_vref and refbuf_stage_vcm, the divider refbuf_divider and the
 bias branch refbuf_bias. Every device is sized by ``didas size`` from the
 CACE datasheet, the device tables and the matching coefficients (section
 10). The schematic views of the top cell dual_refbuf, the core with a
-cap_mim_m3_1 array of 56 fingers of 30 um by 30 um (101.8 pF at tt) from
-each output to VSS, are written by ``didas schematic``. Its layout is not
+cap_mim_m3_1 array from each output to VSS (section 10 gives its fingers and
+capacitance), are written by ``didas schematic``. Its layout is not
 built yet and stands in signoff/pending.
 
 2 Pins
@@ -61,9 +61,9 @@ XVCM_G) are labelled in the core for probing.
 3 Conditions
 ------------
 
-Every figure below comes from the sign-off step of the CI run of this
-release, ``signoff run signoff/dual_refbuf.toml`` within ``bash .ci/run`` on
-a clean clone, on 2026-12-25. It simulates the benches of benches/ on the
+The figures of the results tables in section 4 come from the sign-off run
+that the sentence before each table names, a run of ``signoff run
+signoff/dual_refbuf.toml``. It simulates the benches of benches/ on the
 netlist that sign-off extracts from the layout of the core, at the nine
 corners of the specification (tt; ss, ff, sf and fs, each cold and hot, from
 3.0 V to 3.6 V and from -40 C to 125 C). The rows with 40 samples add
@@ -91,68 +91,40 @@ corners.
 4 Specification and results
 ---------------------------
 
-The rows of the locked limits are listed below with the worst figure of the
-CI run and the corner where it was found. A row with 40 samples is judged as
-the mean plus and minus 3 sigma at tt.
+The rows of the locked limits are listed below with the worst figure of a
+sign-off run and the corner where it was found. A row with 40 samples is
+judged as the mean plus and minus 3 sigma at tt. The tables of this section
+are written by ``make`` from doc/results/dual_refbuf.csv, which ``make
+datasheet-results`` takes from the report of a whole sign-off run.
 
-==================  ======================================  ==============  ==============  ==========  =========
-Row                 Figure                                  Limit           Worst           Where       Status
-==================  ======================================  ==============  ==============  ==========  =========
-vref_offset         VREF_OUT - VREF_IN, 40 samples          -3 to 3 mV      -2.31 mV        tt          met
-vref_offset_pvt     VREF_OUT - VREF_IN                      -3 to 3 mV      -0.140 mV       ss_cold     met
-vcm_error           VCM - VREF_OUT/2, 40 samples            -3 to 3 mV      2.35 mV         tt          met
-vcm_error_pvt       VCM - VREF_OUT/2                        -3 to 3 mV      0.095 mV        ff_hot      met
-vref_ota_gain       VREF OTA gain at 1 Hz in the loop       >= 60 dB        71.44 dB        sf_hot      met
-vcm_ota_gain        VCM OTA gain at 1 Hz in the loop        >= 60 dB        92.31 dB        fs_cold     met
-vref_settle         VREF_OUT residual from 2 us             <= 0.49 mV      0.113 mV        ff_cold     met
-vref_psrr_200k      VREF_OUT over VDD at 200 kHz            <= -40 dB       -49.39 dB       fs_hot      met
-vcm_psrr_200k       VCM over VDD at 200 kHz                 <= -40 dB       -45.31 dB       ff_cold     met
-supply_current      current from VDD, bias included         <= 80 uA        69.08 uA        ff_hot      met
-==================  ======================================  ==============  ==============  ==========  =========
+.. include:: tables/results_locked.rst
 
-The stretch rows are printed and gate nothing. They are listed below.
+The stretch rows of the limits and of the project's configuration are
+printed and gate nothing. They are listed below.
 
-==================  ======================================  ==============  ==============  ==========  ============
-Row                 Figure                                  Limit           Worst           Where       Status
-==================  ======================================  ==============  ==============  ==========  ============
-vref_psrr_dc        VREF_OUT over VDD at DC                 <= -60 dB       -71.83 dB       sf_hot      met
-vcm_psrr_dc         VCM over VDD at DC                      <= -60 dB       -76.71 dB       sf_hot      met
-vref_noise          VREF_OUT noise, 1 Hz to 200 kHz         <= 100 uV       27.89 uV        sf_hot      met
-vcm_noise           VCM noise, 1 Hz to 200 kHz              <= 100 uV       35.86 uV        ff_hot      met
-vcm_settle          VCM residual from 2 us, worse load      <= 0.49 mV      3.47 mV         sf_hot      unmet
-vref_offset_loaded  final VREF_OUT - VREF_IN under load     -3 to 3 mV      -0.139 mV       ss_cold     met
-core_area           core cell without decoupling            <= 100000 um2   277131 um2      core        unmet
-==================  ======================================  ==============  ==============  ==========  ============
+.. include:: tables/results_stretch.rst
 
 The project adds the binding rows below in signoff/dual_refbuf.toml. The first
 is the second review's level against idle, and the other two hold the loop's
 peaking to about 60 degrees of phase margin.
 
-==================  ======================================  ==============  ==============  ==========  =========
-Row                 Figure                                  Limit           Worst           Where       Status
-==================  ======================================  ==============  ==============  ==========  =========
-vref_level          VREF_OUT - idle from 2 us, varied load  <= 0.49 mV      0.111 mV        ff_cold     met
-vref_peak           peaking of V1 over VREF_IN              <= 1.25 dB      1.023 dB        ff_cold     met
-vcm_peak            peaking of V1 over MID                  <= 1.25 dB      0.762 dB        ff_cold     met
-==================  ======================================  ==============  ==============  ==========  =========
+.. include:: tables/results_own.rst
 
-Every binding row is met. The 40 samples at tt give a mean of -0.02 mV and a
-sigma of 0.77 mV for VREF_OUT, and a mean of 0.11 mV and a sigma of 0.75 mV
-for VCM, read off the least and greatest figures of the run. Two stretch
-rows are unmet. The VCM stage, sized
-for its offset and PSRR rows with 6 uA in N4 and a loop that crosses at about
-90 to 150 kHz, recovers a load at 1.0 V too slowly, and the matched devices
-and the 44 MIM fingers at G make the core 2.8 times the area row.
+.. include:: tables/results_summary.rst
+
+The VCM stage, sized for its offset and PSRR rows with a sink current in N4
+of a few IBIAS units and a loop that crosses at about 90 to 150 kHz,
+recovers a load at 1.0 V too slowly. The matched devices and the MIM fingers
+at G make the core larger than the area row.
 
 The psrr bench feeds IBIAS from a pfet_g5v0d10v5 mirror on VDD for the
 binding rows. The project's configuration adds two stretch rows with an
 ideal IBIAS source in its place, vref_psrr_200k_ideal and
-vcm_psrr_200k_ideal, which gave -50.07 dB (ss_hot) and -45.94 dB (ff_cold)
-against -40 dB. Every bench of the sign-off still holds the ideal 100 pF on
-each output. With 112.2 pF, the value of the arrays at the cap-high corner
-of ss_hot, tests/decoupling.test gives a residual of 0.269 mV and a level
-against idle of 0.268 mV on the extracted core (run of ``make test`` in the
-working checkout).
+vcm_psrr_200k_ideal, which the table of stretch rows lists. Every bench of
+the sign-off still holds the ideal 100 pF on each output. With 112.2 pF, the
+value of the arrays at the cap-high corner of ss_hot, tests/decoupling.test
+gives a residual of 0.269 mV and a level against idle of 0.268 mV on the
+extracted core (run of ``make test`` in the working checkout).
 
 5 Benches
 ---------
@@ -295,24 +267,32 @@ ngspice at -40 C, 27 C and 125 C, against 432.0 kohm, 366.8 kohm and
 8 Divider
 ---------
 
-The divider has 26 segments a half of res_xhigh_po_0p69, 165.87 um long,
-about 27.2 Mohm in all as ngspice gives it. The total comes from 1 % of N1's
-4 uA at 1.0 V, and the segment count is the least even count from 8 for
-which the matching load of 2 x 26 / k = 16 segments is whole, k being 13 / 4
-units of N4 over N3. The segments stand in one row inside a substrate ring:
-a dummy at each end, half of the load segments inside each dummy, and the
-two halves interleaved as a palindrome between them, so that both halves
-and the load share one centroid. The generator stops if the two centroids
-differ by more than one grid step. Six 30 um x 30 um MIM fingers, about
-11 pF, bypass the mid-point.
+The divider is a string of equal res_xhigh_po segments in two halves, and
+VREF_OUT carries a matching load of the same segments. The total resistance
+comes from 1 % of N1's current at 1.0 V, and the segment count a half is
+the least even count from 8 for which the matching load of 2 x segments / k
+segments is whole, k being the units of N4 over N3 of the VREF stage. The
+table below gives the divider of the sizing file, with the resistance of
+both halves and the divider current at the nominal resistor corner and
+27 C from the model card, the MIM bypass of the mid-point and the shift of
+VCM when one segment of the upper half is shorted.
 
-tests/divider.test runs the extracted core at tt and reads a divider ratio of
-0.500065 against the 26 / 52 of the segment counts (a run in the working
-checkout of this release). With the matching load, the divider current no
-longer moves VREF_OUT. The same test scales the body of every segment by the
-model card's temperature term and compares VREF_OUT - VREF_IN of the
-extracted core with and without the divider and load. It reads 0.2132 mV
-against 0.2140 mV at ff_hot and -0.4098 mV against -0.4096 mV at ss_cold.
+.. include:: tables/divider.rst
+
+The segments stand in one row inside a substrate ring: a dummy at each end,
+half of the load segments inside each dummy, and the two halves interleaved
+as a palindrome between them, so that both halves and the load share one
+centroid. The generator stops if the two centroids differ by more than one
+grid step.
+
+tests/divider.test runs the extracted core at tt and reads a divider ratio
+of 0.500065 against the half that the segment counts give (a run in the
+working checkout of this release). With the matching load, the divider
+current no longer moves VREF_OUT. The same test scales the body of every
+segment by the model card's temperature term and compares VREF_OUT -
+VREF_IN of the extracted core with and without the divider and load. It
+reads 0.2132 mV against 0.2140 mV at ff_hot and -0.4098 mV against
+-0.4096 mV at ss_cold.
 
 ngspice gives res_xhigh_po the same resistance at every temperature. The
 table below, from the same run of tests/divider.test, gives the divider
@@ -336,10 +316,11 @@ fs_hot     nom    125     27.21 Mohm    36.76 nA     21.22 Mohm    47.13 nA     
 The fault entries of the divider patch layout/refbuf_divider.tcl with
 tests/faults/shorted_divider.patch, which shorts one segment of the upper
 half in metal 1. They must fail LVS of the core, vcm_error_pvt and
-vcm_error, and the sign-off step of the CI run reports each of them. The
-hand shift of VCM is VREF_IN / (4 x 26) = 9.6 mV. The fault entry
-half_width_input draws the VREF stage's pair_in at half the width of its
-partner (tests/faults/half_width_input.patch on didas/size.tcl), about
+vcm_error, and the sign-off step of the CI run reports each of them. With
+N segments a half, the hand shift of VCM is VREF_IN / (2 (2N - 1)), which
+the divider table gives. The fault entry half_width_input draws the VREF
+stage's pair_in at half the width of its partner
+(tests/faults/half_width_input.patch on didas/size.tcl), about
 n UT ln 2 = 25 mV of offset, and must fail vref_offset.
 
 9 Start-up
@@ -444,7 +425,7 @@ compares each of those views with its committed copy
   mirrors IBIAS in repeated fingers: 4 units in N1 of each stage, a tail of
   4 units in the VREF OTA and 2 in the VCM OTA, a mirror ratio of 3, and
   N4 of the VCM stage from the charge of a 1.0 V load over a quarter of the
-  window (6 units).
+  window.
 - The offset of each output is split over the input pair, the NMOS load
   mirror, the PMOS output mirror, N1 and N2, and N3 and N4, each referred to
   the output by its gm over the pair's. The areas are those of least total
@@ -464,16 +445,16 @@ compares each of those views with its committed copy
 - The gate line filter of N3 and N4 in each stage is made of the fewest
   equal res_xhigh_po_0p35 segments, none longer than 20 um, that give
   1 Mohm. The length of each comes from the model card with its effective
-  width and heads, because below 0.69 um the card narrows the body (7
-  segments of 19.40 um). The report gives the pole with the gate
-  capacitance of N3 and N4 from the tables (40.5 kHz in the VREF stage and
-  54.6 kHz in the VCM stage at tt). The segments stand in the top row of
-  the capacitor array, right of its last finger.
+  width and heads, because below 0.69 um the card narrows the body (the
+  table of filters below gives the segments). The report gives the pole
+  with the gate capacitance of N3 and N4 from the tables (40.5 kHz in the
+  VREF stage and 54.6 kHz in the VCM stage at tt). The segments stand in
+  the top row of the capacitor array, right of its last finger.
 - The decoupling on each output is the fewest 30 um x 30 um MIM fingers
   whose capacitance at tt, as the kit's model reads it (2 fF/um2 x
   (W + 0.15 um) x (L + 0.15 um)), is at least the datasheet's decoupling
-  condition of 100 pF. 55 fingers read 99.99 pF, so each array has 56
-  (101.8 pF at tt, 114.2 pF at cap-high and 90.0 pF at cap-low).
+  condition of 100 pF. The table of capacitors below gives each array at tt
+  and at the capacitor corners.
 - The current budget holds the branches at 85 % of the supply_current row,
   because the extracted core draws about 7 % to 10 % more than the design
   currents at ff_hot. A datasheet with 20 uA of supply ends with a message
@@ -490,6 +471,31 @@ compares each of those views with its committed copy
   design is judged at every corner, because the worst corner moves with
   the sink current. The psrr bench then must show 6 dB of margin on both
   rows with the mirror.
+
+The devices of the VREF stage in the sizing file are listed below. W and L
+are those of one finger, and the fingers are repeated instances of one
+finger each. The comp role is the MIM capacitor at G and the filter role
+the gate line filter, whose fingers are its segments in series.
+
+.. include:: tables/refbuf_stage_vref.rst
+
+The devices of the VCM stage are listed below in the same form.
+
+.. include:: tables/refbuf_stage_vcm.rst
+
+The shared bias branch of the core is listed below.
+
+.. include:: tables/bias.rst
+
+The MIM arrays are listed below with their capacitance as the kit's model
+reads it, at tt and at the high and low capacitor corners.
+
+.. include:: tables/capacitors.rst
+
+The gate line filters are listed below with their resistance from the model
+card at the nominal resistor corner and 27 C.
+
+.. include:: tables/filters.rst
 
 The offset split of the sizing of this release is listed below (sigma in mV
 at tt, from build/didas/size.txt of the run of ``make`` in the working
