@@ -92,18 +92,19 @@ views: sizing schematics doctables
 
 # ---------------------------------------------------------------- datasheet tables
 # The sizing tables of the datasheet are written from the sizing file and
-# its results tables from doc/results/dual_refbuf.csv, a snapshot of a
-# sign-off run, because CI runs sign-off after the build.  After a whole
-# sign-off run, `make datasheet-results SIGNOFF_COMMAND="signoff run
+# the report of didas size, and its results tables from
+# doc/results/dual_refbuf.csv, a snapshot of a sign-off run, because CI
+# runs sign-off after the build.  After a whole sign-off run,
+# `make datasheet-results SIGNOFF_COMMAND="signoff run
 # signoff/dual_refbuf.toml -j 4 -v"`, with the command as it was run,
 # renews the snapshot, and `make views` the committed tables.
 RESULTS  := doc/results/dual_refbuf.csv
 
 doctables: build/doc/tables/done
 
-build/doc/tables/done: $(SIZING) $(RESULTS) $(DIDAS) bin/didas-datasheet signoff/dual_refbuf.limits.toml
+build/doc/tables/done: $(SIZING) build/didas/size.txt $(RESULTS) $(DIDAS) bin/didas-datasheet signoff/dual_refbuf.limits.toml
 	rm -f $@
-	tclsh bin/didas-datasheet tables $(SIZING) $(RESULTS) build/doc/tables
+	tclsh bin/didas-datasheet tables $(SIZING) build/didas/size.txt $(RESULTS) build/doc/tables
 	touch $@
 
 datasheet-results:

@@ -242,37 +242,167 @@ proc ::didas::doctables::capacitors_table {sizing} {
     table [concat {Part Fingers {Finger (um)}} $corners] $rows
 }
 
-proc ::didas::doctables::filters_table {sizing card} {
+proc ::didas::doctables::filters_table {sizing card poles} {
     set rows {}
     dict for {stage body} [dict get $sizing stages] {
         set devices [dict get $body devices]
         if {![dict exists $devices filter]} {
-            lappend rows [list $stage none "" "" "" ""]
+            lappend rows [list $stage none "" "" "" "" ""]
             continue
+        }
+        if {![dict exists $poles $stage]} {
+            error "doctables: the sizing report gives no pole of the filter of $stage"
         }
         set filter [dict get $devices filter]
         set resistance [string_resistance $card [dict get $filter w] [dict get $filter l] [dict get $filter fingers]]
         lappend rows [list $stage [dict get $filter model] [dict get $filter fingers] \
-                          [um [dict get $filter w]] [um [dict get $filter l]] [megaohm $resistance]]
+                          [um [dict get $filter w]] [um [dict get $filter l]] [megaohm $resistance] \
+                          "[lindex [dict get $poles $stage] 1] kHz"]
     }
-    table {Stage Model Segments {W (um)} {L (um)} {R, nom, 27 C}} $rows
+    table {Stage Model Segments {W (um)} {L (um)} {R, nom, 27 C} {Pole at tt}} $rows
 }
 
-# Text of every sizing table, by file name
-proc ::didas::doctables::sizing_tables {sizing source card} {
-    set tables [dict create \
-        divider.rst    [divider_table $sizing $card] \
-        bias.rst       [bias_table $sizing] \
-        capacitors.rst [capacitors_table $sizing] \
-        filters.rst    [filters_table $sizing $card]]
+# ---------------------------------------------------------------- sizing report
+# The report of didas size is a list of blocks: a title line, then
+# indented lines of a label and a figure, up to a blank line.
+
+proc ::didas::doctables::report_blocks {text path} {
+    set blocks {}
+    set title ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            set title ""
+        } elseif {![string is space [string index $line 0]]} {
+            set title $line
+            if {[dict exists $blocks $title]} {
+                error "doctables: line $number of '$path' repeats the block '$title'"
+            }
+            dict set blocks $title {}
+        } elseif {$title ne ""} {
+            dict lappend blocks $title $line
+        }
+    }
+    return $blocks
+}
+
+proc ::didas::doctables::block {blocks pattern path} {
+    set found [lsearch -all -inline -glob [dict keys $blocks] $pattern]
+    if {[llength $found] != 1} {
+        error "doctables: '$path' has [llength $found] blocks '$pattern', not one"
+    }
+    set lines [dict get $blocks [lindex $found 0]]
+    if {[llength $lines] == 0} {
+        error "doctables: the block '[lindex $found 0]' of '$path' is empty"
+    }
+    return $lines
+}
+
+# Label and figure of each line, the figure with its printed decimals
+proc ::didas::doctables::labelled {lines path} {
+    set figures {}
+    foreach line $lines {
+        if {![regexp {^\s+(\S+(?: \S+)*)\s+(-?[0-9]+\.[0-9]+)(?:\s\s+\S.*)?$} $line -> label value]} {
+            error "doctables: '$path' has the line '[string trim $line]', not a label and a figure"
+        }
+        if {[dict exists $figures $label]} {
+            error "doctables: '$path' gives '$label' twice in one block"
+        }
+        dict set figures $label $value
+    }
+    return $figures
+}
+
+# The '|' of the report's labels would start a substitution in the text
+proc ::didas::doctables::literal {text} {
+    string map {| \\|} $text
+}
+
+proc ::didas::doctables::offset_table {blocks path} {
+    set columns {}
+    foreach output {VREF VCM} {
+        lappend columns [labelled [block $blocks "Offset split of $output, *" $path] $path]
+    }
+    # a term of one output only follows the term before it
+    set labels {}
+    foreach figures $columns {
+        set at -1
+        foreach label [dict keys $figures] {
+            set found [lsearch -exact $labels $label]
+            if {$found < 0} {
+                set labels [linsert $labels [incr at] $label]
+            } else {
+                set at $found
+            }
+        }
+    }
+    set rows {}
+    foreach label $labels {
+        set row [list [literal $label]]
+        foreach figures $columns {
+            if {[dict exists $figures $label]} {
+                lappend row [dict get $figures $label]
+            } else {
+                lappend row ""
+            }
+        }
+        lappend rows $row
+    }
+    table {Term VREF_OUT VCM} $rows
+}
+
+proc ::didas::doctables::current_table {blocks path} {
+    set rows {}
+    dict for {label value} [labelled [block $blocks "Current budget *" $path] $path] {
+        lappend rows [list $label $value]
+    }
+    table {Branch {Current (uA)}} $rows
+}
+
+# The pole of each stage's filter, checked against the segments that the
+# sizing file holds
+proc ::didas::doctables::filter_poles {blocks path sizing} {
+    set poles {}
+    foreach line [block $blocks "Gate line filter of N3 and N4 *" $path] {
+        if {[regexp {^\s+(\S+)\s+N3 and N4 gates ([0-9.]+) pF, pole ([0-9.]+) kHz, } $line -> part gates pole]} {
+            dict set poles refbuf_stage_[string tolower $part] [list $gates $pole]
+        } elseif {[regexp {^\s+(\S+)\s+(\d+) segments of (\S+), ([0-9.]+) um long: } $line -> part count model length]} {
+            set stage refbuf_stage_[string tolower $part]
+            if {![dict exists $sizing stages $stage devices filter]} {
+                error "doctables: '$path' gives a filter of $stage, which the sizing file does not hold"
+            }
+            set filter [dict get $sizing stages $stage devices filter]
+            if {$count != [dict get $filter fingers] || $model ne [dict get $filter model]
+                || abs($length - [dict get $filter l]) > 0.005} {
+                error "doctables: '$path' gives the filter of $stage as $count x $length um of $model, the sizing file otherwise"
+            }
+        } elseif {![regexp {^\s+\S+\s+none, } $line]} {
+            error "doctables: '$path' has the line '[string trim $line]' in its gate line filters"
+        }
+    }
+    return $poles
+}
+
+# Text of every sizing table, by file name, from the sizing file and the
+# report of didas size
+proc ::didas::doctables::sizing_tables {sizing source card report report_path} {
+    set blocks [report_blocks $report $report_path]
+    set poles  [filter_poles $blocks $report_path $sizing]
+    set both   [list $source $report_path]
+    set files [dict create \
+        divider.rst    [list $source [divider_table $sizing $card]] \
+        bias.rst       [list $source [bias_table $sizing]] \
+        capacitors.rst [list $source [capacitors_table $sizing]] \
+        filters.rst    [list $both [filters_table $sizing $card $poles]] \
+        offsets.rst    [list $report_path [offset_table $blocks $report_path]] \
+        currents.rst   [list $report_path [current_table $blocks $report_path]]]
     foreach stage [dict keys [dict get $sizing stages]] {
-        dict set tables $stage.rst [stage_table $sizing $stage]
+        dict set files $stage.rst [list $source [stage_table $sizing $stage]]
     }
-    set files {}
-    dict for {name table} $tables {
-        dict set files $name [file_text [list $source] [list $table]]
+    dict map {name entry} $files {
+        file_text [lindex $entry 0] [list [lindex $entry 1]]
     }
-    return $files
 }
 
 # ---------------------------------------------------------------- specification rows

@@ -422,10 +422,10 @@ compares each of those views with its committed copy
 (didas/sizing/dual_refbuf.tcl and xschem/). The step works as follows.
 
 - Every current is a whole number of IBIAS units, because every branch
-  mirrors IBIAS in repeated fingers: 4 units in N1 of each stage, a tail of
-  4 units in the VREF OTA and 2 in the VCM OTA, a mirror ratio of 3, and
-  N4 of the VCM stage from the charge of a 1.0 V load over a quarter of the
-  window.
+  mirrors IBIAS in repeated fingers: N1 of each stage, the tail of each
+  OTA with its mirror ratio, and N4 of the VCM stage from the charge of a
+  1.0 V load over a quarter of the window. The current budget below gives
+  the branches.
 - The offset of each output is split over the input pair, the NMOS load
   mirror, the PMOS output mirror, N1 and N2, and N3 and N4, each referred to
   the output by its gm over the pair's. The areas are those of least total
@@ -447,9 +447,9 @@ compares each of those views with its committed copy
   1 Mohm. The length of each comes from the model card with its effective
   width and heads, because below 0.69 um the card narrows the body (the
   table of filters below gives the segments). The report gives the pole
-  with the gate capacitance of N3 and N4 from the tables (40.5 kHz in the
-  VREF stage and 54.6 kHz in the VCM stage at tt). The segments stand in
-  the top row of the capacitor array, right of its last finger.
+  with the gate capacitance of N3 and N4 from the tables at tt, which the
+  same table lists. The segments stand in the top row of the capacitor
+  array, right of its last finger.
 - The decoupling on each output is the fewest 30 um x 30 um MIM fingers
   whose capacitance at tt, as the kit's model reads it (2 fF/um2 x
   (W + 0.15 um) x (L + 0.15 um)), is at least the datasheet's decoupling
@@ -493,27 +493,21 @@ reads it, at tt and at the high and low capacitor corners.
 .. include:: tables/capacitors.rst
 
 The gate line filters are listed below with their resistance from the model
-card at the nominal resistor corner and 27 C.
+card at the nominal resistor corner and 27 C, and the pole that it makes
+with the gate capacitance of N3 and N4 at tt (from build/didas/size.txt).
 
 .. include:: tables/filters.rst
 
-The offset split of the sizing of this release is listed below (sigma in mV
-at tt, from build/didas/size.txt of the run of ``make`` in the working
-checkout).
+The offset split of the sizing is listed below (sigma in mV at tt, from
+build/didas/size.txt, the report that ``make`` writes with the sizing
+file).
 
-================================  ===========  ===========
-Term                              VREF_OUT     VCM
-================================  ===========  ===========
-input pair                        0.401        0.321
-NMOS load mirror                  0.415        0.386
-PMOS output mirror                0.239        0.256
-followers N1 and N2               0.371        0.268
-sinks N3 and N4                   0.275        0.234
-divider halves                    -            0.334
-half of the VREF follower terms   -            0.231
-sigma                             0.776        0.780
-\|mean\| + 3.8 x sigma            2.96 mV      2.98 mV
-================================  ===========  ===========
+.. include:: tables/offsets.rst
+
+The current budget of the sizing is listed below (uA with 1 uA of IBIAS,
+from the same report), against the supply_current row.
+
+.. include:: tables/currents.rst
 
 The closure is compared below before and after it moved onto the top
 cell. Before, it ran the core with an ideal 100 pF on each output, an

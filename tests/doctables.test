@@ -417,9 +417,16 @@ test doctables-5.6 {a decoupling array of 56 fingers reads 101.8 pF at tt, by ha
 } -result {{101.8 pF} {101.8 pF}}
 
 test doctables-5.7 {a stage without a gate line filter is written as none} -body {
-    set text [::didas::doctables::filters_table [::didas::sizing::read [file join $cases sizing_didas.tcl]] $card]
-    cell $text refbuf_stage_vref
-} -result {none   -         -       -       -}
+    set sizing [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
+    dict unset sizing stages refbuf_stage_vref devices filter
+    set text [::didas::doctables::filters_table $sizing $card {refbuf_stage_vcm {2.92 54.6}}]
+    list [cell $text refbuf_stage_vref] [lindex [cell $text refbuf_stage_vcm] end-1]
+} -result {{none               -         -       -       -             -} 54.6}
+
+test doctables-5.9 {a filter without a pole in the report fails} -body {
+    set sizing [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
+    ::didas::doctables::filters_table $sizing $card {refbuf_stage_vcm {2.92 54.6}}
+} -returnCodes error -result {doctables: the sizing report gives no pole of the filter of refbuf_stage_vref}
 
 test doctables-5.8 {the table of a stage holds every device of the sizing, N4 with its fingers} -body {
     set sizing [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
@@ -428,5 +435,74 @@ test doctables-5.8 {the table of a stage holds every device of the sizing, N4 wi
     list [expr {[lindex [cell $text n4] end] == [dict get $devices n4 fingers]}] \
          [expr {[llength [split $text \n]] - 4 == [dict size $devices]}]
 } -result {1 1}
+
+# ---------------------------------------------------------------- sizing report
+
+set report_path [file join $root build didas size.txt]
+set report [::didas::doctables::report_blocks [slurp $report_path] size.txt]
+
+proc report_case {text} {
+    ::didas::doctables::report_blocks $text case.txt
+}
+
+test doctables-6.1 {the sigma of each output in the offset table is the root sum of squares of its terms} -body {
+    set text [::didas::doctables::offset_table $report size.txt]
+    set result {}
+    foreach column {1 2} terms {
+        {{input pair} {NMOS load mirror} {PMOS output mirror} {followers N1 and N2} {sinks N3 and N4}}
+        {{input pair} {NMOS load mirror} {PMOS output mirror} {followers N1 and N2} {sinks N3 and N4}
+         {divider halves} {half of the VREF follower terms}}
+    } {
+        set sum 0.0
+        foreach term $terms {
+            set sum [expr {$sum + [lindex [cell $text $term] [expr {$column - 1}]] ** 2}]
+        }
+        lappend result [expr {abs(sqrt($sum) - [lindex [cell $text sigma] [expr {$column - 1}]]) < 0.002}]
+    }
+    set result
+} -result {1 1}
+
+test doctables-6.2 {the current budget's branches sum to its total} -body {
+    set text [::didas::doctables::current_table $report size.txt]
+    set sum 0.0
+    foreach line [lrange [split $text \n] 3 end-1] {
+        if {[lindex $line 0] ne "total"} { set sum [expr {$sum + [lindex $line end]}] }
+    }
+    expr {abs($sum - [cell $text total]) < 0.15}
+} -result 1
+
+test doctables-6.3 {a term of one output only follows the term before it} -body {
+    set blocks [report_case "Offset split of VREF, x\n  a    1.000\n  sigma    2.000\n\nOffset split of VCM, x\n  a    1.500\n  b    0.500\n  sigma    1.600\n"]
+    ::didas::doctables::offset_table $blocks case.txt
+} -result [join {
+    {=====  ========  =====}
+    {Term   VREF_OUT  VCM}
+    {=====  ========  =====}
+    {a      1.000     1.500}
+    {b      -         0.500}
+    {sigma  2.000     1.600}
+    {=====  ========  =====}} \n]
+
+test doctables-6.4 {a report without a current budget fails} -body {
+    ::didas::doctables::current_table [report_case "Offset split of VREF, x\n  a    1.000\n"] case.txt
+} -returnCodes error -result {doctables: 'case.txt' has 0 blocks 'Current budget *', not one}
+
+test doctables-6.5 {a line of a block without a figure fails} -body {
+    ::didas::doctables::current_table [report_case "Current budget (uA)\n  VREF follower N2    fifteen\n"] case.txt
+} -returnCodes error -result {doctables: 'case.txt' has the line 'VREF follower N2    fifteen', not a label and a figure}
+
+test doctables-6.6 {a report whose filter differs from the sizing file fails} -body {
+    set sizing [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
+    set length [dict get $sizing stages refbuf_stage_vref devices filter l]
+    set fingers [dict get $sizing stages refbuf_stage_vref devices filter fingers]
+    set blocks [report_case [format "Gate line filter of N3 and N4 (x)\n  VREF  %d segments of res_xhigh_po_0p35, %.2f um long: 1.000 Mohm\n" \
+                                 [expr {$fingers + 1}] $length]]
+    ::didas::doctables::filter_poles $blocks case.txt $sizing
+} -returnCodes error -match glob -result {doctables: 'case.txt' gives the filter of refbuf_stage_vref as * um of res_xhigh_po_0p35, the sizing file otherwise}
+
+test doctables-6.7 {the poles of the built report go with their stages} -body {
+    set sizing [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
+    lsort [dict keys [::didas::doctables::filter_poles $report size.txt $sizing]]
+} -result {refbuf_stage_vcm refbuf_stage_vref}
 
 cleanupTests
