@@ -747,8 +747,7 @@ proc ::didas::doctables::snapshot {run command path} {
         }
     }
 
-    # figures
-    # values.csv ends its lines in CR LF
+    # figures of values.csv, whose lines end in CR LF
     set text [slurp [file join $run spec values.csv] "the figures of the run"]
     set lines [split [string trimright [string map {\r\n \n} $text] \n] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
