@@ -70,8 +70,8 @@ proc ::didas::budget::output {level units unit_cap precharges window resolution 
 }
 
 # ---------------------------------------------------------------- budget
-# The settling figures of both outputs, and the current budget, which every
-# datasheet must allow.
+# The settling figures of both outputs need no kit and no corner; the
+# current budget needs both.
 
 proc ::didas::budget::settling {sheet} {
     set resolution [::didas::datasheet::count $sheet resolution 1 24]
@@ -103,6 +103,32 @@ proc ::didas::budget::settling {sheet} {
 proc ::didas::budget::compute {sheet} {
     set budget [settling $sheet]
     dict set budget current [current $sheet $budget]
+    return $budget
+}
+
+# Why a datasheet has no current budget, or an empty string where it has
+# one.  A sheet with a supply_current limit always has one, so that a
+# missing kit or corner is refused there.
+proc ::didas::budget::without_current {sheet} {
+    if {[dict exists $sheet parameters supply_current]} { return "" }
+    set missing {}
+    if {![dict exists $sheet PDK]} {
+        lappend missing "no kit (key 'PDK')"
+    }
+    if {![::didas::datasheet::has $sheet corner]} {
+        lappend missing "no process corner (condition 'corner')"
+    }
+    if {[llength $missing] == 0} { return "" }
+    return "the datasheet names [join $missing { and }]"
+}
+
+# The budget of any datasheet: the current budget where it can be made, or
+# the reason it is not under the key without_current.
+proc ::didas::budget::sheet_budget {sheet} {
+    set reason [without_current $sheet]
+    if {$reason eq ""} { return [compute $sheet] }
+    set budget [settling $sheet]
+    dict set budget without_current $reason
     return $budget
 }
 
@@ -232,5 +258,8 @@ proc ::didas::budget::current_text {current} {
 }
 
 proc ::didas::budget::report {budget source} {
+    if {[dict exists $budget without_current]} {
+        return "[settling_text $budget $source]\n\nThe current budget is not made, because [dict get $budget without_current]."
+    }
     return "[settling_text $budget $source]\n\n[current_text [dict get $budget current]]"
 }

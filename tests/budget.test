@@ -120,8 +120,8 @@ test budget-1.1 {the fixture holds the study's five figures} -body {
     llength [fixture]
 } -result 15
 
-# The study's case lists no corner, so it has settling figures but no
-# current budget, and didas budget refuses it.
+# The study's case lists no kit and no corner, so it has settling figures
+# but no current budget.
 test budget-1.2 {the settling budget of the study gives its five figures} -body {
     set budget [::didas::budget::settling [::didas::datasheet::read $study]]
     set report [::didas::budget::settling_text $budget $study]
@@ -134,9 +134,62 @@ test budget-1.2 {the settling budget of the study gives its five figures} -body 
     set misses
 } -result {}
 
-test budget-1.3 {didas budget refuses the study's case, which has no kit and no corner} -body {
-    lrange [didas_budget $study study] 0 3
-} -result [refusal $study "key 'PDK' is missing, so corners cannot be checked"]
+# The five figures as didas budget prints them, and the figures that a
+# report file of the same run holds.
+proc study_misses {report} {
+    global labels
+    set misses {}
+    foreach {quantity output figure} [fixture] {
+        set printed [lindex [row $report [dict get $labels $quantity]] [expr {$output eq "vref" ? 0 : 1}]]
+        if {$printed ne $figure} { lappend misses "$quantity $output: $printed, not $figure" }
+    }
+    return $misses
+}
+
+test budget-1.3 {didas budget prints the study's five figures and exits 0} -body {
+    lassign [didas_budget $study study] status report errors written
+    set channel [open [file join $work study.txt] r]
+    set filed [string trim [read $channel]]
+    close $channel
+    list $status [study_misses $report] [lindex [split $report \n] end] $errors $written \
+         [expr {$filed eq $report}]
+} -result [list 0 {} "The current budget is not made, because the datasheet names no kit (key 'PDK') and no process corner (condition 'corner')." {} 1 1]
+
+test budget-1.4 {the study's case with a kit but no corner names the missing corner} -body {
+    lassign [didas_budget [variant study_kit $study {{cace_format: 5.2} {PDK: sky130A
+cace_format: 5.2}}]] status report errors
+    list $status [study_misses $report] [lindex [split $report \n] end] $errors
+} -result [list 0 {} "The current budget is not made, because the datasheet names no process corner (condition 'corner')." {}]
+
+test budget-1.5 {the study's case with corners but no kit names the missing kit} -body {
+    lassign [didas_budget [variant study_corners $study {{default_conditions:
+} {default_conditions:
+  corner:
+    enumerate: [tt, ss]
+}}]] status report errors
+    list $status [study_misses $report] [lindex [split $report \n] end] $errors
+} -result [list 0 {} "The current budget is not made, because the datasheet names no kit (key 'PDK')." {}]
+
+# A supply_current limit needs the current budget, and so the kit and the
+# corners.
+set study_supply [file join $cases datasheet_supply_no_corner.yaml]
+
+test budget-1.6 {a supply_current limit without kit or corner is refused} -body {
+    lrange [didas_budget $study_supply supply_no_corner] 0 3
+} -result [refusal $study_supply "key 'PDK' is missing, so corners cannot be checked"]
+
+test budget-1.7 {a supply_current limit with a kit but no corner is refused} -body {
+    lrange [didas_budget [variant supply_kit $study_supply {{cace_format: 5.2} {PDK: sky130A
+cace_format: 5.2}}] supply_kit] 0 3
+} -result [refused supply_kit "condition 'corner' is missing"]
+
+test budget-1.8 {the make target's call writes the current budget too} -body {
+    lassign [didas_budget $datasheet buffer] status report errors written
+    set channel [open [file join $work buffer.txt] r]
+    set filed [read $channel]
+    close $channel
+    list $status $written [string match "*Current budget at ss, 125 C*against the supply_current limit of 80 uA*" $filed]
+} -result {0 1 1}
 
 # ---------------------------------------------------------------- the buffer
 # Hand figures: 5.12 pF at 0 V onto 100 pF from 1.0 V shares
