@@ -39,12 +39,17 @@ proc ::didas::datasheet::check_table {path tree where} {
 
 proc ::didas::datasheet::read {path} {
     variable corners
-    if {![file readable $path]} {
+    if {![file readable $path] || [catch {open $path r} channel]} {
         refuse $path "the file cannot be read"
     }
-    if {[catch {::yaml::yaml2huddle -file $path} tree]} {
+    fconfigure $channel -encoding utf-8
+    set text [::read $channel]
+    close $channel
+
+    if {[catch {::yaml::yaml2huddle -stream -- $text} tree]} {
         refuse $path "the file is not valid YAML ([lindex [split $tree \n] 0])"
     }
+    repeats $path $text
     check_table $path $tree "the top level"
     foreach key {name default_conditions} {
         if {![huddle exists $tree $key]} {
@@ -92,6 +97,227 @@ proc ::didas::datasheet::read {path} {
     return $sheet
 }
 
+# ---------------------------------------------------------------- repeated keys
+# The YAML parser keeps the last of two equal keys without a word, so the
+# lines are scanned for them: a block mapping by the indentation of its keys,
+# a flow mapping by its braces.  Block scalars are skipped, and a flow
+# collection or quoted scalar over several lines is read as one.
+
+proc ::didas::datasheet::repeats {path text} {
+    set frames  {}
+    set number  0
+    set block   ""
+    set pending ""
+    foreach line [split $text \n] {
+        incr number
+        set line [string trimright $line \r]
+
+        # a flow collection or quoted scalar still open
+        if {$pending ne ""} {
+            dict append pending text \n$line
+            if {[flow_close $path $pending]} { set pending "" }
+            continue
+        }
+
+        set content [string trimleft $line " "]
+        set indent  [expr {[string length $line] - [string length $content]}]
+        if {$block ne ""} {
+            if {[string trim $content] eq "" || $indent > $block} { continue }
+            set block ""
+        }
+        if {[string trim $content] eq "" || [string index $content 0] eq "#"} { continue }
+        if {$indent == 0 && ([regexp {^(---|\.\.\.)(\s|$)} $content] || [string index $content 0] eq "%")} {
+            set frames {}
+            continue
+        }
+
+        # sequence entries, each a new mapping
+        set column $indent
+        while {[regexp {^-(\s+|$)(.*)$} $content -> gap rest]} {
+            set column $indent
+            while {[llength $frames] > 0 && [dict get [lindex $frames end] indent] > $indent} {
+                set frames [lrange $frames 0 end-1]
+            }
+            incr indent [expr {1 + [string length $gap]}]
+            set content $rest
+        }
+
+        set pair [split_key $content]
+        if {[llength $pair] == 0} {
+            set value $content
+        } else {
+            lassign $pair key value
+            while {[llength $frames] > 0 && [dict get [lindex $frames end] indent] > $indent} {
+                set frames [lrange $frames 0 end-1]
+            }
+            if {[llength $frames] > 0 && [dict get [lindex $frames end] indent] == $indent} {
+                set frame [lindex $frames end]
+                set frames [lrange $frames 0 end-1]
+            } else {
+                set parents {}
+                if {[llength $frames] > 0} {
+                    set parent [lindex $frames end]
+                    set parents [dict get $parent parents]
+                    if {[dict get $parent last] ne ""} { lappend parents [dict get $parent last] }
+                }
+                set frame [dict create indent $indent parents $parents keys {} last ""]
+            }
+            if {[dict exists $frame keys $key]} {
+                repeated $path $key [dict get $frame parents] [dict get $frame keys $key] $number
+            }
+            dict set frame keys $key $number
+            dict set frame last $key
+            lappend frames $frame
+        }
+
+        # the value: a block scalar, a flow collection or a quoted scalar
+        regsub {^(?:[&!]\S*\s+)*} [string trim $value] {} value
+        if {[regexp {^[|>][-+0-9]*\s*(#.*)?$} $value]} {
+            set block [expr {[llength $pair] == 0 ? $column : $indent}]
+            continue
+        }
+        if {[string index $value 0] in {\{ \[ \" '}} {
+            set parents {}
+            if {[llength $frames] > 0} {
+                set frame [lindex $frames end]
+                set parents [dict get $frame parents]
+                if {[llength $pair] > 0} { lappend parents $key }
+            }
+            set state [dict create text $value line $number parents $parents]
+            if {![flow_close $path $state]} { set pending $state }
+        }
+    }
+}
+
+proc ::didas::datasheet::repeated {path key parents first second} {
+    set where "at the top level"
+    if {[llength $parents] > 0} { set where "under '[join $parents {: }]'" }
+    if {$first == $second} {
+        refuse $path "key '$key' is given twice $where, on line $first"
+    }
+    refuse $path "key '$key' is given twice $where, on lines $first and $second"
+}
+
+# The key of a line of a block mapping and the rest of the line, or an empty
+# list where the line holds no key.
+proc ::didas::datasheet::split_key {content} {
+    set first [string index $content 0]
+    if {$first in {\" '}} {
+        set end [quote_end $content 0]
+        if {$end < 0} { return {} }
+        set after [string range $content [expr {$end + 1}] end]
+        if {![regexp {^\s*:(?:\s+(.*))?$} $after -> rest]} { return {} }
+        return [list [unquote [string range $content 0 $end]] $rest]
+    }
+    if {[string first $first "\[\]\{\},#&*!|>%@`?"] >= 0} { return {} }
+    if {![regexp -indices {:(?:\s|$)} $content at]} { return {} }
+    set colon [lindex $at 0]
+    set key [string trimright [string range $content 0 [expr {$colon - 1}]]]
+    if {[regexp {\s#} $key]} { return {} }
+    return [list $key [string range $content [expr {$colon + 1}] end]]
+}
+
+# The index of the quote that closes the one at start, or -1.
+proc ::didas::datasheet::quote_end {text start} {
+    set quote [string index $text $start]
+    set length [string length $text]
+    for {set i [expr {$start + 1}]} {$i < $length} {incr i} {
+        set c [string index $text $i]
+        if {$quote eq "\"" && $c eq "\\"} {
+            incr i
+        } elseif {$c eq $quote} {
+            if {$quote eq "'" && [string index $text [expr {$i + 1}]] eq "'"} {
+                incr i
+            } else {
+                return $i
+            }
+        }
+    }
+    return -1
+}
+
+proc ::didas::datasheet::unquote {text} {
+    set body [string range $text 1 end-1]
+    if {[string index $text 0] eq "'"} { return [string map {'' '} $body] }
+    return [subst -nocommands -novariables $body]
+}
+
+# Reads a flow collection or quoted scalar from the state {text line
+# parents}; refuses a key given twice in one flow mapping, and returns
+# whether the value is closed.
+proc ::didas::datasheet::flow_close {path state} {
+    set text   [dict get $state text]
+    set length [string length $text]
+    set depth  0
+    set row    0
+    set kind(0)    ""
+    set element(0) ""
+    set valued(0)  0
+    for {set i 0} {$i < $length} {incr i} {
+        set c [string index $text $i]
+        if {$c eq "\n"} { incr row }
+        set bare [expr {[string trim $element($depth)] eq ""}]
+        if {$c in {\" '} && $bare} {
+            set end [quote_end $text $i]
+            if {$end < 0} { return 0 }
+            incr row [regexp -all {\n} [string range $text $i $end]]
+            append element($depth) [string range $text $i $end]
+            set i $end
+            continue
+        }
+        if {$c eq "#" && ($i == 0 || [string is space [string index $text [expr {$i - 1}]]])} {
+            set next [string first \n $text $i]
+            if {$next < 0} { break }
+            set i [expr {$next - 1}]
+            continue
+        }
+        if {$c in {\{ \[} && $bare} {
+            incr depth
+            set kind($depth)    $c
+            set keys($depth)    {}
+            set element($depth) ""
+            set valued($depth)  0
+            continue
+        }
+        if {$depth == 0} {
+            append element(0) $c
+            continue
+        }
+        if {$c in {, \} \]}} {
+            if {!$valued($depth)} { flow_key $path $state $kind($depth) keys($depth) $element($depth) $row }
+            set element($depth) ""
+            set valued($depth)  0
+            if {$c eq ","} { continue }
+            incr depth -1
+            append element($depth) "\[\]"
+            continue
+        }
+        set quoted [expr {[string index [string trimright $element($depth)] end] in {\" '}}]
+        if {$c eq ":" && !$valued($depth)
+                && ($quoted || [string index $text [expr {$i + 1}]] in {" " \n \t , \} \] ""})} {
+            flow_key $path $state $kind($depth) keys($depth) $element($depth) $row
+            set element($depth) ""
+            set valued($depth)  1
+            continue
+        }
+        append element($depth) $c
+    }
+    return [expr {$depth == 0}]
+}
+
+# One key of a flow mapping, at a row counted from the state's line.
+proc ::didas::datasheet::flow_key {path state kind keysName text row} {
+    upvar 1 $keysName keys
+    set text [string trim $text]
+    if {$kind ne "\{" || $text eq ""} { return }
+    if {[string index $text 0] in {\" '}} { set text [unquote $text] }
+    set line [expr {[dict get $state line] + $row}]
+    if {[dict exists $keys $text]} {
+        repeated $path $text [dict get $state parents] [dict get $keys $text] $line
+    }
+    dict set keys $text $line
+}
+
 # ---------------------------------------------------------------- units
 # The factor from a unit to its base unit.  The argument what names the
 # entry, as "condition 'settle_time'" or "parameter 'supply_current'".
@@ -99,7 +325,7 @@ proc ::didas::datasheet::read {path} {
 proc ::didas::datasheet::scale {sheet what unit} {
     variable prefixes
     variable bases
-    if {$unit eq "" || $unit in {bit bits °C C}} { return 1.0 }
+    if {$unit eq "" || $unit in {bit bits \u00b0C C}} { return 1.0 }
     if {$unit in $bases} { return 1.0 }
     set prefix [string index $unit 0]
     set base   [string range $unit 1 end]

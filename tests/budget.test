@@ -559,4 +559,31 @@ test budget-7.2 {CACE refuses a datasheet without its PDK} -body {
     regexp {the datasheet was not read} $output
 } -result 1
 
+# ---------------------------------------------------------------- numbers and repeated keys
+# Each is refused through the command with exit status 1 and one line that
+# names the file and the key, never with a raw error of Tcl.
+
+# The line of the first occurrence of a text in a file.
+proc line_of {path text} {
+    set channel [open $path r]
+    set content [read $channel]
+    close $channel
+    expr {[regexp -all {\n} [string range $content 0 [string first $text $content]]] + 1}
+}
+
+test budget-9.1 {a typical given twice under dac_unit_cap is refused by didas budget and didas size} -body {
+    set path [variant twice_typical $datasheet {{typical: 10
+  vref_load_units} {typical: 10
+    typical: 20
+  vref_load_units}}]
+    set first [line_of $path "typical: 10\n    typical: 20"]
+    set text "key 'typical' is given twice under 'default_conditions: dac_unit_cap', on lines $first and [expr {$first + 1}]"
+    set sizing [file join $work twice_typical.tcl]
+    set status [catch {exec [info nameofexecutable] [file join $root bin didas] size $path -o $sizing \
+                           -tables [file join $root build didas tables] \
+                           -pelgrom [file join $root build didas pelgrom coefficients.tcl]} output]
+    list [expr {[lrange [didas_budget $path twice_typical] 0 3] eq [refused twice_typical $text]}] \
+         $status [expr {$output eq "datasheet '$path': $text"}] [file exists $sizing]
+} -result {1 1 1 0}
+
 cleanupTests
