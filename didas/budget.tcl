@@ -34,6 +34,14 @@ proc ::didas::budget::gm_id {slope ut ic} {
     expr {2.0 / ($slope * $ut * (1.0 + sqrt(1.0 + 4.0 * $ic)))}
 }
 
+# Whether every figure of a dict is a finite number.
+proc ::didas::budget::finite {figures} {
+    dict for {figure amount} $figures {
+        if {![::didas::datasheet::is_number $amount]} { return 0 }
+    }
+    return 1
+}
+
 # ---------------------------------------------------------------- one output
 # The load steps from its worst precharge level to the output level.
 
@@ -92,7 +100,16 @@ proc ::didas::budget::settling {sheet} {
     foreach name {vref vcm} level [list $reference [expr {$reference / 2.0}]] {
         set units [::didas::datasheet::count $sheet ${name}_load_units 1 1000000]
         set precharges [::didas::datasheet::values $sheet ${name}_precharge]
-        dict set budget $name [output $level $units $unit_cap $precharges $window $resolution $lsb $decoupling]
+        set arguments [list $level $units $unit_cap $precharges $window $resolution $lsb $decoupling]
+        # extreme values overflow the figures
+        set failed [catch {output {*}$arguments} figures options]
+        if {$failed && [lindex [dict get $options -errorcode] 0] ne "ARITH"} {
+            return -options $options $figures
+        }
+        if {$failed || ![finite $figures]} {
+            ::didas::datasheet::fail $sheet "the conditions take the [string toupper $name] figures beyond the range of a number"
+        }
+        dict set budget $name $figures
         if {[dict get $budget $name step] <= 0} {
             ::didas::datasheet::fail $sheet "condition '${name}_precharge' leaves the load no step"
         }

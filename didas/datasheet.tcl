@@ -46,6 +46,10 @@ proc ::didas::datasheet::read {path} {
     set text [::read $channel]
     close $channel
 
+    # A byte-order mark is no part of the first key.
+    if {[string index $text 0] eq "\uFEFF"} {
+        set text [string range $text 1 end]
+    }
     if {[catch {::yaml::yaml2huddle -stream -- $text} tree]} {
         refuse $path "the file is not valid YAML ([lindex [split $tree \n] 0])"
     }
@@ -61,7 +65,14 @@ proc ::didas::datasheet::read {path} {
     set conditions [huddle get $tree default_conditions]
     check_table $path $conditions "key 'default_conditions'"
     foreach key [huddle keys $conditions] {
-        check_table $path [huddle get $conditions $key] "condition '$key'"
+        set condition [huddle get $conditions $key]
+        check_table $path $condition "condition '$key'"
+        if {[huddle exists $condition enumerate]} {
+            set listed [huddle get $condition enumerate]
+            if {[huddle type $listed] ne "sequence"} {
+                refuse $path "the enumerate of condition '$key' is '[huddle get_stripped $listed]', not a list"
+            }
+        }
     }
 
     # parameters, their specs and bounds
@@ -87,6 +98,7 @@ proc ::didas::datasheet::read {path} {
     }
 
     set sheet [huddle get_stripped $tree]
+    check_numbers $path $sheet
     if {[dict exists $sheet PDK]} {
         set pdk [dict get $sheet PDK]
         if {![dict exists $corners $pdk]} {
@@ -95,6 +107,74 @@ proc ::didas::datasheet::read {path} {
     }
     dict set sheet didas_file $path
     return $sheet
+}
+
+# ---------------------------------------------------------------- numbers
+# A number must be finite, since Tcl reads 1e999 as infinity, which passes
+# a check against zero.  A word is left to the reader that needs a number.
+
+proc ::didas::datasheet::is_number {value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
+        return 0
+    }
+    expr {abs($number) <= 1.7976931348623157e308}
+}
+
+proc ::didas::datasheet::not_number {value} {
+    if {[string is double -strict $value]} { return "not a finite number" }
+    return "not a number"
+}
+
+# Every bound of a condition or a spec that reads as a number is finite, and
+# a condition's minimum, typical and maximum stand in that order.
+proc ::didas::datasheet::check_numbers {path sheet} {
+    dict for {key condition} [dict get $sheet default_conditions] {
+        set given {}
+        foreach field {minimum typical maximum} {
+            if {![dict exists $condition $field]} { continue }
+            set value [dict get $condition $field]
+            if {[string is double -strict $value] && ![is_number $value]} {
+                refuse $path "condition '$key' holds '$value', not a finite number"
+            }
+            if {[is_number $value]} { dict set given $field $value }
+        }
+        if {[dict exists $condition enumerate]} {
+            foreach value [dict get $condition enumerate] {
+                if {[string is double -strict $value] && ![is_number $value]} {
+                    refuse $path "condition '$key' holds '$value', not a finite number"
+                }
+            }
+        }
+        set unit ""
+        if {[dict exists $condition unit]} { set unit " [dict get $condition unit]" }
+        set text [order $key $given $unit]
+        if {$text ne ""} { refuse $path $text }
+    }
+    if {![dict exists $sheet parameters]} { return }
+    dict for {name parameter} [dict get $sheet parameters] {
+        if {![dict exists $parameter spec]} { continue }
+        dict for {metric spec} [dict get $parameter spec] {
+            foreach bound {minimum typical maximum} {
+                if {![dict exists $spec $bound value]} { continue }
+                set value [dict get $spec $bound value]
+                if {[string is double -strict $value] && ![is_number $value]} {
+                    refuse $path "parameter '$name' $metric $bound holds '$value', not a finite number"
+                }
+            }
+        }
+    }
+}
+
+# The complaint about a condition whose numbers given as {field value ...}
+# are out of order, or an empty string.
+proc ::didas::datasheet::order {key given unit} {
+    foreach {low high} {minimum maximum minimum typical typical maximum} {
+        if {[dict exists $given $low] && [dict exists $given $high]
+                && [dict get $given $low] > [dict get $given $high]} {
+            return "condition '$key' has the $low [dict get $given $low]$unit above the $high [dict get $given $high]$unit"
+        }
+    }
+    return ""
 }
 
 # ---------------------------------------------------------------- repeated keys
@@ -335,11 +415,6 @@ proc ::didas::datasheet::scale {sheet what unit} {
     fail $sheet "$what has the unknown unit '$unit'"
 }
 
-proc ::didas::datasheet::is_number {value} {
-    expr {[string is double -strict $value] && ![string match -nocase *nan* $value] \
-              && ![string match -nocase *inf* $value]}
-}
-
 # ---------------------------------------------------------------- conditions
 # Every value a condition lists (enumerate, or minimum, typical and maximum),
 # in base units.
@@ -362,9 +437,20 @@ proc ::didas::datasheet::condition_unit {sheet key} {
     return $unit
 }
 
+# A number of a condition in base units.
+proc ::didas::datasheet::base {sheet key value} {
+    if {![is_number $value]} {
+        fail $sheet "condition '$key' holds '$value', [not_number $value]"
+    }
+    set result [expr {$value * [scale $sheet "condition '$key'" [condition_unit $sheet $key]]}]
+    if {![is_number $result]} {
+        fail $sheet "condition '$key' holds '$value', which is beyond the range of a number in base units"
+    }
+    return $result
+}
+
 proc ::didas::datasheet::values {sheet key} {
     set condition [has_condition $sheet $key]
-    set factor [scale $sheet "condition '$key'" [condition_unit $sheet $key]]
     set listed {}
     if {[dict exists $condition enumerate]} {
         set listed [dict get $condition enumerate]
@@ -378,10 +464,7 @@ proc ::didas::datasheet::values {sheet key} {
     }
     set result {}
     foreach value $listed {
-        if {![is_number $value]} {
-            fail $sheet "condition '$key' holds '$value', not a number"
-        }
-        lappend result [expr {$value * $factor}]
+        lappend result [base $sheet $key $value]
     }
     return $result
 }
@@ -397,11 +480,28 @@ proc ::didas::datasheet::typical {sheet key} {
 
 # The typical value of a condition, in base units.
 proc ::didas::datasheet::value {sheet key} {
-    set value [typical $sheet $key]
-    if {![is_number $value]} {
-        fail $sheet "condition '$key' holds '$value', not a number"
+    base $sheet $key [typical $sheet $key]
+}
+
+# The minimum, typical and maximum of a condition in base units, as a dict;
+# a bound that is not given is the typical value.
+proc ::didas::datasheet::span {sheet key} {
+    set condition [has_condition $sheet $key]
+    set typical [typical $sheet $key]
+    set given {}
+    set result {}
+    foreach field {minimum typical maximum} {
+        set value $typical
+        if {[dict exists $condition $field]} {
+            set value [dict get $condition $field]
+            if {[is_number $value]} { dict set given $field $value }
+        }
+        dict set result $field [base $sheet $key $value]
     }
-    return [expr {$value * [scale $sheet "condition '$key'" [condition_unit $sheet $key]]}]
+    set unit [condition_unit $sheet $key]
+    set text [order $key $given [expr {$unit eq "" ? "" : " $unit"}]]
+    if {$text ne ""} { fail $sheet $text }
+    return $result
 }
 
 # A value that must be above zero.
@@ -470,7 +570,7 @@ proc ::didas::datasheet::specs {sheet} {
                     }
                     set value [dict get $spec $bound value]
                     if {![is_number $value]} {
-                        fail $sheet "parameter '$name' $metric $bound holds '$value', not a number"
+                        fail $sheet "parameter '$name' $metric $bound holds '$value', [not_number $value]"
                     }
                     if {[dict exists $spec $bound fail]} {
                         set fail [dict get $spec $bound fail]

@@ -243,11 +243,17 @@ test budget-3.1 {the larger VCM step comes first or second} -body {
          [lindex [row [lindex [didas_budget $second] 1] "largest step"] 1]
 } -result {{400 mV} {400 mV}}
 
+# The minimum, typical and maximum of a condition stand in order, so the
+# temperatures come in either order as a list.
 test budget-3.2 {the hottest temperature is picked in either order} -body {
-    set budget [::didas::budget::compute [::didas::datasheet::read \
-        [variant hot_last $datasheet {{minimum: -40} {minimum: 125} {maximum: 125} {maximum: -40}}]]]
-    set other [::didas::budget::compute [::didas::datasheet::read $datasheet]]
-    list [dict get $budget current temperature] [dict get $other current temperature]
+    set first [variant hot_first $datasheet {{minimum: -40
+    typical: 27
+    maximum: 125} {enumerate: [125, 27, -40]}}]
+    set last [variant hot_last $datasheet {{minimum: -40
+    typical: 27
+    maximum: 125} {enumerate: [-40, 27, 125]}}]
+    list [dict get [::didas::budget::compute [::didas::datasheet::read $first]] current temperature] \
+         [dict get [::didas::budget::compute [::didas::datasheet::read $last]] current temperature]
 } -result {125.0 125.0}
 
 test budget-3.3 {the largest of a list, in any order} -body {
@@ -585,5 +591,74 @@ test budget-9.1 {a typical given twice under dac_unit_cap is refused by didas bu
     list [expr {[lrange [didas_budget $path twice_typical] 0 3] eq [refused twice_typical $text]}] \
          $status [expr {$output eq "datasheet '$path': $text"}] [file exists $sizing]
 } -result {1 1 1 0}
+
+test budget-9.2 {1e999 as VREF_IN is refused} -body {
+    lrange [didas_budget [variant vref_huge $datasheet {{unit: V
+    typical: 1.0} {unit: V
+    typical: 1e999}}] vref_huge] 0 3
+} -result [refused vref_huge "condition 'vref_in' holds '1e999', not a finite number"]
+
+test budget-9.3 {1e999 as the DAC unit is refused} -body {
+    lrange [didas_budget [variant unit_huge $datasheet {{typical: 10
+  vref_load_units} {typical: 1e999
+  vref_load_units}}] unit_huge] 0 3
+} -result [refused unit_huge "condition 'dac_unit_cap' holds '1e999', not a finite number"]
+
+test budget-9.4 {1e999 and -1e999 as the decoupling are refused} -body {
+    list [lrange [didas_budget [variant decoupling_huge $datasheet {{typical: 100} {typical: 1e999}}] decoupling_huge] 0 3] \
+         [lrange [didas_budget [variant decoupling_minus $datasheet {{typical: 100} {typical: -1e999}}] decoupling_minus] 0 3]
+} -result [list [refused decoupling_huge "condition 'decoupling' holds '1e999', not a finite number"] \
+                [refused decoupling_minus "condition 'decoupling' holds '-1e999', not a finite number"]]
+
+test budget-9.5 {1e999 as the supply_current maximum is refused} -body {
+    set path [variant limit_huge $datasheet [list $supply_block [string map {80.0 1e999} $supply_block]]]
+    lrange [didas_budget $path limit_huge] 0 3
+} -result [refused limit_huge "parameter 'supply_current' idd_ua maximum holds '1e999', not a finite number"]
+
+test budget-9.6 {-1e999 in a list of precharge levels is refused} -body {
+    lrange [didas_budget [variant precharge_minus $datasheet {{enumerate: [0.0, 1.0]} {enumerate: [0.0, -1e999]}}] \
+                precharge_minus] 0 3
+} -result [refused precharge_minus "condition 'vcm_precharge' holds '-1e999', not a finite number"]
+
+test budget-9.7 {a VDD minimum above its maximum is refused} -body {
+    lrange [didas_budget [variant vdd_swapped $datasheet {{minimum: 3.0
+    typical: 3.3
+    maximum: 3.6} {minimum: 3.6
+    typical: 3.3
+    maximum: 3.0}}] vdd_swapped] 0 3
+} -result [refused vdd_swapped "condition 'vdd' has the minimum 3.6 V above the maximum 3.0 V"]
+
+# Finite values whose figures pass the range of a double: 1e308 F of DAC
+# unit and of decoupling make the load and the total infinite, whose ratio
+# has no value; 1e300 V of reference on 1e300 F of DAC unit makes the
+# charge infinite.
+test budget-9.8 {values whose figures overflow are refused} -body {
+    set nan [variant figures_nan $datasheet {{unit: fF
+    typical: 10} {unit: F
+    typical: 1e308} {unit: pF
+    typical: 100} {unit: F
+    typical: 1e308}}]
+    set inf [variant figures_inf $datasheet {{unit: V
+    typical: 1.0} {unit: V
+    typical: 1e300} {unit: fF
+    typical: 10} {unit: F
+    typical: 1e300}}]
+    list [lrange [didas_budget $nan figures_nan] 0 3] [lrange [didas_budget $inf figures_inf] 0 3]
+} -result [list [refused figures_nan "the conditions take the VREF figures beyond the range of a number"] \
+                [refused figures_inf "the conditions take the VREF figures beyond the range of a number"]]
+
+test budget-9.9 {the study's case with a byte-order mark prints the same report} -body {
+    set path [file join $work study_bom.yaml]
+    set channel [open $study rb]
+    set text [read $channel]
+    close $channel
+    set channel [open $path wb]
+    puts -nonewline $channel "\xEF\xBB\xBF$text"
+    close $channel
+    lassign [didas_budget $path] status report errors
+    lassign [didas_budget $study] plain_status plain_report
+    list $status $errors [study_misses $report] \
+         [expr {[string map [list $path $study] $report] eq $plain_report}]
+} -result {0 {} {} 1}
 
 cleanupTests

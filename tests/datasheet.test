@@ -134,4 +134,141 @@ test datasheet-1.9 {the buffer's datasheet holds no repeated key} -body {
     reading $datasheet
 } -result read
 
+# ---------------------------------------------------------------- numbers
+
+test datasheet-2.1 {a number is finite} -body {
+    set values [list 1.0 1e308 1.7976931348623157e308 1.8e308 1e999 -1e999 [string repeat 9 400] \
+                    NaN inf 1e-400 ten ""]
+    lmap value $values { ::didas::datasheet::is_number $value }
+} -result {1 1 1 0 0 0 0 0 0 1 0 0}
+
+test datasheet-2.2 {1e999 and -1e999 are refused in a condition, a list and a spec bound} -body {
+    list [reading [variant typical_huge $study {{typical: 0.4} {typical: 1e999}}]] \
+         [reading [variant typical_minus $study {{typical: 0.4} {typical: -1e999}}]] \
+         [reading [variant list_huge $study {{[0.0, 0.4]} {[0.0, 1e999]}}]] \
+         [reading [variant bound_huge $supply {{value: 500.0} {value: 1e999}}]] \
+         [reading [variant bound_minus $supply {{maximum:
+          value: 500.0} {minimum:
+          value: -1e999}}]]
+} -result [list [refused typical_huge "condition 'vref_in' holds '1e999', not a finite number"] \
+               [refused typical_minus "condition 'vref_in' holds '-1e999', not a finite number"] \
+               [refused list_huge "condition 'vcm_precharge' holds '1e999', not a finite number"] \
+               [refused bound_huge "parameter 'supply_current' idd_na maximum holds '1e999', not a finite number"] \
+               [refused bound_minus "parameter 'supply_current' idd_na minimum holds '-1e999', not a finite number"]]
+
+test datasheet-2.3 {an integer too large for a double is refused} -body {
+    set digits [string repeat 9 400]
+    reading [variant digits $study [list {typical: 35} "typical: $digits"]]
+} -result [refused digits "condition 'settle_time' holds '[string repeat 9 400]', not a finite number"]
+
+# VDD of the buffer: 3.0, 3.3 and 3.6 V.
+test datasheet-2.4 {a VDD minimum above its maximum is refused} -body {
+    reading [variant vdd_swapped $datasheet {{minimum: 3.0
+    typical: 3.3
+    maximum: 3.6} {minimum: 3.6
+    typical: 3.3
+    maximum: 3.0}}]
+} -result [refused vdd_swapped "condition 'vdd' has the minimum 3.6 V above the maximum 3.0 V"]
+
+test datasheet-2.5 {a typical at its minimum or maximum is read, just past either is refused} -body {
+    list [reading [variant vdd_low_edge $datasheet {{minimum: 3.0} {minimum: 3.3}}]] \
+         [reading [variant vdd_high_edge $datasheet {{maximum: 3.6} {maximum: 3.3}}]] \
+         [reading [variant vdd_low_past $datasheet {{minimum: 3.0} {minimum: 3.31}}]] \
+         [reading [variant vdd_high_past $datasheet {{maximum: 3.6} {maximum: 3.29}}]]
+} -result [list read read \
+               [refused vdd_low_past "condition 'vdd' has the minimum 3.31 V above the typical 3.3 V"] \
+               [refused vdd_high_past "condition 'vdd' has the typical 3.3 V above the maximum 3.29 V"]]
+
+test datasheet-2.6 {a byte-order mark is read as YAML allows} -body {
+    set results {}
+    foreach source [list $study $datasheet] {
+        set path [file join $work bom_[file tail $source]]
+        set channel [open $path w]
+        fconfigure $channel -encoding utf-8
+        puts -nonewline $channel "\uFEFF[text_of $source]"
+        close $channel
+        set channel [open $path rb]
+        set head [read $channel 3]
+        close $channel
+        lappend results [expr {$head eq "\xEF\xBB\xBF"}] \
+            [expr {[content [::didas::datasheet::read $path]] eq [content [::didas::datasheet::read $source]]}]
+    }
+    set results
+} -result {1 1 1 1}
+
+set brace "\{0.2"
+
+test datasheet-2.7 {a list of values given as a word or a table is refused} -body {
+    list [reading [variant list_word $study [list {enumerate: [0.2]} "enumerate: \"$brace\""]]] \
+         [reading [variant list_table $study {{enumerate: [0.2]} {enumerate: {low: 0.2}}}]]
+} -result [list [refused list_word "the enumerate of condition 'vref_precharge' is '$brace', not a list"] \
+               [refused list_table "the enumerate of condition 'vref_precharge' is 'low 0.2', not a list"]]
+
+# ---------------------------------------------------------------- span
+
+proc rounded {span} {
+    dict map {field value} $span { format %.6g $value }
+}
+
+test datasheet-3.1 {the span of a condition with minimum, typical and maximum} -body {
+    set path [variant ibias_range $datasheet {{unit: uA
+    typical: 1.0} {unit: uA
+    minimum: 0.9
+    typical: 1.0
+    maximum: 1.1}}]
+    set sheet [::didas::datasheet::read $path]
+    list [rounded [::didas::datasheet::span $sheet ibias]] [rounded [::didas::datasheet::span $sheet vdd]]
+} -result {{minimum 9e-07 typical 1e-06 maximum 1.1e-06} {minimum 3 typical 3.3 maximum 3.6}}
+
+test datasheet-3.2 {the span of a condition with only a typical value} -body {
+    set sheet [::didas::datasheet::read $study]
+    list [rounded [::didas::datasheet::span $sheet dac_unit_cap]] [rounded [::didas::datasheet::span $sheet vref_in]]
+} -result {{minimum 3e-15 typical 3e-15 maximum 3e-15} {minimum 0.4 typical 0.4 maximum 0.4}}
+
+test datasheet-3.3 {a minimum above the typical value is refused in either bound} -body {
+    set sheet [::didas::datasheet::read $datasheet]
+    set low [dict replace $sheet default_conditions [dict replace [dict get $sheet default_conditions] \
+        ibias [dict create unit uA minimum 1.01 typical 1.0]]]
+    set high [dict replace $sheet default_conditions [dict replace [dict get $sheet default_conditions] \
+        ibias [dict create unit uA typical 1.0 maximum 0.99]]]
+    set results {}
+    foreach sheet [list $low $high] {
+        catch {::didas::datasheet::span $sheet ibias} message
+        lappend results $message
+    }
+    set results
+} -result [list "datasheet '$datasheet': condition 'ibias' has the minimum 1.01 uA above the typical 1.0 uA" \
+                "datasheet '$datasheet': condition 'ibias' has the typical 1.0 uA above the maximum 0.99 uA"]
+
+test datasheet-3.4 {a garbled, infinite or missing value of a span is refused} -body {
+    set sheet [::didas::datasheet::read $datasheet]
+    set results {}
+    foreach condition [list {unit uA typical 1.0 maximum lots} {unit uA minimum 1e999 typical 1.0} \
+                            {unit uA minimum 0.9} {unit kV typical 1e308}] {
+        set broken [dict replace $sheet default_conditions [dict replace [dict get $sheet default_conditions] \
+            ibias $condition]]
+        catch {::didas::datasheet::span $broken ibias} message
+        lappend results $message
+    }
+    catch {::didas::datasheet::span $sheet nothing} message
+    lappend results $message
+} -result [list "datasheet '$datasheet': condition 'ibias' holds 'lots', not a number" \
+                "datasheet '$datasheet': condition 'ibias' holds '1e999', not a finite number" \
+                "datasheet '$datasheet': condition 'ibias' has no typical value" \
+                "datasheet '$datasheet': condition 'ibias' holds '1e308', which is beyond the range of a number in base units" \
+                "datasheet '$datasheet': condition 'nothing' is missing"]
+
+test datasheet-3.5 {a range on ibias leaves the budget and the sizing's bias unit as they were} -body {
+    set path [variant ibias_budget $datasheet {{unit: uA
+    typical: 1.0} {unit: uA
+    minimum: 0.9
+    typical: 1.0
+    maximum: 1.1}}]
+    set ranged [::didas::datasheet::read $path]
+    set plain  [::didas::datasheet::read $datasheet]
+    list [expr {[::didas::budget::compute $ranged] eq [::didas::budget::compute $plain]}] \
+         [format %.6g [::didas::datasheet::positive $ranged ibias]] \
+         [lmap value [::didas::datasheet::values $ranged ibias] { format %.6g $value }]
+} -result {1 1e-06 {9e-07 1e-06 1.1e-06}}
+
 cleanupTests
