@@ -120,8 +120,8 @@ test budget-1.1 {the fixture holds the study's five figures} -body {
     llength [fixture]
 } -result 15
 
-# The study's case lists no corner, so it has settling figures but no
-# current budget, and didas budget refuses it.
+# The study's case lists no kit and no corner, so it has settling figures
+# but no current budget.
 test budget-1.2 {the settling budget of the study gives its five figures} -body {
     set budget [::didas::budget::settling [::didas::datasheet::read $study]]
     set report [::didas::budget::settling_text $budget $study]
@@ -134,9 +134,62 @@ test budget-1.2 {the settling budget of the study gives its five figures} -body 
     set misses
 } -result {}
 
-test budget-1.3 {didas budget refuses the study's case, which has no kit and no corner} -body {
-    lrange [didas_budget $study study] 0 3
-} -result [refusal $study "key 'PDK' is missing, so corners cannot be checked"]
+# The five figures as didas budget prints them, and the figures that a
+# report file of the same run holds.
+proc study_misses {report} {
+    global labels
+    set misses {}
+    foreach {quantity output figure} [fixture] {
+        set printed [lindex [row $report [dict get $labels $quantity]] [expr {$output eq "vref" ? 0 : 1}]]
+        if {$printed ne $figure} { lappend misses "$quantity $output: $printed, not $figure" }
+    }
+    return $misses
+}
+
+test budget-1.3 {didas budget prints the study's five figures and exits 0} -body {
+    lassign [didas_budget $study study] status report errors written
+    set channel [open [file join $work study.txt] r]
+    set filed [string trim [read $channel]]
+    close $channel
+    list $status [study_misses $report] [lindex [split $report \n] end] $errors $written \
+         [expr {$filed eq $report}]
+} -result [list 0 {} "The current budget is not made, because the datasheet names no kit (key 'PDK') and no process corner (condition 'corner')." {} 1 1]
+
+test budget-1.4 {the study's case with a kit but no corner names the missing corner} -body {
+    lassign [didas_budget [variant study_kit $study {{cace_format: 5.2} {PDK: sky130A
+cace_format: 5.2}}]] status report errors
+    list $status [study_misses $report] [lindex [split $report \n] end] $errors
+} -result [list 0 {} "The current budget is not made, because the datasheet names no process corner (condition 'corner')." {}]
+
+test budget-1.5 {the study's case with corners but no kit names the missing kit} -body {
+    lassign [didas_budget [variant study_corners $study {{default_conditions:
+} {default_conditions:
+  corner:
+    enumerate: [tt, ss]
+}}]] status report errors
+    list $status [study_misses $report] [lindex [split $report \n] end] $errors
+} -result [list 0 {} "The current budget is not made, because the datasheet names no kit (key 'PDK')." {}]
+
+# A supply_current limit needs the current budget, and so the kit and the
+# corners.
+set study_supply [file join $cases datasheet_supply_no_corner.yaml]
+
+test budget-1.6 {a supply_current limit without kit or corner is refused} -body {
+    lrange [didas_budget $study_supply supply_no_corner] 0 3
+} -result [refusal $study_supply "key 'PDK' is missing, so corners cannot be checked"]
+
+test budget-1.7 {a supply_current limit with a kit but no corner is refused} -body {
+    lrange [didas_budget [variant supply_kit $study_supply {{cace_format: 5.2} {PDK: sky130A
+cace_format: 5.2}}] supply_kit] 0 3
+} -result [refused supply_kit "condition 'corner' is missing"]
+
+test budget-1.8 {the make target's call writes the current budget too} -body {
+    lassign [didas_budget $datasheet buffer] status report errors written
+    set channel [open [file join $work buffer.txt] r]
+    set filed [read $channel]
+    close $channel
+    list $status $written [string match "*Current budget at ss, 125 C*against the supply_current limit of 80 uA*" $filed]
+} -result {0 1 1}
 
 # ---------------------------------------------------------------- the buffer
 # Hand figures: 5.12 pF at 0 V onto 100 pF from 1.0 V shares
@@ -190,11 +243,17 @@ test budget-3.1 {the larger VCM step comes first or second} -body {
          [lindex [row [lindex [didas_budget $second] 1] "largest step"] 1]
 } -result {{400 mV} {400 mV}}
 
+# The minimum, typical and maximum of a condition stand in order, so the
+# temperatures come in either order as a list.
 test budget-3.2 {the hottest temperature is picked in either order} -body {
-    set budget [::didas::budget::compute [::didas::datasheet::read \
-        [variant hot_last $datasheet {{minimum: -40} {minimum: 125} {maximum: 125} {maximum: -40}}]]]
-    set other [::didas::budget::compute [::didas::datasheet::read $datasheet]]
-    list [dict get $budget current temperature] [dict get $other current temperature]
+    set first [variant hot_first $datasheet {{minimum: -40
+    typical: 27
+    maximum: 125} {enumerate: [125, 27, -40]}}]
+    set last [variant hot_last $datasheet {{minimum: -40
+    typical: 27
+    maximum: 125} {enumerate: [-40, 27, 125]}}]
+    list [dict get [::didas::budget::compute [::didas::datasheet::read $first]] current temperature] \
+         [dict get [::didas::budget::compute [::didas::datasheet::read $last]] current temperature]
 } -result {125.0 125.0}
 
 test budget-3.3 {the largest of a list, in any order} -body {
@@ -505,5 +564,101 @@ test budget-7.2 {CACE refuses a datasheet without its PDK} -body {
     catch {exec $python [file join $root tests cace_roundtrip.py] $path [file join $work no_pdk_written.yaml] 2>@1} output
     regexp {the datasheet was not read} $output
 } -result 1
+
+# ---------------------------------------------------------------- numbers and repeated keys
+# Each is refused through the command with exit status 1 and one line that
+# names the file and the key, never with a raw error of Tcl.
+
+# The line of the first occurrence of a text in a file.
+proc line_of {path text} {
+    set channel [open $path r]
+    set content [read $channel]
+    close $channel
+    expr {[regexp -all {\n} [string range $content 0 [string first $text $content]]] + 1}
+}
+
+test budget-9.1 {a typical given twice under dac_unit_cap is refused by didas budget and didas size} -body {
+    set path [variant twice_typical $datasheet {{typical: 10
+  vref_load_units} {typical: 10
+    typical: 20
+  vref_load_units}}]
+    set first [line_of $path "typical: 10\n    typical: 20"]
+    set text "key 'typical' is given twice under 'default_conditions: dac_unit_cap', on lines $first and [expr {$first + 1}]"
+    set sizing [file join $work twice_typical.tcl]
+    set status [catch {exec [info nameofexecutable] [file join $root bin didas] size $path -o $sizing \
+                           -tables [file join $root build didas tables] \
+                           -pelgrom [file join $root build didas pelgrom coefficients.tcl]} output]
+    list [expr {[lrange [didas_budget $path twice_typical] 0 3] eq [refused twice_typical $text]}] \
+         $status [expr {$output eq "datasheet '$path': $text"}] [file exists $sizing]
+} -result {1 1 1 0}
+
+test budget-9.2 {1e999 as VREF_IN is refused} -body {
+    lrange [didas_budget [variant vref_huge $datasheet {{unit: V
+    typical: 1.0} {unit: V
+    typical: 1e999}}] vref_huge] 0 3
+} -result [refused vref_huge "condition 'vref_in' holds '1e999', not a finite number"]
+
+test budget-9.3 {1e999 as the DAC unit is refused} -body {
+    lrange [didas_budget [variant unit_huge $datasheet {{typical: 10
+  vref_load_units} {typical: 1e999
+  vref_load_units}}] unit_huge] 0 3
+} -result [refused unit_huge "condition 'dac_unit_cap' holds '1e999', not a finite number"]
+
+test budget-9.4 {1e999 and -1e999 as the decoupling are refused} -body {
+    list [lrange [didas_budget [variant decoupling_huge $datasheet {{typical: 100} {typical: 1e999}}] decoupling_huge] 0 3] \
+         [lrange [didas_budget [variant decoupling_minus $datasheet {{typical: 100} {typical: -1e999}}] decoupling_minus] 0 3]
+} -result [list [refused decoupling_huge "condition 'decoupling' holds '1e999', not a finite number"] \
+                [refused decoupling_minus "condition 'decoupling' holds '-1e999', not a finite number"]]
+
+test budget-9.5 {1e999 as the supply_current maximum is refused} -body {
+    set path [variant limit_huge $datasheet [list $supply_block [string map {80.0 1e999} $supply_block]]]
+    lrange [didas_budget $path limit_huge] 0 3
+} -result [refused limit_huge "parameter 'supply_current' idd_ua maximum holds '1e999', not a finite number"]
+
+test budget-9.6 {-1e999 in a list of precharge levels is refused} -body {
+    lrange [didas_budget [variant precharge_minus $datasheet {{enumerate: [0.0, 1.0]} {enumerate: [0.0, -1e999]}}] \
+                precharge_minus] 0 3
+} -result [refused precharge_minus "condition 'vcm_precharge' holds '-1e999', not a finite number"]
+
+test budget-9.7 {a VDD minimum above its maximum is refused} -body {
+    lrange [didas_budget [variant vdd_swapped $datasheet {{minimum: 3.0
+    typical: 3.3
+    maximum: 3.6} {minimum: 3.6
+    typical: 3.3
+    maximum: 3.0}}] vdd_swapped] 0 3
+} -result [refused vdd_swapped "condition 'vdd' has the minimum 3.6 V above the maximum 3.0 V"]
+
+# Finite values whose figures pass the range of a double: 1e308 F of DAC
+# unit and of decoupling make the load and the total infinite, whose ratio
+# has no value; 1e300 V of reference on 1e300 F of DAC unit makes the
+# charge infinite.
+test budget-9.8 {values whose figures overflow are refused} -body {
+    set nan [variant figures_nan $datasheet {{unit: fF
+    typical: 10} {unit: F
+    typical: 1e308} {unit: pF
+    typical: 100} {unit: F
+    typical: 1e308}}]
+    set inf [variant figures_inf $datasheet {{unit: V
+    typical: 1.0} {unit: V
+    typical: 1e300} {unit: fF
+    typical: 10} {unit: F
+    typical: 1e300}}]
+    list [lrange [didas_budget $nan figures_nan] 0 3] [lrange [didas_budget $inf figures_inf] 0 3]
+} -result [list [refused figures_nan "the conditions take the VREF figures beyond the range of a number"] \
+                [refused figures_inf "the conditions take the VREF figures beyond the range of a number"]]
+
+test budget-9.9 {the study's case with a byte-order mark prints the same report} -body {
+    set path [file join $work study_bom.yaml]
+    set channel [open $study rb]
+    set text [read $channel]
+    close $channel
+    set channel [open $path wb]
+    puts -nonewline $channel "\xEF\xBB\xBF$text"
+    close $channel
+    lassign [didas_budget $path] status report errors
+    lassign [didas_budget $study] plain_status plain_report
+    list $status $errors [study_misses $report] \
+         [expr {[string map [list $path $study] $report] eq $plain_report}]
+} -result {0 {} {} 1}
 
 cleanupTests
