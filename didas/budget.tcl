@@ -34,6 +34,14 @@ proc ::didas::budget::gm_id {slope ut ic} {
     expr {2.0 / ($slope * $ut * (1.0 + sqrt(1.0 + 4.0 * $ic)))}
 }
 
+# Whether every figure of a dict is a finite number.
+proc ::didas::budget::finite {figures} {
+    dict for {figure amount} $figures {
+        if {![::didas::datasheet::is_number $amount]} { return 0 }
+    }
+    return 1
+}
+
 # ---------------------------------------------------------------- one output
 # The load steps from its worst precharge level to the output level.
 
@@ -70,8 +78,8 @@ proc ::didas::budget::output {level units unit_cap precharges window resolution 
 }
 
 # ---------------------------------------------------------------- budget
-# The settling figures of both outputs, and the current budget, which every
-# datasheet must allow.
+# The settling figures of both outputs need no kit and no corner; the
+# current budget needs both.
 
 proc ::didas::budget::settling {sheet} {
     set resolution [::didas::datasheet::count $sheet resolution 1 24]
@@ -92,7 +100,16 @@ proc ::didas::budget::settling {sheet} {
     foreach name {vref vcm} level [list $reference [expr {$reference / 2.0}]] {
         set units [::didas::datasheet::count $sheet ${name}_load_units 1 1000000]
         set precharges [::didas::datasheet::values $sheet ${name}_precharge]
-        dict set budget $name [output $level $units $unit_cap $precharges $window $resolution $lsb $decoupling]
+        set arguments [list $level $units $unit_cap $precharges $window $resolution $lsb $decoupling]
+        # extreme values overflow the figures
+        set failed [catch {output {*}$arguments} figures options]
+        if {$failed && [lindex [dict get $options -errorcode] 0] ne "ARITH"} {
+            return -options $options $figures
+        }
+        if {$failed || ![finite $figures]} {
+            ::didas::datasheet::fail $sheet "the conditions take the [string toupper $name] figures beyond the range of a number"
+        }
+        dict set budget $name $figures
         if {[dict get $budget $name step] <= 0} {
             ::didas::datasheet::fail $sheet "condition '${name}_precharge' leaves the load no step"
         }
@@ -103,6 +120,32 @@ proc ::didas::budget::settling {sheet} {
 proc ::didas::budget::compute {sheet} {
     set budget [settling $sheet]
     dict set budget current [current $sheet $budget]
+    return $budget
+}
+
+# Why a datasheet has no current budget, or an empty string where it has
+# one.  A sheet with a supply_current limit always has one, so that a
+# missing kit or corner is refused there.
+proc ::didas::budget::without_current {sheet} {
+    if {[dict exists $sheet parameters supply_current]} { return "" }
+    set missing {}
+    if {![dict exists $sheet PDK]} {
+        lappend missing "no kit (key 'PDK')"
+    }
+    if {![::didas::datasheet::has $sheet corner]} {
+        lappend missing "no process corner (condition 'corner')"
+    }
+    if {[llength $missing] == 0} { return "" }
+    return "the datasheet names [join $missing { and }]"
+}
+
+# The budget of any datasheet: the current budget where it can be made, or
+# the reason it is not under the key without_current.
+proc ::didas::budget::sheet_budget {sheet} {
+    set reason [without_current $sheet]
+    if {$reason eq ""} { return [compute $sheet] }
+    set budget [settling $sheet]
+    dict set budget without_current $reason
     return $budget
 }
 
@@ -232,5 +275,8 @@ proc ::didas::budget::current_text {current} {
 }
 
 proc ::didas::budget::report {budget source} {
+    if {[dict exists $budget without_current]} {
+        return "[settling_text $budget $source]\n\nThe current budget is not made, because [dict get $budget without_current]."
+    }
     return "[settling_text $budget $source]\n\n[current_text [dict get $budget current]]"
 }
