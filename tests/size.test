@@ -349,15 +349,29 @@ test size-5.4 {the sizing file reads back through the sizing checks} -body {
     set misses
 } -result {}
 
-# The branches at 18 VREF sink units need 68 uA, 85 % of the 80 uA row;
-# one unit more passes it.
+# The branches at 18 VREF sink units are 68 IBIAS units, which need
+# 74.8 uA at the greatest IBIAS of 1.1 uA, within 94 % of the 80 uA row
+# (75.2 uA); one unit more, 75.9 uA, passes it.
 test size-5.5 {the current budget takes 18 VREF sink units and refuses 19} -body {
     set context [context]
     list [format %.1f [expr {1e6 * [dict get [::didas::size::currents $context {vref 18 vcm 6}] total]}]] \
+         [format %.1f [expr {1e6 * [dict get [::didas::size::currents $context {vref 19 vcm 6}] total]}]] \
          [catch {::didas::size::design $context {vref_sink 18 vcm_sink 6 vref_comp 0 vcm_comp 0}}] \
          [catch {::didas::size::design $context {vref_sink 19 vcm_sink 6 vref_comp 0 vcm_comp 0}} message] \
          [string match "*binding constraint is supply_current*" $message]
-} -result {68.0 0 1 1}
+} -result {74.8 75.9 0 1 1}
+
+# The budget is taken at the greatest IBIAS: the same 68 units at the
+# typical 1 uA would read 68.0 uA, and at the least 0.9 uA 61.2 uA.
+test size-5.7 {the current budget follows the greatest IBIAS of the datasheet's range} -body {
+    set context [context]
+    set readings {}
+    foreach current {1.0e-6 0.9e-6 1.1e-6} {
+        dict set context ibias_max $current
+        lappend readings [format %.1f [expr {1e6 * [dict get [::didas::size::currents $context {vref 18 vcm 6}] total]}]]
+    }
+    list [format %.2f [expr {1e6 * [dict get [context] ibias_min]}]] [format %.2f [expr {1e6 * [dict get [context] ibias_max]}]] $readings
+} -result {0.90 1.10 {68.0 61.2 74.8}}
 
 test size-5.6 {a VCM sink below the charge of a 1.0 V load over the window fails} -body {
     ::didas::size::design [context] {vref_sink 13 vcm_sink 1 vref_comp 0 vcm_comp 0}
@@ -617,6 +631,29 @@ test size-10.1 {simulate counts one ngspice run a corner as it starts them} -bod
     set ::env(PATH) $saved
     list $status [expr {$::didas::size::runs - $before}] [dict keys $message]
 } -result {0 3 {tt ss_hot ff_cold}}
+
+# A second stand-in echoes the IBIAS that the deck sets as both peaks, so
+# the figures of each end of the range show which current reached the deck.
+
+set echoing [file join $work echoing]
+file mkdir $echoing
+set channel [open [file join $echoing ngspice] w]
+puts $channel {#!/bin/sh
+value=$(sed -n 's/^\.param ibias=//p' "$2")
+echo "vref_peak_db = $value"
+echo "vcm_peak_db = $value"}
+close $channel
+file attributes [file join $echoing ngspice] -permissions 0755
+
+test size-10.3 {at_currents runs the bench at each IBIAS and keys its figures by corner and current} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) $echoing:$saved
+    set status [catch {::didas::size::at_currents [dict get $design sizing] [file join $work at_currents] ota \
+                           {tt ss_hot} 2 {0.9e-6 1.1e-6}} message]
+    set ::env(PATH) $saved
+    list $status [dict keys $message] [dict get $message {ss_hot at 0.90 uA} vref_peak_db] \
+         [dict get $message {tt at 1.10 uA} vcm_peak_db]
+} -result {0 {{tt at 0.90 uA} {ss_hot at 0.90 uA} {tt at 1.10 uA} {ss_hot at 1.10 uA}} 0.9e-6 1.1e-6}
 
 # The committed closure ran the ota bench at nine corners for each of its
 # five passes (one growth of C_G, whose two peaks lines come from one sweep,
