@@ -4,6 +4,9 @@
 * =============================================================================
 * The reference input and the bias current are ideal and add no noise.  VCM
 * carries the divider's noise and the VREF loop's, through the divider.
+* benches/noise.tcl runs this deck on the netlist with a thermal noise source
+* across each res_xhigh_po body, which the kit's model leaves without noise,
+* and in place of the includes and the supply below puts the corner's.
 
 .include xschem/refbuf_stage_vref.spice
 .include xschem/refbuf_stage_vcm.spice
