@@ -14,11 +14,12 @@
 .include xschem/refbuf_bias.spice
 .include xschem/dual_refbuf_core.spice
 .param vdd=3.3
+.param ibias=1u
 
 * supplies and inputs
 VDD      VDD      0  {vdd}
 VREFIN   VREF_IN  0  DC 1.0 AC 1
-IBIAS    VDD      IBIAS  1u
+IBIAS    VDD      IBIAS  {ibias}
 
 * core and decoupling
 XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core

@@ -421,7 +421,7 @@ test benches-8.4 {psrr: the mirror delivers its reference into IBIAS and follows
 
 test benches-8.5 {every sign-off and top bench takes IBIAS from .param ibias and types no current} -body {
     set misses {}
-    foreach bench {dc ota settle psrr top/dc top/ota top/settle top/psrr} {
+    foreach bench {dc ota settle psrr noise top/dc top/ota top/settle top/psrr} {
         set channel [open [file join $root benches $bench.sp] r]
         set text [read $channel]
         close $channel
