@@ -1425,7 +1425,7 @@ proc ::didas::size::options {source arguments} {
         # its own: a new one, or one that holds nothing but those folders.
         if {[file isdirectory $folder]} {
             set foreign [lsort [lmap entry [glob -nocomplain -tails -directory $folder *] {
-                expr {$entry in {xschem ota settle psrr} ? [continue] : $entry}
+                expr {$entry in {xschem ota settle psrr dc} ? [continue] : $entry}
             }]]
             if {[llength $foreign] > 0} {
                 error "didas size: -closure '$closure' holds '[lindex $foreign 0]', which is not a folder of a closure run"
