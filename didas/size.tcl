@@ -77,14 +77,21 @@ namespace eval ::didas::size {
     # currents, which the slow loops passed to the outputs at 200 kHz.  The
     # lengths sit above the bin edges at 2, 4 and 8 um, in the upper bin,
     # which a literal L = 2 took under the sign-off's HSPICE compatibility.
+    # bias_pcdiode is the weakest PMOS of the stage, so that the wide-swing
+    # bias VBPC leaves the VREF OTA's output mirror, at 3 uA a finger, over
+    # 100 mV above its VDSAT at every corner and crossing; the VCM mirror
+    # runs at a lower density and keeps more.  bias_casbot sets VCAS
+    # between two margins: bias_cas above it needs VDD - VCAS over its VDSAT
+    # at fs, -40 C and 3.0 V, and N1 and N2 below the cascodes need VCAS
+    # high at sf, 125 C and 3.0 V.
     variable fixed {
         bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
-        bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.5   fingers 1}
+        bias_pcdiode {model pfet_g5v0d10v5  w 1.25  l 9.0   fingers 1}
         bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
         bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
         bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
         bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.5   fingers 1}
-        bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
+        bias_casbot  {model nfet_g5v0d10v5  w 1.25  l 8.5   fingers 1}
         share_pdiode {model pfet_g5v0d10v5  w 16.0  l 9.0   fingers 1}
         share_vref   {model pfet_g5v0d10v5  w 16.0  l 9.0   fingers 1}
         share_vcm    {model pfet_g5v0d10v5  w 16.0  l 9.0   fingers 1}

@@ -17,12 +17,12 @@ stages {
             bias_p       {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 1}
             bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
             bias_pc      {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 1}
-            bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.5   fingers 1}
+            bias_pcdiode {model pfet_g5v0d10v5  w 1.25  l 9.0   fingers 1}
             bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
             bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
             bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
             bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.5   fingers 1}
-            bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
+            bias_casbot  {model nfet_g5v0d10v5  w 1.25  l 8.5   fingers 1}
             tail         {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 4}
             pair_fb      {model pfet_g5v0d10v5  w 25.0  l 9.0   fingers 8}
             pair_in      {model pfet_g5v0d10v5  w 25.0  l 9.0   fingers 8}
@@ -53,12 +53,12 @@ stages {
             bias_p       {model nfet_g5v0d10v5  w 8.0   l 16.0  fingers 1}
             bias_pdiode  {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
             bias_pc      {model nfet_g5v0d10v5  w 8.0   l 16.0  fingers 1}
-            bias_pcdiode {model pfet_g5v0d10v5  w 1.0   l 4.5   fingers 1}
+            bias_pcdiode {model pfet_g5v0d10v5  w 1.25  l 9.0   fingers 1}
             bias_nc      {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
             bias_ncdiode {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
             bias_cas     {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 1}
             bias_castop  {model nfet_g5v0d10v5  w 2.0   l 4.5   fingers 1}
-            bias_casbot  {model nfet_g5v0d10v5  w 1.0   l 9.0   fingers 1}
+            bias_casbot  {model nfet_g5v0d10v5  w 1.25  l 8.5   fingers 1}
             tail         {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 2}
             pair_fb      {model pfet_g5v0d10v5  w 24.0  l 9.0   fingers 13}
             pair_in      {model pfet_g5v0d10v5  w 24.0  l 9.0   fingers 13}
