@@ -141,8 +141,10 @@ crossings: layouts
 	signoff sim signoff/crossings.toml dc --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/samples
 
 # ---------------------------------------------------------------- headroom
+# The nine corners of the limits file and the ten crossings, on the
+# extracted stages; not run in CI.
 headroom: layouts
-	tclsh bin/didas-headroom $(SIZING) build/headroom doc/headroom.rst
+	tclsh bin/didas-headroom $(SIZING) build/headroom doc/headroom.rst signoff/crossings.toml $(CROSSINGS)
 
 # ---------------------------------------------------------------- review cases
 review: schematics

@@ -6,8 +6,67 @@ namespace eval ::didas::headroom {
     variable floor   0.05
     variable models  {nfet_g5v0d10v5 pfet_g5v0d10v5}
     variable skipped {cap_mim_m3_1}
-    variable corners {ss_cold fs_cold}
-    variable supply  3.0
+}
+
+# ---------------------------------------------------------------- points
+# The names of the [[corner]] tables of a limits or configuration file, in
+# their order.  A file without corners, a corner without a name and a name
+# given twice are errors.
+
+proc ::didas::headroom::corner_names {path} {
+    if {![file readable $path]} {
+        error "headroom: cannot read corner file '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+        set name ""
+        foreach line [split $block \n] {
+            if {[string match {\[*} [string trim $line]]} { break }
+            regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name
+        }
+        if {$name eq ""} {
+            error "headroom: a corner of '$path' has no name"
+        }
+        if {$name in $names} {
+            error "headroom: corner '$name' is given twice in '$path'"
+        }
+        lappend names $name
+    }
+    if {[llength $names] == 0} {
+        error "headroom: '$path' holds no corner"
+    }
+    return $names
+}
+
+# The points of the report: every corner of the limits file, then the
+# crossings named, each with the file that defines it.  The crossings file
+# must hold exactly the crossings named, so that a corner dropped from it
+# or added to it stops the run instead of leaving a point out.
+
+proc ::didas::headroom::points {limits crossings names} {
+    set result {}
+    foreach name [corner_names $limits] {
+        lappend result [dict create name $name group corner file $limits]
+    }
+    set held [corner_names $crossings]
+    set missing [lmap name $names { if {$name in $held} continue; set name }]
+    if {[llength $missing] > 0} {
+        error "headroom: the crossings file '$crossings' has no corner [join $missing {, }]"
+    }
+    set extra [lmap name $held { if {$name in $names} continue; set name }]
+    if {[llength $extra] > 0} {
+        error "headroom: the crossings file '$crossings' holds the corner [join $extra {, }], which is not named"
+    }
+    foreach name $names {
+        if {$name in [lmap point $result { dict get $point name }]} {
+            error "headroom: point '$name' is named twice"
+        }
+        lappend result [dict create name $name group crossing file $crossings]
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------- netlist
@@ -127,14 +186,14 @@ proc ::didas::headroom::covered {devices roles cell {sized {}}} {
 }
 
 # ---------------------------------------------------------------- deck
+# The header holds the kit's models at the point's process, resistor and
+# capacitor corner, its temperature and its supply.
 
-proc ::didas::headroom::deck {netlist cell input corner models} {
-    variable supply
-    set lines [list "* headroom: operating point of $cell at [dict get $corner name]" \
-        ".lib $models [dict get $corner process]" \
+proc ::didas::headroom::deck {netlist cell input name header} {
+    set lines [list "* headroom: operating point of $cell at $name" \
+        [dict get $header text] \
         ".include $netlist" \
-        ".option temp=[dict get $corner temp]" \
-        "VDD VDD 0 $supply" \
+        "VDD VDD 0 [dict get $header vdd]" \
         "VIN IN 0 $input" \
         "IB VDD IBIAS 1u" \
         "X1 VDD 0 IBIAS IN OUT V1 $cell" \
@@ -184,14 +243,16 @@ proc ::didas::headroom::below {margins} {
     return $result
 }
 
-proc ::didas::headroom::measure {netlist cell input corner models folder roles {sized {}}} {
+proc ::didas::headroom::measure {netlist cell input point folder roles {sized {}}} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
     set devices [transistors $text $cell]
     covered $devices $roles $cell $sized
 
-    set lines [concat [deck $netlist $cell $input $corner $models] \
+    set name [dict get $point name]
+    set header [::didas::bench::header [dict get $point file] $name]
+    set lines [concat [deck [file normalize $netlist] $cell $input $name $header] \
                       [probe_lines $devices] [list ".endc" ".end"]]
     file mkdir $folder
     set path [file join $folder headroom.sp]
@@ -204,5 +265,49 @@ proc ::didas::headroom::measure {netlist cell input corner models folder roles {
         lappend names margin_[string tolower [dict get $device name]]
     }
     set figures [::didas::measure::parse [::didas::measure::ngspice $path $folder] $names]
-    return [dict create nodes [dict filter $figures key node_*] margins [least $devices $figures $sized]]
+    return [dict create vdd [dict get $header vdd] temp [dict get $header temp] \
+                nodes [dict filter $figures key node_*] margins [least $devices $figures $sized]]
+}
+
+# ---------------------------------------------------------------- worst point
+# The least margin of each role over the points, with the point that gives
+# it; of equal margins the earlier point is kept.  margins is a dict of
+# point name to the margins that least returns.
+
+proc ::didas::headroom::worst {margins roles} {
+    set result {}
+    foreach role $roles {
+        set least ""
+        dict for {name entry} $margins {
+            if {![dict exists $entry $role]} {
+                error "headroom: no margin of role $role at $name"
+            }
+            set value [lindex [dict get $entry $role] 0]
+            if {$least eq "" || $value < [lindex $least 0]} {
+                set least [list $value $name]
+            }
+        }
+        if {$least eq ""} {
+            error "headroom: no point to take the least margin of role $role from"
+        }
+        dict set result $role $least
+    }
+    return $result
+}
+
+# Every margin under the floor as {stage role point margin}, in the order
+# of the results.  results is a dict of stage to point to what measure
+# returns.
+
+proc ::didas::headroom::failures {results} {
+    set result {}
+    dict for {stage points} $results {
+        dict for {name figures} $points {
+            set margins [dict get $figures margins]
+            foreach role [below $margins] {
+                lappend result [list $stage $role $name [lindex [dict get $margins $role] 0]]
+            }
+        }
+    }
+    return $result
 }

@@ -19,7 +19,7 @@ The two commands below are run from the top of the repository.
 
 `tclsh bin/didas size DATASHEET` sizes both stages, the divider and the bias from a datasheet, with `-tables FOLDER`, `-pelgrom FILE`, `-o SIZING`, `-report FILE`, `-predictions FILE`, `-j WORKERS`, and either `-closure FOLDER -record FILE` (simulate and close the design on the benches of the top cell's schematic in benches/top/ at every corner) or `-knobs FILE` (size at recorded knobs). `make closure` runs the closure and writes didas/sizing/closure.tcl, which records the knobs, the log, and the ngspice runs, seconds and workers of the run that made it (90 runs in 387 s with 5 workers on a shared 8-core machine for this release), and `make test-slow` runs tests/slow/closure.test, the closure at 9 and 10 bits; CI runs neither. `tclsh bin/didas schematic SIZING DIRECTORY` types out the netlists, schematics and symbols. `make prove` runs `didas prove`, which compares the predictions of the sizing with ngspice at every corner, with a 300-sample Monte Carlo at tt, into build/didas/prove.txt (657 ngspice runs, 165 s with 4 workers on a shared 8-core machine, not in CI). It exits 1 on any miss that didas/sizing/prove_misses.txt does not list, one comparison a row with its reason, and it reports a listed comparison that passes so that the list can be narrowed.
 
-Two more targets write the study figures of doc/. `make headroom` runs an .op of each extracted stage at ss_cold and fs_cold and writes doc/headroom.rst. `make review` runs the decks of the second design review in benches/review/, whose figures doc/design_review.rst quotes.
+Two more targets write the study figures of doc/. `make headroom` runs an .op of each extracted stage at the nine corners and the ten crossings of signoff/crossings.toml and writes doc/headroom.rst. `make review` runs the decks of the second design review in benches/review/, whose figures doc/design_review.rst quotes.
 
 The sizing file and the netlists, schematics and symbols are generated views. Each is committed (didas/sizing/dual_refbuf.tcl and xschem/), and the [[rebuilt]] entries of signoff/dual_refbuf.toml compare every committed copy with the one that the build has just written, so a generator change whose views are not committed fails sign-off. The layouts, the benches and every test read the views in build/. `make views` copies the built views over the committed ones after a deliberate change.
 
