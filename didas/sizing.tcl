@@ -21,9 +21,23 @@ namespace eval ::didas::sizing {
 
 # ---------------------------------------------------------------- number tests
 
+# 1e999 reads as a double, so the value itself is tested for infinity.
 proc ::didas::sizing::is_number {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] \
-                  && ![string match -nocase *inf* $value]}]
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {abs($number) < Inf}]
+}
+
+# A finite number of a sizing, or an error naming the place and the key
+proc ::didas::sizing::finite {value where key} {
+    if {[is_number $value]} {
+        return $value
+    }
+    if {[string is double -strict $value]} {
+        error "sizing: $where has $key '$value', not a finite number"
+    }
+    error "sizing: $where has non-numeric $key '$value'"
 }
 
 proc ::didas::sizing::is_count {value} {
@@ -50,13 +64,16 @@ proc ::didas::sizing::read {path} {
     }
 
     # Every refusal names the file, once.
-    if {[catch {check $body $path} message]} {
+    if {[catch {
+        check $body $path
+        check_edges $body
+    } message]} {
         if {[string first $path $message] < 0} {
             append message " in '$path'"
         }
         error $message
     }
-    return $message
+    return $body
 }
 
 # ---------------------------------------------------------------- checks
@@ -81,10 +98,7 @@ proc ::didas::sizing::check_device {where device} {
     set limits [dict get $models $model]
 
     foreach key {w l} {
-        set value [require $device $key $where]
-        if {![is_number $value]} {
-            error "sizing: $where has non-numeric $key '$value'"
-        }
+        set value [finite [require $device $key $where] $where $key]
         set least [dict get $limits ${key}min]
         if {$value < $least} {
             error "sizing: $where has $key $value below the kit minimum $least"
@@ -119,10 +133,7 @@ proc ::didas::sizing::check_filter {stage role device} {
     if {![is_number $w] || abs($w - [dict get $resistors $model]) > 1e-9} {
         error "sizing: $where has w '$w', not the width [dict get $resistors $model] of $model"
     }
-    set l [dict get $device l]
-    if {![is_number $l]} {
-        error "sizing: $where has non-numeric l '$l'"
-    }
+    set l [finite [dict get $device l] $where l]
     if {$l < 0.5} {
         error "sizing: $where has l $l below the kit minimum 0.5"
     }
@@ -176,8 +187,11 @@ proc ::didas::sizing::check_core {sizing} {
         error "sizing: the divider width '$w' is not the width [dict get $resistors $model] of $model"
     }
     set l [dict get $divider l]
-    if {![is_number $l]} {
+    if {![string is double -strict $l]} {
         error "sizing: the divider segment length '$l' is not a number"
+    }
+    if {![is_number $l]} {
+        error "sizing: the divider segment length '$l' is not a finite number"
     }
     if {$l < 0.5} {
         error "sizing: the divider segment length $l is below the kit minimum 0.5"
@@ -273,9 +287,9 @@ proc ::didas::sizing::check {sizing {path sizing}} {
             error "sizing: stage '$stage' is not a dict"
         }
         check_keys $body {input devices} "stage '$stage'"
-        set input [require $body input "stage '$stage'"]
-        if {![is_number $input]} {
-            error "sizing: stage '$stage' has non-numeric input '$input'"
+        set input [finite [require $body input "stage '$stage'"] "stage '$stage'" input]
+        if {$input <= 0} {
+            error "sizing: stage '$stage' has input $input, not above zero"
         }
         set devices [require $body devices "stage '$stage'"]
         if {[catch {dict size $devices}]} {
@@ -301,4 +315,33 @@ proc ::didas::sizing::check {sizing {path sizing}} {
     check_core $sizing
     check_decoupling $sizing
     return $sizing
+}
+
+# ---------------------------------------------------------------- bin edges
+# A FET length near a model bin edge may take either bin in the simulator,
+# so the reader refuses it by the rule of didas size: near_edge and
+# edge_margin there are the one definition.  The 5 V FETs are those of every
+# stage and of the core's bias branch.  The edge check runs in read and not
+# in check, because didas size checks the sizing it builds with check and
+# then names an edge in its own words.
+
+proc ::didas::sizing::check_edges {sizing} {
+    set margin [dict get $::didas::size::rules edge_margin]
+    set places {}
+    dict for {stage body} [dict get $sizing stages] {
+        dict for {role device} [dict get $body devices] {
+            lappend places "device '$role' of stage '$stage'" $device
+        }
+    }
+    dict for {role device} [dict get $sizing core bias] {
+        lappend places "device '$role' of stage 'core'" $device
+    }
+    foreach {where device} $places {
+        if {[dict get $device model] ni $::didas::tables::devices} { continue }
+        set length [dict get $device l]
+        set edge [::didas::size::near_edge $length]
+        if {$edge ne ""} {
+            error "sizing: $where has l $length within $margin um of the model bin edge at $edge um"
+        }
+    }
 }

@@ -17,6 +17,13 @@ file mkdir $scratch
 
 # ---------------------------------------------------------------- helpers
 
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc write_text {name text} {
     global scratch
     set path [file join $scratch $name]
@@ -36,6 +43,29 @@ proc read_variant {edit} {
 
 proc device {sizing stage role key} {
     return [dict get $sizing stages $stage devices $role $key]
+}
+
+# Runs didas schematic on a copy of the real sizing changed by edit, into a
+# folder of its own.  Returns the exit status, the merged output and the
+# count of files written, or -1 where the folder was not made.
+proc schematic_variant {name edit} {
+    global root sizing_file scratch
+    set sizing [::didas::sizing::read $sizing_file]
+    eval $edit
+    set path   [write_text $name.tcl $sizing\n]
+    set folder [file join $scratch $name]
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $root bin didas] schematic $path $folder 2>@1} \
+             output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "cannot run didas schematic: $output"
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set written [expr {[file isdirectory $folder] ? [llength [glob -nocomplain -directory $folder *]] : -1}]
+    return [list $status $output $written]
 }
 
 # ---------------------------------------------------------------- files
@@ -59,6 +89,13 @@ test sizing-1.4 {an unclosed brace is not a dict} -body {
 test sizing-1.5 {a file of comments only names the missing kit} -body {
     ::didas::sizing::read [file join $cases sizing_empty.tcl]
 } -returnCodes error -match glob -result {sizing: *sizing_empty.tcl has no 'kit'}
+
+test sizing-1.6 {the committed sizing and the sizing cases of other tests read} -body {
+    lmap name {didas/sizing/dual_refbuf.tcl tests/cases/sizing_first_cut.tcl
+               tests/cases/sizing_didas.tcl tests/cases/sizing_large.tcl} {
+        dict get [::didas::sizing::read [file join $root $name]] kit
+    }
+} -result {sky130 sky130 sky130 sky130}
 
 # ---------------------------------------------------------------- kit and stages
 
@@ -172,19 +209,20 @@ test sizing-4.4 {pfet w 0.41 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices pair_in w 0.41}
 } -returnCodes error -match glob -result {sizing: device 'pair_in' of stage 'refbuf_stage_vref' has w 0.41 below the kit minimum 0.42 in '*'}
 
-test sizing-4.5 {nfet l 0.5 passes} -body {
-    device [read_variant {dict set sizing stages refbuf_stage_vref devices n1 l 0.5}] \
-        refbuf_stage_vref n1 l
-} -result 0.5
+# The kit minimum of 0.5 um is the lower edge of the first model bin, so the
+# shortest FET that reads is 0.7 um, the margin above the edge at 0.6 um.
+test sizing-4.5 {nfet l 0.5 fails on the edge of the first model bin} -body {
+    read_variant {dict set sizing stages refbuf_stage_vref devices n1 l 0.5}
+} -returnCodes error -match glob -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has l 0.5 within 0.1 um of the model bin edge at 0.5 um in '*'}
 
 test sizing-4.6 {nfet l 0.49 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vref devices n1 l 0.49}
 } -returnCodes error -match glob -result {sizing: device 'n1' of stage 'refbuf_stage_vref' has l 0.49 below the kit minimum 0.5 in '*'}
 
-test sizing-4.7 {pfet l 0.5 passes} -body {
-    device [read_variant {dict set sizing stages refbuf_stage_vcm devices tail l 0.5}] \
+test sizing-4.7 {pfet l 0.7 passes} -body {
+    device [read_variant {dict set sizing stages refbuf_stage_vcm devices tail l 0.7}] \
         refbuf_stage_vcm tail l
-} -result 0.5
+} -result 0.7
 
 test sizing-4.8 {pfet l 0.49 fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vcm devices tail l 0.49}
@@ -331,6 +369,136 @@ test sizing-6.12 {a filter with an unknown key fails} -body {
 test sizing-6.13 {a filter that is not a dict fails} -body {
     read_variant {dict set sizing stages refbuf_stage_vcm devices filter {res_xhigh_po_0p35}}
 } -returnCodes error -match glob -result {sizing: device 'filter' of stage 'refbuf_stage_vcm' is not a dict in '*'}
+
+# ---------------------------------------------------------------- finite numbers
+# Each bad number through didas schematic: exit 1, the file, the place and
+# the key named, and no folder made.
+
+set vref "stage 'refbuf_stage_vref'"
+foreach {number name edit message} {
+    1  w_inf       {dict set sizing stages refbuf_stage_vref devices ncas_fb w 1e999}
+                   {device 'ncas_fb' of $vref has w '1e999', not a finite number}
+    2  w_minus_inf {dict set sizing stages refbuf_stage_vref devices ncas_fb w -1e999}
+                   {device 'ncas_fb' of $vref has w '-1e999', not a finite number}
+    3  w_zero      {dict set sizing stages refbuf_stage_vref devices ncas_fb w 0}
+                   {device 'ncas_fb' of $vref has w 0 below the kit minimum 0.42}
+    4  w_negative  {dict set sizing stages refbuf_stage_vref devices ncas_fb w -2}
+                   {device 'ncas_fb' of $vref has w -2 below the kit minimum 0.42}
+    5  w_word      {dict set sizing stages refbuf_stage_vref devices ncas_fb w wide}
+                   {device 'ncas_fb' of $vref has non-numeric w 'wide'}
+    6  l_inf       {dict set sizing stages refbuf_stage_vref devices ncas_fb l 1e999}
+                   {device 'ncas_fb' of $vref has l '1e999', not a finite number}
+    7  l_nan       {dict set sizing stages refbuf_stage_vref devices ncas_fb l nan}
+                   {device 'ncas_fb' of $vref has l 'nan', not a finite number}
+    8  l_missing   {dict unset sizing stages refbuf_stage_vref devices ncas_fb l}
+                   {device 'ncas_fb' of $vref has no 'l'}
+    9  fingers_inf {dict set sizing stages refbuf_stage_vref devices ncas_fb fingers 1e999}
+                   {device 'ncas_fb' of $vref has fingers '1e999', not a whole number of at least 1}
+    10 filter_inf  {dict set sizing stages refbuf_stage_vcm devices filter l 1e999}
+                   {device 'filter' of stage 'refbuf_stage_vcm' has l '1e999', not a finite number}
+    11 divider_inf {dict set sizing core divider l 1e999}
+                   {the divider segment length '1e999' is not a finite number}
+    12 comp_inf    {dict set sizing stages refbuf_stage_vref devices comp w 1e999}
+                   {device 'comp' of $vref has w '1e999', not a finite number}
+    13 bypass_inf  {dict set sizing core bypass l -1e999}
+                   {device 'bypass' of stage 'core' has l '-1e999', not a finite number}
+    14 array_inf   {dict set sizing decoupling vcm w 1e999}
+                   {decoupling array 'vcm' has w '1e999', not a finite number}
+    15 bias_inf    {dict set sizing core bias share_vref w 1e999}
+                   {device 'share_vref' of stage 'core' has w '1e999', not a finite number}
+    16 input_inf   {dict set sizing stages refbuf_stage_vcm input 1e999}
+                   {stage 'refbuf_stage_vcm' has input '1e999', not a finite number}
+    17 input_zero  {dict set sizing stages refbuf_stage_vcm input 0}
+                   {stage 'refbuf_stage_vcm' has input 0, not above zero}
+    18 input_minus {dict set sizing stages refbuf_stage_vcm input -0.5}
+                   {stage 'refbuf_stage_vcm' has input -0.5, not above zero}
+} {
+    test sizing-7.$number "didas schematic refuses a sizing of $name and writes nothing" -body {
+        schematic_variant $name $edit
+    } -result [list 1 "sizing: [subst $message] in '[file join $scratch $name.tcl]'" -1]
+}
+
+# ---------------------------------------------------------------- bin edges
+# A 5 V FET length keeps at least 0.1 um from each model bin edge (0.5, 0.6,
+# 0.8, 1, 2, 4, 8, 20 and 100 um); exactly 0.1 um away is clear.  Between
+# 0.8 and 1 um only 0.9 um is clear, so 0.89 um fails on the edge at 0.8 um.
+
+foreach {number length edge} {
+    1  1     1
+    2  2     2
+    3  4     4
+    4  8     8
+    5  1.09  1
+    6  0.91  1
+    7  0.89  0.8
+    8  1.91  2
+    9  2.09  2
+    10 0.69  0.6
+    11 20.05 20
+} {
+    test sizing-8.$number "didas schematic refuses ncas_fb at L $length, near the edge at $edge um" -body {
+        schematic_variant edge_$number [list dict set sizing stages refbuf_stage_vref devices ncas_fb l $length]
+    } -result [list 1 "sizing: device 'ncas_fb' of stage 'refbuf_stage_vref' has l $length within 0.1 um\
+of the model bin edge at $edge um in '[file join $scratch edge_$number.tcl]'" -1]
+}
+
+foreach {number length} {
+    12 1.1
+    13 1.11
+    14 0.9
+    15 1.9
+    16 1.89
+    17 2.1
+    18 0.7
+} {
+    test sizing-8.$number "didas schematic takes ncas_fb at L $length and writes every view" -body {
+        lassign [schematic_variant clear_$number \
+                     [list dict set sizing stages refbuf_stage_vref devices ncas_fb l $length]] status output written
+        set netlist [file join $scratch clear_$number refbuf_stage_vref.spice]
+        list $status $written [regexp -all "XNCAS_FB_\\d+ \[^\n\]* L=$length " [read_file $netlist]]
+    } -result {0 18 6}
+}
+
+test sizing-8.19 {an edge length in the VCM stage fails} -body {
+    read_variant {dict set sizing stages refbuf_stage_vcm devices n4 l 4.05}
+} -returnCodes error -match glob -result {sizing: device 'n4' of stage 'refbuf_stage_vcm' has l 4.05 within 0.1 um of the model bin edge at 4 um in '*'}
+
+test sizing-8.20 {an edge length of a bias device of the core fails} -body {
+    read_variant {dict set sizing core bias share_vcm l 8.0}
+} -returnCodes error -match glob -result {sizing: device 'share_vcm' of stage 'core' has l 8.0 within 0.1 um of the model bin edge at 8 um in '*'}
+
+test sizing-8.21 {MIM fingers and filter segments have no length bins} -body {
+    set sizing [read_variant {
+        dict set sizing stages refbuf_stage_vref devices comp l 4.0
+        dict set sizing stages refbuf_stage_vcm devices filter l 2.0
+    }]
+    list [device $sizing refbuf_stage_vref comp l] [device $sizing refbuf_stage_vcm filter l]
+} -result {4.0 2.0}
+
+test sizing-8.22 {a missing key is named before any edge} -body {
+    read_variant {
+        dict set sizing stages refbuf_stage_vref devices ncas_fb l 1
+        dict unset sizing stages refbuf_stage_vcm devices n4 w
+    }
+} -returnCodes error -match glob -result {sizing: device 'n4' of stage 'refbuf_stage_vcm' has no 'w' in '*'}
+
+# ---------------------------------------------------------------- number test
+
+foreach {number value result} {
+    1 1e999   0
+    2 -1e999  0
+    3 Inf     0
+    4 nan     0
+    5 1.5     1
+    6 -8.27   1
+    7 1e-999  1
+    8 1.5u    0
+    9 {}      0
+} {
+    test sizing-9.$number "is_number of '$value'" -body {
+        ::didas::sizing::is_number $value
+    } -result $result
+}
 
 # ---------------------------------------------------------------- end
 
