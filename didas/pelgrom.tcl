@@ -346,7 +346,7 @@ proc ::didas::pelgrom::read {path} {
     }
     foreach device [dict keys $devices] {
         if {![dict exists $text devices $device]} {
-            error "pelgrom: '$path' has no $device"
+            error "pelgrom: the coefficients file '$path' has no device '$device'"
         }
         set entry [dict get $text devices $device]
         if {[catch {dict size $entry}]} {
@@ -357,8 +357,23 @@ proc ::didas::pelgrom::read {path} {
                 error "pelgrom: $device in '$path' has no $key"
             }
         }
-        foreach key {coefficient error residual} {
-            number [dict get $entry $key] "the $key of $device in '$path'"
+        set given "pelgrom: the coefficients file '$path' gives device '$device' the"
+        set coefficient [dict get $entry coefficient]
+        if {![::didas::sizing::is_number $coefficient] || $coefficient <= 0} {
+            error "$given coefficient '$coefficient', not a finite number above zero"
+        }
+        foreach key {error residual} {
+            set value [dict get $entry $key]
+            if {![::didas::sizing::is_number $value] || $value < 0} {
+                error "$given $key '$value', not a finite number of zero or more"
+            }
+        }
+        foreach key {areas sigmas} {
+            foreach value [dict get $entry $key] {
+                if {![::didas::sizing::is_number $value]} {
+                    error "$given $key '[dict get $entry $key]', of which '$value' is not a finite number"
+                }
+            }
         }
         if {[catch {fit [dict get $entry areas] [dict get $entry sigmas]} message]} {
             error "$message, for $device in '$path'"

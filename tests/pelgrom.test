@@ -314,7 +314,8 @@ test pelgrom-6.3 {a coefficient that is not a number fails} -body {
     regsub {coefficient +\S+} $text {coefficient eight} text
     spit $path $text
     ::didas::pelgrom::read $path
-} -returnCodes error -match glob -result {*coefficient of nfet_g5v0d10v5*not a number: 'eight'*}
+} -returnCodes error -result "pelgrom: the coefficients file '[file join $work word.tcl]' gives device\
+'nfet_g5v0d10v5' the coefficient 'eight', not a finite number above zero"
 
 test pelgrom-6.4 {a file without a device fails} -body {
     set path [file join $work short.tcl]
@@ -322,7 +323,7 @@ test pelgrom-6.4 {a file without a device fails} -body {
     dict unset coefficients devices cap_mim_m3_1
     spit $path $coefficients
     ::didas::pelgrom::read $path
-} -returnCodes error -match glob -result {*has no cap_mim_m3_1*}
+} -returnCodes error -result "pelgrom: the coefficients file '[file join $work short.tcl]' has no device 'cap_mim_m3_1'"
 
 test pelgrom-6.5 {a file with two areas of a device fails} -body {
     set path [file join $work two.tcl]
@@ -332,6 +333,38 @@ test pelgrom-6.5 {a file with two areas of a device fails} -body {
     spit $path $coefficients
     ::didas::pelgrom::read $path
 } -returnCodes error -match glob -result {*three areas or more, not 2, for res_xhigh_po*}
+
+# The good file with one entry changed, written to the work folder.
+proc edited {name device key value} {
+    global work good
+    set coefficients [::didas::pelgrom::read [file join $good coefficients.tcl]]
+    dict set coefficients devices $device $key $value
+    set path [file join $work $name.tcl]
+    spit $path $coefficients
+    return $path
+}
+
+test pelgrom-6.6 {a coefficient just above zero reads} -body {
+    dict get [::didas::pelgrom::read [edited tiny nfet_g5v0d10v5 coefficient 1e-9]] \
+        devices nfet_g5v0d10v5 coefficient
+} -result 1e-9
+
+test pelgrom-6.7 {an error of zero reads and one just below zero fails} -body {
+    set zero [dict get [::didas::pelgrom::read [edited exact res_xhigh_po error 0]] devices res_xhigh_po error]
+    set path [edited below res_xhigh_po error -1e-9]
+    list $zero [catch {::didas::pelgrom::read $path} message] $message
+} -result [list 0 1 "pelgrom: the coefficients file '[file join $work below.tcl]' gives device 'res_xhigh_po'\
+the error '-1e-9', not a finite number of zero or more"]
+
+test pelgrom-6.8 {an infinite residual fails} -body {
+    ::didas::pelgrom::read [edited wide cap_mim_m3_1 residual 1e999]
+} -returnCodes error -result "pelgrom: the coefficients file '[file join $work wide.tcl]' gives device\
+'cap_mim_m3_1' the residual '1e999', not a finite number of zero or more"
+
+test pelgrom-6.9 {an infinite area fails before the fit} -body {
+    ::didas::pelgrom::read [edited huge pfet_g5v0d10v5 areas {1 4 16 1e999}]
+} -returnCodes error -result "pelgrom: the coefficients file '[file join $work huge.tcl]' gives device\
+'pfet_g5v0d10v5' the areas '1 4 16 1e999', of which '1e999' is not a finite number"
 
 # ---------------------------------------------------------------- failing runs
 
@@ -488,5 +521,55 @@ test pelgrom-9.4 {the plot of two areas of a FET fails} -body {
     list [catch {exec $python $plot $source $png} message] [string match *2\ areas* $message] \
         [file exists $png]
 } -result {1 1 0}
+
+# ---------------------------------------------------------------- sizing from a bad file
+# didas size at the recorded knobs, which simulates nothing.  Returns the
+# exit status, the error text and whether the sizing was written.
+
+proc size_command {name pelgrom} {
+    global root work
+    set sizing  [file join $work size_$name.tcl]
+    set printed [file join $work size_$name.txt]
+    set errors  [file join $work size_$name.err]
+    file delete -force $sizing
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $root bin didas] size \
+                    [file join $root cace dual_refbuf.yaml] -tables [file join $root build didas tables] \
+                    -pelgrom $pelgrom -knobs [file join $root didas sizing closure.tcl] -o $sizing \
+                    > $printed 2> $errors} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    return [list $status [string trim [slurp $errors]] [file exists $sizing]]
+}
+
+foreach {number name device value} {
+    1 zero     nfet_g5v0d10v5 0
+    2 infinite nfet_g5v0d10v5 1e999
+    3 negative nfet_g5v0d10v5 -8.27
+    4 word     nfet_g5v0d10v5 eight
+    5 pzero    pfet_g5v0d10v5 0
+    6 rnegative res_xhigh_po  -4.57
+    7 cnan     cap_mim_m3_1   nan
+} {
+    test pelgrom-11.$number "didas size refuses a $device coefficient of $value" -body {
+        size_command $name [edited coefficient_$name $device coefficient $value]
+    } -result [list 1 "pelgrom: the coefficients file '[file join $work coefficient_$name.tcl]' gives device\
+'$device' the coefficient '$value', not a finite number above zero" 0]
+}
+
+test pelgrom-11.8 {didas size refuses a file without the nfet entry} -body {
+    set path [file join $work no_nfet.tcl]
+    set coefficients [::didas::pelgrom::read [file join $good coefficients.tcl]]
+    dict unset coefficients devices nfet_g5v0d10v5
+    spit $path $coefficients
+    size_command no_nfet $path
+} -result [list 1 "pelgrom: the coefficients file '[file join $work no_nfet.tcl]' has no device 'nfet_g5v0d10v5'" 0]
+
+test pelgrom-11.9 {didas size sizes from the good file and writes a sizing that reads} -body {
+    lassign [size_command good [file join $good coefficients.tcl]] status errors written
+    list $status $errors $written \
+        [dict get [::didas::sizing::read [file join $work size_good.tcl]] kit]
+} -result {0 {} 1 sky130}
 
 cleanupTests
