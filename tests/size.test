@@ -655,14 +655,16 @@ test size-10.3 {at_currents runs the bench at each IBIAS and keys its figures by
          [dict get $message {tt at 1.10 uA} vcm_peak_db]
 } -result {0 {{tt at 0.90 uA} {ss_hot at 0.90 uA} {tt at 1.10 uA} {ss_hot at 1.10 uA}} 0.9e-6 1.1e-6}
 
-# The committed closure ran the ota bench at nine corners for each of its
-# five passes (one growth of C_G, whose two peaks lines come from one sweep,
-# and four designs), the settle bench at nine corners for each of the four
-# designs and the psrr bench at nine: 45 + 36 + 9 = 90.
+# The committed closure ran the ota bench at nine corners and both ends of
+# the IBIAS range for each of its five passes (one growth of C_G, whose two
+# peaks lines come from one sweep, and four designs), the settle bench at
+# nine corners and the least IBIAS for each of the four designs, the psrr
+# bench at nine corners and both ends, and the dc bench at nine corners and
+# the greatest IBIAS: 90 + 36 + 18 + 9 = 153.
 test size-10.2 {the committed record gives the closure's own run count} -body {
     lassign [::didas::size::read_record $record] knobs log figures
     dict get $figures runs
-} -result 90
+} -result 153
 
 # ---------------------------------------------------------------- unfinished tables
 

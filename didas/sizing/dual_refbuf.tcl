@@ -37,11 +37,11 @@ stages {
             pcas_ref     {model pfet_g5v0d10v5  w 4.0   l 1.2   fingers 6}
             pcas_out     {model pfet_g5v0d10v5  w 4.0   l 1.2   fingers 6}
             n1           {model nfet_g5v0d10v5  w 17.5  l 9.0   fingers 4}
-            n2           {model nfet_g5v0d10v5  w 17.5  l 9.0   fingers 15}
+            n2           {model nfet_g5v0d10v5  w 17.5  l 9.0   fingers 16}
             n3           {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 4}
-            n4           {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 15}
+            n4           {model nfet_g5v0d10v5  w 7.0   l 13.5  fingers 16}
             cas1         {model nfet_g5v0d10v5  w 17.5  l 1.2   fingers 4}
-            cas2         {model nfet_g5v0d10v5  w 44.0  l 1.2   fingers 6}
+            cas2         {model nfet_g5v0d10v5  w 47.0  l 1.2   fingers 6}
             comp         {model cap_mim_m3_1    w 30.0  l 30.0  fingers 18}
             filter       {model res_xhigh_po_0p35 w 0.35  l 19.40 fingers 7}
         }
@@ -62,10 +62,10 @@ stages {
             tail         {model pfet_g5v0d10v5  w 4.0   l 2.5   fingers 2}
             pair_fb      {model pfet_g5v0d10v5  w 24.0  l 9.0   fingers 13}
             pair_in      {model pfet_g5v0d10v5  w 24.0  l 9.0   fingers 13}
-            load_fb      {model nfet_g5v0d10v5  w 21.5  l 16.0  fingers 3}
-            load_in      {model nfet_g5v0d10v5  w 21.5  l 16.0  fingers 3}
-            sink_fb      {model nfet_g5v0d10v5  w 21.5  l 16.0  fingers 9}
-            sink_in      {model nfet_g5v0d10v5  w 21.5  l 16.0  fingers 9}
+            load_fb      {model nfet_g5v0d10v5  w 21.0  l 16.0  fingers 3}
+            load_in      {model nfet_g5v0d10v5  w 21.0  l 16.0  fingers 3}
+            sink_fb      {model nfet_g5v0d10v5  w 21.0  l 16.0  fingers 9}
+            sink_in      {model nfet_g5v0d10v5  w 21.0  l 16.0  fingers 9}
             ncas_fb      {model nfet_g5v0d10v5  w 4.0   l 1.2   fingers 3}
             ncas_in      {model nfet_g5v0d10v5  w 4.0   l 1.2   fingers 3}
             mirror_ref   {model pfet_g5v0d10v5  w 22.0  l 16.0  fingers 5}
@@ -87,10 +87,10 @@ core {
     divider {
         model     res_xhigh_po_0p69
         w         0.69
-        l         143.75
-        segments  30
+        l         539.07
+        segments  8
         dummies   1
-        load      16
+        load      4
     }
     bypass {model cap_mim_m3_1 w 30.0 l 30.0 fingers 6}
     bias {
