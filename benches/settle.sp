@@ -6,8 +6,9 @@
 * full load at 0 V on VREF_OUT and a load at 0 V on VCM, core B a load that
 * changes in size on VREF_OUT and a load at 1.0 V on VCM.  Ideal switches and
 * an ideal decoupling capacitor of cdec on each output stand in for the DAC
-* and the top cell's arrays until its layout is built.  benches/settle.tcl
-* reads settle.dat and prints the figures.
+* and the top cell's arrays until its layout is built.  The DAC load of a
+* full event is cload, and the smaller events are binary parts of it.
+* benches/settle.tcl reads settle.dat and prints the figures.
 
 .include xschem/refbuf_stage_vref.spice
 .include xschem/refbuf_stage_vcm.spice
@@ -17,6 +18,7 @@
 .param vdd=3.3
 .param ibias=1u
 .param cdec=100p
+.param cload=5.12p
 
 .options method=gear reltol=1e-5
 
@@ -38,12 +40,12 @@ CDECFULL   OUT_FULL     0  {cdec}
 CDECLOW    OUT_LOW      0  {cdec}
 
 * VREF_OUT with 512 x 10 fF at 0 V at every event
-CLOADFULL  LOAD_FULL    0  5.12p
+CLOADFULL  LOAD_FULL    0  {cload}
 SCHFULL    LOAD_FULL    0        CHARGE 0 sw
 SSHFULL    OUT_FULL     LOAD_FULL SHARE 0 sw
 
 * VCM with a load precharged to 0 V
-CLOADLOW   LOAD_LOW     0  5.12p
+CLOADLOW   LOAD_LOW     0  {cload}
 SCHLOW     LOAD_LOW     0        CHARGE 0 sw
 SSHLOW     OUT_LOW      LOAD_LOW SHARE  0 sw
 
@@ -61,14 +63,14 @@ VSTEP4     STEP4        0  PULSE(0 1 22u 1n 1n 4.7u 1)
 VSTEP5     STEP5        0  PULSE(0 1 27u 1n 1n 4.7u 1)
 VSTEP6     STEP6        0  PULSE(0 1 32u 1n 1n 4.7u 1)
 VSTEP7     STEP7        0  PULSE(0 1 37u 1n 1n 4.7u 1)
-CSTEP0     LOAD_STEP0   0  5.12p
-CSTEP1     LOAD_STEP1   0  5.12p
-CSTEP2     LOAD_STEP2   0  5.12p
-CSTEP3     LOAD_STEP3   0  0.32p
-CSTEP4     LOAD_STEP4   0  2.56p
-CSTEP5     LOAD_STEP5   0  0.08p
-CSTEP6     LOAD_STEP6   0  1.28p
-CSTEP7     LOAD_STEP7   0  0.02p
+CSTEP0     LOAD_STEP0   0  {cload}
+CSTEP1     LOAD_STEP1   0  {cload}
+CSTEP2     LOAD_STEP2   0  {cload}
+CSTEP3     LOAD_STEP3   0  {cload / 16}
+CSTEP4     LOAD_STEP4   0  {cload / 2}
+CSTEP5     LOAD_STEP5   0  {cload / 64}
+CSTEP6     LOAD_STEP6   0  {cload / 4}
+CSTEP7     LOAD_STEP7   0  {cload / 256}
 SCHSTEP0   LOAD_STEP0   0  CHARGE 0 sw
 SCHSTEP1   LOAD_STEP1   0  CHARGE 0 sw
 SCHSTEP2   LOAD_STEP2   0  CHARGE 0 sw
@@ -87,7 +89,7 @@ SSHSTEP6   OUT_STEP     LOAD_STEP6 STEP6 0 sw
 SSHSTEP7   OUT_STEP     LOAD_STEP7 STEP7 0 sw
 
 * VCM with a load precharged to 1.0 V
-CLOADHIGH  LOAD_HIGH    0  5.12p
+CLOADHIGH  LOAD_HIGH    0  {cload}
 SCHHIGH    LOAD_HIGH    PRECHARGE CHARGE 0 sw
 SSHHIGH    OUT_HIGH     LOAD_HIGH SHARE  0 sw
 

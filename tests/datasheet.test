@@ -211,12 +211,7 @@ proc rounded {span} {
 }
 
 test datasheet-3.1 {the span of a condition with minimum, typical and maximum} -body {
-    set path [variant ibias_range $datasheet {{unit: uA
-    typical: 1.0} {unit: uA
-    minimum: 0.9
-    typical: 1.0
-    maximum: 1.1}}]
-    set sheet [::didas::datasheet::read $path]
+    set sheet [::didas::datasheet::read $datasheet]
     list [rounded [::didas::datasheet::span $sheet ibias]] [rounded [::didas::datasheet::span $sheet vdd]]
 } -result {{minimum 9e-07 typical 1e-06 maximum 1.1e-06} {minimum 3 typical 3.3 maximum 3.6}}
 
@@ -260,12 +255,12 @@ test datasheet-3.4 {a garbled, infinite or missing value of a span is refused} -
 
 test datasheet-3.5 {a range on ibias leaves the budget and the sizing's bias unit as they were} -body {
     set path [variant ibias_budget $datasheet {{unit: uA
-    typical: 1.0} {unit: uA
     minimum: 0.9
     typical: 1.0
-    maximum: 1.1}}]
-    set ranged [::didas::datasheet::read $path]
-    set plain  [::didas::datasheet::read $datasheet]
+    maximum: 1.1} {unit: uA
+    typical: 1.0}}]
+    set ranged [::didas::datasheet::read $datasheet]
+    set plain  [::didas::datasheet::read $path]
     list [expr {[::didas::budget::compute $ranged] eq [::didas::budget::compute $plain]}] \
          [format %.6g [::didas::datasheet::positive $ranged ibias]] \
          [lmap value [::didas::datasheet::values $ranged ibias] { format %.6g $value }]

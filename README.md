@@ -25,7 +25,7 @@ The sizing file, the netlists, schematics and symbols, and the tables of the dat
 
 `make cases` draws the stage generator's wide-finger case (tests/cases/sizing_didas.tcl, fingers up to 47 um wide) into build/cases/ with its netlist, and `signoff run signoff/layout_cases.toml --only drc,lvs,pex` gives it the kit's DRC (latch-up rules included), LVS and extraction; that configuration has no bench, so only those three checks are run on it.
 
-`make crossings` runs every bench without mismatch and the dc bench with its 40 samples at the ten crossings of the ranges that signoff/crossings.toml adds as corners (passives against transistors, slow and cold at 3.6 V, fast and hot at 3.0 V); CI runs only tests/crossing.test, the dc bench on the first 3 samples of one crossing, whose sample 3 ends in an ngspice error without node damping. A wrong call of any step of `bin/didas` prints its usage in one line and exits 1.
+`make crossings` runs every bench without mismatch and the dc bench with its 40 samples at the ten crossings of the ranges that signoff/crossings.toml adds as corners (passives against transistors, slow and cold at 3.6 V, fast and hot at 3.0 V); CI runs only tests/crossing.test, the dc bench on the first 3 samples of one crossing, whose sample 3 ended in an ngspice error without node damping on the sizing before the IBIAS range and converges without it on this one (crossing-1.3, a listed miss of tests/misses.txt). A wrong call of any step of `bin/didas` prints its usage in one line and exits 1.
 
 `bash .ci/run` is the continuous integration: it installs what is missing, builds every netlist and layout from source, runs `make test`, runs the DRC, LVS and extraction of the layout case, prints signoff/pending and runs `signoff run signoff/dual_refbuf.toml`.
 
