@@ -13,6 +13,7 @@ namespace eval ::refbuf {
         signal_width   0.50
         track_space    0.60
         pin_length     2.00
+        metal2_space   0.14
     }]
 }
 
@@ -102,21 +103,33 @@ proc ::refbuf::core_rows {boxes channel} {
 }
 
 # Shift of the lower row to the right, the smallest in steps of 0.1 um, at
-# which no pin of the lower row lies under a pin of another net in the upper
-# row, so that their stubs cannot meet in the channel.
+# which no pin of the lower row lies under a pin of another track in the
+# upper row, so that their stubs cannot meet in the channel.  Two stubs of
+# one track meet only around it, where they must overlap or keep the metal 2
+# spacing (met2.2).  The divider's VSS has a track of its own, so a pin is
+# named by its track, not by its net.
 proc ::refbuf::row_shift {lower upper} {
     set clear [expr {[rule stub_width] + [rule track_space]}]
+    set touch [rule stub_width]
+    set apart [expr {[rule stub_width] + [rule metal2_space]}]
     for {set step 0} {$step <= 200} {incr step} {
         set shift [expr {$step * 0.1}]
         set free 1
-        foreach {net x} $lower {
+        foreach {key x} $lower {
             foreach {other y} $upper {
-                if {$net ne $other && abs($x + $shift - $y) < $clear} { set free 0 }
+                set distance [expr {abs($x + $shift - $y)}]
+                if {$key ne $other && $distance < $clear} { set free 0 }
+                if {$key eq $other && $distance >= $touch - 1e-9 && $distance < $apart - 1e-9} { set free 0 }
             }
         }
         if {$free} { return $shift }
     }
     error "layout: the pins of the core's two rows cannot be set apart"
+}
+
+# The track of a child's pin: the divider's VSS runs on its own.
+proc ::refbuf::track_key {net instance} {
+    expr {$net eq "VSS" && $instance eq "DIV" ? "DIV:VSS" : $net}
 }
 
 # ---------------------------------------------------------------- core
@@ -222,8 +235,9 @@ proc ::refbuf::draw_core {sizing library} {
         lassign $column flipped dx
         foreach entry [dict get $child_pins $instance] {
             lassign $entry net box
+            set key [track_key $net $instance]
             set xc [expr {$dx + ([lindex $box 0] + [lindex $box 2]) / 2.0}]
-            if {$flipped} { lappend above $net $xc } else { lappend below $net $xc }
+            if {$flipped} { lappend above $key $xc } else { lappend below $key $xc }
         }
     }
     set shift [microns [units [row_shift $below $above]]]
@@ -268,7 +282,7 @@ proc ::refbuf::draw_core {sizing library} {
     dict for {net list} $pins {
         foreach pin $list {
             lassign $pin instance x0 y0 x1 y1 facing
-            set key [expr {$net eq "VSS" && $instance eq "DIV" ? "DIV:VSS" : $net}]
+            set key [track_key $net $instance]
             if {![dict exists $tracks $key]} { continue }
             set track [expr {$line + [lindex [dict get $tracks $key] 0]}]
             set xc [expr {($x0 + $x1) / 2.0}]

@@ -169,4 +169,34 @@ test core-layout-4.2 {a sizing without a core stops the divider generator and wr
     generate nocore refbuf_divider.tcl refbuf_divider [variant nocore {dict unset sizing core}]
 } -match glob -result {1 0 {sizing: *nocore.tcl has no 'core'}}
 
+# ---------------------------------------------------------------- row shift
+# The core generator's procedures, loaded without its closing call, which
+# runs Magic.  Stubs of two tracks keep the channel clearance of 0.88 um;
+# two stubs of one track overlap or keep the 0.14 um metal 2 spacing, so
+# 0.28 um to 0.42 um apart is refused.  The divider's VSS runs on a track of
+# its own, so it keeps the clearance from a stage's VSS: on the sizing
+# closed over the IBIAS range the two stubs stood 0.41 um apart with 0.13 um
+# of metal 2 between them, which both DRC decks refused.
+
+set channel [open [file join $root layout dual_refbuf_core.tcl] r]
+set generator [read $channel]
+close $channel
+regsub {\n::refbuf::finish ::refbuf::main\s*$} $generator "\n" generator
+namespace eval :: [list eval [string map [list {[info script]} [list [file join $root layout dual_refbuf_core.tcl]]] $generator]]
+
+test core-layout-5.1 {pins of two tracks 0.41 um apart are shifted to the clearance, in either row} -body {
+    list [::refbuf::row_shift {VSS 10.0} {VDD 10.41}] [::refbuf::row_shift {VDD 10.41} {VSS 10.0}]
+} -result {1.3 0.5}
+
+test core-layout-5.2 {the divider's VSS and a stage's VSS are two tracks} -body {
+    set lower [list [::refbuf::track_key VSS DIV] 10.0]
+    set upper [list [::refbuf::track_key VSS VREF] 10.41]
+    list $lower $upper [::refbuf::row_shift $lower $upper]
+} -result {{DIV:VSS 10.0} {VSS 10.41} 1.3}
+
+test core-layout-5.3 {stubs of one track overlap or keep the metal 2 spacing} -body {
+    list [::refbuf::row_shift {VSS 10.0} {VSS 10.0}] [::refbuf::row_shift {VSS 10.0} {VSS 10.27}] \
+         [::refbuf::row_shift {VSS 10.0} {VSS 10.3}] [::refbuf::row_shift {VSS 10.0} {VSS 10.42}]
+} -result {0.0 0.0 0.1 0.0}
+
 cleanupTests
