@@ -49,7 +49,7 @@ Pin       Type      Description
 ========  ========  ===============================================
 VDD       supply    3.0 V to 3.6 V
 VSS       ground    substrate tie
-IBIAS     input     bias current into the block, 1 uA nominal
+IBIAS     input     bias current into the block, 0.9 uA to 1.1 uA
 VREF_IN   input     1.0 V reference from the bandgap
 VREF_OUT  output    buffered VREF_IN
 VCM       output    VREF_OUT/2
@@ -57,6 +57,11 @@ VCM       output    VREF_OUT/2
 
 The nets V1_VREF, V1_VCM, MID and the gates of both stages (XVREF_G and
 XVCM_G) are labelled in the core for probing.
+
+Every branch of the block is mirrored from IBIAS, so its currents, and with
+them its settling, loop and supply current, scale with the bias input. The
+CACE datasheet gives IBIAS as 1.0 uA typical with a minimum of 0.9 uA and a
+maximum of 1.1 uA, and every binding row holds over that range (section 4).
 
 3 Conditions
 ------------
@@ -67,7 +72,9 @@ signoff/dual_refbuf.toml``. It simulates the benches of benches/ on the
 netlist that sign-off extracts from the layout of the core, at the nine
 corners of the specification (tt; ss, ff, sf and fs, each cold and hot, from
 3.0 V to 3.6 V and from -40 C to 125 C). The rows with 40 samples add
-mismatch at tt with fixed seeds.
+mismatch at tt with fixed seeds. Every bench takes the bias current from
+``.param ibias`` (1 uA), and the project's rows of the IBIAS range run the
+same benches at 0.9 uA and 1.1 uA with ``at = {ibias = ...}``.
 
 Until the top cell exists, the testbenches hold an ideal 100 pF on each
 output, and the settle bench switches its loads with ideal switches of
@@ -105,8 +112,13 @@ printed and gate nothing. They are listed below.
 .. include:: tables/results_stretch.rst
 
 The project adds the binding rows below in signoff/dual_refbuf.toml. The first
-is the second review's level against idle, and the other two hold the loop's
-peaking to about 60 degrees of phase margin.
+is the second review's level against idle, and the next two hold the loop's
+peaking to about 60 degrees of phase margin. The rows named with _ibias hold
+each binding row at the ends of the IBIAS range: the settling and the level
+against idle at 0.9 uA, the supply current at 1.1 uA, and the offsets (with
+and without mismatch), the OTA gains, the peaking and the PSRR at both. The
+row psrr_bias_current holds the current that the psrr bench's mirror
+delivers from its 1 uA reference inside the range.
 
 .. include:: tables/results_own.rst
 
@@ -121,10 +133,15 @@ The psrr bench feeds IBIAS from a pfet_g5v0d10v5 mirror on VDD for the
 binding rows. The project's configuration adds two stretch rows with an
 ideal IBIAS source in its place, vref_psrr_200k_ideal and
 vcm_psrr_200k_ideal, which the table of stretch rows lists. Every bench of
-the sign-off still holds the ideal 100 pF on each output. With 112.2 pF, the
-value of the arrays at the cap-high corner of ss_hot, tests/decoupling.test
-gives a residual of 0.269 mV and a level against idle of 0.268 mV on the
-extracted core (run of ``make test`` in the working checkout).
+the sign-off still holds the ideal 100 pF on each output. tests/decoupling.test
+runs the settle bench on the extracted core at ss_hot with the decoupling at
+the cap-high value of the arrays. With 112.2 pF it gives a residual of
+0.099 mV at 1 uA and 0.229 mV at 0.9 uA. With 114.2 pF and the DAC load
+scaled as MIM to 5.75 pF at 0.9 uA, the harder end of the IBIAS range, it
+gives 0.302 mV (residual) and 0.307 mV (level against idle), where the
+sizing of the release before the IBIAS range read 0.555 mV and 0.561 mV
+(runs of tests/decoupling.test and of the same ``signoff sim`` call on that
+sizing in the working checkout).
 
 5 Benches
 ---------
@@ -144,17 +161,22 @@ settle    eight DAC events every 5 us on two cores: core A takes the full load a
           size on VREF_OUT and a load at 1.0 V on VCM; benches/settle.tcl prints
           the residuals, the level against idle, the loaded offset and the droop
 psrr      VDD ripple at DC (1 Hz) and 200 kHz with VREF_IN still; the bias current
-          comes from a pfet_g5v0d10v5 mirror on VDD (W = 16 um, L = 1.5 um), and
-          a second core on an ideal 1 uA source gives the 200 kHz figures
-          without that path
-noise     output noise from 1 Hz to 200 kHz
+          comes from a pfet_g5v0d10v5 mirror on VDD (W = 16 um, L = 3 um) fed
+          from ibias, whose delivered current it prints, and a second core on an
+          ideal source of ibias gives the 200 kHz figures without that path
+noise     output noise from 1 Hz to 200 kHz; benches/noise.tcl runs the deck on
+          the extracted netlist with a 4kT/R noise source across every
+          res_xhigh_po body (benches/res_xhigh_po_noise.spice), because the kit
+          writes the body as a voltage-dependent resistance that ngspice gives
+          no thermal noise
 ========  ==========================================================================
 
-The settle bench takes its decoupling from ``.param cdec`` (100 pF), so that
+The settle bench takes its decoupling from ``.param cdec`` (100 pF) and the
+DAC load of a full event from ``.param cload`` (5.12 pF), so that
 ``signoff sim ... --at cdec=112.2p`` runs it at the capacitance of the arrays
 at the cap-high corner (tests/decoupling.test). The folder benches/top/
-holds the settle, ota and psrr benches on the schematic of the top cell for
-the sizing closure. Each output is decoupled
+holds the dc, settle, ota and psrr benches on the schematic of the top cell
+for the sizing closure. Each output is decoupled
 by its MIM array alone, and each DAC load is one kit MIM that reads its
 value at tt, so that both move with the capacitor corner.
 
@@ -194,8 +216,10 @@ at an inversion coefficient of 0.3, 13.9 /V for an OTA input pair at 1). With
 the followers from their droop it sums to 59.6 uA against 80 uA, and with
 both at the f_ug rule to 81.4 uA, which is the overrun of the design review's
 finding 4. The same code gives the worked budget of the sub-nW reference study
-(chapter 3.1 and section 4.1), 43.9 nA, 176 nA, 35 kHz, 393 pF and 1.57 nF,
-which tests/budget.test holds.
+(chapter 3.1 and section 4.1), 43.9 nA, 176 nA, 35 kHz, 393 pF and 1.57 nF.
+``tclsh bin/didas budget tests/cases/study_budget.yaml`` prints them and
+exits 0, and states that the current budget is not made, because that
+datasheet names no kit and no corner (tests/budget.test budget-1.3).
 
 7 Device data
 -------------
@@ -455,22 +479,26 @@ compares each of those views with its committed copy
   (W + 0.15 um) x (L + 0.15 um)), is at least the datasheet's decoupling
   condition of 100 pF. The table of capacitors below gives each array at tt
   and at the capacitor corners.
-- The current budget holds the branches at 85 % of the supply_current row,
-  because the extracted core draws about 7 % to 10 % more than the design
-  currents at ff_hot. A datasheet with 20 uA of supply ends with a message
-  naming supply_current and writes no sizing file.
+- The current budget takes every branch at the greatest IBIAS of the
+  datasheet (1.1 uA) and holds it at 94 % of the supply_current row,
+  because the extracted core draws about 6 % more than the design currents
+  at ff_hot. A datasheet with 20 uA of supply ends with a message naming
+  supply_current and writes no sizing file.
 - The closure (``make closure``) simulates the schematic of the top cell
   with the benches of benches/top/ at the nine corners, so that the
-  decoupling arrays and the DAC load move with the capacitor corner and
-  IBIAS comes from a pfet_g5v0d10v5 mirror on VDD. The ota bench's peaking
-  above 1.25 dB grows the capacitor at G. The VREF sink current then moves
-  from the f_ug-rule point (44 units, clipped to the 18 that the current
-  budget allows) to the least whole number of units whose worst residual
-  and level against idle stay under 2^-(N+1) x VREF_IN / m at every
-  corner, with m = 1.4 (0.349 mV), while one unit fewer does not. Every
-  design is judged at every corner, because the worst corner moves with
-  the sink current. The psrr bench then must show 6 dB of margin on both
-  rows with the mirror.
+  decoupling arrays and the DAC load move with the capacitor corner, and
+  the psrr bench's IBIAS comes from a pfet_g5v0d10v5 mirror on VDD. The
+  ota bench's peaking above 1.25 dB at either end of the IBIAS range grows
+  the capacitor at G. The VREF sink current then moves from the f_ug-rule
+  point (49 units, clipped to the 18 that the current budget allows) to
+  the least whole number of units whose worst residual and level against
+  idle at the least IBIAS (0.9 uA) stay under 2^-(N+1) x VREF_IN / m at
+  every corner, with m = 1.4 (0.349 mV), while one unit fewer does not.
+  Every design is judged at every corner, because the worst corner moves
+  with the sink current. The psrr bench then must show 6 dB of margin on
+  both rows with the mirror at both ends of the range, and the dc bench of
+  the top cell at the greatest IBIAS must stay under the supply_current
+  row at every corner.
 
 The devices of the VREF stage in the sizing file are listed below. W and L
 are those of one finger, and the fingers are repeated instances of one
@@ -504,49 +532,58 @@ file).
 
 .. include:: tables/offsets.rst
 
-The current budget of the sizing is listed below (uA with 1 uA of IBIAS,
-from the same report), against the supply_current row.
+The current budget of the sizing is listed below (uA at the greatest IBIAS
+of 1.1 uA, from the same report), against the supply_current row.
 
 .. include:: tables/currents.rst
 
-The closure is compared below before and after it moved onto the top
-cell. Before, it ran the core with an ideal 100 pF on each output, an
-ideal 5.12 pF DAC load and an ideal IBIAS source (``make closure JOBS=4``
-of the previous release, 98 ngspice runs in 1005 s with 4 workers on a
-shared 8-core machine). After, it runs the top cell's schematic with the
-two MIM arrays, MIM DAC loads and the mirror source (``make closure
-JOBS=5`` in the working checkout of this release, 90 ngspice runs in 387 s
-with 5 workers on a shared 8-core machine, recorded with its run count in
-didas/sizing/closure.tcl). The sizing itself also changed in between (no
-length on a model bin edge, and the gate line filters).
+The closure is compared below before and after it was closed over the
+IBIAS range. Before, it judged every bench at the nominal 1 uA, with the
+wide-swing bias of the first cut (``make closure JOBS=5`` of the previous
+release, 90 ngspice runs in 387 s with 5 workers on a shared 8-core
+machine). After, it closes the settling at 0.9 uA, judges the peaking and
+the PSRR at 0.9 uA and 1.1 uA and the supply current at 1.1 uA, with the
+wide-swing bias resized for the 6 uA branch (``didas size -closure`` with 6
+workers in the working checkout of this release, 153 ngspice runs in 436 s
+on a shared 8-core machine, recorded with its run count in
+didas/sizing/closure.tcl).
 
-===============================  =========================  =========================
-Figure                           Before                     After
-===============================  =========================  =========================
-MIM fingers at G, VREF and VCM   21 and 26                  18 and 26
-VREF sink units tried            18, 14, 11, 12, 13         18, 14, 16, 15
-closed at                        13 units                   15 units
-worst residual or level          0.217 mV (ss_hot)          0.280 mV (ss_hot)
-one unit fewer                   0.432 mV (ss_hot)          0.491 mV (ss_hot)
-VREF PSRR at 200 kHz             -53.3 dB (ff_hot, ideal)   -52.0 dB (ff_hot, mirror)
-VCM PSRR at 200 kHz              -47.4 dB (ff_cold, ideal)  -46.7 dB (ff_hot, mirror)
-same with an ideal IBIAS source  -                          -65.6 dB and -58.0 dB
-branches of the current budget   63 uA                      65 uA
-===============================  =========================  =========================
+===============================  =========================  ===============================
+Figure                           Before (1 uA)              After (0.9 uA to 1.1 uA)
+===============================  =========================  ===============================
+MIM fingers at G, VREF and VCM   18 and 26                  18 and 26
+VREF sink units tried            18, 14, 16, 15             18, 14, 16, 15
+closed at                        15 units                   16 units
+worst residual or level          0.280 mV (ss_hot)          0.231 mV (ss_hot, 0.9 uA)
+one unit fewer                   0.491 mV (ss_hot)          0.474 mV (ss_hot, 0.9 uA)
+VREF PSRR at 200 kHz, mirror     -52.0 dB (ff_hot)          -56.5 dB (sf_hot, 0.9 uA)
+VCM PSRR at 200 kHz, mirror      -46.7 dB (ff_hot)          -53.9 dB (ff_hot, 1.1 uA)
+supply current, top cell         not simulated              76.9 uA (ff_hot, 1.1 uA)
+branches of the current budget   65 uA at 1 uA              72.6 uA at 1.1 uA
+===============================  =========================  ===============================
 
 The residual is not monotonic in the sink current. At 18 units the worst
-corner is sf_hot (0.254 mV, ringing), and from 15 units down it is ss_hot,
-where N2 recovers too slowly. The closure judges settling and the level
-against idle with the margin m, the peaking at its row and the PSRR with
-6 dB of margin. The offsets are held by the sizing's rule of
-\|mean\| + 3.8 x sigma, and the OTA gain and the supply current are judged
-by sign-off on the extracted core.
+corner is ff_hot (0.307 mV at 0.9 uA, ringing), and from 16 units down it
+is ss_hot, where N2 recovers too slowly. The 15 units of the previous
+record read 0.474 mV at ss_hot with 0.9 uA, past the 0.349 mV target, which
+is why the closure adds a unit. The psrr bench's mirror is drawn at
+L = 3 um, because at L = 1.5 um it delivered 1.176 uA from its 1 uA
+reference at ff_hot, outside the IBIAS range (section 5). The closure
+judges settling and the level against idle with the margin m, the peaking
+at its row and the PSRR with 6 dB of margin. The offsets are held by the
+sizing's rule of \|mean\| + 3.8 x sigma, and the OTA gain by sign-off on
+the extracted core.
 
 The cascodes of each OTA (ncas and pcas) carry 1 uA a finger at any tail
-current, so that the wide-swing mirrors keep their VDS. With three fingers
-at the VREF OTA's 6 uA, ``make headroom`` found its PMOS mirror 50 mV into
-triode at ss_cold and fs_cold, and the VREF OTA gain of the extracted core
-fell to 60.1 dB at sf_hot, against 66.8 dB with six fingers.
+current, so that the wide-swing mirrors keep their VDS. The wide-swing bias
+VBPC comes from bias_pcdiode (W = 1.25 um, L = 9 um), the weakest PMOS of
+the stage, so that it leaves the VREF OTA's output mirror, at 3 uA a
+finger, more than 100 mV above its VDSAT at every corner and crossing, and
+bias_casbot (W = 1.25 um, L = 8.5 um) sets VCAS low enough for bias_cas at
+fs, -40 C and 3.0 V and high enough for N1 and N2 at sf, 125 C and 3.0 V.
+With the bias of the first cut the VREF mirror sat up to 14 mV into triode
+and bias_cas had 38 mV against the 50 mV rule of doc/headroom.rst, which
+``make headroom`` now reports at the nine corners and the ten crossings.
 
 The shared bias mirror (share_pdiode, share_vref and share_vcm) runs at
 L = 9 um. At L = 2 um its output conductance let VDD ripple into both IBIAS
