@@ -36,7 +36,7 @@ namespace eval ::didas::pelgrom {
 
 proc ::didas::pelgrom::number {value what} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value] \
-            || [string match -nocase *inf* $value]} {
+            || [string match -nocase *inf* $value] || !(abs(double($value)) < Inf)} {
         error "pelgrom: $what is not a number: '$value'"
     }
     return $value

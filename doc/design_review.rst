@@ -7,8 +7,9 @@ Design review table of the dual reference buffer
 This table follows every finding of the design review of the architecture,
 every case of its second review, every finding of its third review, every
 item of the reliability probe of the landed release, and the findings of
-the fourth review and of the review of the signed-off core that this
-release repairs (section 6). Each entry gives the failing case, its
+the fourth review and of the review of the signed-off core that the
+previous release repaired (section 6), and the items of the review of the
+re-sized core that this release repairs (section 7). Each entry gives the failing case, its
 severity, the fix and the test or run that covers it. Where the covering part
 is not built yet, the entry names that part, and the part stands in
 signoff/pending until it exists. A figure quoted below names the run that made
@@ -653,3 +654,190 @@ samples 3, 4 and 23 still end in the ngspice error without damping (a run of
 checkout, each deck then run again without damping), and all 40 pass with
 it. tests/crossing.test now runs the first 3 samples and takes sample 3 as
 its case.
+
+7 Review of the re-sized core
+-----------------------------
+
+A review of the core closed on the top cell's schematic worked cases by
+.op, transient and noise runs on that schematic and by Monte Carlo on the
+extracted core, and a reliability probe tried bad input to every reader.
+Its items are listed below by the number that the repair gives them. Each
+covering test or run failed on the previous release and passes on this
+one, except where the entry says otherwise. Findings 3 (the slow recovery of
+VCM after a bias or supply step and at power-up) and the start-up time
+belong to the start-up bench of the top cell, which stands in
+signoff/pending (didas:bench:startup).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - ``tclsh bin/didas budget tests/cases/study_budget.yaml`` exited 1
+       with "key 'PDK' is missing, so corners cannot be checked" and
+       printed none of the five figures of the sub-nW reference study.
+     - medium
+     - The command prints the settling budget of any datasheet. Only the
+       current budget needs the kit and the corners, so a datasheet
+       without them gets a line that says why the current budget is not
+       made, and one with a supply_current row but no kit or corner is
+       still refused.
+     - tests/budget.test budget-1.3 runs the command on the study's case
+       (exit 0, 43.9 nA, 176 nA, 35 kHz, 393 pF and 1.57 nF, the report
+       file equal to what is printed), budget-1.4 to budget-1.8 (only a
+       kit, only corners, a supply_current row without a kit or a corner,
+       the buffer's full budget with -o).
+   * - 2
+     - A datasheet key given twice was accepted and the last one won
+       (``typical: 10`` then ``typical: 20`` under dac_unit_cap gave a load
+       of 10.2 pF, exit 0, from ``didas budget`` and ``didas size``).
+     - medium
+     - The datasheet reader scans the file's lines for a key repeated
+       under one parent, in block and in flow mappings, and refuses it
+       with the key, its parent and both line numbers.
+     - tests/datasheet.test datasheet-1.1 to datasheet-1.9 (the issue's
+       case, the top level, a condition, a spec bound, a flow mapping,
+       look-alikes that must still read), tests/budget.test budget-9.1
+       (both commands exit 1).
+   * - 3
+     - 1e999 passed the number check and ended in "domain error" (VREF_IN,
+       DAC unit, decoupling) or in "inf GA left" with exit 0 (the
+       supply_current maximum). A VDD minimum above its maximum was
+       accepted. A byte-order mark gave "key 'name' is missing".
+     - medium
+     - Every number the reader takes must be finite, every condition
+       holds minimum <= typical <= maximum, a budget figure that
+       overflows is refused, and a leading byte-order mark is read as
+       YAML allows.
+     - tests/budget.test budget-9.2 to budget-9.9, tests/datasheet.test
+       datasheet-2.1 to datasheet-2.7 and datasheet-3.1 to datasheet-3.5
+       (the range of a condition, which the IBIAS range of item 6 uses).
+   * - 4
+     - ``didas schematic`` wrote W=inf for a width of 1e999, and 18 views
+       for ncas_fb at L = 1, 2, 4 or 8 um, on model bin edges.
+     - medium
+     - The sizing reader, which the schematic, the layouts and every
+       other step share, takes only finite numbers, sizes above zero, and
+       no FET length within 0.1 um of a bin edge, by the same rule as
+       ``didas size``. The sizing cases of the tests and the review's
+       first cut moved their lengths 0.1 um off the edges, and the proof's
+       test predictions were made again from the moved first cut by their
+       committed generator (tests/cases/prove_predictions_make.tcl).
+     - tests/sizing.test sizing-7.1 to sizing-7.18 (bad numbers through
+       ``didas schematic``, nothing written), sizing-8.1 to sizing-8.22
+       (each edge, lengths just inside and just outside the margin),
+       sizing-9.1 to sizing-9.9.
+   * - 5
+     - A matching coefficient of 0 gave "domain error", 1e999 "integer
+       value too large to represent", and -8.27 was sized from.
+     - medium
+     - The coefficients reader refuses a coefficient that is not finite
+       and above zero, and a missing device, naming the file and the
+       device.
+     - tests/pelgrom.test pelgrom-6.3, pelgrom-6.4, pelgrom-6.6 to
+       pelgrom-6.9 and pelgrom-11.1 to pelgrom-11.9 (through ``didas
+       size``).
+   * - 6
+     - The block held its rows only at IBIAS = 1 uA. On the extracted core
+       at ss_hot with the decoupling and the DAC load at their cap-high
+       values (114.2 pF, 5.75 pF), the settle bench read 0.344 mV at 1 uA
+       and 0.555 mV at 0.9 uA against 0.49 mV, and the psrr bench's mirror
+       (L = 1.5 um) delivered 1.176 uA at ff_hot, at which the extracted
+       core drew 80.47 uA against 80 uA.
+     - high
+     - The datasheet gives IBIAS a minimum of 0.9 uA and a maximum of
+       1.1 uA. Every bench takes ``.param ibias``, and the project's rows
+       with ``at = {ibias = ...}`` hold the settling and level at 0.9 uA,
+       the supply current at 1.1 uA and the offsets, gains, peaking and
+       PSRR at both ends. The closure settles at 0.9 uA, judges the
+       peaking and PSRR at both ends and the top cell's supply current at
+       1.1 uA, and takes its current budget at 1.1 uA with 94 % of the
+       row. It closed at 16 VREF sink units (0.231 mV at ss_hot and
+       0.9 uA; 15 units read 0.474 mV there), and the top cell's
+       schematic draws 76.9 uA at ff_hot and 1.1 uA. The psrr bench's
+       mirror is drawn at L = 3 um. On the previous release's schematic
+       core it delivered 1.034 uA to 1.069 uA from 1 uA at the nine
+       corners, where L = 1.5 um gave 1.072 uA to 1.176 uA and L = 2.5 um
+       up to 1.109 uA (a scratch deck in the working checkout). The
+       settle bench takes its DAC load from ``.param cload``.
+     - The sign-off rows of the IBIAS range (section 4 of the datasheet,
+       from the run that its snapshot names) and psrr_bias_current.
+       tests/decoupling.test decoupling-2.1 to decoupling-2.3: 0.302 mV
+       residual and 0.307 mV level at ss_hot, 0.9 uA, 114.2 pF and
+       5.75 pF on the extracted core, where the same ``signoff sim`` call
+       on the previous release's sizing read 0.555 mV and 0.561 mV (run
+       in the working checkout). The closure record
+       didas/sizing/closure.tcl. tests/benches.test benches-8.1 to
+       benches-8.5, tests/size.test size-5.5, size-5.7, size-10.2 and
+       size-10.3.
+   * - 7
+     - The noise bench left out the thermal noise of every res_xhigh_po
+       body, which the kit writes as a voltage-dependent resistance that
+       ngspice gives no noise. With plain resistors in place VCM noise at
+       tt rose by 23 %.
+     - medium
+     - benches/noise.tcl runs the noise deck on the netlist that sign-off
+       supplies, with a source of 4kT/R across every body
+       (benches/res_xhigh_po_noise.spice), the body value taken from the
+       model card at the corner, and refuses a netlist without a body or
+       with a body line that it cannot read.
+     - tests/noise.test: one 0p69 segment of 453.5 kohm reads
+       86.73 nV/sqrt(Hz) against 86.70 nV/sqrt(Hz) from 4kTR at 27 C, and
+       1.75 nV/sqrt(Hz) without the source; the unloaded 1 Mohm filter of
+       seven 0p35 segments reads 57.60 uVrms from 1 Hz to 200 kHz
+       against 57.58 uVrms by hand. The review's 31.7 uVrms for a plain
+       1 Mohm is not the unloaded figure, which sqrt(4kTR x 200 kHz)
+       gives as 57.6 uVrms, and was not reproduced. On the extracted core
+       at tt VCM noise rose from 28.58 uV to 34.86 uV and VREF_OUT from
+       21.94 uV to 22.08 uV (``signoff sim ... noise`` at the nine corners
+       in the working checkout, before the closure over the IBIAS range);
+       the stretch rows of the datasheet give the figures of this sizing.
+   * - 8
+     - The PMOS output mirror of the VREF OTA sat 11.3 mV into triode at
+       sf, -40 C and 3.0 V and 8.3 mV at ff, -40 C and 3.0 V, and
+       bias_cas had 29 mV against its 50 mV rule at fs_cold, by .op on
+       the schematic core.
+     - medium
+     - bias_pcdiode goes from W = 1.0 um, L = 4.5 um to W = 1.25 um,
+       L = 9 um, so that VBPC leaves the mirror more than 100 mV above
+       its VDSAT, and bias_casbot from W = 1.0 um, L = 9 um to W = 1.25 um,
+       L = 8.5 um, which lowers VCAS for bias_cas. ``make headroom`` runs
+       the extracted stages at the nine corners and the ten crossings.
+     - ``make headroom`` on the closed sizing (doc/headroom.rst, exit 0):
+       every role of both stages keeps at least 109 mV at all 19 points
+       (bias_cas 109 mV at fs_cold, the VREF mirror 111 mV at sf_cold),
+       where the previous release failed it with -14 mV on the mirror.
+       The point sf, -40 C, 3.0 V is in neither list; a grid of 30 points
+       on the schematic stages (5 processes, 3 temperatures, 3.0 V and
+       3.6 V) in the working checkout gave the mirror 111 mV there.
+       tests/headroom.test headroom-4.5, headroom-5.2 to headroom-5.4,
+       headroom-7.1 to headroom-7.8 and headroom-8.1 to headroom-8.5.
+   * - 9
+     - Datasheet section 8 gave 26 segments of 165.87 um with k = 13/4,
+       while the sizing held 30 segments of 143.75 um and k = 15/4.
+     - low
+     - bin/didas-datasheet writes the sizing tables of the datasheet from
+       the sizing file and the size report, and its results tables from
+       doc/results/dual_refbuf.csv, a snapshot of a whole sign-off run
+       that names the run. ``make`` writes them into build/doc/tables/,
+       and a [[rebuilt]] entry compares them with doc/tables/.
+     - New with the generator: tests/doctables.test (the worst pick in both orders, a missing,
+       garbled or stale snapshot, the divider's count and k against the
+       built netlists) and the [[rebuilt]] check of sign-off.
+
+With the sizing closed over the IBIAS range the pins of the core's two rows
+moved, and the divider's VSS stub and a stage's VSS stub came to stand
+0.41 um apart, 0.13 um of metal 2 between them, which both DRC decks
+refused (a sign-off run in the working checkout). The core generator had
+taken both for one net, although each runs to a track of its own. It now
+names each pin by its track when it sets the rows apart, and keeps two
+stubs of one track either overlapping or at the metal 2 spacing
+(tests/core_layout.test core-layout-5.1 to core-layout-5.3). The case of
+tests/crossing.test also moved: sample 3 at ff_rchigh_cold_3v6 converges
+without node damping on this sizing, so crossing-1.3 stands in
+tests/misses.txt.

@@ -160,6 +160,11 @@ test pelgrom-1.13 {sigmas of zero fail rather than give a zero} -body {
     ::didas::pelgrom::fit {1 4 16} {0 0 0}
 } -returnCodes error -match glob -result {*no mismatch*}
 
+test pelgrom-1.14 {a sigma or an area that overflows fails, and the largest finite double reads} -body {
+    list [catch {::didas::pelgrom::fit {1 4 16} {8 1e999 2}} message] $message \
+         [catch {::didas::pelgrom::fit {1 -1e999 16} {8 4 2}}] [::didas::pelgrom::number 1.7e308 "a value"]
+} -match glob -result {1 {*a sigma is not a number: '1e999'*} 1 1.7e308}
+
 # ---------------------------------------------------------------- spread
 
 test pelgrom-2.1 {mean and sample deviation} -body {
