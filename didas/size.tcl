@@ -886,8 +886,8 @@ proc ::didas::size::sizing_text {sizing source} {
 
 # ---------------------------------------------------------------- predictions
 # gm of the matched roles at the design density, at each sign-off corner's
-# process and temperature, the loop crossing, the supply current and the
-# offset sigma of each output.
+# process and temperature, the loop crossing, the supply current at the
+# typical IBIAS and the offset sigma of each output.
 
 proc ::didas::size::predict {context design limits corners} {
     variable rules
@@ -932,8 +932,9 @@ proc ::didas::size::predict {context design limits corners} {
         }
         dict set result offset $name [dict create sigma_mv [dict get $design sigma $name]]
     }
+    # the proof's dc bench runs at the typical IBIAS, and the budget at the greatest
     foreach corner $corners {
-        dict set result supply $corner [dict get $design current total]
+        dict set result supply $corner [expr {[dict get $design current total] * $ibias / $ibias_max}]
     }
     return $result
 }

@@ -600,22 +600,24 @@ schematic at the nine corners: gm and current of the matched roles from an
 .op of the core, the crossing of each loop from a loop gain by double
 injection on the stage, the supply current, and the offset sigma of each
 output from 300 mismatch samples of each stage and of the divider at tt. A
-prediction passes within 25 % of the simulation. The run of ``make prove
-JOBS=4`` in the working checkout (657 ngspice runs in 165 s with 4 workers
-on a shared 8-core machine) gave 17 misses in 353 comparisons. The main
-figures are listed below.
+prediction passes within 25 % of the simulation. The supply current is
+predicted at the typical IBIAS of 1 uA, at which the proof's dc bench runs.
+The run of ``make prove JOBS=6`` on the sizing of this release in the
+working checkout (657 ngspice runs in 101 s with 6 workers on a shared
+8-core machine) gave 17 misses in 353 comparisons. The main figures are
+listed below.
 
 ====================================  ==========  ============  ============  =======
 Quantity                              Corner      Prediction    Simulation    Ratio
 ====================================  ==========  ============  ============  =======
-sigma of VREF_OUT - VREF_IN           tt          0.776 mV      0.783 mV      0.99
-sigma of VCM - VREF_OUT/2             tt          0.780 mV      0.673 mV      1.16
-gm of N2, VREF stage                  tt          237 uS        243 uS        0.98
+sigma of VREF_OUT - VREF_IN           tt          0.777 mV      0.781 mV      0.99
+sigma of VCM - VREF_OUT/2             tt          0.782 mV      0.670 mV      1.17
+gm of N2, VREF stage                  tt          253 uS        259 uS        0.98
 gm of the input pair, VREF stage      tt          33.6 uS       34.6 uS       0.97
-gm of the PMOS output mirror, VREF    tt          35.7 uS       32.9 uS       1.08
-supply current                        ff_hot      65.0 uA       69.1 uA       0.94
-VREF loop crossing                    tt          430 kHz       311 kHz       1.38
-VREF loop crossing                    ss_cold     508 kHz       326 kHz       1.56
+gm of the PMOS output mirror, VREF    tt          35.7 uS       35.5 uS       1.00
+supply current                        ff_hot      66.0 uA       70.2 uA       0.94
+VREF loop crossing                    tt          426 kHz       310 kHz       1.38
+VREF loop crossing                    ss_cold     503 kHz       326 kHz       1.55
 VCM loop crossing                     ss_cold     209 kHz       129 kHz       1.62
 ====================================  ==========  ============  ============  =======
 
@@ -624,7 +626,7 @@ but ff_hot) and of the VCM stage at all nine, because the capacitance model
 of G leaves out the OTA output and the mirror path. They are listed, one
 comparison a row, in didas/sizing/prove_misses.txt, so that ``make prove``
 exits 0 with them and 1 on any other miss, and they stand in
-signoff/pending. The simulated phase margin of the loops lies between 51.1
-and 62.4 degrees. The 300-sample Monte Carlo at all nine corners takes
+signoff/pending. The simulated phase margin of the loops lies between 52.1
+and 62.7 degrees. The 300-sample Monte Carlo at all nine corners takes
 about an hour on 2 cores, so the proof runs it at tt, and neither the proof
 nor the closure runs in CI.

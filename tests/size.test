@@ -373,6 +373,16 @@ test size-5.7 {the current budget follows the greatest IBIAS of the datasheet's 
     list [format %.2f [expr {1e6 * [dict get [context] ibias_min]}]] [format %.2f [expr {1e6 * [dict get [context] ibias_max]}]] $readings
 } -result {0.90 1.10 {68.0 61.2 74.8}}
 
+# 13 and 6 sink units make 63 IBIAS units: 69.3 uA in the budget at 1.1 uA,
+# and 63.0 uA predicted for the proof's dc bench at the typical 1 uA.
+test size-5.8 {the proof's supply prediction is taken at the typical IBIAS, the budget at the greatest} -body {
+    set limits [file join $root signoff dual_refbuf.limits.toml]
+    set predictions [::didas::size::predict [context] $design $limits {tt ff_hot}]
+    list [format %.1f [expr {1e6 * [dict get $design current total]}]] \
+         [format %.1f [expr {1e6 * [dict get $predictions supply tt]}]] \
+         [format %.1f [expr {1e6 * [dict get $predictions supply ff_hot]}]]
+} -result {69.3 63.0 63.0}
+
 test size-5.6 {a VCM sink below the charge of a 1.0 V load over the window fails} -body {
     ::didas::size::design [context] {vref_sink 13 vcm_sink 1 vref_comp 0 vcm_comp 0}
 } -returnCodes error -match glob -result {*cannot remove the charge*}
