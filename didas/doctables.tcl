@@ -28,6 +28,7 @@ namespace eval ::didas::doctables {
         psrr.vcm_dc_db           {dB  "VCM over VDD at DC"}
         psrr.vref_200k_ideal_db  {dB  "VREF_OUT over VDD at 200 kHz, ideal IBIAS"}
         psrr.vcm_200k_ideal_db   {dB  "VCM over VDD at 200 kHz, ideal IBIAS"}
+        psrr.bias_ua             {uA  "IBIAS from the psrr bench's mirror"}
         noise.vref_uvrms         {uV  "VREF_OUT noise, 1 Hz to 200 kHz"}
         noise.vcm_uvrms          {uV  "VCM noise, 1 Hz to 200 kHz"}
         $core.area_um2           {um2 "core cell without decoupling"}
@@ -1147,6 +1148,57 @@ proc ::didas::doctables::series {items} {
 }
 
 # Text of every results table, by file name
+# ---------------------------------------------------------------- IBIAS ends
+# The points of a row by the value of one condition of their at, as
+# value -> points; a row run without that condition gives none.
+
+proc ::didas::doctables::by_condition {row key} {
+    set result {}
+    foreach point [dict get $row points] {
+        foreach item [dict get $point at] {
+            if {[string first $key= $item] == 0 && [string length $item] > [string length $key=]} {
+                dict lappend result [string range $item [string length $key=] end] $point
+            }
+        }
+    }
+    return $result
+}
+
+# The worst figure of each row at each value of the condition, with the
+# corner where it was found; "-" where the row was not run at a value.
+proc ::didas::doctables::ends_table {snapshot names key} {
+    set values {}
+    set rows {}
+    foreach name $names {
+        set row [dict get $snapshot rows $name]
+        set split [by_condition $row $key]
+        if {[dict size $split] == 0} { continue }
+        lappend rows $name $split
+        foreach value [dict keys $split] {
+            if {$value ni $values} { lappend values $value }
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "doctables: no row of the snapshot was run at a value of $key"
+    }
+    set values [lsort -dictionary $values]
+    set lines {}
+    foreach {name split} $rows {
+        set row [dict get $snapshot rows $name]
+        set line [list $name [limit_text $row]]
+        foreach value $values {
+            if {![dict exists $split $value]} {
+                lappend line -
+                continue
+            }
+            set point [worst [dict replace $row points [dict get $split $value]]]
+            lappend line "[number [dict get $point value] [dict get $row unit]] ([dict get $point corner])"
+        }
+        lappend lines $line
+    }
+    table [list Row Limit {*}[lmap value $values { string cat "$key = " $value }]] $lines
+}
+
 proc ::didas::doctables::results_tables {snapshot source limits} {
     set tables [groups $snapshot $limits]
     set sentence [run_sentence [dict get $snapshot run]]
@@ -1155,6 +1207,9 @@ proc ::didas::doctables::results_tables {snapshot source limits} {
         dict set files $name [file_text [list $source] \
                                   [list $sentence [results_table $snapshot [dict get $tables $group]]]]
     }
+    set ends [ends_table $snapshot [concat [dict get $tables locked] [dict get $tables own]] ibias]
+    dict set files results_ibias.rst [file_text [list $source] [list [string map \
+        {"The worst figures below" "The worst figures at each end of the IBIAS range below"} $sentence] $ends]]
     dict set files results_summary.rst [file_text [list $source] [list [summary $snapshot $tables]]]
     return $files
 }

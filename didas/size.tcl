@@ -21,6 +21,10 @@ namespace eval ::didas::size {
     # pole of tens of kHz with their gate capacitance of a few pF, below the
     # 200 kHz row.  segment_most (um) keeps each filter segment with its
     # heads and jumpers beside one MIM finger of the array.
+    # divider_length (um) bounds a divider segment, because the divider
+    # stands its segments side by side: at k = 4 the least count, 8
+    # segments of 539 um, drew a divider 551 um tall and the core half as
+    # large again.
     # The current budget is taken at the greatest IBIAS of the datasheet.
     # It reads about 6 % under the simulated supply current (65.0 uA
     # against 69.1 uA at ff_hot and 1 uA on the sizing before the IBIAS
@@ -36,6 +40,7 @@ namespace eval ::didas::size {
         divider_share    0.01
         divider_least    8
         divider_most     98
+        divider_length   150.0
         finger_most      25.0
         pair_length      9.0
         follower_length  9.0
@@ -441,11 +446,13 @@ proc ::didas::size::divider {context area sink_units} {
 
     set segments ""
     for {set count [dict get $rules divider_least]} {$count <= [dict get $rules divider_most]} {incr count 2} {
+        if {$length / $count > [dict get $rules divider_length]} { continue }
         if {(2 * $count * $replica) % $sink_units == 0} { set segments $count; break }
     }
     if {$segments eq ""} {
         error "size: no even segment count from [dict get $rules divider_least] to [dict get $rules divider_most]\
-gives a whole matching load for k = $sink_units / $replica"
+gives a whole matching load for k = $sink_units / $replica with segments of at most\
+[dict get $rules divider_length] um"
     }
     set load [expr {2 * $segments * $replica / $sink_units}]
     return [dict create model $model w $width l [grid [expr {$length / $segments}] 0.01] \

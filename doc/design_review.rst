@@ -837,7 +837,13 @@ refused (a sign-off run in the working checkout). The core generator had
 taken both for one net, although each runs to a track of its own. It now
 names each pin by its track when it sets the rows apart, and keeps two
 stubs of one track either overlapping or at the metal 2 spacing
-(tests/core_layout.test core-layout-5.1 to core-layout-5.3). The case of
+(tests/core_layout.test core-layout-5.1 to core-layout-5.3). The 16 sink
+units also make k = 16 / 4, for which the least segment count of the
+divider was 8 segments of 539 um, drawn side by side 551 um tall, and the
+core grew from 277,131 um2 to 415,170 um2 (a sign-off run in the working
+checkout). The sizing now keeps every divider segment at most 150 um long,
+which gives 30 segments a half and a load of 15 (tests/size.test
+size-4.1, size-4.5 and size-4.6). The case of
 tests/crossing.test also moved: sample 3 at ff_rchigh_cold_3v6 converges
 without node damping on this sizing, so crossing-1.3 stands in
 tests/misses.txt.

@@ -122,6 +122,12 @@ delivers from its 1 uA reference inside the range.
 
 .. include:: tables/results_own.rst
 
+The rows of the IBIAS range are listed below again with their worst figure
+at each end of the range and the corner where it was found. The locked
+rows above give the same figures at 1 uA.
+
+.. include:: tables/results_ibias.rst
+
 .. include:: tables/results_summary.rst
 
 The VCM stage, sized for its offset and PSRR rows with a sink current in N4
@@ -294,8 +300,11 @@ ngspice at -40 C, 27 C and 125 C, against 432.0 kohm, 366.8 kohm and
 The divider is a string of equal res_xhigh_po segments in two halves, and
 VREF_OUT carries a matching load of the same segments. The total resistance
 comes from 1 % of N1's current at 1.0 V, and the segment count a half is
-the least even count from 8 for which the matching load of 2 x segments / k
-segments is whole, k being the units of N4 over N3 of the VREF stage. The
+the least even count from 8 whose segments are at most 150 um long and for
+which the matching load of 2 x segments / k segments is whole, k being the
+units of N4 over N3 of the VREF stage. The segments stand side by side, so
+the bound keeps the divider about as tall as it is wide (at k = 4 the count
+alone gave 8 segments of 539 um, a divider 551 um tall). The
 table below gives the divider of the sizing file, with the resistance of
 both halves and the divider current at the nominal resistor corner and
 27 C from the model card, the MIM bypass of the mid-point and the shift of
@@ -543,10 +552,10 @@ wide-swing bias of the first cut (``make closure JOBS=5`` of the previous
 release, 90 ngspice runs in 387 s with 5 workers on a shared 8-core
 machine). After, it closes the settling at 0.9 uA, judges the peaking and
 the PSRR at 0.9 uA and 1.1 uA and the supply current at 1.1 uA, with the
-wide-swing bias resized for the 6 uA branch (``didas size -closure`` with 6
-workers in the working checkout of this release, 153 ngspice runs in 436 s
-on a shared 8-core machine, recorded with its run count in
-didas/sizing/closure.tcl).
+wide-swing bias resized for the 6 uA branch and the divider's segments
+held to 150 um (``didas size -closure`` with 7 workers in the working
+checkout of this release, 153 ngspice runs in 1233 s on a shared 8-core
+machine, recorded with its run count in didas/sizing/closure.tcl).
 
 ===============================  =========================  ===============================
 Figure                           Before (1 uA)              After (0.9 uA to 1.1 uA)

@@ -154,6 +154,30 @@ test doctables-3.3 {an IBIAS point shared by a row goes with its figure, a varie
     {VREF_OUT residual from 2 us, ibias = 0.9u  <= 0.49 mV  0.130 mV   ss_hot                met} \
     {VREF_OUT over VDD at 200 kHz               <= -40 dB   -48.50 dB  ss_hot, ibias = 1.1u  met}]
 
+test doctables-3.20 {the IBIAS table gives the worst figure and corner of each row at each end} -body {
+    set read [::didas::doctables::read_snapshot $snapshot]
+    set text [dict get [::didas::doctables::results_tables $read case.csv $limits] results_ibias.rst]
+    list [cell $text vref_settle_ibias_low] [cell $text vref_psrr_ibias] [regexp {ibias = 0\.9u +ibias = 1\.1u} $text]
+} -result [list \
+    {<= 0.49 mV  0.130 mV (ss_hot)   -} \
+    {<= -40 dB   -50.00 dB (ss_hot)  -48.50 dB (ss_hot)} 1]
+
+test doctables-3.21 {the worst point at one end is picked in either order of two corners} -body {
+    set row [dict create figure psrr.vref_200k_db unit dB min "" max -40 stretch false status met worst -45 points [list \
+        [dict create corner tt at ibias=0.9u statistic "" value -50] [dict create corner ff_hot at ibias=0.9u statistic "" value -45] \
+        [dict create corner tt at ibias=1.1u statistic "" value -44] [dict create corner ff_hot at ibias=1.1u statistic "" value -49]]]
+    set split [::didas::doctables::by_condition $row ibias]
+    list [dict keys $split] \
+         [dict get [::didas::doctables::worst [dict replace $row points [dict get $split 0.9u]]] corner] \
+         [dict get [::didas::doctables::worst [dict replace $row points [dict get $split 1.1u]]] corner]
+} -result {{0.9u 1.1u} ff_hot tt}
+
+test doctables-3.22 {a snapshot with no row at any IBIAS point fails the IBIAS table} -body {
+    set row [dict create figure dc.idd_ua unit uA min "" max 80 stretch false status met worst 70 points [list \
+        [dict create corner tt at "" statistic "" value 70]]]
+    ::didas::doctables::ends_table [dict create rows [dict create supply_current $row]] supply_current ibias
+} -returnCodes error -result {doctables: no row of the snapshot was run at a value of ibias}
+
 test doctables-3.4 {a row of the limits file missing from the snapshot fails} -body {
     set read [variant missing {^vref_ota_gain,.*\n} {}]
     ::didas::doctables::results_tables $read case.csv $limits
@@ -206,7 +230,7 @@ test doctables-3.14 {the committed snapshot gives every results table against th
     set read [::didas::doctables::read_snapshot [file join $root doc results dual_refbuf.csv]]
     set locked [::didas::doctables::configuration [file join $root signoff dual_refbuf.limits.toml]]
     lsort [dict keys [::didas::doctables::results_tables $read doc/results/dual_refbuf.csv $locked]]
-} -result {results_locked.rst results_own.rst results_stretch.rst results_summary.rst}
+} -result {results_ibias.rst results_locked.rst results_own.rst results_stretch.rst results_summary.rst}
 
 test doctables-3.15 {a 3 sigma row at two IBIAS points gives its worst point and a mean and sigma at each} -body {
     set extra [join {

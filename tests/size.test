@@ -272,16 +272,36 @@ test size-3.2 {the worst of one figure over two corners, in both orders} -body {
 } -result {sf_hot sf_hot}
 
 # ---------------------------------------------------------------- divider
-# 2 x segments x 4 / sink must be whole: 12 units take the first even
-# multiple of 3 from 8, 12, and a load of 8; 7 units the first even
-# multiple of 7, 14, and a load of 16.
+# 2 x segments x 4 / sink must be whole, and a half of 8,812.5 um of
+# res_xhigh_po_1p41 (12.5 Mohm at 2 kohm a square), the width that
+# 3000 um2 takes, needs at least 59 segments of at most 150 um: 12 units
+# take the first even multiple of 3 from there, 60, and a load of 40;
+# 7 units the first even multiple of 7, 70, and a load of 80; 16 units any
+# even count, 60, and a load of 30, where the count alone would have taken
+# 8 segments of 1,101.6 um.
 
 test size-4.1 {the divider segments give a whole matching load} -body {
     set context [context]
     set twelve [::didas::size::divider $context 3000.0 12]
     set seven  [::didas::size::divider $context 3000.0 7]
     list [dict get $twelve segments] [dict get $twelve load] [dict get $seven segments] [dict get $seven load]
-} -result {12 8 14 16}
+} -result {60 40 70 80}
+
+test size-4.5 {no divider segment is longer than 150 um, and the count is the least that keeps it} -body {
+    set context [context]
+    set sixteen [::didas::size::divider $context 3000.0 16]
+    set fewer [expr {[dict get $sixteen segments] - 2}]
+    list [dict get $sixteen segments] [dict get $sixteen load] [expr {[dict get $sixteen l] <= 150.0}] \
+         [expr {[dict get $sixteen l] * [dict get $sixteen segments] / $fewer > 150.0}]
+} -result {60 30 1 1}
+
+test size-4.6 {a segment bound that no count can meet names the rule} -body {
+    set saved $::didas::size::rules
+    dict set ::didas::size::rules divider_length 10.0
+    set status [catch {::didas::size::divider [context] 3000.0 16} message]
+    set ::didas::size::rules $saved
+    list $status $message
+} -match glob -result {1 {size: no even segment count from 8 to 98 gives a whole matching load for k = 16 / 4 with segments of at most 10.0 um}}
 
 test size-4.2 {the divider width follows its area} -body {
     set context [context]

@@ -11,8 +11,8 @@ knobs {
 }
 closure {
     runs    153
-    seconds 436
-    workers 6
+    seconds 1233
+    workers 7
     cores   8
 }
 log {

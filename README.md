@@ -17,7 +17,7 @@ The two commands below are run from the top of the repository.
 
 `tclsh bin/didas tables` writes the gm/ID tables of both 5 V FETs at every corner and temperature into build/didas/tables, and `tclsh bin/didas pelgrom` writes the mismatch coefficients into build/didas/pelgrom; both take `-j WORKERS` and `-o FOLDER`, and `make` runs both. `make plots` draws the two figures of the datasheet from them into doc/figures/. `tclsh bin/didas-benchmark ?WORKERS?` reports the wall time and the ngspice runs of both steps, the time that one run a Monte Carlo sample would take, the wall time of `didas size` at the recorded knobs and of `didas prove` with its Monte Carlo at tt on the tables it built, and the ngspice runs, seconds and workers that the closure record gives.
 
-`tclsh bin/didas size DATASHEET` sizes both stages, the divider and the bias from a datasheet, with `-tables FOLDER`, `-pelgrom FILE`, `-o SIZING`, `-report FILE`, `-predictions FILE`, `-j WORKERS`, and either `-closure FOLDER -record FILE` (simulate and close the design on the benches of the top cell's schematic in benches/top/ at every corner: the settling at the least IBIAS, the peaking and the PSRR at both ends of its range and the supply current at the greatest) or `-knobs FILE` (size at recorded knobs). `make closure` runs the closure and writes didas/sizing/closure.tcl, which records the knobs, the log, and the ngspice runs, seconds and workers of the run that made it (153 runs in 436 s with 6 workers on a shared 8-core machine for this release), and `make test-slow` runs tests/slow/closure.test, the closure at 9 and 10 bits; CI runs neither. `tclsh bin/didas schematic SIZING DIRECTORY` types out the netlists, schematics and symbols. `make prove` runs `didas prove`, which compares the predictions of the sizing with ngspice at every corner, with a 300-sample Monte Carlo at tt, into build/didas/prove.txt (657 ngspice runs, 165 s with 4 workers on a shared 8-core machine, not in CI). It exits 1 on any miss that didas/sizing/prove_misses.txt does not list, one comparison a row with its reason, and it reports a listed comparison that passes so that the list can be narrowed.
+`tclsh bin/didas size DATASHEET` sizes both stages, the divider and the bias from a datasheet, with `-tables FOLDER`, `-pelgrom FILE`, `-o SIZING`, `-report FILE`, `-predictions FILE`, `-j WORKERS`, and either `-closure FOLDER -record FILE` (simulate and close the design on the benches of the top cell's schematic in benches/top/ at every corner: the settling at the least IBIAS, the peaking and the PSRR at both ends of its range and the supply current at the greatest) or `-knobs FILE` (size at recorded knobs). `make closure` runs the closure and writes didas/sizing/closure.tcl, which records the knobs, the log, and the ngspice runs, seconds and workers of the run that made it (153 runs in 1233 s with 7 workers on a shared 8-core machine for this release), and `make test-slow` runs tests/slow/closure.test, the closure at 9 and 10 bits; CI runs neither. `tclsh bin/didas schematic SIZING DIRECTORY` types out the netlists, schematics and symbols. `make prove` runs `didas prove`, which compares the predictions of the sizing with ngspice at every corner, with a 300-sample Monte Carlo at tt, into build/didas/prove.txt (657 ngspice runs, 165 s with 4 workers on a shared 8-core machine, not in CI). It exits 1 on any miss that didas/sizing/prove_misses.txt does not list, one comparison a row with its reason, and it reports a listed comparison that passes so that the list can be narrowed.
 
 Two more targets write the study figures of doc/. `make headroom` runs an .op of each extracted stage at the nine corners and the ten crossings of signoff/crossings.toml and writes doc/headroom.rst. `make review` runs the decks of the second design review in benches/review/, whose figures doc/design_review.rst quotes.
 
