@@ -24,7 +24,8 @@ namespace eval ::didas::size {
     # divider_length (um) bounds a divider segment, because the divider
     # stands its segments side by side: at k = 4 the least count, 8
     # segments of 539 um, drew a divider 551 um tall and the core half as
-    # large again.
+    # large again.  The matching load is even, because half of it stands
+    # inside each end dummy so that it shares the halves' centroid.
     # The current budget is taken at the greatest IBIAS of the datasheet.
     # It reads about 6 % under the simulated supply current (65.0 uA
     # against 69.1 uA at ff_hot and 1 uA on the sizing before the IBIAS
@@ -447,11 +448,11 @@ proc ::didas::size::divider {context area sink_units} {
     set segments ""
     for {set count [dict get $rules divider_least]} {$count <= [dict get $rules divider_most]} {incr count 2} {
         if {$length / $count > [dict get $rules divider_length]} { continue }
-        if {(2 * $count * $replica) % $sink_units == 0} { set segments $count; break }
+        if {(2 * $count * $replica) % (2 * $sink_units) == 0} { set segments $count; break }
     }
     if {$segments eq ""} {
         error "size: no even segment count from [dict get $rules divider_least] to [dict get $rules divider_most]\
-gives a whole matching load for k = $sink_units / $replica with segments of at most\
+gives an even matching load for k = $sink_units / $replica with segments of at most\
 [dict get $rules divider_length] um"
     }
     set load [expr {2 * $segments * $replica / $sink_units}]

@@ -841,9 +841,14 @@ stubs of one track either overlapping or at the metal 2 spacing
 units also make k = 16 / 4, for which the least segment count of the
 divider was 8 segments of 539 um, drawn side by side 551 um tall, and the
 core grew from 277,131 um2 to 415,170 um2 (a sign-off run in the working
-checkout). The sizing now keeps every divider segment at most 150 um long,
-which gives 30 segments a half and a load of 15 (tests/size.test
-size-4.1, size-4.5 and size-4.6). The case of
+checkout). The sizing now keeps every divider segment at most 150 um long
+and the matching load even, which gives 32 segments a half and a load of
+16 (tests/size.test size-4.1 and size-4.5 to size-4.7). A load of 15,
+which 30 segments gave, cannot stand half inside each end dummy: its
+centroid lay 2.5 segment pitches from the halves' (tests/divider.test
+divider-1.2 on that sizing), and the divider generator, which compared
+only the halves, drew it. The generator now also stops on the load's
+centroid (tests/core_layout.test core-layout-4.3). The case of
 tests/crossing.test also moved: sample 3 at ff_rchigh_cold_3v6 converges
 without node damping on this sizing, so crossing-1.3 stands in
 tests/misses.txt.

@@ -301,8 +301,9 @@ The divider is a string of equal res_xhigh_po segments in two halves, and
 VREF_OUT carries a matching load of the same segments. The total resistance
 comes from 1 % of N1's current at 1.0 V, and the segment count a half is
 the least even count from 8 whose segments are at most 150 um long and for
-which the matching load of 2 x segments / k segments is whole, k being the
-units of N4 over N3 of the VREF stage. The segments stand side by side, so
+which the matching load of 2 x segments / k segments is whole and even, k
+being the units of N4 over N3 of the VREF stage. The segments stand side by
+side, so
 the bound keeps the divider about as tall as it is wide (at k = 4 the count
 alone gave 8 segments of 539 um, a divider 551 um tall). The
 table below gives the divider of the sizing file, with the resistance of
@@ -315,8 +316,8 @@ VCM when one segment of the upper half is shorted.
 The segments stand in one row inside a substrate ring: a dummy at each end,
 half of the load segments inside each dummy, and the two halves interleaved
 as a palindrome between them, so that both halves and the load share one
-centroid. The generator stops if the two centroids differ by more than one
-grid step.
+centroid. The generator stops if the centroid of either half or of the
+load differs from the other half's by more than one grid step.
 
 tests/divider.test runs the extracted core at tt and reads a divider ratio
 of 0.500065 against the half that the segment counts give (a run in the
@@ -555,7 +556,10 @@ the PSRR at 0.9 uA and 1.1 uA and the supply current at 1.1 uA, with the
 wide-swing bias resized for the 6 uA branch and the divider's segments
 held to 150 um (``didas size -closure`` with 7 workers in the working
 checkout of this release, 153 ngspice runs in 1233 s on a shared 8-core
-machine, recorded with its run count in didas/sizing/closure.tcl).
+machine, recorded with its run count in didas/sizing/closure.tcl). That run had 30 divider segments a half with a
+load of 15, before the load was held even (32 and 16 in the sizing file).
+The divider's total resistance is the same, and the runs with 8 and with
+30 segments gave the same log to four digits.
 
 ===============================  =========================  ===============================
 Figure                           Before (1 uA)              After (0.9 uA to 1.1 uA)

@@ -295,7 +295,7 @@ proc ::refbuf::draw_divider {sizing} {
 proc ::refbuf::check_centroids {} {
     variable places
     variable grid
-    foreach role {upper lower} {
+    foreach role {upper lower load} {
         set sum 0.0
         set n 0
         dict for {name place} $places {
@@ -308,6 +308,9 @@ proc ::refbuf::check_centroids {} {
     }
     if {abs($centroid(upper) - $centroid(lower)) > 1.0 / $grid} {
         error "layout: the divider halves have centroids at x $centroid(upper) and $centroid(lower) um"
+    }
+    if {abs($centroid(load) - $centroid(upper)) > 1.0 / $grid} {
+        error "layout: the matching load has its centroid at x $centroid(load) um, the halves at $centroid(upper) um"
     }
 }
 

@@ -169,6 +169,13 @@ test core-layout-4.2 {a sizing without a core stops the divider generator and wr
     generate nocore refbuf_divider.tcl refbuf_divider [variant nocore {dict unset sizing core}]
 } -match glob -result {1 0 {sizing: *nocore.tcl has no 'core'}}
 
+# An odd matching load cannot stand half inside each end dummy, so its
+# centroid leaves the halves' (30 segments a half and 15 of load at k = 4).
+test core-layout-4.3 {a matching load off the halves' centroid stops the divider generator} -body {
+    generate oddload refbuf_divider.tcl refbuf_divider \
+        [variant oddload {dict set sizing core divider segments 30; dict set sizing core divider load 15}]
+} -match glob -result {1 0 {layout: the matching load has its centroid at x * um, the halves at * um}}
+
 # ---------------------------------------------------------------- row shift
 # The core generator's procedures, loaded without its closing call, which
 # runs Magic.  Stubs of two tracks keep the channel clearance of 0.88 um;

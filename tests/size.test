@@ -272,7 +272,7 @@ test size-3.2 {the worst of one figure over two corners, in both orders} -body {
 } -result {sf_hot sf_hot}
 
 # ---------------------------------------------------------------- divider
-# 2 x segments x 4 / sink must be whole, and a half of 8,812.5 um of
+# 2 x segments x 4 / sink must be whole and even, and a half of 8,812.5 um of
 # res_xhigh_po_1p41 (12.5 Mohm at 2 kohm a square), the width that
 # 3000 um2 takes, needs at least 59 segments of at most 150 um: 12 units
 # take the first even multiple of 3 from there, 60, and a load of 40;
@@ -295,13 +295,21 @@ test size-4.5 {no divider segment is longer than 150 um, and the count is the le
          [expr {[dict get $sixteen l] * [dict get $sixteen segments] / $fewer > 150.0}]
 } -result {60 30 1 1}
 
+# With 0p69 (2000 um2) a half is 4,312.5 um and needs 29 segments or more.
+# At 16 units 30 segments give a load of 15, which cannot stand half in
+# each end, so the count goes on to 32 and a load of 16.
+test size-4.7 {an odd matching load is passed over for the next count with an even one} -body {
+    set divider [::didas::size::divider [context] 2000.0 16]
+    list [dict get $divider model] [dict get $divider segments] [dict get $divider load]
+} -result {res_xhigh_po_0p69 32 16}
+
 test size-4.6 {a segment bound that no count can meet names the rule} -body {
     set saved $::didas::size::rules
     dict set ::didas::size::rules divider_length 10.0
     set status [catch {::didas::size::divider [context] 3000.0 16} message]
     set ::didas::size::rules $saved
     list $status $message
-} -match glob -result {1 {size: no even segment count from 8 to 98 gives a whole matching load for k = 16 / 4 with segments of at most 10.0 um}}
+} -match glob -result {1 {size: no even segment count from 8 to 98 gives an even matching load for k = 16 / 4 with segments of at most 10.0 um}}
 
 test size-4.2 {the divider width follows its area} -body {
     set context [context]

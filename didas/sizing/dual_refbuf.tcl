@@ -87,10 +87,10 @@ core {
     divider {
         model     res_xhigh_po_0p69
         w         0.69
-        l         143.75
-        segments  30
+        l         134.77
+        segments  32
         dummies   1
-        load      15
+        load      16
     }
     bypass {model cap_mim_m3_1 w 30.0 l 30.0 fingers 6}
     bias {
