@@ -320,13 +320,13 @@ centroid. The generator stops if the centroid of either half or of the
 load differs from the other half's by more than one grid step.
 
 tests/divider.test runs the extracted core at tt and reads a divider ratio
-of 0.500065 against the half that the segment counts give (a run in the
-working checkout of this release). With the matching load, the divider
-current no longer moves VREF_OUT. The same test scales the body of every
-segment by the model card's temperature term and compares VREF_OUT -
-VREF_IN of the extracted core with and without the divider and load. It
-reads 0.2132 mV against 0.2140 mV at ff_hot and -0.4098 mV against
--0.4096 mV at ss_cold.
+of 0.500065 against the half that the segment counts give (a run of the
+test file alone in the working checkout of this release, on the sizing
+file of this release). With the matching load, the divider current no
+longer moves VREF_OUT. The same test scales the body of every segment by
+the model card's temperature term and compares VREF_OUT - VREF_IN of the
+extracted core with and without the divider and load. It reads 0.0071 mV
+against 0.0071 mV at ff_hot and -0.0216 mV against -0.0217 mV at ss_cold.
 
 ngspice gives res_xhigh_po the same resistance at every temperature. The
 table below, from the same run of tests/divider.test, gives the divider
@@ -337,14 +337,14 @@ divider current against N1's current in the schematic core at each corner.
 Corner     R      T (C)   R, ngspice    I, ngspice   R, card       I, card      I / I(N1)
 =========  =====  ======  ============  ===========  ============  ===========  ===========
 tt         nom    27      27.21 Mohm    36.75 nA     27.07 Mohm    36.93 nA     0.88 %
-ss_cold    high   -40     31.29 Mohm    31.95 nA     36.97 Mohm    27.03 nA     0.66 %
-ss_hot     high   125     31.29 Mohm    31.95 nA     23.94 Mohm    41.77 nA     1.01 %
+ss_cold    high   -40     31.29 Mohm    31.96 nA     36.97 Mohm    27.04 nA     0.66 %
+ss_hot     high   125     31.29 Mohm    31.96 nA     23.93 Mohm    41.78 nA     1.01 %
 ff_cold    low    -40     23.13 Mohm    43.24 nA     26.88 Mohm    37.20 nA     0.88 %
-ff_hot     low    125     23.13 Mohm    43.25 nA     18.39 Mohm    54.40 nA     1.28 %
+ff_hot     low    125     23.13 Mohm    43.24 nA     18.39 Mohm    54.39 nA     1.29 %
 sf_cold    nom    -40     27.21 Mohm    36.75 nA     31.89 Mohm    31.36 nA     0.74 %
-sf_hot     nom    125     27.21 Mohm    36.74 nA     21.22 Mohm    47.11 nA     1.13 %
-fs_cold    nom    -40     27.21 Mohm    36.74 nA     31.89 Mohm    31.35 nA     0.76 %
-fs_hot     nom    125     27.21 Mohm    36.76 nA     21.22 Mohm    47.13 nA     1.12 %
+sf_hot     nom    125     27.21 Mohm    36.76 nA     21.22 Mohm    47.12 nA     1.14 %
+fs_cold    nom    -40     27.21 Mohm    36.75 nA     31.89 Mohm    31.36 nA     0.76 %
+fs_hot     nom    125     27.21 Mohm    36.76 nA     21.22 Mohm    47.12 nA     1.12 %
 =========  =====  ======  ============  ===========  ============  ===========  ===========
 
 The fault entries of the divider patch layout/refbuf_divider.tcl with
