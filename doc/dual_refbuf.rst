@@ -615,8 +615,8 @@ injection on the stage, the supply current, and the offset sigma of each
 output from 300 mismatch samples of each stage and of the divider at tt. A
 prediction passes within 25 % of the simulation. The supply current is
 predicted at the typical IBIAS of 1 uA, at which the proof's dc bench runs.
-The run of ``make prove JOBS=6`` on the sizing of this release in the
-working checkout (657 ngspice runs in 101 s with 6 workers on a shared
+The run of ``make prove JOBS=7`` on the sizing of this release in the
+working checkout (657 ngspice runs in 82 s with 7 workers on a shared
 8-core machine) gave 17 misses in 353 comparisons. The main figures are
 listed below.
 
@@ -624,7 +624,7 @@ listed below.
 Quantity                              Corner      Prediction    Simulation    Ratio
 ====================================  ==========  ============  ============  =======
 sigma of VREF_OUT - VREF_IN           tt          0.777 mV      0.781 mV      0.99
-sigma of VCM - VREF_OUT/2             tt          0.782 mV      0.670 mV      1.17
+sigma of VCM - VREF_OUT/2             tt          0.782 mV      0.671 mV      1.17
 gm of N2, VREF stage                  tt          253 uS        259 uS        0.98
 gm of the input pair, VREF stage      tt          33.6 uS       34.6 uS       0.97
 gm of the PMOS output mirror, VREF    tt          35.7 uS       35.5 uS       1.00
