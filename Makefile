@@ -114,7 +114,7 @@ datasheet-results:
 COMMON   := layout/refbuf_common.tcl
 CHILDREN := $(LAYOUTS) $(CELLS:%=build/gds/%.gds)
 
-layouts: $(CHILDREN) build/gds/$(CORE).gds
+layouts: $(CHILDREN) build/gds/$(CORE).gds build/gds/$(TOP).gds
 
 # One generator in its own folder: $(1) cell, $(2) generator, $(3) settings
 define magic_run
@@ -134,6 +134,9 @@ $(CELLS:%=build/gds/%.gds): build/gds/%.gds: $(SIZING) $(DIDAS) layout/%.tcl $(C
 
 build/gds/$(CORE).gds: $(SIZING) $(DIDAS) layout/$(CORE).tcl $(COMMON) $(CHILDREN)
 	$(call magic_run,$(CORE),layout/$(CORE).tcl,REFBUF_LIBRARY=$(CURDIR)/build/gds)
+
+build/gds/$(TOP).gds: $(SIZING) $(DIDAS) layout/$(TOP).tcl $(COMMON) build/gds/$(CORE).gds
+	$(call magic_run,$(TOP),layout/$(TOP).tcl,REFBUF_LIBRARY=$(CURDIR)/build/gds)
 
 # ---------------------------------------------------------------- layout cases
 # The Didas sizing case with fingers up to 47 um wide, drawn with its

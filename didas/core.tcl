@@ -244,6 +244,15 @@ proc ::didas::core::children {sizing} {
     concat [dict keys [dict get $sizing stages]] refbuf_divider refbuf_bias
 }
 
+# The cells inside a cell, leaves first.
+proc ::didas::core::inner_cells {sizing cell} {
+    variable name
+    variable top
+    if {$cell eq $name} { return [children $sizing] }
+    if {$cell eq $top}  { return [concat [children $sizing] $name] }
+    return {}
+}
+
 # Every cell, leaves first and the top cell last.
 proc ::didas::core::cell_names {sizing} {
     variable name

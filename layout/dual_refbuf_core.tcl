@@ -17,51 +17,6 @@ namespace eval ::refbuf {
     }]
 }
 
-# ---------------------------------------------------------------- children
-# The children are read from the GDS that their own generators wrote, and
-# are written back unchanged.
-
-proc ::refbuf::read_children {library cells} {
-    gds readonly true
-    gds noduplicates true
-    foreach cell $cells {
-        set path [file join $library $cell.gds]
-        if {![file readable $path]} {
-            error "layout: cannot read the child layout '$path'"
-        }
-        gds read $path
-        if {$cell ni [cellname list allcells]} {
-            error "layout: '$path' does not hold the cell $cell"
-        }
-    }
-}
-
-# Label box of a child's pin in the child's own coordinates, in um
-proc ::refbuf::child_pin {cell net} {
-    load $cell
-    box values 0 0 0 0
-    findlabel $net
-    set found [lmap value [box values] {microns $value}]
-    load $::refbuf::top
-    lassign $found x0 y0 x1 y1
-    if {$x0 == $x1 && $y0 == $y1} {
-        error "layout: the child $cell has no pin $net"
-    }
-    return $found
-}
-
-proc ::refbuf::moved {box dx dy} {
-    lassign $box x0 y0 x1 y1
-    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-}
-
-proc ::refbuf::child_box {cell} {
-    load $cell
-    set found [cell_box]
-    load $::refbuf::top
-    return $found
-}
-
 # ---------------------------------------------------------------- rows
 # The children stand in one row, or in two rows about one channel.  Every
 # split of the children into a lower and an upper row, in their own order,

@@ -146,23 +146,34 @@ proc ::refbuf::finger {model w l} {
     return $result
 }
 
+# A finger that a child read from its GDS already holds is taken as it is
+# and is not saved again.
 proc ::refbuf::capacitor {w l} {
     variable fingers
     set name [string map {. p} [format "refbuf_mim_w%.2f_l%.2f" $w $l]]
     if {[dict exists $fingers $name]} {
         return [dict get $fingers $name]
     }
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [dict create w $w l $l nx 1 ny 1]]
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+    set drawn [expr {$name ni [cellname list allcells]}]
+    if {$drawn} {
+        cellname create $name
+        load $name
+        box values 0 0 0 0
+        set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+            [dict create w $w l $l nx 1 ny 1]]
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+    } else {
+        load $name
+    }
 
     lassign [cell_box] x0 y0 x1 y1
     set plate [extent mimcap $x0 $y0 $x1 $y1]
-    set result [dict create name $name box [list $x0 $y0 $x1 $y1] plate $plate]
-    dict set fingers $name $result
+    lassign $plate px0 py0 px1 py1
+    set result [dict create name $name box [list $x0 $y0 $x1 $y1] plate $plate \
+                    top [extent m4 $px0 $py0 $px1 $py1] drawn $drawn]
+    if {$drawn} {
+        dict set fingers $name $result
+    }
     load $::refbuf::top
     return $result
 }
@@ -999,6 +1010,51 @@ proc ::refbuf::check_placed {instances} {
     if {$wanted ne $drawn} {
         error "layout: placed devices differ from the schematic of $::refbuf::top"
     }
+}
+
+# ---------------------------------------------------------------- children
+# The children are read from the GDS that their own generators wrote, and
+# are written back unchanged.
+
+proc ::refbuf::read_children {library cells} {
+    gds readonly true
+    gds noduplicates true
+    foreach cell $cells {
+        set path [file join $library $cell.gds]
+        if {![file readable $path]} {
+            error "layout: cannot read the child layout '$path'"
+        }
+        gds read $path
+        if {$cell ni [cellname list allcells]} {
+            error "layout: '$path' does not hold the cell $cell"
+        }
+    }
+}
+
+# Label box of a child's pin in the child's own coordinates, in um
+proc ::refbuf::child_pin {cell net} {
+    load $cell
+    box values 0 0 0 0
+    findlabel $net
+    set found [lmap value [box values] {microns $value}]
+    load $::refbuf::top
+    lassign $found x0 y0 x1 y1
+    if {$x0 == $x1 && $y0 == $y1} {
+        error "layout: the child $cell has no pin $net"
+    }
+    return $found
+}
+
+proc ::refbuf::moved {box dx dy} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+proc ::refbuf::child_box {cell} {
+    load $cell
+    set found [cell_box]
+    load $::refbuf::top
+    return $found
 }
 
 # ---------------------------------------------------------------- run
