@@ -204,6 +204,7 @@ proc ::refbuf::draw_top {sizing library} {
     paint_rect m3 $pad_left $py0 $px1 $py1
     paint_rect m3 $pad_left $py0 $pad_right [expr {[lindex $vcm_strap 0] + $pad}]
     via_field via3 $pad_left $py0 $pad_right [expr {[lindex $vcm_strap 0] + $pad}]
+    paint_rect m4 $pad_left $py0 $pad_right [lindex $vcm_strap 1]
     paint_rect m4 0.0 [lindex $vcm_strap 0] $pad_right [lindex $vcm_strap 1]
     pin VCM 0.0 [lindex $vcm_strap 0] [rule pin_length] [lindex $vcm_strap 1] metal4 $ports
 
