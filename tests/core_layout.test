@@ -1,5 +1,5 @@
 # =============================================================================
-# core_layout.test  Tests of the divider, bias and core generators
+# core_layout.test  Tests of the divider, bias, core and top cell generators
 # =============================================================================
 
 package require tcltest
@@ -205,5 +205,43 @@ test core-layout-5.3 {stubs of one track overlap or keep the metal 2 spacing} -b
     list [::refbuf::row_shift {VSS 10.0} {VSS 10.0}] [::refbuf::row_shift {VSS 10.0} {VSS 10.27}] \
          [::refbuf::row_shift {VSS 10.0} {VSS 10.3}] [::refbuf::row_shift {VSS 10.0} {VSS 10.42}]
 } -result {0.0 0.0 0.1 0.0}
+
+# ---------------------------------------------------------------- top cell
+# The top cell is drawn from the core's GDS that test 1.3 wrote.
+
+proc mag_text {name cell} {
+    set channel [open [file join $::work $name $cell.mag] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test core-layout-6.1 {the top cell is drawn from the GDS of the core} -body {
+    lrange [generate top dual_refbuf.tcl dual_refbuf $sizing [list REFBUF_LIBRARY=[file join $work core]]] 0 1
+} -result {0 1}
+
+test core-layout-6.2 {every port is labelled on metal in the top cell, and G and V1 of both stages and MID for probing} -body {
+    set names {}
+    foreach {line layer name} [regexp -all -inline -line {^rlabel (metal\d) \S+ \S+ \S+ \S+ \S+ (\S+)$} [mag_text top dual_refbuf]] {
+        lappend names $name
+    }
+    lsort $names
+} -result [lsort [concat $::didas::core::ports XCORE_XVREF_G XCORE_XVCM_G XCORE_V1_VREF XCORE_V1_VCM XCORE_MID]]
+
+test core-layout-6.3 {each array holds the fingers of the sizing file} -body {
+    set text [mag_text top dual_refbuf]
+    list [regexp -all -line {^use refbuf_mim_w30p00_l30p00\s+CDEC_VREF_\d+$} $text] \
+         [regexp -all -line {^use refbuf_mim_w30p00_l30p00\s+CDEC_VCM_\d+$} $text]
+} -result [list [dict get [::didas::sizing::read $sizing] decoupling vref_out fingers] \
+               [dict get [::didas::sizing::read $sizing] decoupling vcm fingers]]
+
+test core-layout-6.4 {arrays of unequal fingers stop the top generator and write no GDS} -body {
+    generate top_unequal dual_refbuf.tcl dual_refbuf \
+        [variant unequal {dict set sizing decoupling vcm w 25.0}] [list REFBUF_LIBRARY=[file join $work core]]
+} -result {1 0 {layout: the decoupling arrays of dual_refbuf differ in their fingers}}
+
+test core-layout-6.5 {a missing core layout stops the top generator and writes no GDS} -body {
+    generate top_nocore dual_refbuf.tcl dual_refbuf $sizing [list REFBUF_LIBRARY=[file join $work no_such_folder]]
+} -match glob -result {1 0 {layout: cannot read the child layout '*dual_refbuf_core.gds'}}
 
 cleanupTests
