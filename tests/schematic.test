@@ -262,6 +262,22 @@ test schematic-1.7 {the committed files hold no machine path} -body {
     }
 } -result {}
 
+# Sign-off takes a listed cell's sub-circuits from its own netlist file, so
+# the netlists of the core and of the top cell carry every cell inside them,
+# each defined before it is used.
+test schematic-1.9 {the core and top netlists carry the cells inside them, leaves first} -body {
+    set result {}
+    foreach cell {dual_refbuf_core dual_refbuf} {
+        set names {}
+        foreach line [split [read_text [file join $fresh $cell.spice]] \n] {
+            if {[regexp {^\.subckt (\S+)} $line -> name]} { lappend names $name }
+        }
+        lappend result $names
+    }
+    set result
+} -result [list [concat $stages refbuf_divider refbuf_bias dual_refbuf_core] \
+               [concat $stages refbuf_divider refbuf_bias dual_refbuf_core dual_refbuf]]
+
 # ---------------------------------------------------------------- netlist content
 
 test schematic-2.1 {instance count per role equals its fingers in both stages} -body {
@@ -354,7 +370,7 @@ test schematic-2.7 {the symbol pins of each cell in order} -body {
 # array as repeated single MIM fingers.
 test schematic-2.8 {the top netlist holds the core and 2 x 56 MIM fingers of 30 x 30 um} -body {
     set found {}
-    foreach instance [spice_instances [read_text [file join $fresh dual_refbuf.spice]]] {
+    foreach instance [spice_instances [subckt_text [read_text [file join $fresh dual_refbuf.spice]] dual_refbuf]] {
         set name [dict get $instance name]
         if {$name eq "XCORE"} {
             dict lappend found core [list [dict get $instance model] [dict get $instance nets] [dict get $instance params]]
@@ -386,7 +402,7 @@ test schematic-2.9 {the top netlist follows the finger count of the sizing} -bod
     dict set small decoupling vcm fingers 2
     set directory [file join $scratch small]
     lassign [schematic_command [write_sizing small.tcl $small] $directory] status output
-    set names [lmap instance [spice_instances [read_text [file join $directory dual_refbuf.spice]]] {
+    set names [lmap instance [spice_instances [subckt_text [read_text [file join $directory dual_refbuf.spice]] dual_refbuf]] {
         dict get $instance name }]
     list $status $names
 } -result {0 {XCORE XCDEC_VREF_1 XCDEC_VREF_2 XCDEC_VREF_3 XCDEC_VCM_1 XCDEC_VCM_2}}
@@ -527,7 +543,7 @@ test schematic-4.1 {xschem netlists each schematic with its ports} -body {
 test schematic-4.2 {xschem gives the instance names of the typed netlist} -body {
     set misses {}
     foreach stage $cells {
-        set typed [lsort [lmap instance [spice_instances [read_text [file join $fresh $stage.spice]]] {
+        set typed [lsort [lmap instance [spice_instances [subckt_text [read_text [file join $fresh $stage.spice]] $stage]] {
             string toupper [dict get $instance name] }]]
         set drawn [lsort [lmap instance [spice_instances [subckt_text [xschem_netlist [file join $fresh $stage.sch]] $stage]] {
             string toupper [dict get $instance name] }]]
@@ -542,7 +558,7 @@ test schematic-4.2 {xschem gives the instance names of the typed netlist} -body 
 test schematic-4.3 {xschem gives the models, nets, W, L and nf of the typed netlist} -body {
     set misses {}
     foreach stage $cells {
-        set typed [lsort [lmap instance [spice_instances [read_text [file join $fresh $stage.spice]]] {
+        set typed [lsort [lmap instance [spice_instances [subckt_text [read_text [file join $fresh $stage.spice]] $stage]] {
             device_key $instance }]]
         set drawn [lsort [lmap instance [spice_instances [subckt_text [xschem_netlist [file join $fresh $stage.sch]] $stage]] {
             device_key $instance }]]
