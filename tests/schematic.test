@@ -407,7 +407,7 @@ test schematic-2.9 {the top netlist follows the finger count of the sizing} -bod
     list $status $names
 } -result {0 {XCORE XCDEC_VREF_1 XCDEC_VREF_2 XCDEC_VREF_3 XCDEC_VCM_1 XCDEC_VCM_2}}
 
-test schematic-2.8 {the stage multiplier search finds m=1 on a finger and m=2 on a segment} -body {
+test schematic-2.10 {the stage multiplier search finds m=1 on a finger and m=2 on a segment} -body {
     multiplied_stage_instances [join {
         "XN2_1 D2 G OUT VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=20 nf=1 m=1"
         "XN2_2 D2 G OUT VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=20 nf=1"
