@@ -44,7 +44,7 @@ proc offset {netlist corner tag} {
 set extracted [file join $work extracted $stage.spice]
 file delete -force [file join $work extracted]
 set status [catch {
-    exec sh -c {cd "$1" && exec signoff extract signoff/dual_refbuf.toml "$2" --to "$3"} \
+    exec sh -c {cd "$1" && exec signoff extract signoff/stages.toml "$2" --to "$3"} \
         sh $root $stage [file join $work extracted]
 } message]
 

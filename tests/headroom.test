@@ -134,7 +134,7 @@ test headroom-3.3 {a missing margin figure fails} -body {
 # and above it less the largest VDSAT expected of the tail (0.3 V).
 
 set status [catch {
-    exec sh -c {cd "$1" && exec signoff extract signoff/dual_refbuf.toml refbuf_stage_vref --to "$2"} \
+    exec sh -c {cd "$1" && exec signoff extract signoff/stages.toml refbuf_stage_vref --to "$2"} \
         sh $root [file join $work extracted]
 } message]
 
