@@ -117,7 +117,7 @@ proc ::didas::decoupling::wiring {technology} {
 
 # Per output: the W and L of each MIM finger under its metal 4, and the
 # area and inner edge length of that metal 4 over the ground's metal 3
-# sheet, in um, from KLayout outside the core.
+# sheet, in um, read by KLayout with the core left out.
 proc ::didas::decoupling::drawn {gds top core outputs ground} {
     variable drawn_script
     if {![file readable $gds]} {
