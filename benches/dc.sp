@@ -1,13 +1,9 @@
-* dc: offsets and supply current of the core
+* dc: offsets and supply current of the top cell
 * =============================================================================
-* dc.sp  Output offsets and supply current at the operating point
+* dc.sp  Output offsets and supply current of the top cell
 * =============================================================================
 
-.include xschem/refbuf_stage_vref.spice
-.include xschem/refbuf_stage_vcm.spice
-.include xschem/refbuf_divider.spice
-.include xschem/refbuf_bias.spice
-.include xschem/dual_refbuf_core.spice
+.include xschem/dual_refbuf.spice
 .param vdd=3.3
 .param ibias=1u
 
@@ -16,8 +12,8 @@ VDD      VDD      0  {vdd}
 VREFIN   VREF_IN  0  1.0
 IBIAS    VDD      IBIAS  {ibias}
 
-* core
-XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
+* top cell
+XTOP     VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf
 
 * The operating point starts from the levels of the outputs, the divider
 * mid-point and both V1 nodes.  Newton iteration from these alone does not
@@ -28,7 +24,7 @@ XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
 * resistance, and the next step overflows into an ngspice error.  Even so an
 * odd mismatch sample can end on a state with a stage off; the control block
 * then takes the state that a power-up from zero reaches.
-.nodeset v(vref_out)=1.0 v(vcm)=0.5 v(xcore.mid)=0.5 v(xcore.v1_vref)=1.0 v(xcore.v1_vcm)=0.5
+.nodeset v(vref_out)=1.0 v(vcm)=0.5 v(xtop.xcore.mid)=0.5 v(xtop.xcore.v1_vref)=1.0 v(xtop.xcore.v1_vcm)=0.5
 .options nodedamping=1
 
 .control

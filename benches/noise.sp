@@ -1,18 +1,15 @@
-* noise: output noise of both outputs
+* noise: output noise of both outputs of the top cell
 * =============================================================================
-* noise.sp  Output noise of VREF_OUT and VCM from 1 Hz to 200 kHz
+* noise.sp  Output noise of the top cell from 1 Hz to 200 kHz
 * =============================================================================
-* The reference input and the bias current are ideal and add no noise.  VCM
-* carries the divider's noise and the VREF loop's, through the divider.
+* Each output is decoupled by its own MIM array alone.  The reference input
+* and the bias current are ideal and add no noise.  VCM carries the
+* divider's noise and the VREF loop's, through the divider.
 * benches/noise.tcl runs this deck on the netlist with a thermal noise source
 * across each res_xhigh_po body, which the kit's model leaves without noise,
 * and in place of the includes and the supply below puts the corner's.
 
-.include xschem/refbuf_stage_vref.spice
-.include xschem/refbuf_stage_vcm.spice
-.include xschem/refbuf_divider.spice
-.include xschem/refbuf_bias.spice
-.include xschem/dual_refbuf_core.spice
+.include xschem/dual_refbuf.spice
 .param vdd=3.3
 .param ibias=1u
 
@@ -21,10 +18,8 @@ VDD      VDD      0  {vdd}
 VREFIN   VREF_IN  0  DC 1.0 AC 1
 IBIAS    VDD      IBIAS  {ibias}
 
-* core and decoupling
-XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
-CVREF    VREF_OUT 0 100p
-CVCM     VCM      0 100p
+* top cell
+XTOP     VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf
 
 * The operating point starts from the levels of the outputs, the divider
 * mid-point and both V1 nodes.  Newton iteration from these alone does not
@@ -35,7 +30,7 @@ CVCM     VCM      0 100p
 * resistance, and the next step overflows into an ngspice error.  Even so an
 * odd mismatch sample can end on a state with a stage off; the control block
 * then takes the state that a power-up from zero reaches.
-.nodeset v(vref_out)=1.0 v(vcm)=0.5 v(xcore.mid)=0.5 v(xcore.v1_vref)=1.0 v(xcore.v1_vcm)=0.5
+.nodeset v(vref_out)=1.0 v(vcm)=0.5 v(xtop.xcore.mid)=0.5 v(xtop.xcore.v1_vref)=1.0 v(xtop.xcore.v1_vcm)=0.5
 .options nodedamping=1
 
 .control

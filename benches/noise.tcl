@@ -152,7 +152,7 @@ proc ::noise::deck {template header netlist} {
         }
     }
     if {!$included} {
-        error "the deck includes no netlist of the core"
+        error "the deck includes no netlist"
     }
     return [join $result \n]
 }

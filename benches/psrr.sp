@@ -1,18 +1,15 @@
-* psrr: supply rejection of both outputs
+* psrr: supply rejection of both outputs of the top cell
 * =============================================================================
-* psrr.sp  Supply rejection of VREF_OUT and VCM at DC and 200 kHz
+* psrr.sp  Supply rejection of the top cell at DC and 200 kHz
 * =============================================================================
-* The ripple is on VDD alone.  The bias current of the core comes from a
+* The ripple is on VDD alone, and each output is decoupled by its own MIM
+* array alone.  The bias current of the top cell comes from a
 * pfet_g5v0d10v5 mirror on the same VDD, as a bias block would deliver it,
-* because the ripple on that current reaches both outputs.  A second core
-* on an ideal source of the same IBIAS gives the same figures without that
-* path.
+* because the ripple on that current reaches both outputs.  A second top
+* cell on an ideal source of the same IBIAS gives the same figures without
+* that path.
 
-.include xschem/refbuf_stage_vref.spice
-.include xschem/refbuf_stage_vcm.spice
-.include xschem/refbuf_divider.spice
-.include xschem/refbuf_bias.spice
-.include xschem/dual_refbuf_core.spice
+.include xschem/dual_refbuf.spice
 .param vdd=3.3
 .param ibias=1u
 
@@ -28,13 +25,9 @@ XMDIODE  PGATE PGATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=16 nf=1 ad=4.64 
 XMOUT    MIRROR PGATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0
 VBIAS    MIRROR   IBIAS  0
 
-* cores and decoupling
-XCORE    VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf_core
-CVREF    VREF_OUT 0 100p
-CVCM     VCM      0 100p
-XIDEAL   VDD 0 IBIAS_IDEAL VREF_IN VREF_IDEAL VCM_IDEAL dual_refbuf_core
-CVREFI   VREF_IDEAL 0 100p
-CVCMI    VCM_IDEAL  0 100p
+* top cells
+XTOP     VDD 0 IBIAS VREF_IN VREF_OUT VCM dual_refbuf
+XIDEAL   VDD 0 IBIAS_IDEAL VREF_IN VREF_IDEAL VCM_IDEAL dual_refbuf
 
 * The operating point starts from the levels of the outputs, the divider
 * mid-point and both V1 nodes.  Newton iteration from these alone does not
@@ -45,8 +38,8 @@ CVCMI    VCM_IDEAL  0 100p
 * resistance, and the next step overflows into an ngspice error.  Even so an
 * odd mismatch sample can end on a state with a stage off; the control block
 * then takes the state that a power-up from zero reaches.
-.nodeset v(vref_out)=1.0 v(vcm)=0.5 v(xcore.mid)=0.5 v(xcore.v1_vref)=1.0 v(xcore.v1_vcm)=0.5
-.nodeset v(vref_ideal)=1.0 v(vcm_ideal)=0.5 v(xideal.mid)=0.5 v(xideal.v1_vref)=1.0 v(xideal.v1_vcm)=0.5
+.nodeset v(vref_out)=1.0 v(vcm)=0.5 v(xtop.xcore.mid)=0.5 v(xtop.xcore.v1_vref)=1.0 v(xtop.xcore.v1_vcm)=0.5
+.nodeset v(vref_ideal)=1.0 v(vcm_ideal)=0.5 v(xideal.xcore.mid)=0.5 v(xideal.xcore.v1_vref)=1.0 v(xideal.xcore.v1_vcm)=0.5
 .options nodedamping=1
 
 .control

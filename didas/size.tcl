@@ -1116,7 +1116,7 @@ proc ::didas::size::simulate {sizing work bench corners workers {values {}}} {
     file mkdir $netlists
     ::didas::schematic::write_all $sizing "didas size" $netlists
     set limits [file join $root signoff dual_refbuf.limits.toml]
-    set jobs [::didas::bench::jobs [file join $root benches top $bench.sp] $netlists $limits $corners \
+    set jobs [::didas::bench::jobs [file join $root benches $bench.sp] $netlists $limits $corners \
                   [file join $work $bench] 0 $values]
     incr runs [llength $jobs]
     set outputs [::didas::pool::run $jobs $workers]
