@@ -288,8 +288,8 @@ proc ::didas::prove::ratio {netlists} {
 proc ::didas::prove::op_deck {header netlists devices} {
     variable bench
     set text [::didas::bench::deck $bench $netlists $header]
-    if {![regexp -line {^XCORE\s.*\sdual_refbuf_core\s*$} $text]} {
-        error "prove: the dc bench has no XCORE instance of dual_refbuf_core"
+    if {![regexp -line {^XTOP\s.*\sdual_refbuf\s*$} $text]} {
+        error "prove: the dc bench has no XTOP instance of dual_refbuf"
     }
     set instances {}
     foreach {instance cell nets} $::didas::core::cells {
@@ -302,7 +302,7 @@ proc ::didas::prove::op_deck {header netlists devices} {
             foreach finger $found {
                 lassign $finger name model
                 foreach quantity {gm id} {
-                    set vector "@m.xcore.x[dict get $instances $stage].$name.m$model\[$quantity\]"
+                    set vector "@m.xtop.xcore.x[dict get $instances $stage].$name.m$model\[$quantity\]"
                     lappend prints "print $vector"
                     lappend names $vector
                 }
@@ -651,7 +651,7 @@ proc ::didas::prove::collect {jobs outputs} {
             op {
                 dict set simulated $corner supply [expr {[dict get $found idd_ua] * 1e-6}]
                 dict for {name value} $found {
-                    if {![regexp {^@m\.xcore\.x([^.]+)\.x(.+)_\d+\.m[^\[]+\[(gm|id)\]$} $name \
+                    if {![regexp {^@m\.xtop\.xcore\.x([^.]+)\.x(.+)_\d+\.m[^\[]+\[(gm|id)\]$} $name \
                               -> instance role quantity]} { continue }
                     set stage [stage_of $instance]
                     set key [list $corner devices $stage $role $quantity]

@@ -176,11 +176,11 @@ test prove-2.5 {equal samples mean no mismatch was drawn} -body {
 
 # ---------------------------------------------------------------- printed values
 
-set printed "@m.xcore.xvref.xn2_1.msky130_fd_pr__nfet_g5v0d10v5\[gm\] = 2.086262e-05\nfug_hz = 1.651299e+06\n"
+set printed "@m.xtop.xcore.xvref.xn2_1.msky130_fd_pr__nfet_g5v0d10v5\[gm\] = 2.086262e-05\nfug_hz = 1.651299e+06\n"
 
 test prove-3.1 {printed values by their ngspice names} -body {
-    ::didas::prove::values $printed [list fug_hz "@m.xcore.xvref.xn2_1.msky130_fd_pr__nfet_g5v0d10v5\[gm\]"]
-} -result [list "@m.xcore.xvref.xn2_1.msky130_fd_pr__nfet_g5v0d10v5\[gm\]" 2.086262e-05 fug_hz 1.651299e+06]
+    ::didas::prove::values $printed [list fug_hz "@m.xtop.xcore.xvref.xn2_1.msky130_fd_pr__nfet_g5v0d10v5\[gm\]"]
+} -result [list "@m.xtop.xcore.xvref.xn2_1.msky130_fd_pr__nfet_g5v0d10v5\[gm\]" 2.086262e-05 fug_hz 1.651299e+06]
 
 test prove-3.2 {a figure printed as nan fails} -body {
     ::didas::prove::values [string map {1.651299e+06 nan} $printed] fug_hz
@@ -362,10 +362,10 @@ test prove-6.4 {the spreads only at the Monte Carlo corners} -body {
 } -result {{ff_hot tt} 10 1}
 
 test prove-6.5 {a gm printed as nan fails the run} -body {
-    set name "@m.xcore.xvcm.xn3_2.msky130_fd_pr__nfet_g5v0d10v5\[gm\]"
+    set name "@m.xtop.xcore.xvcm.xn3_2.msky130_fd_pr__nfet_g5v0d10v5\[gm\]"
     lassign [standin [list $sizing $standin -n $xschem -j 2 -mc tt] [list $name nan]] status printed errors
     list $status $printed $errors
-} -match glob -result {1 {} {prove: '@m.xcore.xvcm.xn3_2.msky130_fd_pr__nfet_g5v0d10v5\[gm\]' is not a number: 'nan' in */tt/op/deck.sp}}
+} -match glob -result {1 {} {prove: '@m.xtop.xcore.xvcm.xn3_2.msky130_fd_pr__nfet_g5v0d10v5\[gm\]' is not a number: 'nan' in */tt/op/deck.sp}}
 
 test prove-6.6 {a loop figure missing from the output fails the run} -body {
     lassign [standin [list $sizing $standin -n $xschem -j 2 -mc tt] {fug_hz missing}] status printed errors
