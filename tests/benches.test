@@ -15,10 +15,11 @@ file delete -force $work
 file mkdir $work
 
 # ---------------------------------------------------------------- running
-# A bench deck with its stage includes replaced, run by ngspice in its own
-# folder.  Returns the printed figures of the wanted names.
+# A bench deck with its netlist include replaced and the map applied to its
+# text, run by ngspice in its own folder.  Returns the printed figures of the
+# wanted names.
 
-proc run_bench {bench tag includes names} {
+proc run_bench {bench tag includes names {map {}}} {
     global root work
     set folder [file join $work $bench $tag]
     file mkdir $folder
@@ -33,10 +34,10 @@ proc run_bench {bench tag includes names} {
             set replaced 1
             continue
         }
-        append text $line \n
+        append text [string map $map $line] \n
     }
     if {!$replaced} {
-        error "bench $bench includes no stage"
+        error "bench $bench includes no netlist"
     }
     set deck [file join $folder deck.sp]
     set channel [open $deck w]
@@ -65,7 +66,20 @@ proc db {value} {
 set vdd 3.3
 set stage(vref) {offset 0.5e-3  supply 1e-3 rout 20e3 sections {{1e4 333.333} {1e7 2000.0}} gain 1000.0}
 set stage(vcm)  {offset -0.25e-3 supply 2e-3 rout 40e3 sections {{1e4 2000.0} {1e7 333.333}} gain 3162.28}
-set cdec 100e-12
+
+# ---------------------------------------------------------------- top cell
+# The benches hold the top cell.  They run on the stand-in core inside the
+# top cell's netlist, which ngspice takes before the netlist's own core
+# since the first definition of a subcircuit wins.  Each output sees its MIM
+# array alone and each DAC load is a kit MIM that reads its value at tt, so
+# the hand figures take the array's capacitance at tt for the decoupling.
+
+set sizing   [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
+set array    [dict get $sizing decoupling vref_out]
+set cdec     [::didas::size::array_capacitance $array [dict get $::didas::size::rules mim_density] \
+                  [dict get $::didas::size::rules mim_edge]]
+set includes [join [list ".lib $models tt" ".include $standin" \
+                        ".include [file join $root build xschem dual_refbuf.spice]"] \n]
 
 proc value {name key} {
     dict get $::stage($name) $key
@@ -174,7 +188,28 @@ proc hand_settle {} {
     return $figures
 }
 
-set includes ".include $standin"
+# Evaluates a script with the hand figures at another decoupling.
+proc at_decoupling {capacitance script} {
+    set saved $::cdec
+    set ::cdec $capacitance
+    set status [catch {uplevel 1 $script} result]
+    set ::cdec $saved
+    return -code $status $result
+}
+
+test benches-0.1 {both outputs carry the same array of 101.81 pF at tt} -body {
+    list [expr {[dict get $sizing decoupling vcm] eq $array}] [format %.2f [expr {$cdec * 1e12}]]
+} -result {1 101.81}
+
+# At 200 kHz the array alone and the array with another 100 pF differ by
+# about 6 dB, and 100 pF against 101.81 pF by 0.16 dB, past the 0.05 dB
+# that the psrr bench is held to.
+test benches-0.2 {the hand figures tell the array from the ideal 100 pF} -body {
+    set on_array [hand_psrr vref 200e3]
+    set ideal    [at_decoupling 100e-12 { hand_psrr vref 200e3 }]
+    set both     [at_decoupling [expr {$cdec + 100e-12}] { hand_psrr vref 200e3 }]
+    list [expr {abs($on_array - $ideal) > 0.05}] [expr {abs($on_array - $both) > 5.0}]
+} -result {1 1}
 
 # ---------------------------------------------------------------- dc
 
@@ -192,7 +227,7 @@ test benches-1.1 {dc: offset, VCM error and supply current of the stand-ins} -bo
 # The larger bump comes first in the VREF stand-in and second in the VCM
 # one, so the peak is picked from either end of the sweep.
 
-test benches-2.1 {ota: loop gain of the stand-ins} -body {
+test benches-2.1 {ota: loop gain of the stand-ins in the top cell} -body {
     set figures [run_bench ota standin $includes {vref_gain_db vcm_gain_db vref_peak_db vcm_peak_db}]
     list [near [dict get $figures vref_gain_db] [db [value vref gain]] 0.01] \
          [near [dict get $figures vcm_gain_db] [db [value vcm gain]] 0.01]
@@ -208,11 +243,10 @@ test benches-2.2 {ota: peaking of the stand-ins within 0.1 dB of the hand figure
 
 # ---------------------------------------------------------------- psrr
 
-# The bench feeds one core from a pfet mirror of the kit, so the kit's
-# models come in beside the stand-ins, whose outputs do not depend on the
-# bias current.
+# The bench feeds one top cell from a pfet mirror of the kit; the outputs
+# of the stand-ins do not depend on the bias current.
 test benches-3.1 {psrr: supply share of the stand-ins at DC and 200 kHz, on either bias source} -body {
-    set figures [run_bench psrr standin [join [list ".lib $models tt" $includes] \n] \
+    set figures [run_bench psrr standin $includes \
                      {vref_dc_db vcm_dc_db vref_200k_db vcm_200k_db vref_200k_ideal_db vcm_200k_ideal_db}]
     list [near [dict get $figures vref_dc_db]         [hand_psrr vref 1.0]   0.05] \
          [near [dict get $figures vcm_dc_db]          [hand_psrr vcm 1.0]    0.05] \
@@ -224,7 +258,7 @@ test benches-3.1 {psrr: supply share of the stand-ins at DC and 200 kHz, on eith
 
 # ---------------------------------------------------------------- noise
 
-test benches-4.1 {noise: output resistor noise of the stand-ins within 3 %} -body {
+test benches-4.1 {noise: output resistor noise of the stand-ins on the MIM arrays within 3 %} -body {
     set figures [run_bench noise standin $includes {vref_uvrms vcm_uvrms}]
     set vref [hand_noise vref]
     set vcm  [hand_noise vcm]
@@ -234,7 +268,7 @@ test benches-4.1 {noise: output resistor noise of the stand-ins within 3 %} -bod
 
 # ---------------------------------------------------------------- settle
 
-test benches-5.1 {settle: every figure of the stand-ins within 1 % of the hand figure} -body {
+test benches-5.1 {settle: every figure of the stand-ins on the MIM arrays within 1 % of the hand figure} -body {
     set names {vref_residual_mv vref_level_mv vref_offset_mv vref_droop_mv
                vcm_residual_low_mv vcm_residual_high_mv vcm_residual_mv}
     set figures [run_bench settle standin $includes $names]
@@ -251,28 +285,30 @@ test benches-5.1 {settle: every figure of the stand-ins within 1 % of the hand f
 } -result {}
 
 # ---------------------------------------------------------------- droop after extraction
-# 5.12 pF at 0 V shares the charge of 100 pF plus the pin's own capacitance
-# at 1.0 V.  The pin's capacitance is Im(Y)/omega at VREF_OUT of the
-# extracted core at 100 MHz, with the loops running and no decoupling.
+# 5.12 pF at 0 V shares the charge of the output's whole capacitance at
+# 1.0 V: the MIM array, the wiring and the pin of the core.  That
+# capacitance is Im(Y)/omega at VREF_OUT of the extracted top cell at
+# 100 MHz, with the loops running.
 
 set extracted [file join $work extracted]
 set status [catch {
-    exec sh -c {cd "$1" && exec signoff extract signoff/dual_refbuf.toml dual_refbuf_core --to "$2"} \
+    exec sh -c {cd "$1" && exec signoff extract signoff/dual_refbuf.toml dual_refbuf --to "$2"} \
         sh $root $extracted
 } message]
 
-test benches-6.1 {signoff extract writes the extracted core} -body {
-    list $status [file exists [file join $extracted dual_refbuf_core.spice]]
+test benches-6.1 {signoff extract writes the extracted top cell} -body {
+    list $status [file exists [file join $extracted dual_refbuf.spice]]
 } -result {0 1}
 
-proc pin_capacitance {} {
+proc output_capacitance {} {
     global root work models extracted
     set folder [file join $work pin]
     file mkdir $folder
     set channel [open [file join $root tests cases pin_capacitance.sp] r]
     set text [read $channel]
     close $channel
-    set text [string map [list @MODELS@ $models @NETLIST@ [file join $extracted dual_refbuf_core.spice]] $text]
+    set text [string map [list @HEADER@ ".lib $models tt" @VDD@ 3.3 @IBIAS@ 1u \
+                              @NETLIST@ [file join $extracted dual_refbuf.spice]] $text]
     set deck [file join $folder deck.sp]
     set channel [open $deck w]
     puts -nonewline $channel $text
@@ -280,88 +316,21 @@ proc pin_capacitance {} {
     dict get [::didas::measure::parse [::didas::measure::ngspice $deck $folder] cpin_pf] cpin_pf
 }
 
+# The output reads the array's 101.81 pF at tt by the model, and on top
+# the extracted wiring of about 5.6 pF and the core's devices on the pin,
+# about 3.3 pF.  The extracted netlist is flat, so the bench's probes
+# inside the core take the flat names, as sign-off gives them.
 test benches-6.2 {settle: the extracted droop at tt agrees with charge sharing within 2 %} -body {
-    set cpin_pf [pin_capacitance]
+    set output_pf [output_capacitance]
     set includes [join [list ".lib $models tt" \
-                            ".include [file join $extracted dual_refbuf_core.spice]"] \n]
-    set droop [dict get [run_bench settle extracted $includes vref_droop_mv] vref_droop_mv]
-    set hand [expr {1000.0 * 5.12 / (100.0 + 5.12 + $cpin_pf)}]
-    puts "pin [format %.3f $cpin_pf] pF, droop [format %.3f $droop] mV, charge sharing [format %.3f $hand] mV"
-    list [expr {$cpin_pf > 0.1 && $cpin_pf < 20.0}] [near $droop $hand [expr {0.02 * $hand}]]
+                            ".include [file join $extracted dual_refbuf.spice]"] \n]
+    set droop [dict get [run_bench settle extracted $includes vref_droop_mv {.xcore. .xcore_}] vref_droop_mv]
+    set hand [expr {1000.0 * 5.12 / (5.12 + $output_pf)}]
+    set extra_pf [expr {$output_pf - 1e12 * $cdec}]
+    puts "output [format %.3f $output_pf] pF, [format %.3f $extra_pf] pF past the array,\
+          droop [format %.3f $droop] mV, charge sharing [format %.3f $hand] mV"
+    list [expr {$extra_pf > 1.0 && $extra_pf < 20.0}] [near $droop $hand [expr {0.02 * $hand}]]
 } -result {1 1}
-
-# ---------------------------------------------------------------- top cell
-# The benches of benches/top/ on the stand-in core inside the top cell's
-# netlist: each output sees its MIM array alone, and each DAC load is a kit
-# MIM that reads its value at tt, so the hand figures take the array's
-# capacitance at tt in place of the ideal 100 pF.
-
-set top_sizing   [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
-set top_array    [dict get $top_sizing decoupling vref_out]
-set top_cdec     [::didas::size::array_capacitance $top_array [dict get $::didas::size::rules mim_density] \
-                      [dict get $::didas::size::rules mim_edge]]
-set top_includes [join [list ".lib $models tt" ".include $standin" \
-                            ".include [file join $root build xschem dual_refbuf.spice]"] \n]
-
-# Evaluates a script with the hand figures at another decoupling.
-proc at_decoupling {capacitance script} {
-    set saved $::cdec
-    set ::cdec $capacitance
-    set status [catch {uplevel 1 $script} result]
-    set ::cdec $saved
-    return -code $status $result
-}
-
-test benches-7.1 {top cell: both outputs carry the same array of 101.81 pF at tt} -body {
-    list [expr {[dict get $top_sizing decoupling vcm] eq $top_array}] [format %.2f [expr {$top_cdec * 1e12}]]
-} -result {1 101.81}
-
-test benches-7.2 {top psrr: supply share of the stand-ins on the MIM arrays, on either bias source} -body {
-    set figures [run_bench top/psrr standin $top_includes \
-                     {vref_dc_db vcm_dc_db vref_200k_db vcm_200k_db vref_200k_ideal_db vcm_200k_ideal_db}]
-    at_decoupling $top_cdec {
-        list [near [dict get $figures vref_dc_db]         [hand_psrr vref 1.0]   0.05] \
-             [near [dict get $figures vcm_dc_db]          [hand_psrr vcm 1.0]    0.05] \
-             [near [dict get $figures vref_200k_db]       [hand_psrr vref 200e3] 0.05] \
-             [near [dict get $figures vcm_200k_db]        [hand_psrr vcm 200e3]  0.05] \
-             [near [dict get $figures vref_200k_ideal_db] [hand_psrr vref 200e3] 0.05] \
-             [near [dict get $figures vcm_200k_ideal_db]  [hand_psrr vcm 200e3]  0.05]
-    }
-} -result {1 1 1 1 1 1}
-
-# At 200 kHz the array alone and the array with another 100 pF differ by
-# about 6 dB, and 100 pF against 101.81 pF by 0.16 dB, past the 0.05 dB
-# that the bench is held to.
-test benches-7.3 {top psrr: the hand figures tell the array from the ideal 100 pF} -body {
-    set array [at_decoupling $top_cdec { hand_psrr vref 200e3 }]
-    set ideal [hand_psrr vref 200e3]
-    set both  [at_decoupling [expr {$top_cdec + 100e-12}] { hand_psrr vref 200e3 }]
-    list [expr {abs($array - $ideal) > 0.05}] [expr {abs($array - $both) > 5.0}]
-} -result {1 1}
-
-test benches-7.4 {top ota: loop gain and peaking of the stand-ins in the top cell} -body {
-    set figures [run_bench top/ota standin $top_includes {vref_gain_db vcm_gain_db vref_peak_db vcm_peak_db}]
-    list [near [dict get $figures vref_gain_db] [db [value vref gain]] 0.01] \
-         [near [dict get $figures vcm_gain_db] [db [value vcm gain]] 0.01] \
-         [near [dict get $figures vref_peak_db] [hand_peak vref] 0.1] \
-         [near [dict get $figures vcm_peak_db] [hand_peak vcm] 0.1]
-} -result {1 1 1 1}
-
-test benches-7.5 {top settle: every figure of the stand-ins on the MIM arrays within 1 % of the hand figure} -body {
-    set names {vref_residual_mv vref_level_mv vref_offset_mv vref_droop_mv
-               vcm_residual_low_mv vcm_residual_high_mv vcm_residual_mv}
-    set figures [run_bench top/settle standin $top_includes $names]
-    set hand [at_decoupling $top_cdec { hand_settle }]
-    set misses {}
-    foreach name $names {
-        set expected [dict get $hand $name]
-        set measured [dict get $figures $name]
-        if {![near $measured $expected [expr {0.01 * abs($expected) + 1e-4}]]} {
-            lappend misses "$name [format %.4f $measured] against [format %.4f $expected]"
-        }
-    }
-    set misses
-} -result {}
 
 # ---------------------------------------------------------------- IBIAS range
 # ::didas::bench::deck sets a bench's own .param lines.  The stand-in core
@@ -373,8 +342,8 @@ set standin_netlists [file join $work standin_netlists]
 file mkdir $standin_netlists
 foreach cell $::didas::bench::cells {
     set channel [open [file join $standin_netlists $cell.spice] w]
-    if {$cell eq "dual_refbuf_core"} {
-        puts $channel ".include $standin"
+    if {$cell eq "dual_refbuf"} {
+        puts $channel ".include $standin\n.include [file join $root build xschem dual_refbuf.spice]"
     } else {
         puts $channel "* $cell: the stand-in core holds every cell"
     }
@@ -419,9 +388,9 @@ test benches-8.4 {psrr: the mirror delivers its reference into IBIAS and follows
     list [expr {$low > 0.9 && $low < 1.2 * 0.9}] [near [expr {$high / $low}] [expr {1.1 / 0.9}] 0.02]
 } -result {1 1}
 
-test benches-8.5 {every sign-off and top bench takes IBIAS from .param ibias and types no current} -body {
+test benches-8.5 {every bench takes IBIAS from .param ibias and types no current} -body {
     set misses {}
-    foreach bench {dc ota settle psrr noise top/dc top/ota top/settle top/psrr} {
+    foreach bench {dc ota settle psrr noise} {
         set channel [open [file join $root benches $bench.sp] r]
         set text [read $channel]
         close $channel

@@ -1,16 +1,15 @@
-* pin_capacitance: small-signal capacitance at VREF_OUT of the core
+* pin_capacitance: small-signal capacitance at VREF_OUT of the top cell
 * =============================================================================
-* pin_capacitance.sp  Pin capacitance at VREF_OUT, template of tests/benches.test
+* pin_capacitance.sp  Capacitance at VREF_OUT, template of the droop tests
 * =============================================================================
 
-.lib @MODELS@ tt
+@HEADER@
 .include @NETLIST@
 
-VDD   VDD    0  3.3
+VDD   VDD    0  @VDD@
 VIN   IN     0  1.0
-IB    VDD    IBIAS  1u
-X1    VDD 0 IBIAS IN OUT VCM dual_refbuf_core
-CVCM  VCM    0  100p
+IB    VDD    IBIAS  @IBIAS@
+X1    VDD 0 IBIAS IN OUT VCM dual_refbuf
 IAC   0      OUT  DC 0 AC 1
 
 .control
