@@ -193,6 +193,30 @@ test noise-3.7 {a source that would take an instance's name fails} -body {
     ::noise::with_sources "XR1 A B VSS sky130_fd_pr__res_xhigh_po_0p69 l=10\nXnoise_XR1 A B VSS sky130_fd_pr__res_xhigh_po_0p69 l=10"
 } -returnCodes error -match glob -result {*would take the name*}
 
+# ---------------------------------------------------------------- the extracted top cell
+# The extracted netlist of the top cell is flat.  Each cell with bodies is
+# instantiated once in it, so it holds as many bodies as the schematic
+# netlist of the top cell, which carries the cells inside it.
+
+set extracted [file join $work extracted]
+set extract_status [catch {
+    exec sh -c {cd "$1" && exec signoff extract signoff/dual_refbuf.toml dual_refbuf --to "$2"} \
+        sh $root $extracted
+} extract_message]
+
+test noise-3.8 {one source per body in the extracted top cell, as many bodies as its schematic holds} -body {
+    if {$extract_status} {
+        error "signoff extract failed: $extract_message"
+    }
+    set schematic [slurp [file join $root xschem dual_refbuf.spice]]
+    set result [::noise::with_sources [slurp [file join $extracted dual_refbuf.spice]]]
+    set noisy [dict get $result text]
+    list [expr {[body_lines $schematic] > 0}] \
+         [expr {[dict get $result bodies] == [body_lines $schematic]}] \
+         [expr {[source_lines $noisy] == [dict get $result bodies]}] \
+         [strays $noisy]
+} -result {1 1 1 {}}
+
 # ---------------------------------------------------------------- the script
 
 # Runs the bench script as sign-off does.  Returns {status output}.
@@ -210,10 +234,16 @@ proc bench {tag netlist {header ""}} {
 }
 
 # The stand-in core of tests/benches.test with its VREF output resistor
-# made one 0p69 segment
+# made one 0p69 segment, inside the top cell of the built netlist with its
+# MIM arrays, since the bench holds the top cell
 set text [slurp [file join $cases standin_core.sp]]
 set replaced [regsub {\nROUT +P3 +OUT +20k\n} $text \
                   "\nXROUT P3 OUT VSS sky130_fd_pr__res_xhigh_po_0p69 l=143.75\n" text]
+set top [slurp [file join $root build xschem dual_refbuf.spice]]
+if {![regexp {(?:^|\n)(\.subckt dual_refbuf .*?\n\.ends dual_refbuf)(?:\n|$)} $top -> cell]} {
+    error "the built netlist holds no subcircuit dual_refbuf"
+}
+append text \n $cell \n
 set standin [file join $work standin.spice]
 spit $standin $text
 
@@ -238,16 +268,20 @@ test noise-4.4 {the script fails when the header sets no vdd, since the deck's o
 } -match glob -result {1 {*noise.tcl: ngspice failed: Undefined parameter \[vdd\]*}}
 
 # ---------------------------------------------------------------- the script on a stand-in core
-# Each output figure is the noise of its stage's output resistor on the
-# 100 pF decoupling, as in tests/benches.test.
+# Each output figure is the noise of its stage's output resistor on its MIM
+# array at tt, as in tests/benches.test.
+
+set sizing [::didas::sizing::read [file join $root build didas sizing dual_refbuf.tcl]]
+set cdec   [::didas::size::array_capacitance [dict get $sizing decoupling vref_out] \
+                [dict get $::didas::size::rules mim_density] [dict get $::didas::size::rules mim_edge]]
 
 proc hand_rc {resistance} {
-    set fc [expr {1.0 / (2 * acos(-1) * $resistance * 100e-12)}]
+    set fc [expr {1.0 / (2 * acos(-1) * $resistance * $::cdec)}]
     set power [expr {4 * $::boltzmann * $::kelvin * $resistance * $fc * (atan(200e3 / $fc) - atan(1.0 / $fc))}]
     return [expr {1e6 * sqrt($power)}]
 }
 
-test noise-5.1 {the script on the stand-in core: VREF_OUT from one segment and VCM from 40 kohm within 3 %} -body {
+test noise-5.1 {the script on the stand-in core in the top cell: VREF_OUT from one segment and VCM from 40 kohm within 3 %} -body {
     lassign [bench standin $standin] status output
     set figures [::didas::measure::parse $output {vref_uvrms vcm_uvrms}]
     list $replaced $status \
