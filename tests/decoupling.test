@@ -18,8 +18,7 @@ file delete -force $work
 # ---------------------------------------------------------------- the case
 # The harder case of the IBIAS range: 0.9 uA at ss_hot, where the kit's
 # capacitor corner is high, so the decoupling arrays of the extracted top
-# cell and the MIM of the DAC load both read high.  The sizing closed at
-# 1 uA alone read 0.555 mV here on ideal capacitors.
+# cell and the MIM of the DAC load both read high.
 
 set status [catch {
     exec sh -c {cd "$1" && exec signoff sim "$2" settle --corner "$3" --at ibias=0.9u -j 2 --out "$4"} \
