@@ -158,10 +158,11 @@ $(CASE_GDS): $(CASE) $(DIDAS) bin/didas layout/refbuf_stage.tcl $(COMMON)
 # ---------------------------------------------------------------- crossings
 # The ten crossings of the ranges in signoff/crossings.toml, every bench
 # without mismatch and the dc bench with its 40 samples; not run in CI.
+# The decap bench is left out, since its rows are judged at tt alone.
 CROSSINGS := ff_rchigh_cold_3v6,ff_rchigh_hot_3v6,ff_rchigh_cold_3v0,ff_rchigh_hot_3v0,ss_rclow_cold_3v0,ss_rclow_hot_3v0,ss_rclow_cold_3v6,ss_rclow_hot_3v6,ff_hot_3v0,ss_cold_3v6
 
 crossings: layouts
-	signoff sim signoff/crossings.toml dc ota psrr noise settle --corner $(CROSSINGS) --samples 0 \
+	signoff sim signoff/crossings.toml dc ota psrr noise settle startup --corner $(CROSSINGS) --samples 0 \
 	    -j $(JOBS) --out build/crossings/plain
 	signoff sim signoff/crossings.toml dc --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/samples
 

@@ -31,11 +31,15 @@ namespace eval ::didas::doctables {
         psrr.bias_ua             {uA  "IBIAS from the psrr bench's mirror"}
         noise.vref_uvrms         {uV  "VREF_OUT noise, 1 Hz to 200 kHz"}
         noise.vcm_uvrms          {uV  "VCM noise, 1 Hz to 200 kHz"}
+        startup.vref_startup_mv  {mV  "VREF_OUT 2 ms after power-up, against the level"}
+        startup.vcm_startup_mv   {mV  "VCM 2 ms after power-up, against the level"}
+        decap.vref_decoupling_pf {pF  "decoupling of VREF_OUT at 10 MHz"}
+        decap.vcm_decoupling_pf  {pF  "decoupling of VCM at 10 MHz"}
         $core.area_um2           {um2 "core cell without decoupling"}
     }
 
     # Decimals of a printed figure, by unit
-    variable decimals {mV 3 dB 2 uA 2 uV 2 um2 0}
+    variable decimals {mV 3 dB 2 uA 2 uV 2 pF 2 um2 0}
 
     # Columns of the snapshot, and the lines of its run header
     variable columns  {row group figure corner at statistic value unit min max stretch status worst}
