@@ -30,33 +30,40 @@ that a bias mirror of short channel passes into IBIAS off both outputs at
 (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69, res_xhigh_po_0p35 and
 cap_mim_m3_1).
 
-This release holds the core cell dual_refbuf_core, which contains the stages
-refbuf_stage_vref and refbuf_stage_vcm, the divider refbuf_divider and the
-bias branch refbuf_bias. Every device is sized by ``didas size`` from the
-CACE datasheet, the device tables and the matching coefficients (section
-10). The schematic views of the top cell dual_refbuf, the core with a
-cap_mim_m3_1 array from each output to VSS (section 10 gives its fingers and
-capacitance), are written by ``didas schematic``. Its layout is not
-built yet and stands in signoff/pending.
+This release holds the top cell dual_refbuf, which contains the core cell
+dual_refbuf_core and a cap_mim_m3_1 array from each output to VSS (section
+9). The core contains the stages refbuf_stage_vref and refbuf_stage_vcm,
+the divider refbuf_divider and the bias branch refbuf_bias. Every device is
+sized by ``didas size`` from the CACE datasheet, the device tables and the
+matching coefficients (section 11). The schematic views are written by
+``didas schematic`` and the layouts by the Magic generators of layout/.
+Both the top cell and the core are laid out and signed off (section 3).
 
 2 Pins
 ------
 
-The pins of the core are listed below.
+The pins of the top cell are listed below. Every pin is labelled at the
+left edge of the top cell, in the channel between the two arrays, and the
+table gives its layer and its lower and upper edge in y, in the cell's
+coordinates (the cell spans y = 0.9 um to 608.0 um), as read from the GDS
+that ``make layouts`` writes.
 
-========  ========  ===============================================
-Pin       Type      Description
-========  ========  ===============================================
-VDD       supply    3.0 V to 3.6 V
-VSS       ground    substrate tie
-IBIAS     input     bias current into the block, 0.9 uA to 1.1 uA
-VREF_IN   input     1.0 V reference from the bandgap
-VREF_OUT  output    buffered VREF_IN
-VCM       output    VREF_OUT/2
-========  ========  ===============================================
+========  ========  ========  ===================  ===============================================
+Pin       Type      Layer     y at the left edge   Description
+========  ========  ========  ===================  ===============================================
+VDD       supply    metal 2   301.43 to 303.43 um  3.0 V to 3.6 V
+VSS       ground    metal 3   304.03 to 308.63 um  substrate tie and bottom plates of both arrays
+IBIAS     input     metal 2   309.23 to 309.73 um  bias current into the block, 0.9 uA to 1.1 uA
+VREF_IN   input     metal 2   312.53 to 313.03 um  1.0 V reference from the bandgap
+VREF_OUT  output    metal 4   278.43 to 298.43 um  buffered VREF_IN
+VCM       output    metal 4   320.43 to 340.43 um  VREF_OUT/2
+========  ========  ========  ===================  ===============================================
 
-The nets V1_VREF, V1_VCM, MID and the gates of both stages (XVREF_G and
-XVCM_G) are labelled in the core for probing.
+The core keeps the same six ports on its own left side. The nets V1_VREF,
+V1_VCM, MID and the gates of both stages are labelled in metal 2 in the top
+cell for probing, as XCORE_V1_VREF, XCORE_V1_VCM, XCORE_MID, XCORE_XVREF_G
+and XCORE_XVCM_G. A bench whose top cell is XTOP reads them as
+v(xtop.xcore.v1_vref), v(xtop.xcore.mid) and v(xtop.xcore.xvref.g).
 
 Every branch of the block is mirrored from IBIAS, so its currents, and with
 them its settling, loop and supply current, scale with the bias input. The
@@ -68,32 +75,42 @@ maximum of 1.1 uA, and every binding row holds over that range (section 4).
 
 The figures of the results tables in section 4 come from the sign-off run
 that the sentence before each table names, a run of ``signoff run
-signoff/dual_refbuf.toml``. It simulates the benches of benches/ on the
-netlist that sign-off extracts from the layout of the core, at the nine
+signoff/dual_refbuf.toml``. Sign-off runs DRC, LVS and extraction on the top
+cell dual_refbuf and on the core dual_refbuf_core, which cover the stages,
+the divider and the bias branch inside them, and extracts with parasitic
+capacitance only (section 9). It simulates the benches of benches/ on the
+extracted netlist of the top cell, arrays and wiring included, at the nine
 corners of the specification (tt; ss, ff, sf and fs, each cold and hot, from
 3.0 V to 3.6 V and from -40 C to 125 C). The rows with 40 samples add
 mismatch at tt with fixed seeds. Every bench takes the bias current from
 ``.param ibias`` (1 uA), and the project's rows of the IBIAS range run the
 same benches at 0.9 uA and 1.1 uA with ``at = {ibias = ...}``.
 
-Until the top cell exists, the testbenches hold an ideal 100 pF on each
-output, and the settle bench switches its loads with ideal switches of
-100 ohm. Every bench starts Newton iteration from .nodeset values on the
-outputs, the divider mid-point and both V1 nodes (1.0 V and 0.5 V). Newton
-iteration from these values alone does not converge, so ngspice reaches the
-operating point by gmin stepping, and ngspice's node damping keeps each step
-of that search within 10 V (section 9). If the
+Each output is decoupled by its MIM array alone, and no ideal capacitor
+stands on an output. The DAC loads of the settle bench are kit MIM
+capacitors whose side gives the load at tt, so that they move with the
+capacitor corner as the arrays do. The DAC's switches (ideal switches of
+100 ohm) and the VREF_IN source stay ideal. IBIAS comes from an ideal
+source, except in the psrr bench, which feeds it from a pfet_g5v0d10v5
+mirror on VDD (section 5).
+
+Every bench except the start-up bench starts Newton iteration from .nodeset
+values on the outputs, the divider mid-point and both V1 nodes (1.0 V and
+0.5 V). Newton iteration from these values alone does not converge, so
+ngspice reaches the operating point by gmin stepping, and ngspice's node
+damping keeps each step of that search within 10 V (section 10). If the
 operating point then leaves an output more than 50 mV from its level, the
 control block runs a pseudo-transient of 1 ms from zero (ngspice's optran),
 the state that a power-up reaches, and sign-off notes that fallback. One of
 the 40 mismatch samples of the sign-off run of the working checkout before
 the fallback existed (sample 7) ended on a state with VREF_OUT 0.5 V high
-and VCM near 0 V, which is why the fallback is there. The .nodeset start
-replaced the pseudo-transient of every run because it takes about a third
-of the time. On the first-cut schematic core at tt and ff_hot both gave the
-ota, psrr and noise figures within 0.1 dB, 0.05 dB and 0.01 %, the settle
-figures within 0.001 mV, and the dc offsets within 0.015 mV at all nine
-corners.
+and VCM near 0 V, which is why the fallback is there. The start-up bench
+has no fallback, because it judges that state (section 10). The .nodeset
+start replaced the pseudo-transient of every run because it takes about a
+third of the time. On the first-cut schematic core at tt and ff_hot both
+gave the ota, psrr and noise figures within 0.1 dB, 0.05 dB and 0.01 %, the
+settle figures within 0.001 mV, and the dc offsets within 0.015 mV at all
+nine corners.
 
 4 Specification and results
 ---------------------------
