@@ -374,18 +374,125 @@ stage's pair_in at half the width of its partner
 (tests/faults/half_width_input.patch on didas/size.tcl), about
 n UT ln 2 = 25 mV of offset, and must fail vref_offset.
 
-9 Start-up
+9 Top cell
 ----------
 
-ngspice's source stepping ends on an operating point with a stage off, so
-tests/startup.test powers the schematic core up from zero at all nine
-corners: VDD and VREF_IN ramp in 20 us with every node at 0 V and the bias
-current on. In its run in the working checkout of this release, VREF_OUT
-stood within 0.05 mV of VREF_IN after 0.5 ms at every corner. VCM settles
-with the bypass time constant of the divider, about 70 us, and stood 2.1 mV
-low after 0.5 ms at ss_cold and ss_hot, where the resistance is highest, and
-within 0.15 mV of VREF_OUT/2 after 1 ms at every corner. No corner ended on a
-second state.
+layout/dual_refbuf.tcl draws the top cell dual_refbuf, 730.92 um x
+607.04 um. The core stands on the right with its ports on its left side. On
+the left, the VREF_OUT array stands below a channel that carries the lines
+to the pins, and the VCM array above it. Each array holds 56 cap_mim_m3_1
+fingers of 30 um x 30 um in 7 columns of 8 rows. In each column the top
+plates are joined in metal 4 into one strip, which runs on to a metal-4
+strap of 20 um width along the channel side of the array. The strap runs to
+the output's pin at the left edge, 249.3 um long (12.5 squares) for
+VREF_OUT and 261.3 um long (13.1 squares) for VCM. The bottom plates lie in
+one metal-3 sheet of VSS under both arrays and the channel, which is joined
+to the core's VSS port. VDD, IBIAS and VREF_IN drop to metal 2 beside the
+core and run under the sheet to their pins. The sign-off run of the working
+checkout at commit 564a4c4 gives the top cell an area of 443,698 um2
+against 283,123 um2 of the core, so the arrays and the channel add 57 %.
+
+The decap bench (section 5) gives the capacitance that the top cell adds to
+each output over its core. The table below lists it at each capacitor
+corner from a run of ``signoff sim signoff/dual_refbuf.toml decap`` at the
+nine corners in the working checkout, beside the arrays alone as the kit's
+model reads them (the table of capacitors in section 11). The capacitor
+corner is high at ss, low at ff and nominal at tt, sf and fs, and every
+corner of one capacitor corner gave the same figure to 1 fF. The sign-off
+run gave the same figures at tt.
+
+=================  ===============  ==========  ==========  ======================
+Capacitor corner   Corners          VREF_OUT    VCM         Arrays by the model
+=================  ===============  ==========  ==========  ======================
+nominal            tt, sf, fs       107.095 pF  107.089 pF  101.8 pF
+high               ss               119.520 pF  119.513 pF  114.2 pF
+low                ff               95.326 pF   95.319 pF   90.0 pF
+=================  ===============  ==========  ==========  ======================
+
+The bench reads about 5.3 pF above the arrays at each capacitor corner,
+which is the wiring and does not move with the corner. By hand at tt
+(didas/decoupling.tcl on the GDS that ``make layouts`` writes), the 56
+fingers give 56 x 2 fF/um2 x (30.15 um)^2 = 101.811 pF by the kit's model.
+The metal 4 of VREF_OUT lies over the VSS sheet on 58,243 um2 and along
+4,093 um of edge, which at Magic's densities of metal 4 over metal 3
+(84.03 aF/um2 and 70.52 aF/um) adds 4.894 pF and 0.289 pF. The sum,
+106.993 pF, lies 0.1 % under the bench. The same sum for VCM gives
+106.989 pF against 107.089 pF. Magic counts metal 4 over metal 3 also where
+the MIM plate lies between them, so about 4.1 pF of each output's 5.3 pF of
+wiring lies over the plates. tests/decap.test runs the bench at tt and holds
+it within 3 % of the hand figure, and fails on half and on double the
+bench's figure. The rows vref_decoupling and vcm_decoupling hold at least
+100 pF at tt, and the settle rows judge the arrays at every other corner.
+
+The resistance of each strap is bounded by hand from the kit's metal-4 sheet
+resistance of 0.046 ohm/sq at the nominal corner and 0.053 ohm/sq at the
+high one, with tc1 = 3.424e-3 /K and tc2 = -7.739e-7 /K2 from 30 C. It is
+0.57 ohm (VREF_OUT) and 0.60 ohm (VCM) at the nominal corner, and 0.87 ohm
+and 0.91 ohm at the high corner and 125 C. With a whole column strip in
+series the path stays under 1.6 ohm. 2 us after an event the array draws
+about 60 nA (fourth design review, finding 2), so the strap adds at most
+about 0.1 uV to the residual against the 0.49 mV of the row.
+
+Sign-off therefore extracts the wiring as capacitance alone (parasitics
+"c"). Resistance extraction of the core gives about 67,000 resistors and a
+settle run of more than 20 minutes (fourth design review, finding 2), which
+CI cannot afford, and by the bound above it would not move the residual at
+2 us. The IR drop of the wiring does move the offsets (fourth design
+review, finding 3), so the dc rows on a resistance extraction, with an IR
+term in the offset budget, are left for an issue of their own.
+
+10 Start-up
+-----------
+
+The start-up bench (benches/startup.sp) powers the extracted top cell up
+from zero. VDD ramps from 0 V to the corner's supply in 20 us with every
+node at 0 V, the bias current on and VREF_IN at 1.0 V from the start. The
+level of each output is taken from an operating point of the same deck at
+the full supply, started from .nodeset values at the intended state, with
+no power-up fallback. An operating point with an output more than 50 mV
+from 1.0 V or 0.5 V prints no figure, so that sign-off fails the run. The
+bench prints the distance of each output from its level 2 ms after the
+ramp, and the start-up time, which is the last entry into 0.49 mV of the
+level, counted from the start of the ramp.
+
+The rows vref_startup and vcm_startup hold that distance to at most
+0.49 mV at the nine corners, and vref_startup_ibias and vcm_startup_ibias at
+0.9 uA and 1.1 uA (section 4). A level taken from the end of the same
+transient would read about zero on a latched state, because such a state
+stands still. tests/startup.test therefore runs the bench on a stand-in top
+cell that latches with VREF_OUT 0.5 V high and VCM near 0 V. The bench must
+print 499.955 mV and 479.956 mV, the hand figures of that state, and fail
+both rows (startup-1.1), while the last 1 ms of the same transient moves by
+less than 1 uV (startup-1.2). A stand-in whose operating point is not at
+the intended state must print no figure (startup-1.3 and startup-3.1).
+
+The start-up times are listed below from the run logs of the sign-off run
+of the working checkout at commit 564a4c4, at 1.0 uA and at 0.9 uA, which
+gave the slowest start-up of the IBIAS range at every corner. They are
+printed by the bench and judged by no row.
+
+=========  ================  ================  ================  ================
+Corner     VREF_OUT, 1.0 uA  VREF_OUT, 0.9 uA  VCM, 1.0 uA       VCM, 0.9 uA
+=========  ================  ================  ================  ================
+tt         34.5 us           36.5 us           503.9 us          505.8 us
+ss_cold    40.0 us           42.2 us           634.2 us          636.6 us
+ss_hot     37.1 us           39.8 us           672.4 us          674.3 us
+ff_cold    31.4 us           33.1 us           359.4 us          361.5 us
+ff_hot     30.5 us           32.5 us           392.4 us          393.9 us
+sf_cold    34.8 us           36.6 us           466.0 us          468.5 us
+sf_hot     34.5 us           36.8 us           515.1 us          516.9 us
+fs_cold    36.3 us           38.2 us           501.3 us          503.3 us
+fs_hot     33.0 us           35.4 us           527.3 us          528.9 us
+=========  ================  ================  ================  ================
+
+VCM follows the divider's mid-point MID, whose time constant is the two
+halves in parallel, a quarter of 27.21 Mohm as ngspice has it (section 8),
+with the bypass of 10.9 pF at tt. By hand this gives tau = 6.80 Mohm x
+10.9 pF = 74.2 us. MID follows a ramp of 0.5 V in 20 us, so it stands
+0.5 V x tau / 20 us x (1 - exp(-20 us / tau)) = 0.438 V short at the end of
+the ramp and enters 0.49 mV at 20 us + tau ln(0.438 V / 0.49 mV) = 524 us,
+against 503.9 us at tt. The resistance of the divider is highest at ss,
+where VCM takes longest.
 
 Every bench must also find its operating point without an ngspice error at
 the crossings of the ranges, which the nine corners of sign-off leave out.
@@ -410,17 +517,22 @@ The dc bench did so on all 40 samples at the crossing and on 38 of the 40
 samples at tt, where two samples moved by 1e-8 mV. Sample 25 now converges
 in dynamic gmin stepping and prints 0.16804 mV for VREF_OUT - VREF_IN and
 -0.822041 mV for VCM - VREF_OUT/2, the figures that ngspice had reached
-after the error by true gmin stepping. On the core of this release, closed
-again on the top cell, sample 25 converges without damping, and samples 3,
-4 and 23 of the first 40 end in the same error without it.
-tests/crossing.test runs the dc bench at this crossing on the first 3
-samples, which hold sample 3, and fails if a run is voided or a row is
-missed. It also runs the deck of sample 3 without node damping, which must
-still end in the error.
+after the error by true gmin stepping. On the core closed again on the
+top cell's schematic, before the IBIAS range, sample 25 converges without
+damping, and samples 3, 4 and 23 of the first 40 end in the same error
+without it. tests/crossing.test runs the dc bench at this crossing on the
+first 3 samples, which hold sample 3, and fails if a run is voided or a row
+is missed. It also runs the deck of sample 3 without node damping, which
+must still end in the error. On the sizing of this release sample 3
+converges without damping (crossing-1.3), and on the top cell the 3 sigma
+of vcm_error over the first 3 samples reads past 3 mV while 40 samples meet
+the row (crossing-1.1). Both stand in tests/misses.txt.
 
 The crossings are listed below with the dc figures without mismatch and the
 sample standard deviation of the 40 mismatch samples. They come from ``make
-crossings JOBS=4`` in the working checkout of this release, which runs
+crossings JOBS=4`` in the working checkout of the release before the IBIAS
+range, on the extracted core with ideal 100 pF on each output, and were not
+run again on this sizing or on the top cell. That target then ran
 ``signoff sim signoff/crossings.toml dc ota psrr noise settle --corner NAMES
 --samples 0`` (the five benches without mismatch) and ``signoff sim
 signoff/crossings.toml dc --corner NAMES`` (the dc bench on its 40 samples),
@@ -451,15 +563,16 @@ The widest 3 sigma bounds were 2.44 mV for VREF_OUT (ss_rclow_cold_3v0) and
 0.107 mV and its level against idle 0.105 mV, both at ss_rclow_cold_3v6, and
 the PSRR at 200 kHz was at most -49.04 dB (VREF_OUT) and -45.28 dB (VCM). The
 stretch row of VCM settling stayed unmet, as at the nine corners, with
-3.52 mV at ss_rclow_hot_3v0. The power-up deck of tests/startup.test was run
-at the ten crossings on the sizing before the closure on the top cell, with
-their conditions filled in by a script of that working checkout that is not
-committed. After 1 ms VREF_OUT stood within 0.2 mV of VREF_IN and VCM within
-0.1 mV of VREF_OUT/2 at every crossing, without an ngspice error. It was not
-run again on the re-sized core.
+3.52 mV at ss_rclow_hot_3v0. A power-up deck on the schematic core, which
+tests/startup.test then held, was run at the ten crossings on the sizing
+before the closure on the top cell, with their conditions filled in by a
+script of that working checkout that is not committed. After 1 ms VREF_OUT
+stood within 0.2 mV of VREF_IN and VCM within 0.1 mV of VREF_OUT/2 at every
+crossing, without an ngspice error. The start-up bench of the top cell has
+not been run at the crossings.
 
 
-10 Sizing
+11 Sizing
 ---------
 
 ``tclsh bin/didas size cace/dual_refbuf.yaml`` sizes both stages, the
@@ -621,7 +734,7 @@ currents, which the slow loops pass to the outputs at 200 kHz: the VCM
 schematic read -39.0 dB at ff_hot, and quieting the core bias alone brought
 it to -52.8 dB.
 
-11 Proof
+12 Proof
 --------
 
 ``make prove`` runs ``didas prove``, which compares the predictions that
