@@ -135,7 +135,11 @@ each binding row at the ends of the IBIAS range: the settling and the level
 against idle at 0.9 uA, the supply current at 1.1 uA, and the offsets (with
 and without mismatch), the OTA gains, the peaking and the PSRR at both. The
 row psrr_bias_current holds the current that the psrr bench's mirror
-delivers from its 1 uA reference inside the range.
+delivers from its 1 uA reference inside the range. The rows vref_startup and
+vcm_startup, with their _ibias rows at both ends of the range, hold each
+output 2 ms after a power-up from zero (section 10), and vref_decoupling and
+vcm_decoupling hold the capacitance that the top cell adds to each output at
+tt (section 9).
 
 .. include:: tables/results_own.rst
 
@@ -150,21 +154,25 @@ rows above give the same figures at 1 uA.
 The VCM stage, sized for its offset and PSRR rows with a sink current in N4
 of a few IBIAS units and a loop that crosses at about 90 to 150 kHz,
 recovers a load at 1.0 V too slowly. The matched devices and the MIM fingers
-at G make the core larger than the area row.
+at G make the core larger than the area row, which judges the core alone.
+The top cell with its arrays covers 443,698 um2 (section 9).
 
 The psrr bench feeds IBIAS from a pfet_g5v0d10v5 mirror on VDD for the
 binding rows. The project's configuration adds two stretch rows with an
 ideal IBIAS source in its place, vref_psrr_200k_ideal and
-vcm_psrr_200k_ideal, which the table of stretch rows lists. Every bench of
-the sign-off still holds the ideal 100 pF on each output. tests/decoupling.test
-runs the settle bench on the extracted core at ss_hot with the decoupling at
-the cap-high value of the arrays. With 112.2 pF it gives a residual of
-0.099 mV at 1 uA and 0.229 mV at 0.9 uA. With 114.2 pF and the DAC load
-scaled as MIM to 5.75 pF at 0.9 uA, the harder end of the IBIAS range, it
-gives 0.302 mV (residual) and 0.307 mV (level against idle), where the
-sizing of the release before the IBIAS range read 0.555 mV and 0.561 mV
-(runs of tests/decoupling.test and of the same ``signoff sim`` call on that
-sizing in the working checkout).
+vcm_psrr_200k_ideal, which the table of stretch rows lists.
+
+The settle rows run the extracted top cell at every corner, so the arrays
+and the DAC loads read high at ss and low at ff. The hardest case is ss_hot
+at 0.9 uA, where the sign-off run gave a residual of 0.423 mV and a level
+against idle of 0.430 mV (vref_settle_ibias and vref_level_ibias). On the
+same sizing, the extracted core with an ideal 114.2 pF and a MIM load of
+5.75 pF had read 0.302 mV and 0.307 mV there (a run of the earlier
+tests/decoupling.test in the working checkout, before the top cell was laid
+out). Beside its array each output of the top cell carries about 5.3 pF of
+wiring (section 9). tests/decoupling.test now runs that case on the
+extracted top cell and checks the droop against charge sharing with the
+extracted output.
 
 5 Benches
 ---------
@@ -179,29 +187,33 @@ dc        operating point, offsets of both outputs and the current from VDD
 ota       OTA gain at 1 Hz inside each loop, and the peaking of V1 over the input;
           the VCM loop is driven by a small-signal current into MID, with VREF_IN
           still, because the bypass filters what VREF_IN would give MID
-settle    eight DAC events every 5 us on two cores: core A takes the full load at
-          0 V on VREF_OUT and a load at 0 V on VCM, core B a load that changes in
-          size on VREF_OUT and a load at 1.0 V on VCM; benches/settle.tcl prints
+settle    eight DAC events every 5 us on two top cells: cell A takes the full load
+          at 0 V on VREF_OUT and a load at 0 V on VCM, cell B a load that changes
+          in size on VREF_OUT and a load at 1.0 V on VCM; benches/settle.tcl prints
           the residuals, the level against idle, the loaded offset and the droop
 psrr      VDD ripple at DC (1 Hz) and 200 kHz with VREF_IN still; the bias current
           comes from a pfet_g5v0d10v5 mirror on VDD (W = 16 um, L = 3 um) fed
-          from ibias, whose delivered current it prints, and a second core on an
-          ideal source of ibias gives the 200 kHz figures without that path
+          from ibias, whose delivered current it prints, and a second top cell on
+          an ideal source of ibias gives the 200 kHz figures without that path
 noise     output noise from 1 Hz to 200 kHz; benches/noise.tcl runs the deck on
           the extracted netlist with a 4kT/R noise source across every
           res_xhigh_po body (benches/res_xhigh_po_noise.spice), because the kit
           writes the body as a voltage-dependent resistance that ngspice gives
           no thermal noise
+decap     the top cell and its core side by side under the same bias with an AC
+          current into the same output of both, and Im(Y_top - Y_core)/(2 pi f)
+          at 10 MHz as the capacitance that the top cell adds (section 9)
+startup   power-up from zero with VDD ramped to the corner's supply in 20 us,
+          each output 2 ms after the ramp against an operating point of the same
+          deck at the intended state, and the start-up time (section 10)
 ========  ==========================================================================
 
-The settle bench takes its decoupling from ``.param cdec`` (100 pF) and the
-DAC load of a full event from ``.param cload`` (5.12 pF), so that
-``signoff sim ... --at cdec=112.2p`` runs it at the capacitance of the arrays
-at the cap-high corner (tests/decoupling.test). The folder benches/top/
-holds the dc, settle, ota and psrr benches on the schematic of the top cell
-for the sizing closure. Each output is decoupled
-by its MIM array alone, and each DAC load is one kit MIM that reads its
-value at tt, so that both move with the capacitor corner.
+The settle bench takes the DAC load of a full event from ``.param cload``
+(5.12 pF). Each DAC load is one kit MIM whose side gives its value at tt (a
+side of 50.45 um for 5.12 pF, past the 30 um of a drawn finger), so that it
+moves with the capacitor corner as the arrays do. The closure of ``didas
+size`` runs the dc, settle, ota and psrr benches of benches/ on the
+schematic of the top cell (section 11).
 
 The residual of an output is the largest distance from its final value, from
 2 us after an event up to the next event, where the final value is the last
@@ -625,7 +637,7 @@ compares each of those views with its committed copy
   at ff_hot. A datasheet with 20 uA of supply ends with a message naming
   supply_current and writes no sizing file.
 - The closure (``make closure``) simulates the schematic of the top cell
-  with the benches of benches/top/ at the nine corners, so that the
+  with the benches of benches/ at the nine corners, so that the
   decoupling arrays and the DAC load move with the capacitor corner, and
   the psrr bench's IBIAS comes from a pfet_g5v0d10v5 mirror on VDD. The
   ota bench's peaking above 1.25 dB at either end of the IBIAS range grows
