@@ -6,19 +6,24 @@ Design review table of the dual reference buffer
 
 This table follows every finding of the design review of the architecture,
 every case of its second review, every finding of its third review, every
-item of the reliability probe of the landed release, and the findings of
-the fourth review and of the review of the signed-off core that the
-previous release repaired (section 6), and the items of the review of the
-re-sized core that this release repairs (section 7). Each entry gives the failing case, its
-severity, the fix and the test or run that covers it. Where the covering part
-is not built yet, the entry names that part, and the part stands in
-signoff/pending until it exists. A figure quoted below names the run that made
-it. The CI run is ``bash .ci/run`` on a clean clone of this release, whose
-sign-off step is ``signoff run signoff/dual_refbuf.toml`` on the extracted
-core netlist at the nine corners, with 40 mismatch samples at tt for the
-offset rows. The figures of sections 2 to 5 come from the CI runs of the
-releases that built those fixes, before the sizing was closed again on the
-top cell; section 6 gives the figures of this release.
+item of the reliability probe of the landed release, the findings of the
+fourth review and of the review of the signed-off core that were repaired on
+the top cell's schematic (section 6), the items of the review of the
+re-sized core that the release before the top cell's layout repaired
+(section 7), and the two findings of the fourth review that this release
+repairs with the top cell (section 8). Each entry gives the failing case,
+its severity, the fix and the test or run that covers it. Where the
+covering part is not built yet, the entry names that part, and the part
+stands in signoff/pending until it exists. A figure quoted below names the
+run that made it. The CI run of sections 2 to 7 is ``bash .ci/run`` on a
+clean clone of the release that built the fix, whose sign-off step was
+``signoff run signoff/dual_refbuf.toml`` on the extracted core netlist with
+an ideal 100 pF on each output, at the nine corners, with 40 mismatch
+samples at tt for the offset rows. The figures of sections 2 to 5 come from
+the CI runs of the releases that built those fixes, before the sizing was
+closed again on the top cell, and sections 6 and 7 give the figures of the
+releases that repaired them. Section 8 gives the figures of the sign-off
+run of this release on the extracted top cell.
 
 The severities are used as follows.
 
@@ -522,7 +527,7 @@ whole step has passed its own checks (tests/output.test).
      - Every bench sets ngspice's node damping, so that no step of the
        operating-point search throws a divider segment out of range. The
        figures at the nine corners did not change. The crossings are
-       corners of signoff/crossings.toml and are listed in section 9 of
+       corners of signoff/crossings.toml and are listed in section 10 of
        the datasheet.
      - tests/crossing.test crossing-1.1 to crossing-1.3, which also runs
        the deck of sample 25 without damping and expects the error.
@@ -534,15 +539,18 @@ whole step has passed its own checks (tests/output.test).
 After the core was signed off, one review read the plan for the top cell
 (fourth review) and another worked cases on the extracted core of the CI
 run at 20 to 22 points of the ranges (review of the signed-off core). The
-findings that this release repairs are listed below. Both reviews name the
+findings that were repaired on the top cell's schematic, before its layout,
+are listed below. Both reviews name the
 same settling case, so it is one entry. Entries are numbered 4.N for the
 fourth review, C.N for the review of the signed-off core and B.1 for the
 model bin edges, which were found while checking C.2. The sizing was closed
 again on the schematic of the top cell, and every figure of the core in
 this section comes from that sizing. Findings 2 to 5 of the fourth review
 and finding 3 of the review of the signed-off core belong to the top cell's
-layout, the start-up bench and the hand-over views, which are not built
-yet and stand in signoff/pending.
+layout, the start-up bench and the hand-over views, which were not built
+then. Findings 2 and 4 are repaired with the top cell's layout and the
+start-up bench (section 8). Findings 3 and 5 of the fourth review and
+finding 3 of the review of the signed-off core remain open.
 
 .. list-table::
    :header-rows: 1
@@ -569,9 +577,10 @@ yet and stand in signoff/pending.
        30 um fingers that read at least 100 pF at tt with the model's
        area rule (56 fingers, 101.8 pF at tt, 114.2 pF at cap-high and
        90.0 pF at cap-low), and ``didas schematic`` writes the
-       top cell dual_refbuf. The closure runs the benches of
-       benches/top/ on that schematic, where the arrays and each DAC load
-       are kit MIM and move with the capacitor corner. It judges every
+       top cell dual_refbuf. The closure runs its benches on that
+       schematic, where the arrays and each DAC load are kit MIM and move
+       with the capacitor corner (then copies in benches/top/, since
+       replaced by the sign-off benches of benches/ themselves). It judges every
        design at every corner, because the worst corner moves with the
        sink current (sf_hot and fs_hot ring at many units, ss_hot recovers
        too slowly at few), and closes at the least passing count whose
@@ -583,13 +592,13 @@ yet and stand in signoff/pending.
      - The closure record didas/sizing/closure.tcl (90 ngspice runs in
        387 s with 5 workers on a shared 8-core machine, and its log of
        every design tried).
-       tests/decoupling.test decoupling-1.1 to decoupling-1.3 runs the
-       settle bench of the sign-off on the extracted core at ss_hot with
-       112.2 pF on each output: 0.269 mV residual and 0.268 mV level
-       against idle, and a droop of 42.1 mV against 43.6 mV by charge
-       sharing (run of ``make test`` in the working checkout). With 100
-       pF the CI run gives 0.113 mV at ff_cold as the worst residual and
-       0.111 mV as the worst level. tests/size.test size-13.1 to
+       tests/decoupling.test decoupling-1.1 to decoupling-1.3 of that
+       release ran the settle bench of the sign-off on the extracted core
+       at ss_hot with an ideal 112.2 pF on each output: 0.269 mV residual
+       and 0.268 mV level against idle, and a droop of 42.1 mV against
+       43.6 mV by charge sharing (run of ``make test`` in the working
+       checkout). With 100 pF the CI run gave 0.113 mV at ff_cold as the
+       worst residual and 0.111 mV as the worst level. tests/size.test size-13.1 to
        size-13.7 (the array count, 55 fingers refused) and size-15.1 to
        size-15.7 (the search, with a failing count above the least
        passing one).
@@ -599,10 +608,11 @@ yet and stand in signoff/pending.
        source that a constant-gm bias could give, vcm_psrr_200k read
        -38.6 dB at ff_hot against -40 dB.
      - medium
-     - Both psrr benches (benches/psrr.sp of the sign-off and
-       benches/top/psrr.sp of the closure) feed IBIAS from a
-       pfet_g5v0d10v5 mirror of W = 16 um and L = 1.5 um on VDD, off the
-       model's bin edge at 2 um. A second cell on an ideal 1 uA source
+     - Both psrr benches of that release (benches/psrr.sp of the sign-off
+       and benches/top/psrr.sp of the closure, since merged into one) fed
+       IBIAS from a pfet_g5v0d10v5 mirror of W = 16 um and L = 1.5 um on
+       VDD, off the model's bin edge at 2 um (L = 3 um since item 6 of
+       section 7). A second cell on an ideal 1 uA source
        gives the stretch rows vref_psrr_200k_ideal and
        vcm_psrr_200k_ideal. The closure holds 6 dB of margin with the
        mirror. Without the filters the mirror took the closure past that
@@ -662,11 +672,14 @@ A review of the core closed on the top cell's schematic worked cases by
 .op, transient and noise runs on that schematic and by Monte Carlo on the
 extracted core, and a reliability probe tried bad input to every reader.
 Its items are listed below by the number that the repair gives them. Each
-covering test or run failed on the previous release and passes on this
-one, except where the entry says otherwise. Findings 3 (the slow recovery of
-VCM after a bias or supply step and at power-up) and the start-up time
-belong to the start-up bench of the top cell, which stands in
-signoff/pending (didas:bench:startup).
+covering test or run failed on the release before the repair and passed on
+it, except where the entry says otherwise. The figures were made before the
+top cell was laid out, on the extracted core with ideal decoupling or on
+the top cell's schematic. Finding 3 (the slow recovery of VCM after a bias
+or supply step and at power-up) was left to the start-up bench of the top
+cell. That bench now gives the start-up time after a power-up at every
+corner (section 8), and the recovery after a bias or supply step has no
+bench yet.
 
 .. list-table::
    :header-rows: 1
@@ -767,7 +780,8 @@ signoff/pending (didas:bench:startup).
        settle bench takes its DAC load from ``.param cload``.
      - The sign-off rows of the IBIAS range (section 4 of the datasheet,
        from the run that its snapshot names) and psrr_bias_current.
-       tests/decoupling.test decoupling-2.1 to decoupling-2.3: 0.302 mV
+       tests/decoupling.test decoupling-2.1 to decoupling-2.3 of that
+       release: 0.302 mV
        residual and 0.307 mV level at ss_hot, 0.9 uA, 114.2 pF and
        5.75 pF on the extracted core, where the same ``signoff sim`` call
        on the previous release's sizing read 0.555 mV and 0.561 mV (run
