@@ -866,3 +866,86 @@ centroid (tests/core_layout.test core-layout-4.3). The case of
 tests/crossing.test also moved: sample 3 at ff_rchigh_cold_3v6 converges
 without node damping on this sizing, so crossing-1.3 stands in
 tests/misses.txt.
+
+8 Top cell
+----------
+
+This release lays out the top cell dual_refbuf with its two decoupling
+arrays (datasheet section 9), moves every sign-off bench onto its extracted
+netlist and adds the start-up bench (datasheet section 10). It repairs
+findings 2 and 4 of the fourth review, which are listed below. The sign-off
+run named below is the sign-off run of the working checkout at commit
+564a4c4 (``signoff run signoff/dual_refbuf.toml -j 6 -v``, verdict PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 4.2
+     - Resistance extraction cannot fit CI and gains nothing at 2 us.
+       "rc" on the core gives about 67,000 resistors, a dc operating
+       point of 124 s instead of 4 s and a settle run of more than
+       20 minutes, about 5 hours of CI on 2 cores. The DAC charge shares
+       through about (100 ohm + R_strap) x 4.9 pF, and 2 us after the
+       event the array draws about 60 nA, so 10 ohm of strap adds 0.6 uV.
+     - high
+     - Sign-off extracts the core and the top cell with parasitics "c" and
+       runs every bench on the extracted top cell, arrays and wiring
+       included. Each strap is 20 um of metal 4, 12.5 squares long for
+       VREF_OUT and 13.1 squares for VCM. The datasheet bounds its
+       resistance by hand from the kit's sheet resistance and temperature
+       terms, 0.57 ohm and 0.60 ohm at the nominal corner and 0.87 ohm
+       and 0.91 ohm at the high corner and 125 C, under 1.6 ohm with a
+       whole column strip in series, which adds at most about 0.1 uV to
+       the residual at 2 us. The dc rows on a resistance extraction, with
+       the IR term of finding 3, stay open for an issue of their own.
+     - The sign-off run: DRC and LVS of both cells (515 devices of the
+       top cell and 403 of the core match), extraction with capacitance
+       only (23,126 fF of wiring in the top cell, 12,378 fF in the core),
+       and every bench on the extracted top cell, with the settle rows met
+       at every corner (worst 0.423 mV, vref_settle_ibias at ss_hot and
+       0.9 uA). The decap bench read 107.095 pF (VREF_OUT) and
+       107.089 pF (VCM) at tt in the sign-off run, against 106.993 pF and
+       106.989 pF by hand from the drawn area, the kit's area rule and
+       Magic's densities of metal 4 over metal 3 (didas/decoupling.tcl
+       run on the GDS of the working checkout). At ss and ff it read
+       119.520 pF and 95.326 pF for VREF_OUT (``signoff sim
+       signoff/dual_refbuf.toml decap`` at the nine corners in the working
+       checkout). tests/decap.test holds the bench within 3 % of the hand
+       figure at tt and fails on half and on double the figure.
+   * - 4.4
+     - The start-up row cannot see a second state. Its level was taken
+       against the final value of the same transient, and a latched
+       state is static, so it reads about zero.
+     - medium
+     - The start-up bench powers the extracted top cell up from zero
+       (VDD ramped to the corner's supply in 20 us, every node at 0 V,
+       the bias current on) and takes each output 2 ms after the ramp
+       against an operating point of the same deck started from .nodeset
+       values at the intended state. It has no power-up fallback, and an
+       operating point more than 50 mV from the intended state prints no
+       figure, which fails the run. The rows vref_startup and vcm_startup
+       hold at most 0.49 mV at the nine corners, and their _ibias rows at
+       0.9 uA and 1.1 uA. The bench also prints the start-up time.
+     - tests/startup.test startup-1.1 runs the bench on a stand-in top
+       cell that latches with VREF_OUT 0.5 V high and VCM near 0 V, which
+       must print 499.955 mV and 479.956 mV (the hand figures) and fail
+       both rows. startup-1.2 shows that the last 1 ms of the same
+       transient moves by less than 1 uV, so a level taken from it would
+       pass. startup-1.3 and startup-3.1 show that a stand-in whose
+       operating point is not at the intended state prints no figure. All
+       ten tests of the file passed in a run of ``tclsh
+       tests/startup.test`` in the working checkout, and the latched
+       stand-in printed 499.955 mV and 479.956 mV. In the sign-off run the
+       rows read at most 9.7e-8 mV (VREF_OUT, ss_cold) and 1.0e-6 mV
+       (VCM, ss_hot) at 1 uA, and 1.0e-7 mV and 1.1e-6 mV at the ends of
+       the IBIAS range. The start-up took 28.8 us to 42.2 us (VREF_OUT)
+       and 357.8 us to 674.3 us (VCM) over the nine corners and the
+       range. By hand VCM enters 0.49 mV at 524 us at tt, from the time
+       constant of MID (6.80 Mohm with 10.9 pF, 74.2 us), against
+       503.9 us simulated.
