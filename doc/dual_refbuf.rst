@@ -402,16 +402,16 @@ one metal-3 sheet of VSS under both arrays and the channel, which is joined
 to the core's VSS port. VDD, IBIAS and VREF_IN drop to metal 2 beside the
 core and run under the sheet to their pins. The sign-off run of the working
 checkout at commit 564a4c4 gives the top cell an area of 443,698 um2
-against 283,123 um2 of the core, so the arrays and the channel add 57 %.
+against 283,123 um2 of the core, so the arrays and their channel add 57 %.
 
 The decap bench (section 5) gives the capacitance that the top cell adds to
 each output over its core. The table below lists it at each capacitor
 corner from a run of ``signoff sim signoff/dual_refbuf.toml decap`` at the
 nine corners in the working checkout, beside the arrays alone as the kit's
 model reads them (the table of capacitors in section 11). The capacitor
-corner is high at ss, low at ff and nominal at tt, sf and fs, and every
-corner of one capacitor corner gave the same figure to 1 fF. The sign-off
-run gave the same figures at tt.
+corner is high at ss, low at ff and nominal at tt, sf and fs, and the
+corners that share a capacitor corner gave the same figure to 1 fF. The
+sign-off run gave the same figures at tt.
 
 =================  ===============  ==========  ==========  ======================
 Capacitor corner   Corners          VREF_OUT    VCM         Arrays by the model
