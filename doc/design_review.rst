@@ -912,8 +912,9 @@ run named below is the sign-off run of the working checkout at commit
        0.9 uA). The decap bench read 107.095 pF (VREF_OUT) and
        107.089 pF (VCM) at tt in the sign-off run, against 106.993 pF and
        106.989 pF by hand from the drawn area, the kit's area rule and
-       Magic's densities of metal 4 over metal 3 (didas/decoupling.tcl
-       run on the GDS of the working checkout). At ss and ff it read
+       Magic's densities of metal 4 over metal 3 (didas/decoupling.tcl in
+       a run of tests/decap.test in the working checkout, whose 26 tests
+       passed). At ss and ff it read
        119.520 pF and 95.326 pF for VREF_OUT (``signoff sim
        signoff/dual_refbuf.toml decap`` at the nine corners in the working
        checkout). tests/decap.test holds the bench within 3 % of the hand
