@@ -6,19 +6,24 @@ Design review table of the dual reference buffer
 
 This table follows every finding of the design review of the architecture,
 every case of its second review, every finding of its third review, every
-item of the reliability probe of the landed release, and the findings of
-the fourth review and of the review of the signed-off core that the
-previous release repaired (section 6), and the items of the review of the
-re-sized core that this release repairs (section 7). Each entry gives the failing case, its
-severity, the fix and the test or run that covers it. Where the covering part
-is not built yet, the entry names that part, and the part stands in
-signoff/pending until it exists. A figure quoted below names the run that made
-it. The CI run is ``bash .ci/run`` on a clean clone of this release, whose
-sign-off step is ``signoff run signoff/dual_refbuf.toml`` on the extracted
-core netlist at the nine corners, with 40 mismatch samples at tt for the
-offset rows. The figures of sections 2 to 5 come from the CI runs of the
-releases that built those fixes, before the sizing was closed again on the
-top cell; section 6 gives the figures of this release.
+item of the reliability probe of the landed release, the findings of the
+fourth review and of the review of the signed-off core that were repaired on
+the top cell's schematic (section 6), the items of the review of the
+re-sized core that the release before the top cell's layout repaired
+(section 7), and the two findings of the fourth review that this release
+repairs with the top cell (section 8). Each entry gives the failing case,
+its severity, the fix and the test or run that covers it. Where the
+covering part is not built yet, the entry names that part, and the part
+stands in signoff/pending until it exists. A figure quoted below names the
+run that made it. The CI run of sections 2 to 7 is ``bash .ci/run`` on a
+clean clone of the release that built the fix, whose sign-off step was
+``signoff run signoff/dual_refbuf.toml`` on the extracted core netlist with
+an ideal 100 pF on each output, at the nine corners, with 40 mismatch
+samples at tt for the offset rows. The figures of sections 2 to 5 come from
+the CI runs of the releases that built those fixes, before the sizing was
+closed again on the top cell, and sections 6 and 7 give the figures of the
+releases that repaired them. Section 8 gives the figures of the sign-off
+run of this release on the extracted top cell.
 
 The severities are used as follows.
 
@@ -522,7 +527,7 @@ whole step has passed its own checks (tests/output.test).
      - Every bench sets ngspice's node damping, so that no step of the
        operating-point search throws a divider segment out of range. The
        figures at the nine corners did not change. The crossings are
-       corners of signoff/crossings.toml and are listed in section 9 of
+       corners of signoff/crossings.toml and are listed in section 10 of
        the datasheet.
      - tests/crossing.test crossing-1.1 to crossing-1.3, which also runs
        the deck of sample 25 without damping and expects the error.
@@ -534,15 +539,18 @@ whole step has passed its own checks (tests/output.test).
 After the core was signed off, one review read the plan for the top cell
 (fourth review) and another worked cases on the extracted core of the CI
 run at 20 to 22 points of the ranges (review of the signed-off core). The
-findings that this release repairs are listed below. Both reviews name the
+findings that were repaired on the top cell's schematic, before its layout,
+are listed below. Both reviews name the
 same settling case, so it is one entry. Entries are numbered 4.N for the
 fourth review, C.N for the review of the signed-off core and B.1 for the
 model bin edges, which were found while checking C.2. The sizing was closed
 again on the schematic of the top cell, and every figure of the core in
 this section comes from that sizing. Findings 2 to 5 of the fourth review
 and finding 3 of the review of the signed-off core belong to the top cell's
-layout, the start-up bench and the hand-over views, which are not built
-yet and stand in signoff/pending.
+layout, the start-up bench and the hand-over views, which were not built
+then. Findings 2 and 4 are repaired with the top cell's layout and the
+start-up bench (section 8). Findings 3 and 5 of the fourth review and
+finding 3 of the review of the signed-off core remain open.
 
 .. list-table::
    :header-rows: 1
@@ -569,9 +577,10 @@ yet and stand in signoff/pending.
        30 um fingers that read at least 100 pF at tt with the model's
        area rule (56 fingers, 101.8 pF at tt, 114.2 pF at cap-high and
        90.0 pF at cap-low), and ``didas schematic`` writes the
-       top cell dual_refbuf. The closure runs the benches of
-       benches/top/ on that schematic, where the arrays and each DAC load
-       are kit MIM and move with the capacitor corner. It judges every
+       top cell dual_refbuf. The closure runs its benches on that
+       schematic, where the arrays and each DAC load are kit MIM and move
+       with the capacitor corner (then copies in benches/top/, since
+       replaced by the sign-off benches of benches/ themselves). It judges every
        design at every corner, because the worst corner moves with the
        sink current (sf_hot and fs_hot ring at many units, ss_hot recovers
        too slowly at few), and closes at the least passing count whose
@@ -583,13 +592,13 @@ yet and stand in signoff/pending.
      - The closure record didas/sizing/closure.tcl (90 ngspice runs in
        387 s with 5 workers on a shared 8-core machine, and its log of
        every design tried).
-       tests/decoupling.test decoupling-1.1 to decoupling-1.3 runs the
-       settle bench of the sign-off on the extracted core at ss_hot with
-       112.2 pF on each output: 0.269 mV residual and 0.268 mV level
-       against idle, and a droop of 42.1 mV against 43.6 mV by charge
-       sharing (run of ``make test`` in the working checkout). With 100
-       pF the CI run gives 0.113 mV at ff_cold as the worst residual and
-       0.111 mV as the worst level. tests/size.test size-13.1 to
+       tests/decoupling.test decoupling-1.1 to decoupling-1.3 of that
+       release ran the settle bench of the sign-off on the extracted core
+       at ss_hot with an ideal 112.2 pF on each output: 0.269 mV residual
+       and 0.268 mV level against idle, and a droop of 42.1 mV against
+       43.6 mV by charge sharing (run of ``make test`` in the working
+       checkout). With 100 pF the CI run gave 0.113 mV at ff_cold as the
+       worst residual and 0.111 mV as the worst level. tests/size.test size-13.1 to
        size-13.7 (the array count, 55 fingers refused) and size-15.1 to
        size-15.7 (the search, with a failing count above the least
        passing one).
@@ -599,10 +608,11 @@ yet and stand in signoff/pending.
        source that a constant-gm bias could give, vcm_psrr_200k read
        -38.6 dB at ff_hot against -40 dB.
      - medium
-     - Both psrr benches (benches/psrr.sp of the sign-off and
-       benches/top/psrr.sp of the closure) feed IBIAS from a
-       pfet_g5v0d10v5 mirror of W = 16 um and L = 1.5 um on VDD, off the
-       model's bin edge at 2 um. A second cell on an ideal 1 uA source
+     - Both psrr benches of that release (benches/psrr.sp of the sign-off
+       and benches/top/psrr.sp of the closure, since merged into one) fed
+       IBIAS from a pfet_g5v0d10v5 mirror of W = 16 um and L = 1.5 um on
+       VDD, off the model's bin edge at 2 um (L = 3 um since item 6 of
+       section 7). A second cell on an ideal 1 uA source
        gives the stretch rows vref_psrr_200k_ideal and
        vcm_psrr_200k_ideal. The closure holds 6 dB of margin with the
        mirror. Without the filters the mirror took the closure past that
@@ -662,11 +672,14 @@ A review of the core closed on the top cell's schematic worked cases by
 .op, transient and noise runs on that schematic and by Monte Carlo on the
 extracted core, and a reliability probe tried bad input to every reader.
 Its items are listed below by the number that the repair gives them. Each
-covering test or run failed on the previous release and passes on this
-one, except where the entry says otherwise. Findings 3 (the slow recovery of
-VCM after a bias or supply step and at power-up) and the start-up time
-belong to the start-up bench of the top cell, which stands in
-signoff/pending (didas:bench:startup).
+covering test or run failed on the release before the repair and passed on
+it, except where the entry says otherwise. The figures were made before the
+top cell was laid out, on the extracted core with ideal decoupling or on
+the top cell's schematic. Finding 3 (the slow recovery of VCM after a bias
+or supply step and at power-up) was left to the start-up bench of the top
+cell. That bench now gives the start-up time after a power-up at every
+corner (section 8), and the recovery after a bias or supply step has no
+bench yet.
 
 .. list-table::
    :header-rows: 1
@@ -767,7 +780,8 @@ signoff/pending (didas:bench:startup).
        settle bench takes its DAC load from ``.param cload``.
      - The sign-off rows of the IBIAS range (section 4 of the datasheet,
        from the run that its snapshot names) and psrr_bias_current.
-       tests/decoupling.test decoupling-2.1 to decoupling-2.3: 0.302 mV
+       tests/decoupling.test decoupling-2.1 to decoupling-2.3 of that
+       release: 0.302 mV
        residual and 0.307 mV level at ss_hot, 0.9 uA, 114.2 pF and
        5.75 pF on the extracted core, where the same ``signoff sim`` call
        on the previous release's sizing read 0.555 mV and 0.561 mV (run
@@ -852,3 +866,87 @@ centroid (tests/core_layout.test core-layout-4.3). The case of
 tests/crossing.test also moved: sample 3 at ff_rchigh_cold_3v6 converges
 without node damping on this sizing, so crossing-1.3 stands in
 tests/misses.txt.
+
+8 Top cell
+----------
+
+This release lays out the top cell dual_refbuf with its two decoupling
+arrays (datasheet section 9), moves every sign-off bench onto its extracted
+netlist and adds the start-up bench (datasheet section 10). It repairs
+findings 2 and 4 of the fourth review, which are listed below. The sign-off
+run named below is the sign-off run of the working checkout at commit
+564a4c4 (``signoff run signoff/dual_refbuf.toml -j 6 -v``, verdict PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 4.2
+     - Resistance extraction cannot fit CI and gains nothing at 2 us.
+       "rc" on the core gives about 67,000 resistors, a dc operating
+       point of 124 s instead of 4 s and a settle run of more than
+       20 minutes, about 5 hours of CI on 2 cores. The DAC charge shares
+       through about (100 ohm + R_strap) x 4.9 pF, and 2 us after the
+       event the array draws about 60 nA, so 10 ohm of strap adds 0.6 uV.
+     - high
+     - Sign-off extracts the core and the top cell with parasitics "c" and
+       runs every bench on the extracted top cell, arrays and wiring
+       included. Each strap is 20 um of metal 4, 12.5 squares long for
+       VREF_OUT and 13.1 squares for VCM. The datasheet bounds its
+       resistance by hand from the kit's sheet resistance and temperature
+       terms, 0.57 ohm and 0.60 ohm at the nominal corner and 0.87 ohm
+       and 0.91 ohm at the high corner and 125 C, under 1.6 ohm with a
+       whole column strip in series, which adds at most about 0.1 uV to
+       the residual at 2 us. The dc rows on a resistance extraction, with
+       the IR term of finding 3, stay open for an issue of their own.
+     - The sign-off run: DRC and LVS of both cells (515 devices of the
+       top cell and 403 of the core match), extraction with capacitance
+       only (23,126 fF of wiring in the top cell, 12,378 fF in the core),
+       and every bench on the extracted top cell, with the settle rows met
+       at every corner (worst 0.423 mV, vref_settle_ibias at ss_hot and
+       0.9 uA). The decap bench read 107.095 pF (VREF_OUT) and
+       107.089 pF (VCM) at tt in the sign-off run, against 106.993 pF and
+       106.989 pF by hand from the drawn area, the kit's area rule and
+       Magic's densities of metal 4 over metal 3 (didas/decoupling.tcl in
+       a run of tests/decap.test in the working checkout, whose 26 tests
+       passed). At ss and ff it read
+       119.520 pF and 95.326 pF for VREF_OUT (``signoff sim
+       signoff/dual_refbuf.toml decap`` at the nine corners in the working
+       checkout). tests/decap.test holds the bench within 3 % of the hand
+       figure at tt and fails on half and on double the figure.
+   * - 4.4
+     - The start-up row cannot see a second state. Its level was taken
+       against the final value of the same transient, and a latched
+       state is static, so it reads about zero.
+     - medium
+     - The start-up bench powers the extracted top cell up from zero
+       (VDD ramped to the corner's supply in 20 us, every node at 0 V,
+       the bias current on) and takes each output 2 ms after the ramp
+       against an operating point of the same deck started from .nodeset
+       values at the intended state. It has no power-up fallback, and an
+       operating point more than 50 mV from the intended state prints no
+       figure, which fails the run. The rows vref_startup and vcm_startup
+       hold at most 0.49 mV at the nine corners, and their _ibias rows at
+       0.9 uA and 1.1 uA. The bench also prints the start-up time.
+     - tests/startup.test startup-1.1 runs the bench on a stand-in top
+       cell that latches with VREF_OUT 0.5 V high and VCM near 0 V, which
+       must print 499.955 mV and 479.956 mV (the hand figures) and fail
+       both rows. startup-1.2 shows that the last 1 ms of the same
+       transient moves by less than 1 uV, so a level taken from it would
+       pass. startup-1.3 and startup-3.1 show that a stand-in whose
+       operating point is not at the intended state prints no figure. All
+       ten tests of the file passed in a run of ``tclsh
+       tests/startup.test`` in the working checkout, and the latched
+       stand-in printed 499.955 mV and 479.956 mV. In the sign-off run the
+       rows read at most 9.7e-8 mV (VREF_OUT, ss_cold) and 1.0e-6 mV
+       (VCM, ss_hot) at 1 uA, and 1.0e-7 mV and 1.1e-6 mV at the ends of
+       the IBIAS range. The start-up took 28.8 us to 42.2 us (VREF_OUT)
+       and 357.8 us to 674.3 us (VCM) over the nine corners and the
+       range. By hand VCM enters 0.49 mV at 524 us at tt, from the time
+       constant of MID (6.80 Mohm with 10.9 pF, 74.2 us), against
+       503.9 us simulated.

@@ -30,33 +30,40 @@ that a bias mirror of short channel passes into IBIAS off both outputs at
 (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69, res_xhigh_po_0p35 and
 cap_mim_m3_1).
 
-This release holds the core cell dual_refbuf_core, which contains the stages
-refbuf_stage_vref and refbuf_stage_vcm, the divider refbuf_divider and the
-bias branch refbuf_bias. Every device is sized by ``didas size`` from the
-CACE datasheet, the device tables and the matching coefficients (section
-10). The schematic views of the top cell dual_refbuf, the core with a
-cap_mim_m3_1 array from each output to VSS (section 10 gives its fingers and
-capacitance), are written by ``didas schematic``. Its layout is not
-built yet and stands in signoff/pending.
+This release holds the top cell dual_refbuf, which contains the core cell
+dual_refbuf_core and a cap_mim_m3_1 array from each output to VSS (section
+9). The core contains the stages refbuf_stage_vref and refbuf_stage_vcm,
+the divider refbuf_divider and the bias branch refbuf_bias. Every device is
+sized by ``didas size`` from the CACE datasheet, the device tables and the
+matching coefficients (section 11). The schematic views are written by
+``didas schematic`` and the layouts by the Magic generators of layout/.
+Both the top cell and the core are laid out and signed off (section 3).
 
 2 Pins
 ------
 
-The pins of the core are listed below.
+The pins of the top cell are listed below. Every pin is labelled at the
+left edge of the top cell, in the channel between the two arrays, and the
+table gives its layer and its lower and upper edge in y, in the cell's
+coordinates (the cell spans y = 0.9 um to 608.0 um), as read from the GDS
+that ``make layouts`` writes.
 
-========  ========  ===============================================
-Pin       Type      Description
-========  ========  ===============================================
-VDD       supply    3.0 V to 3.6 V
-VSS       ground    substrate tie
-IBIAS     input     bias current into the block, 0.9 uA to 1.1 uA
-VREF_IN   input     1.0 V reference from the bandgap
-VREF_OUT  output    buffered VREF_IN
-VCM       output    VREF_OUT/2
-========  ========  ===============================================
+========  ========  ========  ===================  ===============================================
+Pin       Type      Layer     y at the left edge   Description
+========  ========  ========  ===================  ===============================================
+VDD       supply    metal 2   301.43 to 303.43 um  3.0 V to 3.6 V
+VSS       ground    metal 3   304.03 to 308.63 um  substrate tie and bottom plates of both arrays
+IBIAS     input     metal 2   309.23 to 309.73 um  bias current into the block, 0.9 uA to 1.1 uA
+VREF_IN   input     metal 2   312.53 to 313.03 um  1.0 V reference from the bandgap
+VREF_OUT  output    metal 4   278.43 to 298.43 um  buffered VREF_IN
+VCM       output    metal 4   320.43 to 340.43 um  VREF_OUT/2
+========  ========  ========  ===================  ===============================================
 
-The nets V1_VREF, V1_VCM, MID and the gates of both stages (XVREF_G and
-XVCM_G) are labelled in the core for probing.
+The core keeps the same six ports on its own left side. The nets V1_VREF,
+V1_VCM, MID and the gates of both stages are labelled in metal 2 in the top
+cell for probing, as XCORE_V1_VREF, XCORE_V1_VCM, XCORE_MID, XCORE_XVREF_G
+and XCORE_XVCM_G. A bench whose top cell is XTOP reads them as
+v(xtop.xcore.v1_vref), v(xtop.xcore.mid) and v(xtop.xcore.xvref.g).
 
 Every branch of the block is mirrored from IBIAS, so its currents, and with
 them its settling, loop and supply current, scale with the bias input. The
@@ -68,32 +75,42 @@ maximum of 1.1 uA, and every binding row holds over that range (section 4).
 
 The figures of the results tables in section 4 come from the sign-off run
 that the sentence before each table names, a run of ``signoff run
-signoff/dual_refbuf.toml``. It simulates the benches of benches/ on the
-netlist that sign-off extracts from the layout of the core, at the nine
+signoff/dual_refbuf.toml``. Sign-off runs DRC, LVS and extraction on the top
+cell dual_refbuf and on the core dual_refbuf_core, which cover the stages,
+the divider and the bias branch inside them, and extracts with parasitic
+capacitance only (section 9). It simulates the benches of benches/ on the
+extracted netlist of the top cell, arrays and wiring included, at the nine
 corners of the specification (tt; ss, ff, sf and fs, each cold and hot, from
 3.0 V to 3.6 V and from -40 C to 125 C). The rows with 40 samples add
 mismatch at tt with fixed seeds. Every bench takes the bias current from
 ``.param ibias`` (1 uA), and the project's rows of the IBIAS range run the
 same benches at 0.9 uA and 1.1 uA with ``at = {ibias = ...}``.
 
-Until the top cell exists, the testbenches hold an ideal 100 pF on each
-output, and the settle bench switches its loads with ideal switches of
-100 ohm. Every bench starts Newton iteration from .nodeset values on the
-outputs, the divider mid-point and both V1 nodes (1.0 V and 0.5 V). Newton
-iteration from these values alone does not converge, so ngspice reaches the
-operating point by gmin stepping, and ngspice's node damping keeps each step
-of that search within 10 V (section 9). If the
+Each output is decoupled by its MIM array alone, and no ideal capacitor
+stands on an output. The DAC loads of the settle bench are kit MIM
+capacitors whose side gives the load at tt, so that they move with the
+capacitor corner as the arrays do. The DAC's switches (ideal switches of
+100 ohm) and the VREF_IN source stay ideal. IBIAS comes from an ideal
+source, except in the psrr bench, which feeds it from a pfet_g5v0d10v5
+mirror on VDD (section 5).
+
+Every bench except the start-up bench starts Newton iteration from .nodeset
+values on the outputs, the divider mid-point and both V1 nodes (1.0 V and
+0.5 V). Newton iteration from these values alone does not converge, so
+ngspice reaches the operating point by gmin stepping, and ngspice's node
+damping keeps each step of that search within 10 V (section 10). If the
 operating point then leaves an output more than 50 mV from its level, the
 control block runs a pseudo-transient of 1 ms from zero (ngspice's optran),
 the state that a power-up reaches, and sign-off notes that fallback. One of
 the 40 mismatch samples of the sign-off run of the working checkout before
 the fallback existed (sample 7) ended on a state with VREF_OUT 0.5 V high
-and VCM near 0 V, which is why the fallback is there. The .nodeset start
-replaced the pseudo-transient of every run because it takes about a third
-of the time. On the first-cut schematic core at tt and ff_hot both gave the
-ota, psrr and noise figures within 0.1 dB, 0.05 dB and 0.01 %, the settle
-figures within 0.001 mV, and the dc offsets within 0.015 mV at all nine
-corners.
+and VCM near 0 V, which is why the fallback is there. The start-up bench
+has no fallback, because it judges that state (section 10). The .nodeset
+start replaced the pseudo-transient of every run because it takes about a
+third of the time. On the first-cut schematic core at tt and ff_hot both
+gave the ota, psrr and noise figures within 0.1 dB, 0.05 dB and 0.01 %, the
+settle figures within 0.001 mV, and the dc offsets within 0.015 mV at all
+nine corners.
 
 4 Specification and results
 ---------------------------
@@ -118,7 +135,11 @@ each binding row at the ends of the IBIAS range: the settling and the level
 against idle at 0.9 uA, the supply current at 1.1 uA, and the offsets (with
 and without mismatch), the OTA gains, the peaking and the PSRR at both. The
 row psrr_bias_current holds the current that the psrr bench's mirror
-delivers from its 1 uA reference inside the range.
+delivers from its 1 uA reference inside the range. The rows vref_startup and
+vcm_startup, with their _ibias rows at both ends of the range, hold each
+output 2 ms after a power-up from zero (section 10), and vref_decoupling and
+vcm_decoupling hold the capacitance that the top cell adds to each output at
+tt (section 9).
 
 .. include:: tables/results_own.rst
 
@@ -133,21 +154,25 @@ rows above give the same figures at 1 uA.
 The VCM stage, sized for its offset and PSRR rows with a sink current in N4
 of a few IBIAS units and a loop that crosses at about 90 to 150 kHz,
 recovers a load at 1.0 V too slowly. The matched devices and the MIM fingers
-at G make the core larger than the area row.
+at G make the core larger than the area row, which judges the core alone.
+The top cell with its arrays covers 443,698 um2 (section 9).
 
 The psrr bench feeds IBIAS from a pfet_g5v0d10v5 mirror on VDD for the
 binding rows. The project's configuration adds two stretch rows with an
 ideal IBIAS source in its place, vref_psrr_200k_ideal and
-vcm_psrr_200k_ideal, which the table of stretch rows lists. Every bench of
-the sign-off still holds the ideal 100 pF on each output. tests/decoupling.test
-runs the settle bench on the extracted core at ss_hot with the decoupling at
-the cap-high value of the arrays. With 112.2 pF it gives a residual of
-0.099 mV at 1 uA and 0.229 mV at 0.9 uA. With 114.2 pF and the DAC load
-scaled as MIM to 5.75 pF at 0.9 uA, the harder end of the IBIAS range, it
-gives 0.302 mV (residual) and 0.307 mV (level against idle), where the
-sizing of the release before the IBIAS range read 0.555 mV and 0.561 mV
-(runs of tests/decoupling.test and of the same ``signoff sim`` call on that
-sizing in the working checkout).
+vcm_psrr_200k_ideal, which the table of stretch rows lists.
+
+The settle rows run the extracted top cell at every corner, so the arrays
+and the DAC loads read high at ss and low at ff. The hardest case is ss_hot
+at 0.9 uA, where the sign-off run gave a residual of 0.423 mV and a level
+against idle of 0.430 mV (vref_settle_ibias and vref_level_ibias). On the
+same sizing, the extracted core with an ideal 114.2 pF and a MIM load of
+5.75 pF had read 0.302 mV and 0.307 mV there (a run of the earlier
+tests/decoupling.test in the working checkout, before the top cell was laid
+out). Beside its array each output of the top cell carries about 5.3 pF of
+wiring (section 9). tests/decoupling.test now runs that case on the
+extracted top cell and checks the droop against charge sharing with the
+extracted output.
 
 5 Benches
 ---------
@@ -162,29 +187,33 @@ dc        operating point, offsets of both outputs and the current from VDD
 ota       OTA gain at 1 Hz inside each loop, and the peaking of V1 over the input;
           the VCM loop is driven by a small-signal current into MID, with VREF_IN
           still, because the bypass filters what VREF_IN would give MID
-settle    eight DAC events every 5 us on two cores: core A takes the full load at
-          0 V on VREF_OUT and a load at 0 V on VCM, core B a load that changes in
-          size on VREF_OUT and a load at 1.0 V on VCM; benches/settle.tcl prints
+settle    eight DAC events every 5 us on two top cells: cell A takes the full load
+          at 0 V on VREF_OUT and a load at 0 V on VCM, cell B a load that changes
+          in size on VREF_OUT and a load at 1.0 V on VCM; benches/settle.tcl prints
           the residuals, the level against idle, the loaded offset and the droop
 psrr      VDD ripple at DC (1 Hz) and 200 kHz with VREF_IN still; the bias current
           comes from a pfet_g5v0d10v5 mirror on VDD (W = 16 um, L = 3 um) fed
-          from ibias, whose delivered current it prints, and a second core on an
-          ideal source of ibias gives the 200 kHz figures without that path
+          from ibias, whose delivered current it prints, and a second top cell on
+          an ideal source of ibias gives the 200 kHz figures without that path
 noise     output noise from 1 Hz to 200 kHz; benches/noise.tcl runs the deck on
           the extracted netlist with a 4kT/R noise source across every
           res_xhigh_po body (benches/res_xhigh_po_noise.spice), because the kit
           writes the body as a voltage-dependent resistance that ngspice gives
           no thermal noise
+decap     the top cell and its core side by side under the same bias with an AC
+          current into the same output of both, and Im(Y_top - Y_core)/(2 pi f)
+          at 10 MHz as the capacitance that the top cell adds (section 9)
+startup   power-up from zero with VDD ramped to the corner's supply in 20 us,
+          each output 2 ms after the ramp against an operating point of the same
+          deck at the intended state, and the start-up time (section 10)
 ========  ==========================================================================
 
-The settle bench takes its decoupling from ``.param cdec`` (100 pF) and the
-DAC load of a full event from ``.param cload`` (5.12 pF), so that
-``signoff sim ... --at cdec=112.2p`` runs it at the capacitance of the arrays
-at the cap-high corner (tests/decoupling.test). The folder benches/top/
-holds the dc, settle, ota and psrr benches on the schematic of the top cell
-for the sizing closure. Each output is decoupled
-by its MIM array alone, and each DAC load is one kit MIM that reads its
-value at tt, so that both move with the capacitor corner.
+The settle bench takes the DAC load of a full event from ``.param cload``
+(5.12 pF). Each DAC load is one kit MIM whose side gives its value at tt (a
+side of 50.45 um for 5.12 pF, past the 30 um of a drawn finger), so that it
+moves with the capacitor corner as the arrays do. The closure of ``didas
+size`` runs the dc, settle, ota and psrr benches of benches/ on the
+schematic of the top cell (section 11).
 
 The residual of an output is the largest distance from its final value, from
 2 us after an event up to the next event, where the final value is the last
@@ -357,18 +386,126 @@ stage's pair_in at half the width of its partner
 (tests/faults/half_width_input.patch on didas/size.tcl), about
 n UT ln 2 = 25 mV of offset, and must fail vref_offset.
 
-9 Start-up
+9 Top cell
 ----------
 
-ngspice's source stepping ends on an operating point with a stage off, so
-tests/startup.test powers the schematic core up from zero at all nine
-corners: VDD and VREF_IN ramp in 20 us with every node at 0 V and the bias
-current on. In its run in the working checkout of this release, VREF_OUT
-stood within 0.05 mV of VREF_IN after 0.5 ms at every corner. VCM settles
-with the bypass time constant of the divider, about 70 us, and stood 2.1 mV
-low after 0.5 ms at ss_cold and ss_hot, where the resistance is highest, and
-within 0.15 mV of VREF_OUT/2 after 1 ms at every corner. No corner ended on a
-second state.
+layout/dual_refbuf.tcl draws the top cell dual_refbuf, 730.92 um x
+607.04 um. The core stands on the right with its ports on its left side. On
+the left, the VREF_OUT array stands below a channel that carries the lines
+to the pins, and the VCM array above it. Each array holds 56 cap_mim_m3_1
+fingers of 30 um x 30 um in 7 columns of 8 rows. In each column the top
+plates are joined in metal 4 into one strip, which runs on to a metal-4
+strap of 20 um width along the channel side of the array. The strap runs to
+the output's pin at the left edge, 249.3 um long (12.5 squares) for
+VREF_OUT and 261.3 um long (13.1 squares) for VCM. The bottom plates lie in
+one metal-3 sheet of VSS under both arrays and the channel, which is joined
+to the core's VSS port. VDD, IBIAS and VREF_IN drop to metal 2 beside the
+core and run under the sheet to their pins. The sign-off run of the working
+checkout at commit 564a4c4 gives the top cell an area of 443,698 um2
+against 283,123 um2 of the core, so the arrays and their channel add 57 %.
+
+The decap bench (section 5) gives the capacitance that the top cell adds to
+each output over its core. The table below lists it at each capacitor
+corner from a run of ``signoff sim signoff/dual_refbuf.toml decap`` at the
+nine corners in the working checkout, beside the arrays alone as the kit's
+model reads them (the table of capacitors in section 11). The capacitor
+corner is high at ss, low at ff and nominal at tt, sf and fs, and the
+corners that share a capacitor corner gave the same figure to 1 fF. The
+sign-off run gave the same figures at tt.
+
+=================  ===============  ==========  ==========  ======================
+Capacitor corner   Corners          VREF_OUT    VCM         Arrays by the model
+=================  ===============  ==========  ==========  ======================
+nominal            tt, sf, fs       107.095 pF  107.089 pF  101.8 pF
+high               ss               119.520 pF  119.513 pF  114.2 pF
+low                ff               95.326 pF   95.319 pF   90.0 pF
+=================  ===============  ==========  ==========  ======================
+
+The bench reads about 5.3 pF above the arrays at each capacitor corner,
+which is the wiring and does not move with the corner. By hand at tt
+(didas/decoupling.tcl on the GDS that ``make layouts`` writes, in a run of
+tests/decap.test in the working checkout), the 56
+fingers give 56 x 2 fF/um2 x (30.15 um)^2 = 101.811 pF by the kit's model.
+The metal 4 of VREF_OUT lies over the VSS sheet on 58,243 um2 and along
+4,093 um of edge, which at Magic's densities of metal 4 over metal 3
+(84.03 aF/um2 and 70.52 aF/um) adds 4.894 pF and 0.289 pF. The sum,
+106.993 pF, lies 0.1 % under the bench. The same sum for VCM gives
+106.989 pF against 107.089 pF. Magic counts metal 4 over metal 3 also where
+the MIM plate lies between them, so about 4.1 pF of each output's 5.3 pF of
+wiring lies over the plates. tests/decap.test runs the bench at tt and holds
+it within 3 % of the hand figure, and fails on half and on double the
+bench's figure. All 26 of its tests passed in that run. The rows vref_decoupling and vcm_decoupling hold at least
+100 pF at tt, and the settle rows judge the arrays at every other corner.
+
+The resistance of each strap is bounded by hand from the kit's metal-4 sheet
+resistance of 0.046 ohm/sq at the nominal corner and 0.053 ohm/sq at the
+high one, with tc1 = 3.424e-3 /K and tc2 = -7.739e-7 /K2 from 30 C. It is
+0.57 ohm (VREF_OUT) and 0.60 ohm (VCM) at the nominal corner, and 0.87 ohm
+and 0.91 ohm at the high corner and 125 C. With a whole column strip in
+series the path stays under 1.6 ohm. 2 us after an event the array draws
+about 60 nA (fourth design review, finding 2), so the strap adds at most
+about 0.1 uV to the residual against the 0.49 mV of the row.
+
+Sign-off therefore extracts the wiring as capacitance alone (parasitics
+"c"). Resistance extraction of the core gives about 67,000 resistors and a
+settle run of more than 20 minutes (fourth design review, finding 2), which
+CI cannot afford, and by the bound above it would not move the residual at
+2 us. The IR drop of the wiring does move the offsets (fourth design
+review, finding 3), so the dc rows on a resistance extraction, with an IR
+term in the offset budget, are left for an issue of their own.
+
+10 Start-up
+-----------
+
+The start-up bench (benches/startup.sp) powers the extracted top cell up
+from zero. VDD ramps from 0 V to the corner's supply in 20 us with every
+node at 0 V, the bias current on and VREF_IN at 1.0 V from the start. The
+level of each output is taken from an operating point of the same deck at
+the full supply, started from .nodeset values at the intended state, with
+no power-up fallback. An operating point with an output more than 50 mV
+from 1.0 V or 0.5 V prints no figure, so that sign-off fails the run. The
+bench prints the distance of each output from its level 2 ms after the
+ramp, and the start-up time, which is the last entry into 0.49 mV of the
+level, counted from the start of the ramp.
+
+The rows vref_startup and vcm_startup hold that distance to at most
+0.49 mV at the nine corners, and vref_startup_ibias and vcm_startup_ibias at
+0.9 uA and 1.1 uA (section 4). A level taken from the end of the same
+transient would read about zero on a latched state, because such a state
+stands still. tests/startup.test therefore runs the bench on a stand-in top
+cell that latches with VREF_OUT 0.5 V high and VCM near 0 V. The bench must
+print 499.955 mV and 479.956 mV, the hand figures of that state, and fail
+both rows (startup-1.1), while the last 1 ms of the same transient moves by
+less than 1 uV (startup-1.2). A stand-in whose operating point is not at
+the intended state must print no figure (startup-1.3 and startup-3.1).
+
+The start-up times are listed below from the run logs of the sign-off run
+of the working checkout at commit 564a4c4, at 1.0 uA and at 0.9 uA, which
+gave the slowest start-up of the IBIAS range at every corner. They are
+printed by the bench and judged by no row.
+
+=========  ================  ================  ================  ================
+Corner     VREF_OUT, 1.0 uA  VREF_OUT, 0.9 uA  VCM, 1.0 uA       VCM, 0.9 uA
+=========  ================  ================  ================  ================
+tt         34.5 us           36.5 us           503.9 us          505.8 us
+ss_cold    40.0 us           42.2 us           634.2 us          636.6 us
+ss_hot     37.1 us           39.8 us           672.4 us          674.3 us
+ff_cold    31.4 us           33.1 us           359.4 us          361.5 us
+ff_hot     30.5 us           32.5 us           392.4 us          393.9 us
+sf_cold    34.8 us           36.6 us           466.0 us          468.5 us
+sf_hot     34.5 us           36.8 us           515.1 us          516.9 us
+fs_cold    36.3 us           38.2 us           501.3 us          503.3 us
+fs_hot     33.0 us           35.4 us           527.3 us          528.9 us
+=========  ================  ================  ================  ================
+
+VCM follows the divider's mid-point MID, whose time constant is the two
+halves in parallel, a quarter of 27.21 Mohm as ngspice has it (section 8),
+with the bypass of 10.9 pF at tt. By hand this gives tau = 6.80 Mohm x
+10.9 pF = 74.2 us. MID follows a ramp of 0.5 V in 20 us, so it stands
+0.5 V x tau / 20 us x (1 - exp(-20 us / tau)) = 0.438 V short at the end of
+the ramp and enters 0.49 mV at 20 us + tau ln(0.438 V / 0.49 mV) = 524 us,
+against 503.9 us at tt. The resistance of the divider is highest at ss,
+where VCM takes longest.
 
 Every bench must also find its operating point without an ngspice error at
 the crossings of the ranges, which the nine corners of sign-off leave out.
@@ -393,17 +530,22 @@ The dc bench did so on all 40 samples at the crossing and on 38 of the 40
 samples at tt, where two samples moved by 1e-8 mV. Sample 25 now converges
 in dynamic gmin stepping and prints 0.16804 mV for VREF_OUT - VREF_IN and
 -0.822041 mV for VCM - VREF_OUT/2, the figures that ngspice had reached
-after the error by true gmin stepping. On the core of this release, closed
-again on the top cell, sample 25 converges without damping, and samples 3,
-4 and 23 of the first 40 end in the same error without it.
-tests/crossing.test runs the dc bench at this crossing on the first 3
-samples, which hold sample 3, and fails if a run is voided or a row is
-missed. It also runs the deck of sample 3 without node damping, which must
-still end in the error.
+after the error by true gmin stepping. On the core closed again on the
+top cell's schematic, before the IBIAS range, sample 25 converges without
+damping, and samples 3, 4 and 23 of the first 40 end in the same error
+without it. tests/crossing.test runs the dc bench at this crossing on the
+first 3 samples, which hold sample 3, and fails if a run is voided or a row
+is missed. It also runs the deck of sample 3 without node damping, which
+must still end in the error. On the sizing of this release sample 3
+converges without damping (crossing-1.3), and on the top cell the 3 sigma
+of vcm_error over the first 3 samples reads past 3 mV while 40 samples meet
+the row (crossing-1.1). Both stand in tests/misses.txt.
 
 The crossings are listed below with the dc figures without mismatch and the
 sample standard deviation of the 40 mismatch samples. They come from ``make
-crossings JOBS=4`` in the working checkout of this release, which runs
+crossings JOBS=4`` in the working checkout of the release before the IBIAS
+range, on the extracted core with ideal 100 pF on each output, and were not
+run again on this sizing or on the top cell. That target then ran
 ``signoff sim signoff/crossings.toml dc ota psrr noise settle --corner NAMES
 --samples 0`` (the five benches without mismatch) and ``signoff sim
 signoff/crossings.toml dc --corner NAMES`` (the dc bench on its 40 samples),
@@ -434,15 +576,16 @@ The widest 3 sigma bounds were 2.44 mV for VREF_OUT (ss_rclow_cold_3v0) and
 0.107 mV and its level against idle 0.105 mV, both at ss_rclow_cold_3v6, and
 the PSRR at 200 kHz was at most -49.04 dB (VREF_OUT) and -45.28 dB (VCM). The
 stretch row of VCM settling stayed unmet, as at the nine corners, with
-3.52 mV at ss_rclow_hot_3v0. The power-up deck of tests/startup.test was run
-at the ten crossings on the sizing before the closure on the top cell, with
-their conditions filled in by a script of that working checkout that is not
-committed. After 1 ms VREF_OUT stood within 0.2 mV of VREF_IN and VCM within
-0.1 mV of VREF_OUT/2 at every crossing, without an ngspice error. It was not
-run again on the re-sized core.
+3.52 mV at ss_rclow_hot_3v0. A power-up deck on the schematic core, which
+tests/startup.test then held, was run at the ten crossings on the sizing
+before the closure on the top cell, with their conditions filled in by a
+script of that working checkout that is not committed. After 1 ms VREF_OUT
+stood within 0.2 mV of VREF_IN and VCM within 0.1 mV of VREF_OUT/2 at every
+crossing, without an ngspice error. The start-up bench of the top cell has
+not been run at the crossings.
 
 
-10 Sizing
+11 Sizing
 ---------
 
 ``tclsh bin/didas size cace/dual_refbuf.yaml`` sizes both stages, the
@@ -495,7 +638,7 @@ compares each of those views with its committed copy
   at ff_hot. A datasheet with 20 uA of supply ends with a message naming
   supply_current and writes no sizing file.
 - The closure (``make closure``) simulates the schematic of the top cell
-  with the benches of benches/top/ at the nine corners, so that the
+  with the benches of benches/ at the nine corners, so that the
   decoupling arrays and the DAC load move with the capacitor corner, and
   the psrr bench's IBIAS comes from a pfet_g5v0d10v5 mirror on VDD. The
   ota bench's peaking above 1.25 dB at either end of the IBIAS range grows
@@ -604,7 +747,7 @@ currents, which the slow loops pass to the outputs at 200 kHz: the VCM
 schematic read -39.0 dB at ff_hot, and quieting the core bias alone brought
 it to -52.8 dB.
 
-11 Proof
+12 Proof
 --------
 
 ``make prove`` runs ``didas prove``, which compares the predictions that
