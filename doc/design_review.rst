@@ -903,7 +903,8 @@ run named below is the sign-off run of the working checkout at commit
        and 0.91 ohm at the high corner and 125 C, under 1.6 ohm with a
        whole column strip in series, which adds at most about 0.1 uV to
        the residual at 2 us. The dc rows on a resistance extraction, with
-       the IR term of finding 3, stay open for an issue of their own.
+       the IR term of finding 3, are not built yet and stand in
+       signoff/pending (didas:rc).
      - The sign-off run: DRC and LVS of both cells (515 devices of the
        top cell and 403 of the core match), extraction with capacitance
        only (23,126 fF of wiring in the top cell, 12,378 fF in the core),

@@ -452,7 +452,8 @@ settle run of more than 20 minutes (fourth design review, finding 2), which
 CI cannot afford, and by the bound above it would not move the residual at
 2 us. The IR drop of the wiring does move the offsets (fourth design
 review, finding 3), so the dc rows on a resistance extraction, with an IR
-term in the offset budget, are left for an issue of their own.
+term in the offset budget, are not built yet and stand in signoff/pending
+(didas:rc).
 
 10 Start-up
 -----------
