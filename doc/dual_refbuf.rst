@@ -479,6 +479,12 @@ print 499.955 mV and 479.956 mV, the hand figures of that state, and fail
 both rows (startup-1.1), while the last 1 ms of the same transient moves by
 less than 1 uV (startup-1.2). A stand-in whose operating point is not at
 the intended state must print no figure (startup-1.3 and startup-3.1).
+The rows are judged without mismatch. A run of ``signoff sim
+signoff/dual_refbuf.toml startup --corner tt --samples 40`` in the working
+checkout at commit 00ee83d powered up all 40 mismatch samples of the
+default seed to their own levels, the farthest 2.3e-7 mV off after 2 ms,
+with start-up times of 33.0 us to 35.6 us (VREF_OUT) and 501.6 us to
+505.5 us (VCM).
 
 The start-up times are listed below from the run logs of the sign-off run
 of the working checkout at commit 564a4c4, at 1.0 uA and at 0.9 uA, which
